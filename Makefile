@@ -1,0 +1,39 @@
+# Split-SL compute array
+
+CELLS := bitcell_sl bitcell_plain
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all gds tools test unit signoff clean
+
+all: gds
+
+gds: $(GDS)
+
+# Stop early, naming the tool or kit file that is missing
+tools:
+	@for tool in magic klayout netgen ngspice tclsh signoff; do \
+	    command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "make: the kit's Magic startup file $(MAGICRC) is missing" >&2; exit 1; }
+
+build/gds/%.gds: $(LAYOUT_SOURCES) | tools
+	@mkdir -p build/gds build/log
+	@echo "make: drawing $*"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* build/gds \
+	    > build/log/$*.log 2>&1 </dev/null || { cat build/log/$*.log >&2; echo "make: Magic failed on $*" >&2; exit 1; }
+	@grep "^build.tcl:" build/log/$*.log
+	@test -f $@ || { echo "make: Magic wrote no $@" >&2; exit 1; }
+
+test: unit signoff
+
+unit: gds
+	tclsh tests/run.tcl
+
+signoff: gds
+	signoff run signoff/compute_array.toml
+
+clean:
+	rm -rf build
