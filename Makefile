@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all gds tools test unit signoff clean
+.PHONY: all gds tools test unit signoff sizing-first clean
 
 all: gds
 
@@ -34,6 +34,19 @@ unit: gds
 
 signoff: gds
 	signoff run signoff/compute_array.toml
+
+# Rerun the first-size check decks in their own run folder
+FIRST_DECKS := stack_tt stack_ss stack_ff rbl_cap_tt discharge_tt core_tt
+sizing-first: | tools
+	@rm -rf build/sizing/first && mkdir -p build/sizing/first
+	@cp sizing/first/*.sp build/sizing/first/
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/first/
+	@cd build/sizing/first && for deck in $(FIRST_DECKS); do \
+	    echo "make: running $$deck"; \
+	    PDK=ihp-sg13g2 ngspice -b $$deck.sp > $$deck.log 2>&1 || { cat $$deck.log; exit 1; }; \
+	    grep -iE "error|warning" $$deck.log && { echo "make: $$deck printed an error or warning" >&2; exit 1; }; \
+	    grep -E "^[a-z0-9_]+ += " $$deck.log; \
+	done; true
 
 clean:
 	rm -rf build

@@ -16,8 +16,12 @@ Findings
 
 Only finding 8 is partly covered in this first landing, by the kit's KLayout DRC
 of ``bitcell_sl`` and ``bitcell_plain`` alone and by the ``cell_area`` row that
-``signoff run signoff/compute_array.toml`` measures in CI. Every other finding is
-open, and its status names the part that will cover it.
+``signoff run signoff/compute_array.toml`` measures in CI. Both cells pass the
+deck alone, and ``bitcell_sl`` measures 8.55 um2 against the 8.0 um2 row in that
+run, so the row stays pending. The ties are separate and not butted, because a
+tie butted to a source contact on the shared edge failed pSD.c1 and the minimum
+pSD area in a lone cell. Every other finding is open, and its status names the
+part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +92,8 @@ open, and its status names the part that will cover it.
      - high
      - Shared shapes are whole, and area rows are budgeted on the bounding box.
      - ``cell_area`` row, DRC of ``bitcell_sl`` alone
-     - partly covered (lone DRC of both bitcells, ``cell_area`` in CI)
+     - partly covered (lone DRC of both bitcells passes, ``cell_area`` is
+       8.55 um2 in CI and pending)
    * - 9
      - CI budget does not hold for 16x16 runs
      - Whole-tile transients and fault re-runs overrun CI even at the schematic rate.

@@ -33,7 +33,7 @@ proc bitcell::geometry {params} {
     # Substrate tie on the lower left corner, then column A (PG1 and PD1)
     set ptap_half $cont_ext
     set ptap_right $ptap_half
-    set ptap_top 600
+    set ptap_top 650
     set a_left [expr {$ptap_right + $rules::psd_ptap_enc + $rules::psd_to_nfet}]
     set a_right [expr {$a_left + $w_core}]
 
@@ -99,9 +99,12 @@ proc bitcell::draw {variant {params {}}} {
         $g1_bot $g1_top $g2_bot $g2_top
 
     # Substrate tie on the left edge, tall enough for the pSD area (pSD.k)
-    # A tie butted to the source of PD1 fails pSD.c1 and pSD.k in a lone cell
-    draw::rect psd [expr {-$ptap_half}] [expr {-$ptap_half}] $ptap_right $ptap_top
-    draw::contact psc 0 0
+    # A tie butted to the source of PD1 fails pSD.c1 and pSD.k in a lone cell,
+    # and the tie stays off the lower edge so that its pSD adds nothing to the box
+    draw::rect psd [expr {-$ptap_half}] 0 $ptap_right $ptap_top
+    set ptap_cont 250
+    draw::contact psc 0 $ptap_cont v
+    draw::rect metal1 -80 0 80 $ptap_cont
 
     # Pull-up strip inside its NWell, and the NWell tie
     draw::rect nwell $nw_left $bot $nw_right $top

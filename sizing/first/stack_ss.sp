@@ -28,6 +28,10 @@ let stack_050_ua = i(vrbl5) * 1e6
 let stack_030_ua = i(vrbl3) * 1e6
 let width_ratio = stack_050_ua / stack_030_ua
 print stack_050_ua stack_030_ua width_ratio
-print v(node5) v(node3)
+
+* Read node level in mV
+let node_050_mv = v(node5) * 1000
+let node_030_mv = v(node3) * 1000
+print node_050_mv node_030_mv
 .endc
 .end

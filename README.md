@@ -50,7 +50,7 @@ The figures below come from `signoff run signoff/compute_array.toml` as `make te
 | Item | Result |
 |---|---|
 | DRC, LVS and extraction of `bitcell_sl` and `bitcell_plain` | pass |
-| `bitcell_sl.area_um2` | 8.73 um2, over the 8.0 um2 row, listed as pending |
+| `bitcell_sl.area_um2` | 8.55 um2, over the 8.0 um2 row, listed as pending |
 | `area_ratio` | 1.00 |
 | planted fault `poly_diff_spacing` | caught by `drc` |
 
