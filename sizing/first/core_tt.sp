@@ -10,31 +10,31 @@ vdd vdd 0 dc {vsupply}
 
 * On currents of PG and PU at full bias
 vpg vdd dpg dc 0
-xpg_on dpg vdd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpg_on dpg vdd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 vpu pu_d 0 dc 0
-xpu_on pu_d 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xpu_on pu_d 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * Write fight with Q high and QB still low
 * PG pulls Q to WBL at 0 V against PU1, PD1 is off.
-xpu1 q 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xpd1 q 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xpg1 q vdd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpu1 q 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpd1 q 0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xpg1 q vdd 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Inverter for the trip point
 vin in 0 dc 0.6
-xpu2 out in vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xpd2 out in 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpu2 out in vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpd2 out in 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * Hold butterfly in axes rotated by 45 degrees
 * Each curve is solved for u at a swept v, so both stay single valued.
 vv v 0 dc 0
 bx1 x1 0 v = (v(u1) - v(v)) / sqrt(2)
-xpu3 y1 x1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xpd3 y1 x1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpu3 y1 x1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpd3 y1 x1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 bu1 u1 0 v = sqrt(2) * v(y1) - v(v)
 by2 y2 0 v = (v(u2) + v(v)) / sqrt(2)
-xpu4 x2 y2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-xpd4 x2 y2 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xpu4 x2 y2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpd4 x2 y2 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 bu2 u2 0 v = sqrt(2) * v(x2) + v(v)
 
 .control

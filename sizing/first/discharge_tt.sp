@@ -10,25 +10,25 @@ vdd vdd 0 dc {vsupply}
 vsl sl 0 dc 0
 
 * Selected row, read stack on
-xmn6_0 rbl vdd node0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn5_0 node0 vdd sl 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmn6_0 rbl vdd node0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn5_0 node0 vdd sl 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Idle rows, RWL low and read node near VDD
-xmn6_1 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_2 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_3 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_4 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_5 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_6 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_7 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_8 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_9 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_10 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_11 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_12 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_13 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_14 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_15 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_1 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_2 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_3 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_4 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_5 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_6 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_7 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_8 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_9 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_10 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_11 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_12 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_13 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_14 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_15 rbl 0 vdd 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
 
 * Metal2 wire, 19 um at 0.2 fF/um
 cwire rbl 0 3.8f

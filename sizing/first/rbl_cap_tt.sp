@@ -10,41 +10,41 @@ vedge edge 0 dc 1.2 ac 1
 
 * Drawn drains, one contact shared by two mirrored rows
 * Each row owns half of the 0.50 x 0.38 um drain (ad 0.095 um2, pd 0.88 um with the gate edge).
-xmn6_0 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_1 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_2 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_3 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_4 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_5 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_6 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_7 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_8 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_9 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_10 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_11 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_12 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_13 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_14 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
-xmn6_15 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_0 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_1 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_2 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_3 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_4 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_5 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_6 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_7 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_8 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_9 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_10 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_11 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_12 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_13 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_14 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
+xmn6_15 rbl 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.095p pd=0.88u as=0.095p ps=0.88u
 
 * Same devices without bottom and STI junction
 * Keep only the gate edge, the overlap and the fringe to split the total.
-xedge_0 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_1 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_2 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_3 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_4 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_5 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_6 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_7 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_8 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_9 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_10 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_11 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_12 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_13 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_14 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
-xedge_15 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_0 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_1 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_2 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_3 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_4 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_5 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_6 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_7 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_8 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_9 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_10 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_11 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_12 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_13 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_14 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
+xedge_15 edge 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1e-18 pd=0.5u as=1e-18 ps=0.5u
 
 .control
 set num_threads=1

@@ -11,13 +11,13 @@ vsl sl 0 dc 0
 
 * Drawn read stack, 0.50 um
 vrbl5 vdd rbl5 dc 0
-xmn6a rbl5 vdd node5 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xmn5a node5 vdd sl 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xmn6a rbl5 vdd node5 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmn5a node5 vdd sl 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Minimum read stack, 0.30 um
 vrbl3 vdd rbl3 dc 0
-xmn6b rbl3 vdd node3 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-xmn5b node3 vdd sl 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xmn6b rbl3 vdd node3 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmn5b node3 vdd sl 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 .control
 set num_threads=1
