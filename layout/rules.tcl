@@ -1,8 +1,8 @@
 # SG13G2 layout rules used by the cells
 
-# Values in nanometres, from the SG13G2 Layout Rules, Section 5
+# Values in nanometres, from the SG13G2 Layout Rules, Chapter 5
 namespace eval rules {
-    # Activ (Section 5.1)
+    # Activ (Section 5.5)
     variable act_space 210
     variable act_ext 230
     # GatPoly (Section 5.8)
@@ -13,7 +13,7 @@ namespace eval rules {
     # pSD (Section 5.10)
     variable psd_to_nfet 300
     variable psd_ptap_enc 30
-    # NWell (Section 5.3)
+    # NWell (Section 5.1)
     variable nw_enc_pact 310
     variable nw_to_nact 310
     variable nw_enc_ntap 240
@@ -27,7 +27,7 @@ namespace eval rules {
     # Metal1 (Section 5.16)
     variable m1_space 180
     variable m1_cont_endcap 50
-    # Via1 to Via3 with Metal2 to Metal4 (Sections 5.17 to 5.20)
+    # Metal2 to Metal4 with Via1 to Via3 (Sections 5.17, 5.19 and 5.20)
     variable via_drawn 200
     variable via_endcap 45
     variable mx_space 210
