@@ -45,8 +45,8 @@ sizing-first: | tools
 	    echo "make: running $$deck"; \
 	    PDK=ihp-sg13g2 ngspice -b $$deck.sp > $$deck.log 2>&1 || { cat $$deck.log; exit 1; }; \
 	    grep -iE "error|warning" $$deck.log && { echo "make: $$deck printed an error or warning" >&2; exit 1; }; \
-	    grep -E "^[a-z0-9_]+ += " $$deck.log; \
-	done; true
+	    grep -E "^[a-z0-9_]+ += " $$deck.log || { echo "make: $$deck printed no figure" >&2; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

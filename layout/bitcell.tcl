@@ -30,7 +30,7 @@ proc bitcell::geometry {params} {
     set strip_top [expr {$strip_bot + $w_pu}]
     set strip_mid [expr {($strip_bot + $strip_top) / 2}]
 
-    # Substrate tie on the lower left corner, then column A (PG1 and PD1)
+    # Substrate tie on the left edge, then column A (PG1 and PD1)
     set ptap_half $cont_ext
     set ptap_right $ptap_half
     set ptap_top 650

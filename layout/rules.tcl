@@ -4,9 +4,7 @@
 namespace eval rules {
     # Activ (Section 5.5)
     variable act_space 210
-    variable act_ext 230
     # GatPoly (Section 5.8)
-    variable gate_len 130
     variable poly_space 180
     variable poly_endcap 180
     variable poly_to_act 70
@@ -16,19 +14,13 @@ namespace eval rules {
     # NWell (Section 5.1)
     variable nw_enc_pact 310
     variable nw_to_nact 310
-    variable nw_enc_ntap 240
     # Cont (Section 5.14)
     variable cont 160
-    variable cont_space 180
     variable act_enc_cont 70
-    variable poly_enc_cont 70
-    variable pcont_to_act 140
     variable cont_to_gate 110
     # Metal1 (Section 5.16)
-    variable m1_space 180
     variable m1_cont_endcap 50
     # Metal2 to Metal4 with Via1 to Via3 (Sections 5.17, 5.19 and 5.20)
     variable via_drawn 200
     variable via_endcap 45
-    variable mx_space 210
 }
