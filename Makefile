@@ -1,15 +1,22 @@
 # Split-SL compute array
 
-CELLS := bitcell_sl bitcell_plain
+ROW_CELLS := bitcell_sl bitcell_plain edge_dummy
+CELLS := $(ROW_CELLS) bitcell_sl_4x3 bitcell_plain_4x3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(ROW_CELLS:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds tools test unit signoff sizing-first clean
+.PHONY: all gds lef-views tools test unit signoff sizing-first area-read800 clean
 
 all: gds
 
-gds: $(GDS)
+gds: $(GDS) $(LEF)
+
+# Copy the row cells' LEF views into lef/, where signoff holds them to the build
+lef-views: $(LEF)
+	@mkdir -p lef
+	cp $(LEF) lef/
 
 # Stop early, naming the tool or kit file that is missing
 tools:
@@ -18,6 +25,14 @@ tools:
 	done
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(MAGICRC)" || { echo "make: the kit's Magic startup file $(MAGICRC) is missing" >&2; exit 1; }
+
+# Magic writes a row cell's LEF beside its GDS
+build/gds/%.lef: build/gds/%.gds
+	@test -f $@ || { echo "make: Magic wrote no $@" >&2; exit 1; }
+
+build/gds/sites.lef: layout/sites.tcl layout/bitcell.tcl layout/rules.tcl | tools
+	@mkdir -p build/gds
+	tclsh layout/sites.tcl $@
 
 build/gds/%.gds: $(LAYOUT_SOURCES) | tools
 	@mkdir -p build/gds build/log
@@ -47,6 +62,18 @@ sizing-first: | tools
 	    grep -iE "error|warning" $$deck.log && { echo "make: $$deck printed an error or warning" >&2; exit 1; }; \
 	    grep -E "^[a-z0-9_]+ += " $$deck.log || { echo "make: $$deck printed no figure" >&2; exit 1; }; \
 	done
+
+# Measure the drawn box with 0.8 um read devices, by DRC and the area rows of signoff
+READ800 := w_mn5 800 w_mn6 800
+area-read800: | tools
+	@rm -rf build/gds_read800 && mkdir -p build/gds_read800/log
+	@for cell in $(CELLS); do \
+	    echo "make: drawing $$cell with 0.8 um read devices"; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $$cell build/gds_read800 '$(READ800)' \
+	        > build/gds_read800/log/$$cell.log 2>&1 </dev/null || { cat build/gds_read800/log/$$cell.log >&2; exit 1; }; \
+	    grep "^build.tcl:" build/gds_read800/log/$$cell.log; \
+	done
+	signoff run signoff/compute_array.toml -D gds=build/gds_read800 --only drc,spec -v
 
 clean:
 	rm -rf build

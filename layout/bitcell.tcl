@@ -9,12 +9,17 @@ proc bitcell::defaults {} {
     return {w_core 300 w_pu 300 w_mn5 500 w_mn6 500 l 130}
 }
 
-# Geometry of the cell from its sizes, shared with the replica procedures
+# Geometry of the cell from its sizes, shared with the edge dummy, the tap piece and the replicas
+# Coordinates are in the column frame, with x across the column and y along the
+# bitlines. The cell spans x from 0 (the VSS rail, shared with the mirrored column)
+# to width (the RWL contact, shared with the other neighbour), and y from 0 (the
+# SL edge) to height (the bitline edge).
 proc bitcell::geometry {params} {
     set p [dict merge [bitcell::defaults] $params]
     dict with p {}
     set half_cont [expr {$rules::cont / 2}]
     set cont_ext [expr {$half_cont + $rules::act_enc_cont}]
+    set rail_half [expr {$rules::m2_width / 2}]
 
     # Rows of gates and the pitch
     # Gate row 1 carries PD1, PD2 and MN5, gate row 2 carries PG1, PG2 and MN6
@@ -30,22 +35,16 @@ proc bitcell::geometry {params} {
     set strip_top [expr {$strip_bot + $w_pu}]
     set strip_mid [expr {($strip_bot + $strip_top) / 2}]
 
-    # Substrate tie on the left edge, then column A (PG1 and PD1)
-    set ptap_half $cont_ext
-    set ptap_right $ptap_half
-    set ptap_top 650
-    set a_left [expr {$ptap_right + $rules::psd_ptap_enc + $rules::psd_to_nfet}]
+    # Column A (PG1 and PD1) beside the VSS rail
+    # The WBL line sits 50 nm left of the column's middle, one Metal2 space from the rail
+    set x_wbl [expr {2 * $rail_half + $rules::m2_space}]
+    set a_mid [expr {$x_wbl + 50}]
+    set a_left [expr {$a_mid - $w_core / 2}]
     set a_right [expr {$a_left + $w_core}]
 
-    # NWell with its tie above the strip
+    # NWell and the strip contacts from left to right (Q, PU1, VDD, PU2, QB)
     set nw_left [expr {$a_right + $rules::nw_to_nact}]
-    set ntap_left [expr {$nw_left + 300}]
-    set ntap_right [expr {$ntap_left + 2 * $cont_ext}]
-    set ntap_top [expr {$height - 90}]
-    set ntap_bot [expr {$ntap_top - 410}]
-
-    # Strip contacts and gates from left to right (Q, PU1, VDD, PU2, QB)
-    set s_left [expr {$ntap_right + $rules::act_space}]
+    set s_left [expr {$nw_left + $rules::nw_enc_pact}]
     set x_q [expr {$s_left + $cont_ext}]
     set p1_left [expr {$x_q + $half_cont + $rules::cont_to_gate}]
     set p1_right [expr {$p1_left + $l}]
@@ -59,37 +58,62 @@ proc bitcell::geometry {params} {
     # Column C (PD2 and PG2) and the read column D (MN5 and MN6)
     set c_left [expr {$nw_right + $rules::nw_to_nact}]
     set c_right [expr {$c_left + $w_core}]
+    set c_mid [expr {($c_left + $c_right) / 2}]
+    set x_vss [expr {$c_right + 270}]
     set w_read [expr {max($w_mn5, $w_mn6)}]
     set d_left [expr {$c_right + 3 * $rules::poly_endcap}]
     set d_right [expr {$d_left + $w_read}]
+    set d_mid [expr {($d_left + $d_right) / 2}]
 
     # Right edge, shared with the mirrored column through the RWL contact
-    set x_right [expr {$d_right + $rules::poly_endcap + $rules::poly_space / 2}]
+    set width [expr {$d_right + $rules::poly_endcap + $rules::poly_space / 2}]
+    set x_right $width
 
     return [dict create {*}[concat {*}[lmap name {
-        w_core w_pu w_mn5 w_mn6 l height g1_bot g1_top g2_bot g2_top g2_mid
-        strip_bot strip_top strip_mid ptap_half ptap_right ptap_top a_left a_right nw_left
-        ntap_left ntap_right ntap_bot ntap_top s_left x_q p1_left p1_right
-        x_vdd p2_left p2_right x_qb s_right nw_right c_left c_right
-        d_left d_right x_right cont_ext
+        w_core w_pu w_mn5 w_mn6 l height width g1_bot g1_top g2_bot g2_top g2_mid
+        strip_bot strip_top strip_mid x_wbl a_mid a_left a_right nw_left
+        s_left x_q p1_left p1_right x_vdd p2_left p2_right x_qb s_right nw_right
+        c_left c_right c_mid x_vss d_left d_right d_mid x_right cont_ext rail_half
     } {list $name [set $name]}]]]
 }
 
-# Draw one bitcell into the current edit cell
-# Variant sl puts the source of MN5 on the SL strap, variant plain on VSS
-proc bitcell::draw {variant {params {}}} {
-    if {$variant ni {sl plain}} {
+# Labels of each variant, from the net to the text that names it
+# An empty text leaves the net unlabelled, as in blocks that label their own ports
+proc bitcell::labels {variant} {
+    switch -- $variant {
+        sl {
+            return {WBL WBL WBLB WBLB WWL WWL RBL RBL RWL RWL SL SL VDD VDD VSS VSS
+                Q Q QB QB RN RN}
+        }
+        plain {
+            return {WBL WBL WBLB WBLB WWL WWL RBL RBL RWL RWL VDD VDD VSS VSS
+                Q Q QB QB RN RN}
+        }
+        dummy {
+            return {WBL WBL WBLB WBLB RBL RBL VDD VDD VSS VSS}
+        }
+    }
+    error "bitcell::labels: unknown variant $variant"
+}
+
+# Draw one bitcell in the column frame of the current edit cell
+# Variant sl puts the source of MN5 on the SL strap, variant plain on VSS.
+# Variant dummy is the edge dummy's device set, with MN5 on VSS and both word
+# lines held at VSS, so that its access and read devices are off.
+proc bitcell::draw {variant {params {}} {names {}}} {
+    if {$variant ni {sl plain dummy}} {
         error "bitcell::draw: unknown variant $variant"
+    }
+    set labels [bitcell::labels $variant]
+    dict for {net text} $labels {
+        if {[dict exists $names $net]} {
+            dict set labels $net [dict get $names $net]
+        }
     }
     set g [bitcell::geometry $params]
     dict with g {}
     set top [expr {$height + $cont_ext}]
     set bot [expr {-$cont_ext}]
-    set a_mid [expr {($a_left + $a_right) / 2}]
-    set c_mid [expr {($c_left + $c_right) / 2}]
-    set d_mid [expr {($d_left + $d_right) / 2}]
-    set x_ntap [expr {($ntap_left + $ntap_right) / 2}]
-    set x_vss [expr {$c_right + 270}]
     set p1_mid [expr {($p1_left + $p1_right) / 2}]
 
     # Diffusion columns A, C and D, shared with the mirrored rows at both edges
@@ -98,18 +122,10 @@ proc bitcell::draw {variant {params {}}} {
     bitcell::read_column $d_left $d_right $w_mn5 $w_mn6 $bot $top \
         $g1_bot $g1_top $g2_bot $g2_top
 
-    # Substrate tie on the left edge, tall enough for the pSD area (pSD.k)
-    # A tie butted to the source of PD1 fails pSD.c1 and pSD.k in a lone cell,
-    # and the tie stays off the lower edge so that its pSD adds nothing to the box
-    draw::rect psd [expr {-$ptap_half}] 0 $ptap_right $ptap_top
-    set ptap_cont 250
-    draw::contact psc 0 $ptap_cont v
-    draw::rect metal1 -80 0 80 $ptap_cont
-
-    # Pull-up strip inside its NWell, and the NWell tie
+    # Pull-up strip inside its NWell, which runs along the bitlines to the ties
+    # at the column's ends and in the tap rows
     draw::rect nwell $nw_left $bot $nw_right $top
     draw::rect pdiff $s_left $strip_bot $s_right $strip_top
-    draw::rect nsd $ntap_left $ntap_bot $ntap_right $ntap_top
 
     # Gate row 1: QB on PD1 and PU1, Q on PU2, PD2 and MN5
     set poly_left [expr {$a_left - $rules::poly_endcap}]
@@ -153,8 +169,6 @@ proc bitcell::draw {variant {params {}}} {
     foreach x [list $x_q $x_vdd $x_qb] {
         draw::contact pdc $x $strip_mid
     }
-    set ntap_cont [expr {$ntap_top - 160}]
-    draw::contact nsc $x_ntap $ntap_cont
 
     # Node Q: column A, the strip and the poly contact of Q
     set half [expr {$rules::cont / 2}]
@@ -175,18 +189,18 @@ proc bitcell::draw {variant {params {}}} {
     draw::rect metal1 [expr {$p1_mid - $half}] [expr {$qb_cont - $half}] \
         [expr {$x_qb + $half}] [expr {$qb_cont + $half}]
 
-    # VSS: substrate tie and both pull-down sources to the VSS rail on Metal3
-    draw::rect metal1 [expr {-$ext}] [expr {-$half}] [expr {$a_mid + $ext}] $half
+    # VSS: the rail on the column edge, both pull-down sources and the Metal3 strap
+    draw::rect metal1 0 [expr {-$half}] [expr {$a_mid + $ext}] $half
     draw::via via1 0 0 v
-    draw::rect metal2 -100 -145 100 575
+    draw::rect metal2 [expr {-$rail_half}] 0 $rail_half $height
     draw::via via2 0 0 {v h}
     draw::rect metal1 [expr {$c_mid - $ext}] [expr {-$half}] $x_vss $half
     draw::via via1 $x_vss 0 v
     draw::rect metal2 [expr {$x_vss - 100}] -145 [expr {$x_vss + 100}] 575
     draw::via via2 $x_vss 0 {v h}
-    draw::rect metal3 -150 -100 [expr {$x_vss + 145}] 100
+    draw::rect metal3 -145 -100 [expr {$x_vss + 145}] 100
 
-    # Source of MN5: the SL strap on Metal4, or VSS in the plain twin
+    # Source of MN5: the SL strap on Metal4, or VSS in the plain twin and the dummy
     if {$variant eq "sl"} {
         draw::rect metal1 [expr {$d_mid - $ext}] [expr {-$half}] $x_right $half
         draw::via via1 $x_right 0
@@ -194,13 +208,12 @@ proc bitcell::draw {variant {params {}}} {
         draw::via via2 $x_right 0
         draw::rect metal3 [expr {$x_right - 580}] -100 [expr {$x_right + 145}] 100
         draw::via via3 $x_right 0
-        draw::rect metal4 -150 -100 [expr {$x_right + 150}] 500
+        draw::rect metal4 -145 -100 [expr {$x_right + 145}] 500
     } else {
         draw::rect metal1 $x_vss [expr {-$half}] [expr {$d_mid + $ext}] $half
     }
 
-    # Bitlines on Metal2 with their vias at the top edge
-    set x_wbl [expr {$a_mid - 50}]
+    # Bitlines on Metal2 with their vias at the bitline edge
     # The pad of WBLB leans right, away from the word line contact of PG2
     foreach x [list $x_wbl $c_mid $d_mid] shift {0 45 0} {
         draw::rect metal1 [expr {$x - 150 + $shift}] [expr {$height - 150}] \
@@ -209,16 +222,13 @@ proc bitcell::draw {variant {params {}}} {
         draw::rect metal2 [expr {$x - 100}] 0 [expr {$x + 100}] $height
     }
 
-    # VDD: strip source and NWell tie on one Metal2 line
-    draw::via via1 $x_ntap $ntap_cont v
-    draw::rect metal1 [expr {$x_ntap - 145}] $ntap_cont [expr {$x_ntap + 145}] $height
-    draw::rect metal2 [expr {$x_ntap - 100}] 0 [expr {$x_ntap + 100}] $height
+    # VDD: the rail over the strip's middle contact
     draw::via via1 $x_vdd $strip_mid
     draw::rect metal1 [expr {$x_vdd - 200}] [expr {$corridor_bot + 340}] \
         [expr {$x_vdd + 200}] [expr {$qb_cont - 80 - 180}]
+    draw::rect metal2 [expr {$x_vdd - $rail_half}] 0 [expr {$x_vdd + $rail_half}] $height
     draw::rect metal1 [expr {$d_mid - 150}] [expr {$c_low - 150}] \
         [expr {$d_mid + 150}] [expr {$c_low + 150}]
-    draw::rect metal2 $x_ntap [expr {$strip_mid - 100}] $x_vdd [expr {$strip_mid + 100}]
 
     # Word lines on Metal3, reached through Metal2 stubs
     set y_wwl 410
@@ -239,24 +249,46 @@ proc bitcell::draw {variant {params {}}} {
         [expr {$x_right + 150}] [expr {$g2_mid + 155}]
     draw::rect metal2 [expr {$x_right - 150}] 545 [expr {$x_right + 150}] [expr {$g2_mid + 145}]
     draw::via via2 $x_right $y_rwl
-    draw::rect metal3 -150 [expr {$y_wwl - 100}] [expr {$x_right + 150}] [expr {$y_wwl + 100}]
-    draw::rect metal3 -150 [expr {$y_rwl - 100}] [expr {$x_right + 150}] [expr {$y_rwl + 100}]
+    draw::rect metal3 -145 [expr {$y_wwl - 100}] [expr {$x_right + 145}] [expr {$y_wwl + 100}]
+    draw::rect metal3 -145 [expr {$y_rwl - 100}] [expr {$x_right + 145}] [expr {$y_rwl + 100}]
+
+    # Hold both word lines of the dummy at VSS through one Metal3 bar
+    if {$variant eq "dummy"} {
+        draw::rect metal3 [expr {$x_vss - 145}] -100 [expr {$x_vss + 145}] [expr {$y_rwl + 100}]
+    }
 
     # Ports on metal, and the probed inner nets
     set y_label [expr {$height / 2}]
-    draw::label WBL metal2 $x_wbl $y_label 1
-    draw::label WBLB metal2 $c_mid $y_label 1
-    draw::label WWL metal3 2000 $y_wwl 1
-    draw::label RBL metal2 $d_mid $y_label 1
-    draw::label RWL metal3 2000 $y_rwl 1
-    if {$variant eq "sl"} {
-        draw::label SL metal4 1000 300 1
+    set spots [list \
+        WBL [list metal2 $x_wbl $y_label 1] \
+        WBLB [list metal2 $c_mid $y_label 1] \
+        WWL [list metal3 2000 $y_wwl 1] \
+        RBL [list metal2 $d_mid $y_label 1] \
+        RWL [list metal3 2000 $y_rwl 1] \
+        SL [list metal4 1000 300 1] \
+        VDD [list metal2 $x_vdd $y_label 1] \
+        VSS [list metal2 0 $y_label 1] \
+        Q [list metal1 $x_q [expr {$corridor_bot + 80}] 0] \
+        QB [list metal1 $x_qb $qb_cont 0] \
+        RN [list metal1 $d_mid $c_low 0]]
+    dict for {net text} $labels {
+        if {$text ne ""} {
+            draw::label $text {*}[dict get $spots $net]
+        }
     }
-    draw::label VDD metal2 $x_ntap 300 1
-    draw::label VSS metal3 1000 0 1
-    draw::label Q metal1 $x_q [expr {$corridor_bot + 80}]
-    draw::label QB metal1 $x_qb [expr {$qb_cont}]
-    draw::label RN metal1 $d_mid $c_low
+}
+
+# Site of the row cells, named for the LEF
+proc bitcell::site {} {
+    return sram8t
+}
+
+# Give the cell in the edit cell its row-frame outline, a number of sites long
+# The outline is the tiling pitch, so the shared shapes that overhang it
+# coincide with the neighbour's when cells abut
+proc bitcell::outline {params sites} {
+    set g [bitcell::geometry $params]
+    draw::row_cell [bitcell::site] [expr {$sites * [dict get $g height]}] [dict get $g width]
 }
 
 # Read column with MN5 on gate row 1 and MN6 on gate row 2

@@ -2,7 +2,7 @@
 
 # Run as: magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl CELL OUTDIR [PARAMS]
 set here [file dirname [file normalize [info script]]]
-foreach file {rules.tcl magic.tcl bitcell.tcl} {
+foreach file {rules.tcl magic.tcl bitcell.tcl array.tcl} {
     source [file join $here $file]
 }
 foreach file [glob [file join $here cells *.tcl]] {
@@ -43,7 +43,11 @@ foreach {why boxes} [drc listall why] {
     puts "build.tcl:   $why ([llength $boxes]) [lrange $boxes 0 5]"
 }
 
-# Write the layout
+# Write the layout, and the LEF of a row cell with its outline fixed to the pitch
 gds write [file join $outdir $cell.gds]
 puts "build.tcl: wrote [file join $outdir $cell.gds] bbox $bbox"
+if {![catch {property FIXED_BBOX} outline] && $outline ne ""} {
+    lef write [file join $outdir $cell.lef]
+    puts "build.tcl: wrote [file join $outdir $cell.lef] outline $outline"
+}
 exit 0

@@ -16,14 +16,71 @@ proc draw::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Set the box quietly in internal units of 5 nm
+# Placement frames
+# A frame is {a b c d e f}, taking (x, y) to (a x + b y + e, c x + d y + f).
+# Procedures draw in their own frame, and a caller pushes the frame that
+# turns, mirrors or moves the drawing into the edit cell.
+namespace eval draw {
+    variable frames {{1 0 0 1 0 0}}
+}
+
+# Frame that swaps x and y, which turns a column-frame drawing into the row frame
+proc draw::transpose {} {
+    return {0 1 1 0 0 0}
+}
+
+# Frame that flips a band from y = 0 to y = span upside down within itself
+proc draw::flip_y {span} {
+    return [list 1 0 0 -1 0 $span]
+}
+
+# Frame that flips a band from x = 0 to x = span left to right within itself
+proc draw::flip_x {span} {
+    return [list -1 0 0 1 $span 0]
+}
+
+# Frame that moves by dx and dy
+proc draw::move {dx dy} {
+    return [list 1 0 0 1 $dx $dy]
+}
+
+# Apply a frame to a point
+proc draw::apply {frame x y} {
+    lassign $frame a b c d e f
+    return [list [expr {$a * $x + $b * $y + $e}] [expr {$c * $x + $d * $y + $f}]]
+}
+
+# Run a script with a frame applied inside the current one
+proc draw::within {frame script} {
+    variable frames
+    lassign [lindex $frames end] a b c d e f
+    lassign $frame a2 b2 c2 d2 e2 f2
+    set composed [list \
+        [expr {$a * $a2 + $b * $c2}] [expr {$a * $b2 + $b * $d2}] \
+        [expr {$c * $a2 + $d * $c2}] [expr {$c * $b2 + $d * $d2}] \
+        [expr {$a * $e2 + $b * $f2 + $e}] [expr {$c * $e2 + $d * $f2 + $f}]]
+    lappend frames $composed
+    set code [catch {uplevel 1 $script} result options]
+    set frames [lrange $frames 0 end-1]
+    return -options $options $result
+}
+
+# Set the box quietly in internal units of 5 nm, through the current frame
 proc draw::setbox {x0 y0 x1 y1} {
+    variable frames
     foreach v [list $x0 $y0 $x1 $y1] {
         if {$v % 5} {
             error "draw::setbox: $v nm is off the 5 nm grid"
         }
     }
-    magic::box values [expr {$x0 / 5}]i [expr {$y0 / 5}]i [expr {$x1 / 5}]i [expr {$y1 / 5}]i
+    set frame [lindex $frames end]
+    lassign [draw::apply $frame $x0 $y0] ax0 ay0
+    lassign [draw::apply $frame $x1 $y1] ax1 ay1
+    set left [expr {min($ax0, $ax1) / 5}]
+    set bottom [expr {min($ay0, $ay1) / 5}]
+    set right [expr {max($ax0, $ax1) / 5}]
+    set top [expr {max($ay0, $ay1) / 5}]
+    magic::box values ${left}i ${bottom}i ${right}i ${top}i
 }
 
 # Paint a rectangle centred on a point
@@ -78,4 +135,20 @@ proc draw::label {name layer x y {port 0}} {
         port make
         port use [expr {$name in {VDD} ? "power" : ($name in {VSS} ? "ground" : "signal")}]
     }
+}
+
+# Mark the edit cell as a row cell on a site, with its outline fixed to the pitch
+# Magic's LEF writer then takes the outline from FIXED_BBOX and not from the
+# drawn box, which the shared shapes on the edges overhang
+proc draw::row_cell {site width height} {
+    foreach v [list $width $height] {
+        if {$v % 5} {
+            error "draw::row_cell: $v nm is off the 5 nm grid"
+        }
+    }
+    # Magic reads a bare number here in its display units, so give microns
+    property FIXED_BBOX "0 0 [draw::um $width]um [draw::um $height]um"
+    property LEFclass "CORE"
+    property LEFsite $site
+    property LEFsymmetry "X Y"
 }

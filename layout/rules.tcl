@@ -11,9 +11,12 @@ namespace eval rules {
     # pSD (Section 5.10)
     variable psd_to_nfet 300
     variable psd_ptap_enc 30
+    variable psd_to_nact 180
     # NWell (Section 5.1)
     variable nw_enc_pact 310
     variable nw_to_nact 310
+    variable nw_enc_ntap 240
+    variable nw_to_ptap 240
     # Cont (Section 5.14)
     variable cont 160
     variable act_enc_cont 70
@@ -23,4 +26,7 @@ namespace eval rules {
     # Metal2 to Metal4 with Via1 to Via3 (Sections 5.17, 5.19 and 5.20)
     variable via_drawn 200
     variable via_endcap 45
+    variable m2_width 200
+    variable m2_space 210
+    variable m3_space 210
 }

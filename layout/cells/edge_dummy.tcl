@@ -1,0 +1,29 @@
+# Edge dummy at both ends of every column
+
+namespace eval edge_dummy {}
+
+# Draw the dummy in the column frame, two bitcell pitches long
+# The bitcell's devices, with their access and read gates off, face the
+# array with their bitline edge at y = 0, and the column's ties lie behind them.
+proc edge_dummy::draw {{params {}} {names {}}} {
+    set g [bitcell::geometry $params]
+    set height [dict get $g height]
+    set width [dict get $g width]
+    draw::within [draw::flip_y $height] {
+        bitcell::draw dummy $params $names
+    }
+    draw::within [draw::move 0 $height] {
+        tap_row::piece $params 0
+    }
+
+    # Carry the device set's VSS strap across the column to join the columns
+    draw::rect metal3 -145 [expr {$height - 100}] [expr {$width + 145}] [expr {$height + 100}]
+}
+
+# The edge dummy as a row cell, two sites long, and the tap cell of the bitcell rows
+proc edge_dummy {{params {}}} {
+    draw::within [draw::transpose] {
+        edge_dummy::draw $params
+    }
+    bitcell::outline $params 2
+}

@@ -1,0 +1,8 @@
+# Written by layout/sites.tcl from bitcell::geometry
+VERSION 5.7 ;
+SITE sram8t
+  CLASS CORE ;
+  SYMMETRY X Y ;
+  SIZE 1.180 BY 4.780 ;
+END sram8t
+END LIBRARY
