@@ -45,6 +45,7 @@ build/gds/%.gds: $(LAYOUT_SOURCES) | tools
 test: unit signoff
 
 unit: gds
+	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the box test needs KLayout's Python" >&2; exit 1; }
 	tclsh tests/run.tcl
 
 signoff: gds

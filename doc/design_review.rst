@@ -6,22 +6,24 @@ Each row pair sources its read stacks onto its own SL, held at VDD while the pai
 is idle, and a replica column ends each read by turning the RWLs off. The design
 is described in *Split-SL 8T compute array on IHP SG13G2*.
 
-This page tracks each finding of the *Design review of the compute array
-architecture* (finding n is its Section n) against the part that will cover it.
-Every figure quoted here comes from the design review's schematic runs on
-cornerMOSlv, never from this project's benches.
+This page tracks each finding of the design review of the architecture and of
+its later reviews, the review of the tile and controller plan (findings 10 to
+14) and the review of the tapless bitcell (findings 15 to 19), against the part
+that covers it. Finding n is Section n of that review. Every figure in a failing
+case comes from the reviews' schematic runs on cornerMOSlv. Every figure in a
+status comes from the project's own run that the status names.
 
 Findings
 --------
 
-Only finding 8 is partly covered in this first landing, by the kit's KLayout DRC
-of ``bitcell_sl`` and ``bitcell_plain`` alone and by the ``cell_area`` row that
-``signoff run signoff/compute_array.toml`` measures in CI. Both cells pass the
-deck alone, and ``bitcell_sl`` measures 8.55 um2 against the 8.0 um2 row in that
-run, so the row stays pending. The ties are separate and not butted, because a
-tie butted to a source contact on the shared edge failed pSD.c1 and the minimum
-pSD area in a lone cell. Every other finding is open, and its status names the
-part that will cover it.
+Findings 8, 13 and 15 to 19 are covered by the tapless bitcells, the edge dummy,
+the tap piece and the 4x3 blocks. Their figures come from ``signoff run
+signoff/compute_array.toml`` as ``make test`` ran it on commit 5aa5eb4, where
+``bitcell_sl`` measured 7.511 um2 against the 8.0 um2 row, and from the unit
+tests that ``make test`` runs first. Finding 16 is covered in the kit's deck for
+every edge except two data rows that meet on their bitline edge, which first
+occurs in the tiles. Every other finding is open, and its status names the part
+that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -91,9 +93,10 @@ part that will cover it.
      - Half contacts and half ties inside the pitch fail DRC in a lone cell.
      - high
      - Shared shapes are whole, and area rows are budgeted on the bounding box.
-     - ``cell_area`` row, DRC of ``bitcell_sl`` alone
-     - partly covered (lone DRC of both bitcells passes, ``cell_area`` is
-       8.55 um2 in CI and pending)
+     - ``cell_area`` row, DRC of each bitcell between edge dummies
+     - covered (``drc`` of both bitcells between edge dummies passes, and
+       ``cell_area`` is 7.511 um2 within 8.0 um2 in the ``signoff run`` of
+       ``make test``)
    * - 9
      - CI budget does not hold for 16x16 runs
      - Whole-tile transients and fault re-runs overrun CI even at the schematic rate.
@@ -101,6 +104,94 @@ part that will cover it.
      - ``pattern`` runs as four segments, and fault entries name their item.
      - Extracted rate on the first tile, CI time recorded in the README
      - open (first tile, CI time record)
+   * - 10
+     - The replica loop cannot freeze case 01 at the drawn read current
+     - Case 01 falls to 0.6 V in 61 ps at tt, faster than the 110 ps loop that
+       turns the RWLs off.
+     - high
+     - Each RBL carries a load capacitor and the replica RBL its share.
+     - Sizing study table of loop delay and overshoot, ``compute`` and
+       ``compute_mc`` margin
+     - open (sizing study, ``compute``, ``compute_mc``)
+   * - 11
+     - A never-correct output voids the compute run
+     - An output that is never correct left ``delay_ns`` without a value, so the
+       run was voided and its faults caught nothing.
+     - high
+     - The transient runs to a fixed end, and the reducer takes a never-correct token.
+     - Reducer tests, ``mn5_min_width`` and ``rbl_open`` fault entries
+     - open (reducers, fault entries)
+   * - 12
+     - The replica sees a different SL drop from the data columns
+     - A 9 ohm strap lifts the far end of the SL by about 25 mV at ff_cold.
+     - high
+     - Strap and driver placement hold the SL difference within 10 mV.
+     - SL study, both-end SL probes in ``compute``
+     - open (SL study, ``compute``)
+   * - 13
+     - Area levers work against the margin
+     - Narrower read devices would buy area at the price of sigma(Vt).
+     - medium
+     - Read widths are no area lever, and the area row is held in CI once met.
+     - Cell-area record, area row held in CI
+     - covered (``doc/cell_area.md`` records 7.511 um2 with 0.5 um and 7.955 um2
+       with 0.8 um read devices, from ``make test`` and ``make area-read800`` on
+       commit 5aa5eb4, and ``cell_area`` has left the pending list, so a later
+       miss fails CI)
+   * - 14
+     - The CI budget leaves out runs added since the first review
+     - The runs added since the first budget bring it to about 100 CPU minutes.
+     - medium
+     - The first tile measures the extracted rate, and the budget is redone.
+     - Extracted rate on the first tile, budget redone before the benches
+     - open (first tile)
+   * - 15
+     - The tap piece fits the check but not the tile
+     - A piece with ties only cuts the bitlines and rails, and an unmirrored piece
+       puts its NWell under the neighbour's n+ contacts.
+     - high
+     - The piece carries the bitlines and rails through on Metal2 and is mirrored
+       with its column.
+     - 4x3 blocks through ``tap_row``
+     - covered (``lvs`` of ``bitcell_sl_4x3`` and ``bitcell_plain_4x3`` passes,
+       and their upper rows reach the bitline ports only through the piece,
+       unit test ``frame-mirrored-column``)
+   * - 16
+     - A 2x2 block proves only two of the four cell edges
+     - The bitline edge and one column edge would first meet in the 16x16 tile.
+     - high
+     - Four rows by three columns, with edge dummies at both ends.
+     - ``drc``, ``lvs`` and ``pex`` of both 4x3 blocks
+     - covered except two data rows on one bitline edge, which the blocks do not
+       hold (``drc``, ``lvs`` and ``pex`` of both blocks pass, and unit test
+       ``block-bitline-edge`` finds that edge clean in Magic's own rules only)
+   * - 17
+     - A LEF sized from Magic's box drops the taps
+     - Without ``FIXED_BBOX`` the LEF includes the overhang, and the taps are
+       silently left out.
+     - high
+     - ``FIXED_BBOX`` at the pitch, tests of the LEF size and the dummy's height.
+     - LEF size tests, ``placed.gds`` read before any failure of the scheme
+     - covered (unit tests ``lef-pitch-500``, ``lef-pitch-800`` and
+       ``lef-dummy-height``, the ``lef`` check, and the ``placed.gds`` of the drc
+       folder read, which shows a dummy on each side of every row cell)
+   * - 18
+     - The area ratio reads 1.00 whatever is drawn
+     - A row cell's area figure is its LEF outline, which both twins share.
+     - high
+     - A printed row measures the plain box, and the ratio divides the two boxes.
+     - ``plain_cell_area`` row, test of equal boxes
+     - covered (``plain_cell_area`` is 7.511 um2 and ``area_ratio`` 1.00 in the
+       ``signoff run`` of ``make test``, unit test ``box-common``)
+   * - 19
+     - Three attempts can be reached with no new compaction
+     - Two steps of the first drawing and one failed try would make three.
+     - medium
+     - Only attempts under the cell-area work count, the butted tie among them.
+     - Cell-area record
+     - covered (``doc/cell_area.md`` counts only its two attempts, the butted tie
+       of the tied cell and the tapless cell, and gives the first drawing's steps
+       as history)
 
 Cases from a second review of the architecture
 ----------------------------------------------

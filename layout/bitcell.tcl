@@ -99,7 +99,7 @@ proc bitcell::labels {variant} {
 # Draw one bitcell in the column frame of the current edit cell
 # Variant sl puts the source of MN5 on the SL strap, variant plain on VSS.
 # Variant dummy is the edge dummy's device set, with MN5 on VSS and both word
-# lines held at VSS, so that its access and read devices are off.
+# lines held at VSS, so that its access devices and MN6 are off.
 proc bitcell::draw {variant {params {}} {names {}}} {
     if {$variant ni {sl plain dummy}} {
         error "bitcell::draw: unknown variant $variant"

@@ -132,6 +132,36 @@ test box-missing "a missing GDS file fails the box comparison" -body {
     boxes [file join $outdir nokit.gds] [file join $outdir twin_sl.gds]
 } -returnCodes error -match glob -result "*nokit.gds*"
 
+test block-bitline-edge "rows that share a bitline edge without a tap row between them are clean in Magic's rules" -body {
+    # Draw the 4x3 block with no tap row, so rows 1 and 2 meet on their bitline edge
+    set script [file join $outdir bitline_edge.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @ROOT@ $root] {
+        foreach file {rules.tcl magic.tcl bitcell.tcl array.tcl} {
+            source [file join @ROOT@ layout $file]
+        }
+        foreach file [glob [file join @ROOT@ layout cells *.tcl]] {
+            source $file
+        }
+        drc off
+        cellname rename (UNNAMED) bitline_edge
+        load bitline_edge
+        array::block sl 4 3 {} 4
+        select top cell
+        drc on
+        drc check
+        drc catchup
+        puts "bitline_edge: [drc list count total] errors"
+        quit -noprompt
+    }]
+    close $channel
+    set output [exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1]
+    if {![regexp {bitline_edge: (\d+) errors} $output -> count]} {
+        error "Magic printed no error count"
+    }
+    set count
+} -result 0
+
 test build-unknown-cell "Magic fails on a cell that no procedure draws" -body {
     lindex [build nokit_cell] 0
 } -result 1

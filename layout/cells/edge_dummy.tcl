@@ -3,8 +3,9 @@
 namespace eval edge_dummy {}
 
 # Draw the dummy in the column frame, two bitcell pitches long
-# The bitcell's devices, with their access and read gates off, face the
-# array with their bitline edge at y = 0, and the column's ties lie behind them.
+# The bitcell's devices, with both word lines at VSS so that the access devices
+# and MN6 are off, face the array with their bitline edge at y = 0, and the
+# column's ties lie behind them.
 proc edge_dummy::draw {{params {}} {names {}}} {
     set g [bitcell::geometry $params]
     set height [dict get $g height]

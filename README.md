@@ -16,6 +16,7 @@ You need these on the machine:
 | ngspice | the benches and the sizing runs |
 | Verilator and Icarus | the row controller, once it is written |
 | tclsh with tcltest | the unit tests |
+| KLayout's Python module in `$PYTHON_EXE` | the unit test that compares the twins' boxes |
 | `signoff` | the project's sign-off |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models, rules and the Magic technology |
 
@@ -26,7 +27,7 @@ The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signe
 Two commands do everything:
 
 ```
-make          # draws every cell and writes its GDS into build/gds
+make          # draws every cell and writes its GDS, and a row cell's LEF, into build/gds
 make test     # runs the unit tests, then signoff run signoff/compute_array.toml
 ```
 
@@ -38,20 +39,28 @@ make test     # runs the unit tests, then signoff run signoff/compute_array.toml
 |---|---|---|---|
 | `bitcell_sl` | WBL WBLB WWL RBL RWL SL VDD VSS | `layout/cells/bitcell_sl.tcl` | `netlist/bitcell_sl.spice` |
 | `bitcell_plain` | WBL WBLB WWL RBL RWL VDD VSS | `layout/cells/bitcell_plain.tcl` | `netlist/bitcell_plain.spice` |
+| `edge_dummy` | WBL WBLB RBL VDD VSS | `layout/cells/edge_dummy.tcl` | `netlist/edge_dummy.spice` |
+| `bitcell_sl_4x3` | WBL_c WBLB_c RBL_c (c = 0 to 2), WWL_r RWL_r (r = 0 to 3), SL_0 SL_1, VDD VSS | `layout/cells/bitcell_sl_4x3.tcl` | `netlist/bitcell_sl_4x3.spice` |
+| `bitcell_plain_4x3` | as `bitcell_sl_4x3` without SL | `layout/cells/bitcell_plain_4x3.tcl` | `netlist/bitcell_plain_4x3.spice` |
 
-Both bitcells come from the procedure `bitcell::draw` in `layout/bitcell.tcl`, which takes a dict of device sizes in nanometres (`bitcell::defaults`), so the two variants share their outline and device sizes. The inner nets Q, QB and RN (the read node between MN5 and MN6) are labelled on Metal1. The bitlines and VDD run on Metal2, the word lines and the VSS rail on Metal3, and the SL strap on Metal4. Rows mirror about both horizontal edges, and the contacts and poly pads on the edges are drawn whole, so they overhang the pitch and coincide with the neighbour's in a tile.
+Both bitcells come from the procedure `bitcell::draw` in `layout/bitcell.tcl`, which takes a dict of device sizes in nanometres (`bitcell::defaults`), so the two variants share their outline and device sizes. The procedures draw in the column frame, with the bitlines along y as in the tiles, and the listed row cells are written turned so that the bitlines run along x. The inner nets Q, QB and RN (the read node between MN5 and MN6) are labelled on Metal1. The bitlines and the VDD and VSS rails run on Metal2 along the bitlines, the word lines and a VSS strap on Metal3, and the SL strap on Metal4. Rows mirror about both of their edges, columns mirror too, and the contacts and poly pads on the edges are drawn whole, so they overhang the pitch and coincide with the neighbour's in a block.
 
-Each bitcell carries a substrate tie on its left edge and an NWell tie above its pull-up strip, so it passes the kit's deck alone, latch-up rules included. The ties are separate and not butted. A tie butted to a source contact on the shared edge failed pSD.c1 and the minimum pSD area in a lone cell.
+The bitcells carry no tie. They are row cells (`row = true`), each with a LEF in `lef/` fixed to the pitch on the site `sram8t` of `lef/sites.lef`. `signoff` checks each one between two copies of `edge_dummy`, the library's tap cell, which holds the bitcell's devices with both word lines at VSS (so that the access devices and MN6 are off), the column's NWell and substrate ties, and the bitlines and rails carried through. The unit piece of the tap row (`tap_row::piece` in `layout/cells/tap_row.tcl`) holds the same ties without devices and is checked inside the blocks. The blocks `bitcell_sl_4x3` and `bitcell_plain_4x3` place four rows and three columns as the tiles will, with a tap row between the two row pairs and edge dummies at both ends. `doc/cell_area.md` gives the box as a sum of the kit's rules and records each attempt at the area row.
+
+After a change to a row cell, run `make lef-views` to copy its new LEF into `lef/`. The `rebuilt` check of `signoff` fails while a committed LEF differs from the build. `make area-read800` draws every cell with 0.8 um read devices into `build/gds_read800` and runs the kit's DRC and the area rows of `signoff` on them.
 
 ## Status
 
-The figures below come from `signoff run signoff/compute_array.toml` as `make test` runs it in CI.
+The figures below come from `signoff run signoff/compute_array.toml` as `make test` runs it, on commit 5aa5eb4. CI runs the same command on every submission.
 
 | Item | Result |
 |---|---|
-| DRC, LVS and extraction of `bitcell_sl` and `bitcell_plain` | pass |
-| `bitcell_sl.area_um2` | 8.55 um2, over the 8.0 um2 row, listed as pending |
+| DRC, LVS and extraction of every listed cell | pass |
+| LEF views of the row cells, held to the build | pass |
+| `cell_area`, the drawn box of `bitcell_sl` | 7.511 um2, within the 8.0 um2 row |
+| `plain_cell_area`, the drawn box of `bitcell_plain` | 7.511 um2 |
 | `area_ratio` | 1.00 |
+| `cell_area_stretch` | 7.511 um2, missing the 6.0 um2 stretch row |
 | planted fault `poly_diff_spacing` | caught by `drc` |
 
-Everything else of the specification is on the pending list. `doc/sizing.md` gives the first device sizes and `doc/design_review.rst` the state of each design review finding.
+With 0.8 um read devices the box is 7.955 um2 (`make area-read800` on the same commit). Everything else of the specification is on the pending list. `doc/sizing.md` gives the first device sizes and `doc/design_review.rst` the state of each design review finding.

@@ -1,6 +1,6 @@
 # Bitcell sizing
 
-The bitcell is a 6T core with a read stack of two nfets. MN5 takes Q on its gate and SL on its source, and MN6 takes RWL on its gate and drives RBL from its drain. Each size below comes with its hand calculation and the short ngspice run that checks it. Every simulated figure comes from the deck that its table names, run by `make sizing-first`. The cell pitch is 5.47 um by 1.18 um, so a 16-row RBL is about 19 um of Metal2.
+The bitcell is a 6T core with a read stack of two nfets. MN5 takes Q on its gate and SL on its source, and MN6 takes RWL on its gate and drives RBL from its drain. Each size below comes with its hand calculation and the short ngspice run that checks it. Every simulated figure comes from the deck that its table names, run by `make sizing-first`. The cell pitch is 4.78 um across the column by 1.18 um along the bitlines, so a 16-row RBL is about 19 um of Metal2.
 
 | Device | Model | W/L (um) | Gate | Drain and source |
 |---|---|---|---|---|
