@@ -25,10 +25,29 @@ proc bitcell::geometry {params} {
     set g2_bot [expr {$g2_top - $l}]
     set g2_mid [expr {($g2_bot + $g2_top) / 2}]
 
+    # NWell tie butted to the VDD source of the strip through a stem of pdiff
+    # The stem holds the contact of VDD, its pSD notch is no narrower than
+    # pSD.b allows, and the tie is as long as pSD.f and pSD.g ask
+    set stem_width [expr {max($rules::psd_space - 2 * $rules::psd_to_ntie,
+        $rules::cont + 2 * $rules::act_enc_cont)}]
+    set ntap_length [expr {max($rules::psd_tie_ext,
+        5 * int(ceil($rules::psd_tie_area / (5.0 * $stem_width))))}]
+
     # Pull-up strip, one row of pdiff between the two gate rows
-    set strip_bot [expr {$g1_top + $rules::poly_to_act}]
-    set strip_top [expr {$strip_bot + $w_pu}]
+    # The contacts of VDD and QB stand one Metal1 space above the Q corridor,
+    # which keeps its own space to the mirrored row
+    # The strip stands as high as its tie allows under the top of the cell,
+    # and gate row 1 steps down under it
+    set corridor_bot [expr {$rules::m1_space / 2}]
+    set upper_cont [expr {$corridor_bot + $rules::m1_width + $rules::m1_space + $half_cont}]
+    set strip_top [expr {$height + $cont_ext - $rules::nw_enc_ntie - $ntap_length
+        - $rules::psd_enc_pact}]
+    set strip_top [expr {max($strip_top, $upper_cont + $half_cont,
+        $rules::poly_space / 2 + $l + $rules::poly_to_act + $w_pu)}]
+    set strip_bot [expr {$strip_top - $w_pu}]
     set strip_mid [expr {($strip_bot + $strip_top) / 2}]
+    set g1_low_top [expr {min($g1_top, $strip_bot - $rules::poly_to_act)}]
+    set g1_low_bot [expr {$g1_low_top - $l}]
 
     # Substrate tie on the left edge, then column A (PG1 and PD1)
     set ptap_half $cont_ext
@@ -37,24 +56,30 @@ proc bitcell::geometry {params} {
     set a_left [expr {$ptap_right + $rules::psd_ptap_enc + $rules::psd_to_nfet}]
     set a_right [expr {$a_left + $w_core}]
 
-    # NWell with its tie above the strip
+    # NWell and the strip from left to right (Q, PU1, VDD, PU2, QB)
+    # The VDD source is as wide as the stem and its space to both gates, and
+    # the contact of QB has a tab of pdiff above it, clear of the gate of PU2
+    set vdd_half [expr {max($half_cont + $rules::cont_to_gate,
+        $stem_width / 2 + $rules::poly_to_act)}]
     set nw_left [expr {$a_right + $rules::nw_to_nact}]
-    set ntap_left [expr {$nw_left + 300}]
-    set ntap_right [expr {$ntap_left + 2 * $cont_ext}]
-    set ntap_top [expr {$height - 90}]
-    set ntap_bot [expr {$ntap_top - 410}]
-
-    # Strip contacts and gates from left to right (Q, PU1, VDD, PU2, QB)
-    set s_left [expr {$ntap_right + $rules::act_space}]
+    set s_left [expr {$nw_left + $rules::nw_enc_pact}]
     set x_q [expr {$s_left + $cont_ext}]
     set p1_left [expr {$x_q + $half_cont + $rules::cont_to_gate}]
     set p1_right [expr {$p1_left + $l}]
-    set x_vdd [expr {$p1_right + $rules::cont_to_gate + $half_cont}]
-    set p2_left [expr {$x_vdd + $half_cont + $rules::cont_to_gate}]
+    set x_vdd [expr {$p1_right + $vdd_half}]
+    set p2_left [expr {$x_vdd + $vdd_half}]
     set p2_right [expr {$p2_left + $l}]
-    set x_qb [expr {$p2_right + $rules::cont_to_gate + $half_cont}]
+    set x_qb [expr {$p2_right + max($rules::cont_to_gate + $half_cont,
+        $rules::poly_to_act + $cont_ext)}]
     set s_right [expr {$x_qb + $cont_ext}]
     set nw_right [expr {$s_right + $rules::nw_enc_pact}]
+
+    # Stem, tie and the NWell above them
+    set stem_left [expr {$x_vdd - $stem_width / 2}]
+    set stem_right [expr {$stem_left + $stem_width}]
+    set ntap_bot [expr {$strip_top + $rules::psd_enc_pact}]
+    set ntap_top [expr {$ntap_bot + $ntap_length}]
+    set nw_top [expr {$ntap_top + $rules::nw_enc_ntie}]
 
     # Column C (PD2 and PG2) and the read column D (MN5 and MN6)
     set c_left [expr {$nw_right + $rules::nw_to_nact}]
@@ -68,10 +93,10 @@ proc bitcell::geometry {params} {
 
     return [dict create {*}[concat {*}[lmap name {
         w_core w_pu w_mn5 w_mn6 l height g1_bot g1_top g2_bot g2_top g2_mid
-        strip_bot strip_top strip_mid ptap_half ptap_right ptap_top a_left a_right nw_left
-        ntap_left ntap_right ntap_bot ntap_top s_left x_q p1_left p1_right
-        x_vdd p2_left p2_right x_qb s_right nw_right c_left c_right
-        d_left d_right x_right cont_ext
+        g1_low_bot g1_low_top corridor_bot upper_cont strip_bot strip_top strip_mid
+        ptap_half ptap_right ptap_top a_left a_right nw_left s_left x_q p1_left p1_right
+        x_vdd p2_left p2_right x_qb s_right nw_right stem_left stem_right ntap_bot
+        ntap_top nw_top c_left c_right d_left d_right x_right cont_ext
     } {list $name [set $name]}]]]
 }
 
@@ -88,9 +113,9 @@ proc bitcell::draw {variant {params {}}} {
     set a_mid [expr {($a_left + $a_right) / 2}]
     set c_mid [expr {($c_left + $c_right) / 2}]
     set d_mid [expr {($d_left + $d_right) / 2}]
-    set x_ntap [expr {($ntap_left + $ntap_right) / 2}]
     set x_vss [expr {$c_right + 270}]
-    set p1_mid [expr {($p1_left + $p1_right) / 2}]
+    # The pad of QB stands left of the gate, clear of the stem
+    set x_qbpad [expr {$p1_right - 150}]
 
     # Diffusion columns A, C and D, shared with the mirrored rows at both edges
     draw::rect ndiff $a_left $bot $a_right $top
@@ -106,23 +131,33 @@ proc bitcell::draw {variant {params {}}} {
     draw::contact psc 0 $ptap_cont v
     draw::rect metal1 -80 0 80 $ptap_cont
 
-    # Pull-up strip inside its NWell, and the NWell tie
-    draw::rect nwell $nw_left $bot $nw_right $top
+    # Pull-up strip inside its NWell, and the NWell tie butted to its VDD source
+    # The silicide joins the tie to the source, so the tie has no contact
+    draw::rect nwell $nw_left $bot $nw_right [expr {max($top, $nw_top)}]
     draw::rect pdiff $s_left $strip_bot $s_right $strip_top
-    draw::rect nsd $ntap_left $ntap_bot $ntap_right $ntap_top
+    draw::rect pdiff $stem_left $strip_top $stem_right $ntap_bot
+    draw::rect nsd $stem_left $ntap_bot $stem_right $ntap_top
+    set tab_top [expr {$upper_cont + $cont_ext}]
+    if {$tab_top > $strip_top} {
+        draw::rect pdiff [expr {$p2_right + $rules::poly_to_act}] $strip_top $s_right $tab_top
+    }
 
     # Gate row 1: QB on PD1 and PU1, Q on PU2, PD2 and MN5
+    # The row steps down in the NWell, under the strip
+    # The pad of Q keeps its Metal1 space to the contact of QB
     set poly_left [expr {$a_left - $rules::poly_endcap}]
-    draw::rect poly $poly_left $g1_bot $p1_right $g1_top
-    draw::rect poly $p2_left $g1_bot [expr {$d_right + $rules::poly_endcap}] $g1_top
+    set x_qpad [expr {$s_right + 255}]
+    draw::rect poly $poly_left $g1_bot $nw_left $g1_top
+    draw::rect poly [expr {$nw_left - $l}] $g1_low_bot $p1_right $g1_low_top
+    draw::rect poly $p2_left $g1_low_bot $x_qpad $g1_low_top
+    draw::rect poly $x_qpad $g1_bot [expr {$d_right + $rules::poly_endcap}] $g1_top
     set qb_cont [expr {$height - 240}]
-    draw::rect poly $p1_left $g1_bot $p1_right $qb_cont
-    draw::rect poly $p2_left $g1_bot $p2_right [expr {$strip_top + $rules::poly_endcap}]
+    draw::rect poly $p1_left $g1_low_bot $p1_right $qb_cont
+    draw::rect poly $p2_left $g1_low_bot $p2_right [expr {$strip_top + $rules::poly_endcap}]
 
     # Poly contacts of QB above the strip and of Q beside it
-    draw::centred poly $p1_mid $qb_cont 300 300
-    draw::contact pc $p1_mid $qb_cont
-    set x_qpad [expr {$s_right + 230}]
+    draw::centred poly $x_qbpad $qb_cont 300 300
+    draw::contact pc $x_qbpad $qb_cont
     set q_cont [expr {$g1_top - $rules::cont / 2}]
     draw::centred poly $x_qpad $q_cont 300 300
     draw::contact pc $x_qpad $q_cont
@@ -150,29 +185,26 @@ proc bitcell::draw {variant {params {}}} {
         draw::contact ndc $x $height v
     }
     draw::contact ndc $a_mid $a_low
-    foreach x [list $x_q $x_vdd $x_qb] {
-        draw::contact pdc $x $strip_mid
-    }
-    set ntap_cont [expr {$ntap_top - 160}]
-    draw::contact nsc $x_ntap $ntap_cont
+    draw::contact pdc $x_q $strip_mid v
+    draw::contact pdc $x_vdd $upper_cont
+    draw::contact pdc $x_qb $upper_cont
 
     # Node Q: column A, the strip and the poly contact of Q
     set half [expr {$rules::cont / 2}]
     set ext [expr {$half + $rules::m1_cont_endcap}]
     draw::rect metal1 [expr {$a_mid - $ext}] [expr {$a_low - $half}] \
         [expr {$x_q + $half}] [expr {$a_low + $half}]
-    set corridor_bot 95
     draw::rect metal1 [expr {$x_q - $half}] $corridor_bot \
         [expr {$x_q + $half}] [expr {$strip_mid + $half}]
     draw::rect metal1 [expr {$x_q - $half}] $corridor_bot \
-        [expr {$x_qpad + $half}] [expr {$corridor_bot + 160}]
+        [expr {$x_qpad + $half}] [expr {$corridor_bot + $rules::m1_width}]
 
     # Node QB: the strip, column C and the poly contact of QB
     draw::rect metal1 [expr {$x_qb - $half}] [expr {$c_low - $half}] \
         [expr {$c_mid + $ext}] [expr {$c_low + $half}]
-    draw::rect metal1 [expr {$x_qb - $half}] [expr {$strip_mid - $half}] \
+    draw::rect metal1 [expr {$x_qb - $half}] [expr {$upper_cont - $half}] \
         [expr {$x_qb + $half}] [expr {$qb_cont + $half}]
-    draw::rect metal1 [expr {$p1_mid - $half}] [expr {$qb_cont - $half}] \
+    draw::rect metal1 [expr {$x_qbpad - $half}] [expr {$qb_cont - $half}] \
         [expr {$x_qb + $half}] [expr {$qb_cont + $half}]
 
     # VSS: substrate tie and both pull-down sources to the VSS rail on Metal3
@@ -209,16 +241,14 @@ proc bitcell::draw {variant {params {}}} {
         draw::rect metal2 [expr {$x - 100}] 0 [expr {$x + 100}] $height
     }
 
-    # VDD: strip source and NWell tie on one Metal2 line
-    draw::via via1 $x_ntap $ntap_cont v
-    draw::rect metal1 [expr {$x_ntap - 145}] $ntap_cont [expr {$x_ntap + 145}] $height
-    draw::rect metal2 [expr {$x_ntap - 100}] 0 [expr {$x_ntap + 100}] $height
-    draw::via via1 $x_vdd $strip_mid
-    draw::rect metal1 [expr {$x_vdd - 200}] [expr {$corridor_bot + 340}] \
-        [expr {$x_vdd + 200}] [expr {$qb_cont - 80 - 180}]
+    # VDD: strip source on a Metal2 line
+    draw::rect metal2 [expr {$x_vdd - 100}] 0 [expr {$x_vdd + 100}] $height
+    set vdd_bot [expr {$corridor_bot + $rules::m1_width + $rules::m1_space}]
+    set vdd_top [expr {$qb_cont - 80 - $rules::m1_space}]
+    draw::via via1 $x_vdd [expr {($vdd_bot + $vdd_top) / 2}]
+    draw::rect metal1 [expr {$x_vdd - 200}] $vdd_bot [expr {$x_vdd + 200}] $vdd_top
     draw::rect metal1 [expr {$d_mid - 150}] [expr {$c_low - 150}] \
         [expr {$d_mid + 150}] [expr {$c_low + 150}]
-    draw::rect metal2 $x_ntap [expr {$strip_mid - 100}] $x_vdd [expr {$strip_mid + 100}]
 
     # Word lines on Metal3, reached through Metal2 stubs
     set y_wwl 410
@@ -252,7 +282,7 @@ proc bitcell::draw {variant {params {}}} {
     if {$variant eq "sl"} {
         draw::label SL metal4 1000 300 1
     }
-    draw::label VDD metal2 $x_ntap 300 1
+    draw::label VDD metal2 $x_vdd 300 1
     draw::label VSS metal3 1000 0 1
     draw::label Q metal1 $x_q [expr {$corridor_bot + 80}]
     draw::label QB metal1 $x_qb [expr {$qb_cont}]

@@ -2,8 +2,6 @@
 
 # Values in nanometres, from the SG13G2 Layout Rules, Chapter 5
 namespace eval rules {
-    # Activ (Section 5.5)
-    variable act_space 210
     # GatPoly (Section 5.8)
     variable poly_space 180
     variable poly_endcap 180
@@ -11,14 +9,23 @@ namespace eval rules {
     # pSD (Section 5.10)
     variable psd_to_nfet 300
     variable psd_ptap_enc 30
+    variable psd_space 310
+    variable psd_enc_pact 180
+    variable psd_to_ntie 30
+    variable psd_tie_ext 300
+    # The area of pSD.g is in square nanometres
+    variable psd_tie_area 90000
     # NWell (Section 5.1)
     variable nw_enc_pact 310
     variable nw_to_nact 310
+    variable nw_enc_ntie 240
     # Cont (Section 5.14)
     variable cont 160
     variable act_enc_cont 70
     variable cont_to_gate 110
     # Metal1 (Section 5.16)
+    variable m1_width 160
+    variable m1_space 180
     variable m1_cont_endcap 50
     # Metal2 to Metal4 with Via1 to Via3 (Sections 5.17, 5.19 and 5.20)
     variable via_drawn 200
