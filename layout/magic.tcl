@@ -34,11 +34,6 @@ proc draw::flip_y {span} {
     return [list 1 0 0 -1 0 $span]
 }
 
-# Frame that flips a band from x = 0 to x = span left to right within itself
-proc draw::flip_x {span} {
-    return [list -1 0 0 1 $span 0]
-}
-
 # Frame that moves by dx and dy
 proc draw::move {dx dy} {
     return [list 1 0 0 1 $dx $dy]
@@ -60,7 +55,7 @@ proc draw::within {frame script} {
         [expr {$c * $a2 + $d * $c2}] [expr {$c * $b2 + $d * $d2}] \
         [expr {$a * $e2 + $b * $f2 + $e}] [expr {$c * $e2 + $d * $f2 + $f}]]
     lappend frames $composed
-    set code [catch {uplevel 1 $script} result options]
+    catch {uplevel 1 $script} result options
     set frames [lrange $frames 0 end-1]
     return -options $options $result
 }

@@ -22,10 +22,10 @@ proc tap_row::contacts {type x0 x1 y} {
 # Draw the unit piece, one column wide and one bitcell pitch long, in the column frame
 # It ties the column's NWell to VDD and the substrate to VSS, carries the
 # bitlines and rails through on Metal2, and joins the rails of every column
-# on Metal3. Its ties keep clear of both edges, so it is clean against the
-# bitline edge of a bitcell and against the SL edge of one. Without its own
-# VSS line, the piece takes VSS from a Metal3 line on its lower edge, as the
-# edge dummy's device set gives it.
+# on Metal3. In a tap row it meets a bitline edge on each side. In the edge
+# dummy it has no VSS line of its own and takes VSS from the device set's
+# Metal3 strap on its lower edge, and its upper edge is clean against the SL
+# edge of a bitcell.
 proc tap_row::piece {{params {}} {vss_line 1}} {
     set g [bitcell::geometry $params]
     dict with g {}
