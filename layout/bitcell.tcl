@@ -6,7 +6,7 @@ namespace eval bitcell {}
 # The core devices share the width of their diffusion column, and the read
 # devices MN5 and MN6 share the read column
 proc bitcell::defaults {} {
-    return {w_core 300 w_pu 300 w_mn5 500 w_mn6 500 l 130}
+    return {w_core 300 w_pu 300 w_mn5 800 w_mn6 800 l 130}
 }
 
 # Geometry of the cell from its sizes, shared with the edge dummy, the tap piece and the replicas

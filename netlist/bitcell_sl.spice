@@ -10,6 +10,6 @@ XPD2 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPG1 WBL WWL Q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPG2 WBLB WWL QB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Read stack, MN5 on the split source line
-XMN5 RN Q SL VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN6 RBL RWL RN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN5 RN Q SL VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMN6 RBL RWL RN VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 .ends bitcell_sl

@@ -10,6 +10,6 @@ XPD2 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPG1 WBL VSS Q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPG2 WBLB VSS QB VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Read stack, MN6 held off and MN5 on VSS
-XMN5 RN Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN6 RBL VSS RN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN5 RN Q VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMN6 RBL VSS RN VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 .ends edge_dummy

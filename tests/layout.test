@@ -35,15 +35,15 @@ test variant-unknown "a variant other than sl and plain is refused" -body {
     bitcell::draw nokit
 } -returnCodes error -match glob -result "*unknown variant nokit*"
 
-test geometry-defaults "the default sizes are those of the first sizing" -body {
+test geometry-defaults "the default sizes are those of the read scheme study" -body {
     set g [bitcell::geometry {}]
     list [dict get $g w_core] [dict get $g w_pu] [dict get $g w_mn5] \
         [dict get $g w_mn6] [dict get $g l]
-} -result {300 300 500 500 130}
+} -result {300 300 800 800 130}
 
 test geometry-read-width "a wider read device moves only the right edge" -body {
     set base [bitcell::geometry {}]
-    set wide [bitcell::geometry {w_mn6 600}]
+    set wide [bitcell::geometry {w_mn6 900}]
     list [expr {[dict get $wide x_right] - [dict get $base x_right]}] \
         [expr {[dict get $wide c_right] - [dict get $base c_right]}] \
         [expr {[dict get $wide height] - [dict get $base height]}]
@@ -63,10 +63,10 @@ test geometry-core-width "a wider core column keeps column A on its line and mov
         [expr {[dict get $wide c_right] - [dict get $base c_right]}]
 } -result {0 50 150}
 
-test geometry-pitch "the default pitch is 1.18 um along the bitlines by 4.78 um across" -body {
+test geometry-pitch "the default pitch is 1.18 um along the bitlines by 5.08 um across" -body {
     set g [bitcell::geometry {}]
     list [dict get $g height] [dict get $g width]
-} -result {1180 4780}
+} -result {1180 5080}
 
 test geometry-rails "the WBL line keeps one Metal2 space from the VSS rail on the edge" -body {
     set g [bitcell::geometry {}]

@@ -45,8 +45,8 @@ test outline-equal "both variants have the same drawn box" -body {
 } -result {0 0 1 1}
 
 test outline-sizes "a size change reaches both variants alike" -body {
-    lassign [build bitcell_sl {w_mn6 600}] sl_status sl_box
-    lassign [build bitcell_plain {w_mn6 600}] plain_status plain_box
+    lassign [build bitcell_sl {w_mn6 900}] sl_status sl_box
+    lassign [build bitcell_plain {w_mn6 900}] plain_status plain_box
     lassign [build bitcell_sl] base_status base_box
     list $sl_status $plain_status [expr {$sl_box eq $plain_box}] [expr {$sl_box ne $base_box}]
 } -result {0 0 1 1}
@@ -123,7 +123,7 @@ test box-common "the twins' boxes are equal and every edge is set by shapes comm
 } -result {1 1}
 
 test box-common-differs "a wider read device in one twin shows as a common box smaller than its box" -body {
-    build bitcell_plain {w_mn6 800}
+    build bitcell_plain {w_mn6 900}
     set lines [split [boxes [file join $outdir twin_sl.gds] [file join $outdir bitcell_plain.gds]] \n]
     expr {[lrange [lindex $lines 1] 2 end] ne [lrange [lindex $lines 2] 2 end]}
 } -result 1
