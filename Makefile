@@ -7,7 +7,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds lef-views tools test unit signoff sizing-first area-read800 clean
+.PHONY: all gds lef-views tools test unit signoff sizing sizing-mc sizing-first area-read500 clean
 
 all: gds
 
@@ -51,8 +51,22 @@ unit: gds
 signoff: gds
 	signoff run signoff/compute_array.toml
 
-# Rerun the first-size check decks in their own run folder
-FIRST_DECKS := stack_tt stack_ss stack_ff rbl_cap_tt discharge_tt core_tt
+# Sizing study, outside CI: the extracted bitcell, then every script
+SIZING_SCRIPTS := stack read_scheme mismatch mn5_min precharge
+sizing: gds
+	signoff extract signoff/compute_array.toml bitcell_sl
+	@for script in $(SIZING_SCRIPTS); do \
+	    echo "make: running sizing/$$script.tcl"; \
+	    tclsh sizing/$$script.tcl || { echo "make: sizing/$$script.tcl failed" >&2; exit 1; }; \
+	done
+
+# Mismatch with 400 samples, outside CI
+sizing-mc: gds
+	signoff extract signoff/compute_array.toml bitcell_sl
+	tclsh sizing/mismatch.tcl 400
+
+# Rerun the first-size check deck of the 6T core in its own run folder
+FIRST_DECKS := core_tt
 sizing-first: | tools
 	@rm -rf build/sizing/first && mkdir -p build/sizing/first
 	@cp sizing/first/*.sp build/sizing/first/
@@ -64,17 +78,17 @@ sizing-first: | tools
 	    grep -E "^[a-z0-9_]+ += " $$deck.log || { echo "make: $$deck printed no figure" >&2; exit 1; }; \
 	done
 
-# Measure the drawn box with 0.8 um read devices, by DRC and the area rows of signoff
-READ800 := w_mn5 800 w_mn6 800
-area-read800: | tools
-	@rm -rf build/gds_read800 && mkdir -p build/gds_read800/log
+# Measure the drawn box with 0.5 um read devices, by DRC and the area rows of signoff
+READ500 := w_mn5 500 w_mn6 500
+area-read500: | tools
+	@rm -rf build/gds_read500 && mkdir -p build/gds_read500/log
 	@for cell in $(CELLS); do \
-	    echo "make: drawing $$cell with 0.8 um read devices"; \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $$cell build/gds_read800 '$(READ800)' \
-	        > build/gds_read800/log/$$cell.log 2>&1 </dev/null || { cat build/gds_read800/log/$$cell.log >&2; exit 1; }; \
-	    grep "^build.tcl:" build/gds_read800/log/$$cell.log; \
+	    echo "make: drawing $$cell with 0.5 um read devices"; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $$cell build/gds_read500 '$(READ500)' \
+	        > build/gds_read500/log/$$cell.log 2>&1 </dev/null || { cat build/gds_read500/log/$$cell.log >&2; exit 1; }; \
+	    grep "^build.tcl:" build/gds_read500/log/$$cell.log; \
 	done
-	signoff run signoff/compute_array.toml -D gds=build/gds_read800 --only drc,spec -v
+	signoff run signoff/compute_array.toml -D gds=build/gds_read500 --only drc,spec -v
 
 clean:
 	rm -rf build

@@ -1,0 +1,470 @@
+# Read path of a 16-row tile for the sizing study
+
+namespace eval column {}
+
+# Sizes of the read path in micrometres
+# Each inverter is {wp lp pstack wn ln nstack}, with stacked devices in
+# series. The sense pair has a high-trip inverter (high) and a low-trip
+# inverter (low). The high side restores through two output inverters (out),
+# and the low side through a low-trip stage (fast) and an output inverter,
+# because the low-trip inverter's weak pfet pulls up slowly. The detector
+# drives DONE into the DONE_N buffer (done), and DONE_N the NAND of each RWL
+# driver and its inverter (rwl). Each stage of that loop is skewed towards the
+# edge that ends the read. Each data RBL carries an nmos gate capacitor (cap),
+# and the replica RBL one whose area per replica column is rep_cap_scale of a
+# data RBL's gate load, so that the replica falls faster than case 01.
+proc column::defaults {} {
+    return {
+        scheme replica fixed_ns 1.0 ratioed_w 0.3 ratioed_l 0.5
+        rows 16 columns 16 pairs 4
+        pre_w 2.0 pre_l 0.13
+        cap_w 3.5 cap_l 3.0
+        rep_cap_scale 0.7
+        high {4.0 0.13 1 0.15 1.0 2}
+        low {0.5 0.13 1 24.0 0.13 1}
+        out {1.0 0.13 1 0.5 0.13 1}
+        fast {0.3 0.13 1 2.0 0.13 1}
+        detector {6.0 0.2 1 1.2 0.2 1}
+        done {1.0 0.13 1 6.0 0.13 1}
+        nand_wp 3.0 nand_wn 2.0
+        rwl {4.0 0.13 1 8.0 0.13 1}
+    }
+}
+
+# Inverter subcircuit with stacked devices
+proc column::inverter {name sizes} {
+    lassign $sizes wp lp pstack wn ln nstack
+    set lines [list ".subckt $name a y vdd vss"]
+    set node y
+    for {set i 1} {$i <= $pstack} {incr i} {
+        set next [expr {$i == $pstack ? "vdd" : "p$i"}]
+        lappend lines "xp$i $node a $next vdd sg13_lv_pmos w=${wp}u l=${lp}u ng=1"
+        set node $next
+    }
+    set node y
+    for {set i 1} {$i <= $nstack} {incr i} {
+        set next [expr {$i == $nstack ? "vss" : "n$i"}]
+        lappend lines "xn$i $node a $next vss sg13_lv_nmos w=${wn}u l=${ln}u ng=1"
+        set node $next
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+# Subcircuits of the periphery at the given sizes
+proc column::periphery {sizes} {
+    set lines {}
+    foreach name {high low out fast detector done rwl} {
+        lappend lines [column::inverter inv_$name [dict get $sizes $name]]
+    }
+    set wp [dict get $sizes nand_wp]
+    set wn [dict get $sizes nand_wn]
+    lappend lines ".subckt nand2 a b y vdd vss" \
+        "xpa y a vdd vdd sg13_lv_pmos w=${wp}u l=0.13u ng=1" \
+        "xpb y b vdd vdd sg13_lv_pmos w=${wp}u l=0.13u ng=1" \
+        "xna y a mid vss sg13_lv_nmos w=${wn}u l=0.13u ng=1" \
+        "xnb mid b vss vss sg13_lv_nmos w=${wn}u l=0.13u ng=1" \
+        ".ends nand2"
+    lappend lines ".subckt sense_pair rbl or nor and nand vdd vss" \
+        "xhigh rbl high_y vdd vss inv_high" "xnor high_y nor vdd vss inv_out" \
+        "xor nor or vdd vss inv_out" \
+        "xlow rbl low_y vdd vss inv_low" "xnand low_y nand vdd vss inv_fast" \
+        "xand nand and vdd vss inv_out" \
+        ".ends sense_pair"
+    return [join $lines \n]
+}
+
+# Read stack of the extracted bitcell as a subcircuit of its own
+# The extracted cell's MN6 (drain RBL, gate RWL) and MN5 (gate q, source SL)
+# are kept with their drawn sizes, and each wiring capacitor that touches
+# RBL, RWL or the read node is kept, to SL, RWL or RBL where it reaches them
+# and to VSS elsewhere, because the other nets stand still during a read.
+# The drain of MN6 and the source of MN5 are shared with the mirrored row, so
+# each keeps half of its extracted area and perimeter. Returns the subcircuit
+# and a dict with the RBL and RWL wiring capacitance of one cell in fF. A
+# width in um for MN5 replaces the drawn one, for the study of a shrunk MN5.
+proc column::read_stack {extracted name {mn5_w {}} {mn6_w {}}} {
+    if {![file exists $extracted]} {
+        error "column::read_stack: no extracted netlist $extracted"
+    }
+    set channel [open $extracted]
+    set text [read $channel]
+    close $channel
+    set ports {}
+    set devices {}
+    set capacitors {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.subckt\s+bitcell_sl\s+(.*)$} $line -> ports]} {
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^x\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$} \
+                $line -> drain gate source body model parameters]} {
+            lappend devices [list $drain $gate $source $body $model $parameters]
+            continue
+        }
+        if {[regexp -nocase {^c\S+\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> one two value]} {
+            if {![string is double -strict $value]} {
+                error "column::read_stack: capacitor value $value in $extracted is not a number"
+            }
+            lappend capacitors [list $one $two $value]
+            continue
+        }
+        error "column::read_stack: cannot read the line '$line' of $extracted"
+    }
+    if {$ports ne "WBL WBLB WWL RBL RWL SL VDD VSS"} {
+        error "column::read_stack: $extracted has no bitcell_sl with the drawn ports"
+    }
+
+    # Find MN6 and MN5 by their connections
+    set mn6 {}
+    set mn5 {}
+    foreach device $devices {
+        lassign $device drain gate source body model parameters
+        if {$model ne "sg13_lv_nmos"} {
+            continue
+        }
+        if {$gate eq "RWL" && "RBL" in [list $drain $source]} {
+            set mn6 $device
+        }
+        if {"SL" in [list $drain $source] && $gate ni {RWL WWL}} {
+            set mn5 $device
+        }
+    }
+    if {$mn6 eq "" || $mn5 eq ""} {
+        error "column::read_stack: $extracted has no read stack (MN6 on RBL and RWL, MN5 on SL)"
+    }
+    set read_node [expr {[lindex $mn6 0] eq "RBL" ? [lindex $mn6 2] : [lindex $mn6 0]}]
+    set q [lindex $mn5 1]
+
+    # Devices with the shared diffusion halved
+    set lines [list ".subckt $name rbl rwl sl q vss"]
+    # MN6 is written with its drain on RBL and MN5 with its source on SL, so a
+    # device extracted the other way round has its drain and source swapped
+    set mn6_flipped [expr {[lindex $mn6 0] ne "RBL"}]
+    set mn6_parameters [column::halve [lindex $mn6 5] [expr {$mn6_flipped ? "s" : "d"}]]
+    if {$mn6_flipped} {
+        set mn6_parameters [column::swap $mn6_parameters]
+    }
+    if {$mn6_w ne ""} {
+        regsub {(^| )w=[^ ]+} $mn6_parameters "\\1w=${mn6_w}u" mn6_parameters
+    }
+    lappend lines "xmn6 rbl rwl rn vss sg13_lv_nmos $mn6_parameters"
+    set mn5_flipped [expr {[lindex $mn5 2] ne "SL"}]
+    set mn5_parameters [column::halve [lindex $mn5 5] [expr {$mn5_flipped ? "d" : "s"}]]
+    if {$mn5_flipped} {
+        set mn5_parameters [column::swap $mn5_parameters]
+    }
+    if {$mn5_w ne ""} {
+        if {![regsub {(^| )w=[^ ]+} $mn5_parameters "\\1w=${mn5_w}u" mn5_parameters]} {
+            error "column::read_stack: MN5 in $extracted has no width to replace"
+        }
+    }
+    lappend lines "xmn5 rn q sl vss sg13_lv_nmos $mn5_parameters"
+
+    # Wiring capacitance of RBL, RWL and the read node
+    set names [list RBL rbl RWL rwl SL sl $read_node rn $q q]
+    set totals {rbl 0 rwl 0}
+    set index 0
+    foreach capacitor $capacitors {
+        lassign $capacitor one two value
+        set a [expr {[dict exists $names $one] ? [dict get $names $one] : "vss"}]
+        set b [expr {[dict exists $names $two] ? [dict get $names $two] : "vss"}]
+        if {$a eq "vss" && $b eq "vss"} {
+            continue
+        }
+        if {$a ni {rbl rwl rn} && $b ni {rbl rwl rn}} {
+            continue
+        }
+        lappend lines "cw[incr index] $a $b $value"
+        foreach net {rbl rwl} {
+            if {$net in [list $a $b]} {
+                dict set totals $net [expr {[dict get $totals $net] + $value * 1e15}]
+            }
+        }
+    }
+    lappend lines ".ends $name"
+    return [list [join $lines \n] $totals]
+}
+
+# Halve the area and perimeter of a shared drain (d) or source (s)
+proc column::halve {parameters side} {
+    set out {}
+    foreach word $parameters {
+        if {[regexp "^(a$side|p$side)=(\[0-9.e+-\]+)(\[a-z\]*)\$" $word -> key value unit]} {
+            set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6} $unit]
+            set word "$key=[expr {$value * $scale / 2}]"
+        }
+        lappend out $word
+    }
+    return [join $out]
+}
+
+# Swap the drain and source areas and perimeters of a device
+proc column::swap {parameters} {
+    set out {}
+    foreach word $parameters {
+        if {[regexp {^([ap])([ds])=(.*)$} $word -> kind side value]} {
+            set word "$kind[expr {$side eq "d" ? "s" : "d"}]=$value"
+        }
+        lappend out $word
+    }
+    return [join $out]
+}
+
+# Stored values of a data column in rows a and b, for the compute bench's pattern
+# Columns 0, 1 and 2 hold cases 00, 01 and 10, and the others hold 11
+proc column::case_of {column} {
+    if {$column < 3} {
+        return [lindex {00 01 10} $column]
+    }
+    return 11
+}
+
+# Netlist of the tile's read path with a transient of one operation
+# Rows a and b are the last pair, which shares one SL held at ground, and the
+# other pairs' SLs are at VDD. Every cell is an extracted read stack with its
+# stored value on an ideal node, data_stack in the data columns and
+# replica_stack in the replica. Four data columns hold cases 00, 01, 10 and
+# 11, and the selected RWLs also drive the read stacks of the other data
+# columns, whose RBL is held at VDD. Each data RBL carries the precharge
+# pfet, the capacitor and the sense pair.
+# The scheme decides how the read ends. With replica, the replica RBL carries
+# the precharge, its capacitor and the detector, and the loop from the
+# detector to the RWLs has four stages (detector, DONE_N buffer, NAND and RWL
+# inverter). With fixed, the RWLs are on for fixed_ns. With ratioed, the
+# precharge pfets stay on as loads of ratioed_w and the RWLs stay on.
+# Every RBL can be forced through a switch for the DC sweep that finds the trips.
+proc column::tile {sizes stacks} {
+    set sizes [dict merge [column::defaults] $sizes]
+    dict with sizes {}
+    set a [expr {$rows - 2}]
+    set b [expr {$rows - 1}]
+    set lines [list {*}$stacks [column::periphery $sizes]]
+
+    # Supplies, controls and the forcing switches
+    lappend lines "vdd vdd 0 dc {vsupply}" "vss vss 0 dc 0" "vone one 0 dc {vsupply}" \
+        "vforce force 0 dc 0" "vswitch switch_on 0 dc 0" \
+        ".model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"
+    switch -- $scheme {
+        replica {
+            lappend lines "vpre pre_n 0 pwl(0 0 200p 0 220p {vsupply})" \
+                "vin in_on 0 pwl(0 0 250p 0 270p {vsupply})"
+        }
+        fixed {
+            set off [expr {270 + 1000 * $fixed_ns}]
+            lappend lines "vpre pre_n 0 pwl(0 0 200p 0 220p {vsupply})" \
+                "vin in_on 0 pwl(0 0 250p 0 270p {vsupply} ${off}p {vsupply} [expr {$off + 20}]p 0)" \
+                "vdone done_n 0 dc {vsupply}"
+            set pairs 0
+        }
+        ratioed {
+            lappend lines "vpre pre_n 0 dc 0" \
+                "vin in_on 0 pwl(0 0 250p 0 270p {vsupply})" \
+                "vdone done_n 0 dc {vsupply}"
+            set pre_w $ratioed_w
+            set pre_l $ratioed_l
+            set pairs 0
+        }
+        default {
+            error "column::tile: unknown scheme $scheme"
+        }
+    }
+    set replica_columns [expr {2 * $pairs}]
+    for {set p 0} {$p < $rows / 2} {incr p} {
+        if {$p == $rows / 2 - 1} {
+            lappend lines "vsl$p sl$p 0 dc 0"
+        } else {
+            lappend lines "vsl$p sl$p 0 dc {vsupply}"
+        }
+    }
+
+    # RWL drivers, rows a and b driven and the others held off
+    for {set r 0} {$r < $rows} {incr r} {
+        set input [expr {$r == $a || $r == $b ? "in_on" : "vss"}]
+        lappend lines "xnand$r $input done_n rwl_b$r vdd vss nand2" \
+            "xrwl$r rwl_b$r rwl$r vdd vss inv_rwl"
+    }
+
+    # Data columns of the four cases and their periphery
+    foreach c {0 1 2 3} {
+        set case [column::case_of $c]
+        for {set r 0} {$r < $rows} {incr r} {
+            set q one
+            if {$r == $a} {set q [expr {[string index $case 0] ? "one" : "vss"}]}
+            if {$r == $b} {set q [expr {[string index $case 1] ? "one" : "vss"}]}
+            lappend lines "xd${c}_$r rbl$c rwl$r sl[expr {$r / 2}] $q vss data_stack"
+        }
+        lappend lines \
+            "xpre$c rbl$c pre_n vdd vdd sg13_lv_pmos w=${pre_w}u l=${pre_l}u ng=1" \
+            "xcap$c vss rbl$c vss vss sg13_lv_nmos w=${cap_w}u l=${cap_l}u ng=1" \
+            "xsense$c rbl$c or$c nor$c and$c nand$c vdd vss sense_pair" \
+            "sforce$c rbl$c force switch_on 0 force_switch"
+    }
+
+    # The selected rows' stacks in the other data columns load the RWLs only
+    for {set c 4} {$c < $columns} {incr c} {
+        foreach r [list $a $b] {
+            lappend lines "xload${c}_$r one rwl$r sl[expr {$r / 2}] vss vss data_stack"
+        }
+    }
+    if {$replica_columns == 0} {
+        return [join $lines \n]
+    }
+
+    # Replica columns on one RBL, half storing ones and half zeros
+    for {set c 0} {$c < $replica_columns} {incr c} {
+        set q [expr {$c < $pairs ? "one" : "vss"}]
+        for {set r 0} {$r < $rows} {incr r} {
+            lappend lines "xr${c}_$r rbl_rep rwl$r sl[expr {$r / 2}] $q vss replica_stack"
+        }
+    }
+    lappend lines \
+        "xpre_rep rbl_rep pre_n vdd vdd sg13_lv_pmos w=[expr {$pre_w * $replica_columns}]u l=${pre_l}u ng=1" \
+        "xcap_rep vss rbl_rep vss vss sg13_lv_nmos w=[column::replica_capacitor_width $sizes]u l=${cap_l}u ng=1" \
+        "xdetector rbl_rep done vdd vss inv_detector" \
+        "xdone_n done done_n vdd vss inv_done" \
+        "sforce_rep rbl_rep force switch_on 0 force_switch"
+    return [join $lines \n]
+}
+
+# Width in um of the replica RBL's capacitor, at the data capacitor's length
+# It stands for each replica column's share of a data RBL's gate load, the
+# capacitor and the sense pair's inputs, scaled by rep_cap_scale.
+proc column::replica_capacitor_width {sizes} {
+    set sizes [dict merge [column::defaults] $sizes]
+    dict with sizes {}
+    set sense_area 0
+    foreach inverter [list $high $low] {
+        lassign $inverter wp lp pstack wn ln nstack
+        set sense_area [expr {$sense_area + $wp * $lp * $pstack + $wn * $ln * $nstack}]
+    }
+    return [format %.3f [expr {($cap_w * $cap_l + $sense_area) * 2 * $pairs * $rep_cap_scale / $cap_l}]]
+}
+
+# Control block of one operation: the trips first, then the transient
+# Each RBL is forced through its switch for a DC sweep that finds the trip of
+# each sensing inverter, the switches open, and the transient runs to end_ns.
+# It prints the RWL crossings, each RBL at the end and, with a replica, the
+# detector's crossing. The outputs and the RWL go to outputs.txt.
+proc column::control {corner scheme end_ns} {
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2.0}]
+    set sample [format %.4g [expr {$end_ns - 0.01}]]
+    set lines [list .control "alter vswitch dc=1" "dc vforce 0 $vdd 0.002"]
+    foreach c {0 1 2 3} {
+        lappend lines "meas dc trip_high_$c when v(xsense$c.high_y)=$half cross=1" \
+            "meas dc trip_low_$c when v(xsense$c.low_y)=$half cross=1"
+    }
+    # Keep the detector's trip in a variable, because the transient starts a new plot
+    if {$scheme eq "replica"} {
+        lappend lines "meas dc trip_detector when v(done)=$half cross=1" \
+            "set detector_trip = \$&trip_detector"
+    }
+    lappend lines "alter vswitch dc=0" "tran 2p ${end_ns}n" \
+        "meas tran t_rwl_rise when v(rwl15)=$half rise=1"
+    if {$scheme ne "ratioed"} {
+        lappend lines "meas tran t_rwl_fall when v(rwl15)=$half fall=1"
+    }
+    foreach c {0 1 2 3} {
+        lappend lines "meas tran level_$c find v(rbl$c) at=${sample}n"
+    }
+    set vectors {v(rwl15)}
+    foreach c {0 1 2 3} {
+        lappend vectors v(or$c) v(nor$c) v(and$c) v(nand$c)
+    }
+    if {$scheme eq "replica"} {
+        lappend lines "meas tran level_replica find v(rbl_rep) at=${sample}n" \
+            "meas tran t_detector when v(rbl_rep)=\$detector_trip fall=1"
+        lappend vectors v(rbl_rep)
+    }
+    lappend lines "wrdata outputs.txt [join $vectors]" .endc .end
+    return [join $lines \n]
+}
+
+# Correct level of each output for a case, 1 for VDD and 0 for ground
+proc column::expected {case} {
+    set ones [expr {[string index $case 0] + [string index $case 1]}]
+    set or [expr {$ones > 0}]
+    set and [expr {$ones == 2}]
+    return [list OR $or NOR [expr {!$or}] AND $and NAND [expr {!$and}]]
+}
+
+# Settling time of each output from the waveforms that ngspice wrote
+# The file holds a time column and a value column for each vector, in the
+# order of names. An output settles when it enters the band of 10% of VDD
+# around its correct level and stays there to the end. The time is given in
+# ns after t_ref, and an output outside its band at the end is never correct.
+# Returns a list of {case output time} for the window reducer.
+proc column::settle {file names cases vdd t_ref} {
+    if {![file exists $file]} {
+        error "column::settle: no waveform file $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != 2 * [llength $names]} {
+            error "column::settle: a line of $file holds [llength $row] numbers for [llength $names] vectors"
+        }
+        foreach value $row {
+            if {![string is double -strict $value]} {
+                error "column::settle: $value in $file is not a number"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} {
+        error "column::settle: $file holds no waveform"
+    }
+    set band [expr {0.1 * $vdd}]
+    set result {}
+    dict for {case columns} $cases {
+        dict for {output correct} [column::expected $case] {
+            set name [dict get $columns $output]
+            set index [lsearch -exact $names $name]
+            if {$index < 0} {
+                error "column::settle: $file has no vector $name"
+            }
+            set target [expr {$correct * $vdd}]
+            set settled ""
+            set previous {}
+            foreach row $rows {
+                set time [lindex $row [expr {2 * $index}]]
+                set value [lindex $row [expr {2 * $index + 1}]]
+                set inside [expr {abs($value - $target) <= $band}]
+                if {!$inside} {
+                    set settled ""
+                } elseif {$settled eq ""} {
+                    set settled $time
+                    if {$previous ne ""} {
+                        # Interpolate to the band's edge
+                        lassign $previous t0 v0
+                        set edge [expr {$target + ($v0 > $target ? $band : -$band)}]
+                        if {$value != $v0} {
+                            set settled [expr {$t0 + ($edge - $v0) * ($time - $t0) / ($value - $v0)}]
+                        }
+                    }
+                }
+                set previous [list $time $value]
+            }
+            if {$settled eq ""} {
+                lappend result [list $case $output never]
+            } else {
+                lappend result [list $case $output [expr {max(0.0, ($settled - $t_ref) * 1e9)}]]
+            }
+        }
+    }
+    return $result
+}

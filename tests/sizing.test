@@ -1,0 +1,454 @@
+# Sizing study library
+
+package require tcltest 2
+namespace import tcltest::*
+tcltest::configure -verbose {pass error}
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {sizing/lib/sim.tcl sizing/lib/column.tcl sizing/lib/operation.tcl benches/lib/reduce.tcl} {
+    source [file join $root $file]
+}
+set cases [file join $root tests cases sizing]
+set outdir [file join $root build tests sizing]
+file mkdir $outdir
+
+# Helpers
+proc read_text {file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+proc write_text {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+proc near {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# A SPICE value with its scale letter, as a number
+proc number {value} {
+    regexp {^([0-9.e+-]+)([a-z]*)$} $value -> mantissa unit
+    expr {$mantissa * [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6} $unit]}
+}
+
+# One device line of a subcircuit: its terminals and model, then
+# ad pd as ps w l to four digits
+proc device {subckt name} {
+    foreach line [split $subckt \n] {
+        set words [split $line]
+        if {[lindex $words 0] ne $name} {
+            continue
+        }
+        set sizes {}
+        foreach word [lrange $words 6 end] {
+            lassign [split $word =] key value
+            dict set sizes $key $value
+        }
+        set out [list [lrange $words 1 5]]
+        foreach key {ad pd as ps w l} {
+            lappend out [format %.4g [number [dict get $sizes $key]]]
+        }
+        return $out
+    }
+    error "no device $name"
+}
+
+# The capacitor lines of a subcircuit
+proc capacitors {subckt} {
+    lsearch -all -inline -regexp [split $subckt \n] {^cw}
+}
+
+# Figures
+test figures-read "figures are read from the name = value lines among other log lines" -body {
+    sim::figures "Circuit: Compute operation\nNo. of Data Rows : 1607\ntrip_high_0         =  6.040000e-01\n  level_0=1.1e+00\nt_rwl_rise = 2.605e-10 targ= 2.605e-10"
+} -result {trip_high_0 6.040000e-01 level_0 1.1e+00 t_rwl_rise 2.605e-10}
+
+test figures-last "the last value of a figure printed twice wins" -body {
+    sim::figures "level_0 = 0.5\nlevel_1 = 0.7\nlevel_0 = 0.25"
+} -result {level_0 0.25 level_1 0.7}
+
+test figures-none "a log without figures gives none" -body {
+    sim::figures "Circuit: Compute operation\nngspice-44 done"
+} -result {}
+
+test figures-nan "a figure of nan is refused" -body {
+    sim::figures "level_0 = 0.5\nlevel_1 = nan"
+} -returnCodes error -match glob -result "*level_1 is not a number: nan*"
+
+test figures-inf "a figure of inf is refused" -body {
+    sim::figures "t_detector = -inf"
+} -returnCodes error -match glob -result "*t_detector is not a number: -inf*"
+
+test figures-double-point "a figure of 1.2.3 is refused" -body {
+    sim::figures "level_2 = 1.2.3"
+} -returnCodes error -match glob -result "*level_2 is not a number: 1.2.3*"
+
+test figures-overflow "a figure of 1e400, infinite as a double, is refused" -body {
+    sim::figures "level_3 = 1e400"
+} -returnCodes error -match glob -result "*level_3 is not a number: 1e400*"
+
+# Problems in a log
+test problem-first "the first warning is given, trimmed" -body {
+    sim::first_problem "Circuit: x\n  Warning: singular matrix  \nError: no such vector" {}
+} -result "Warning: singular matrix"
+
+test problem-error "an error line in capitals is found" -body {
+    sim::first_problem "Circuit: x\nERROR: unknown subckt data_stack\nngspice-44 done" {}
+} -result "ERROR: unknown subckt data_stack"
+
+test problem-measure "a failed measure is found" -body {
+    sim::first_problem "Circuit: x\nmeas tran t_rwl_fall when v(rwl15)=0.6 fall=1 failed!\nngspice-44 done" {}
+} -result "meas tran t_rwl_fall when v(rwl15)=0.6 fall=1 failed!"
+
+test problem-harmless "harmless lines are skipped and the next problem is given" -body {
+    sim::first_problem "Warning: Note: No compatibility mode selected!\nError: Using SPARSE 1.3 as Direct Linear Solver\nWarning: gmin stepping failed" {}
+} -result "Warning: gmin stepping failed"
+
+test problem-fallback "a clean log gives the fallback" -body {
+    sim::first_problem "Circuit: x\nlevel_0 = 0.5\nngspice-44 done" "exit status 1"
+} -result "exit status 1"
+
+test problem-only-harmless "a log of harmless lines only gives the fallback" -body {
+    sim::first_problem "Warning: Note: No compatibility mode selected!\nUsing SPARSE 1.3 as Direct Linear Solver" {}
+} -result {}
+
+test harmless-listed "each listed harmless line is harmless" -body {
+    list [sim::harmless "Note: No compatibility mode selected!"] \
+        [sim::harmless "Using SPARSE 1.3 as Direct Linear Solver"]
+} -result {1 1}
+
+test harmless-tolerance "a warning about a tolerance is not harmless" -body {
+    sim::harmless "Warning: reltol = 0.001 is too loose"
+} -result 0
+
+test harmless-other "a warning that is not listed is not harmless" -body {
+    sim::harmless "Warning: singular matrix: check node rbl0"
+} -result 0
+
+# Generated parts of a document
+set document "# Study\n\nIntro.\n<!-- begin margins -->\nold table\n<!-- end margins -->\nOutro.\n<!-- begin times -->\nold times\n<!-- end times -->\n"
+
+test part-rewrite "the text between the markers is replaced and the rest kept" -body {
+    set file [file join $outdir part.md]
+    write_text $file $document
+    sim::write_part $file margins "| a |\n|---|"
+    read_text $file
+} -result "# Study\n\nIntro.\n<!-- begin margins -->\n| a |\n|---|\n<!-- end margins -->\nOutro.\n<!-- begin times -->\nold times\n<!-- end times -->\n"
+
+test part-twice "writing the same part twice gives the same document" -body {
+    set file [file join $outdir part.md]
+    write_text $file $document
+    sim::write_part $file times "new times"
+    set once [read_text $file]
+    sim::write_part $file times "new times"
+    expr {[read_text $file] eq $once}
+} -result 1
+
+test part-no-begin "a document without the begin marker is refused and left unchanged" -body {
+    set file [file join $outdir part.md]
+    set text "Intro.\nold table\n<!-- end margins -->\n"
+    write_text $file $text
+    list [catch {sim::write_part $file margins new} message] $message [expr {[read_text $file] eq $text}]
+} -match glob -result "1 {*has no part margins} 1"
+
+test part-no-end "a document without the end marker is refused and left unchanged" -body {
+    set file [file join $outdir part.md]
+    set text "Intro.\n<!-- begin margins -->\nold table\n"
+    write_text $file $text
+    list [catch {sim::write_part $file margins new} message] $message [expr {[read_text $file] eq $text}]
+} -match glob -result "1 {*has no part margins} 1"
+
+test part-reversed "a document with the end marker before the begin marker is refused and left unchanged" -body {
+    set file [file join $outdir part.md]
+    set text "Intro.\n<!-- end margins -->\nold table\n<!-- begin margins -->\n"
+    write_text $file $text
+    list [catch {sim::write_part $file margins new} message] $message [expr {[read_text $file] eq $text}]
+} -match glob -result "1 {*has no part margins} 1"
+
+test part-other-key "the markers of another part do not count" -body {
+    set file [file join $outdir part.md]
+    write_text $file $document
+    list [catch {sim::write_part $file corners new} message] $message [expr {[read_text $file] eq $document}]
+} -match glob -result "1 {*has no part corners} 1"
+
+# Tables
+test table-rows "a table has its header, its rule and one line a row" -body {
+    sim::table {corner margin_mv} {{tt 120.5} {ss_hot 95}}
+} -result "| corner | margin_mv |\n|---|---|\n| tt | 120.5 |\n| ss_hot | 95 |"
+
+test table-empty "a table without rows has its header and rule" -body {
+    sim::table {corner margin_mv time_ns} {}
+} -result "| corner | margin_mv | time_ns |\n|---|---|---|"
+
+test table-short-row "a row with too few cells is refused" -body {
+    sim::table {corner margin_mv} {{tt 120.5} {ss_hot}}
+} -returnCodes error -match glob -result "*a row of 1 cells under 2 headings*"
+
+test table-long-row "a row with too many cells is refused" -body {
+    sim::table {corner margin_mv} {{tt 120.5 mV}}
+} -returnCodes error -match glob -result "*a row of 3 cells under 2 headings*"
+
+# Corners
+test corners-locked "the seven corners of the limits file are read in order" -body {
+    sim::corners
+} -result {{name tt process tt vdd 1.2 temp 27} {name ss_hot process ss vdd 1.08 temp 125} {name ff_cold process ff vdd 1.32 temp -40} {name sf_hot process sf vdd 1.08 temp 125} {name sf_cold process sf vdd 1.32 temp -40} {name fs_hot process fs vdd 1.08 temp 125} {name fs_cold process fs vdd 1.32 temp -40}}
+
+test corner-locked "a locked corner is found by name" -body {
+    sim::corner ff_cold
+} -result {name ff_cold process ff vdd 1.32 temp -40}
+
+test corner-ss-cold "the crossing ss_cold is known" -body {
+    sim::corner ss_cold
+} -result {name ss_cold process ss vdd 1.08 temp -40}
+
+test corner-ff-hot-low "the crossing ff_hot_low is known" -body {
+    sim::corner ff_hot_low
+} -result {name ff_hot_low process ff vdd 1.08 temp 125}
+
+test corner-unknown "an unknown corner is refused" -body {
+    sim::corner nokit_corner
+} -returnCodes error -match glob -result "*no corner named nokit_corner*"
+
+# Deck headers
+test header-plain "the header takes the corner's library, temperature and supply" -body {
+    sim::header [sim::corner tt]
+} -result ".lib cornerMOSlv.lib mos_tt\n.temp 27\n.param vsupply=1.2"
+
+test header-mismatch "with mismatch the header takes the mismatch library of the process" -body {
+    sim::header [sim::corner ss_hot] 1
+} -result ".lib cornerMOSlv.lib mos_ss_mismatch\n.temp 125\n.param vsupply=1.08"
+
+test header-kit "every corner's library and its mismatch library are sections of the kit's cornerMOSlv.lib" -body {
+    set text [read_text [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerMOSlv.lib]]
+    set missing {}
+    foreach name {tt ss_hot ff_cold sf_hot sf_cold fs_hot fs_cold ss_cold ff_hot_low} {
+        foreach mismatch {0 1} {
+            regexp {^\.lib \S+ (\S+)} [sim::header [sim::corner $name] $mismatch] -> library
+            if {![regexp -nocase -line "^\\.lib\\s+$library\\s*\$" $text]} {
+                lappend missing $library
+            }
+        }
+    }
+    set missing
+} -result {}
+
+# Read stack of the extracted bitcell
+test read-stack-ports "the read stack is a subcircuit of the given name on rbl rwl sl q vss" -body {
+    set subckt [lindex [column::read_stack [file join $cases bitcell_sl.spice] data_stack] 0]
+    set lines [split $subckt \n]
+    list [lindex $lines 0] [lindex $lines end] [llength [lsearch -all -regexp $lines {^x}]]
+} -result {{.subckt data_stack rbl rwl sl q vss} {.ends data_stack} 2}
+
+test read-stack-mn6 "MN6 is kept from RBL to the read node with its drain halved" -body {
+    device [lindex [column::read_stack [file join $cases bitcell_sl.spice] data_stack] 0] xmn6
+} -result {{rbl rwl rn vss sg13_lv_nmos} 1.4e-13 1.1e-06 1.8e-13 1.2e-06 8e-07 1.3e-07}
+
+test read-stack-mn5 "MN5 is kept from the read node to SL with its source halved" -body {
+    device [lindex [column::read_stack [file join $cases bitcell_sl.spice] data_stack] 0] xmn5
+} -result {{rn q sl vss sg13_lv_nmos} 2e-13 1.3e-06 1.5e-13 1.2e-06 6e-07 1.3e-07}
+
+test read-stack-flipped "a read stack extracted the other way round keeps the halved diffusions on RBL and SL" -body {
+    set subckt [lindex [column::read_stack [file join $cases bitcell_sl_flipped.spice] data_stack] 0]
+    list [device $subckt xmn6] [device $subckt xmn5]
+} -result {{{rbl rwl rn vss sg13_lv_nmos} 1.4e-13 1.1e-06 1.8e-13 1.2e-06 8e-07 1.3e-07} {{rn q sl vss sg13_lv_nmos} 2e-13 1.3e-06 1.5e-13 1.2e-06 6e-07 1.3e-07}}
+
+# Fixture's RBL capacitors: 80 + 50 + 40 + 20 + 10 + 50 aF = 0.25 fF
+# Fixture's RWL capacitors: 80 + 120 + 1200 + 30 + 6 aF = 1.436 fF
+test read-stack-totals "the RBL and RWL wiring totals are the sums of their capacitors in fF" -body {
+    set totals [lindex [column::read_stack [file join $cases bitcell_sl.spice] data_stack] 1]
+    list [lsort [dict keys $totals]] [near [dict get $totals rbl] 0.25] [near [dict get $totals rwl] 1.436]
+} -result {{rbl rwl} 1 1}
+
+test read-stack-wiring "capacitors to other nets go to vss and those off RBL, RWL and the read node are left out" -body {
+    capacitors [lindex [column::read_stack [file join $cases bitcell_sl.spice] data_stack] 0]
+} -result {{cw1 rbl rwl 8e-17} {cw2 rbl sl 5e-17} {cw3 rbl vss 4e-17} {cw4 rbl vss 2e-17} {cw5 rbl q 1e-17} {cw6 rbl rn 5e-17} {cw7 rwl sl 1.2e-16} {cw8 rwl vss 1.2e-15} {cw9 rwl q 3e-17} {cw10 rwl rn 6e-18} {cw11 vss rn 1.4e-17} {cw12 vss rn 7e-18}}
+
+test read-stack-mn5-width "an MN5 width replaces MN5's width only" -body {
+    set file [file join $cases bitcell_sl.spice]
+    set base [lindex [column::read_stack $file data_stack] 0]
+    set narrow [lindex [column::read_stack $file data_stack 0.4] 0]
+    list [device $narrow xmn5] [expr {[device $narrow xmn6] eq [device $base xmn6]}] \
+        [expr {[capacitors $narrow] eq [capacitors $base]}]
+} -result {{{rn q sl vss sg13_lv_nmos} 2e-13 1.3e-06 1.5e-13 1.2e-06 4e-07 1.3e-07} 1 1}
+
+test read-stack-mn6-width "an MN6 width replaces MN6's width only" -body {
+    set file [file join $cases bitcell_sl.spice]
+    set base [lindex [column::read_stack $file data_stack] 0]
+    set wide [lindex [column::read_stack $file data_stack {} 1.0] 0]
+    list [device $wide xmn6] [expr {[device $wide xmn5] eq [device $base xmn5]}]
+} -result {{{rbl rwl rn vss sg13_lv_nmos} 1.4e-13 1.1e-06 1.8e-13 1.2e-06 1e-06 1.3e-07} 1}
+
+test read-stack-missing "a missing extracted netlist is refused" -body {
+    column::read_stack [file join $cases nokit.spice] data_stack
+} -returnCodes error -match glob -result "*no extracted netlist*nokit.spice*"
+
+test read-stack-no-mn5 "a netlist without MN5 is refused" -body {
+    column::read_stack [file join $cases bitcell_sl_no_mn5.spice] data_stack
+} -returnCodes error -match glob -result "*has no read stack*"
+
+test read-stack-no-mn6 "a netlist without MN6 is refused" -body {
+    column::read_stack [file join $cases bitcell_sl_no_mn6.spice] data_stack
+} -returnCodes error -match glob -result "*has no read stack*"
+
+test read-stack-ports-wrong "a netlist with other ports than the drawn ones is refused" -body {
+    column::read_stack [file join $cases bitcell_sl_ports.spice] data_stack
+} -returnCodes error -match glob -result "*has no bitcell_sl with the drawn ports*"
+
+test read-stack-garbled "a netlist with a line of no known form is refused" -body {
+    column::read_stack [file join $cases bitcell_sl_garbled.spice] data_stack
+} -returnCodes error -match glob -result "*cannot read the line 'Cw1 RBL SL'*"
+
+# Shared diffusion
+# Replica capacitor by hand at the defaults: data gate area 3.5 x 3.0 = 10.5,
+# high inverter 4.0 x 0.13 + 2 x 0.15 x 1.0 = 0.82, low inverter
+# 0.5 x 0.13 + 24.0 x 0.13 = 3.185, so 14.505 um2 x 8 columns x 0.7 / 3.0 um
+test replica-capacitor "the replica capacitor's width is the hand figure at the defaults" -body {
+    column::replica_capacitor_width {}
+} -result 27.076
+
+test replica-capacitor-pairs "half the replica pairs give half the width" -body {
+    column::replica_capacitor_width {pairs 2}
+} -result 13.538
+
+test swap-sides "swapping moves drain figures to the source and back" -body {
+    column::swap {ad=1p pd=2u as=3p ps=4u w=0.8u}
+} -result {as=1p ps=2u ad=3p pd=4u w=0.8u}
+
+test halve-drain "halving the drain halves ad and pd only" -body {
+    set words [column::halve {ad=0.272p pd=2.28u as=0.216p ps=1.34u w=0.8u l=0.13u pre_layout=0} d]
+    list [near [number [string range [lindex $words 0] 3 end]] 1.36e-13 1e-20] \
+        [near [number [string range [lindex $words 1] 3 end]] 1.14e-6 1e-15] [lrange $words 2 end]
+} -result {1 1 {as=0.216p ps=1.34u w=0.8u l=0.13u pre_layout=0}}
+
+test halve-source "halving the source halves as and ps only" -body {
+    set words [column::halve {ad=0.272p pd=2.28u as=81f ps=1.34u w=0.8u l=0.13u} s]
+    list [lrange $words 0 1] [near [number [string range [lindex $words 2] 3 end]] 4.05e-14 1e-20] \
+        [near [number [string range [lindex $words 3] 3 end]] 6.7e-7 1e-15] [lrange $words 4 end]
+} -result {{ad=0.272p pd=2.28u} 1 1 {w=0.8u l=0.13u}}
+
+test halve-plain "a value without a scale letter is halved as it is" -body {
+    set words [column::halve {ad=3e-13 pd=2e-6} d]
+    list [near [number [string range [lindex $words 0] 3 end]] 1.5e-13 1e-20] \
+        [near [number [string range [lindex $words 1] 3 end]] 1e-6 1e-15]
+} -result {1 1}
+
+# Cases of the data columns
+test case-of "columns 0, 1 and 2 hold cases 00, 01 and 10 and the others 11" -body {
+    lmap c {0 1 2 3 4 15} {column::case_of $c}
+} -result {00 01 10 11 11 11}
+
+test expected-00 "case 00 gives OR 0, NOR 1, AND 0, NAND 1" -body {
+    column::expected 00
+} -result {OR 0 NOR 1 AND 0 NAND 1}
+
+test expected-01 "case 01 gives OR 1, NOR 0, AND 0, NAND 1" -body {
+    column::expected 01
+} -result {OR 1 NOR 0 AND 0 NAND 1}
+
+test expected-10 "case 10 gives OR 1, NOR 0, AND 0, NAND 1" -body {
+    column::expected 10
+} -result {OR 1 NOR 0 AND 0 NAND 1}
+
+test expected-11 "case 11 gives OR 1, NOR 0, AND 1, NAND 0" -body {
+    column::expected 11
+} -result {OR 1 NOR 0 AND 1 NAND 0}
+
+# Settling from the waveforms
+# settle.txt: time and value of v(rwl) v(or) v(nor) v(and) v(nand) at 0 to
+# 0.5 ns, VDD 1.2 V, band 0.12 V. wrdata files hold no comment line.
+# or: 0.6 V at 0.2 ns to 1.2 V at 0.3 ns, crosses 1.08 V at 0.28 ns
+# nor: in, out at 0.2 ns, in at 0.3 ns, out at 0.4 ns (0.3 V), 0 V at
+# 0.5 ns, crosses 0.12 V at 0.46 ns
+# and: 1.2 V down to 0.2 V at the end; nand: 1.15 V or more throughout
+# settle_width.txt has a line of 9 numbers, settle_word.txt a value abc
+set names {v(rwl) v(or) v(nor) v(and) v(nand)}
+set columns {OR v(or) NOR v(nor) AND v(and) NAND v(nand)}
+proc settled {result} {
+    lmap entry $result {
+        lassign $entry case output time
+        if {$time ne "never"} {
+            set time [format %.6f $time]
+        }
+        list $case $output $time
+    }
+}
+
+test settle-case-01 "case 01 settles its OR, comes back late on NOR, never has AND and always has NAND" -body {
+    settled [column::settle [file join $cases settle.txt] $names [dict create 01 $columns] 1.2 1e-10]
+} -result {{01 OR 0.180000} {01 NOR 0.360000} {01 AND never} {01 NAND 0.000000}}
+
+test settle-interpolated "the OR output enters its band 0.18 ns after t_ref, to 1e-6 ns" -body {
+    set result [column::settle [file join $cases settle.txt] $names [dict create 01 $columns] 1.2 1e-10]
+    near [lindex $result 0 2] 0.18 1e-6
+} -result 1
+
+test settle-later-entry "an output that leaves its band and comes back settles on the later entry" -body {
+    set result [column::settle [file join $cases settle.txt] $names [dict create 01 $columns] 1.2 1e-10]
+    near [lindex $result 1 2] 0.36 1e-6
+} -result 1
+
+test settle-cases "each case is held to its own correct levels, in case and output order" -body {
+    settled [column::settle [file join $cases settle.txt] $names [dict create 01 $columns 11 $columns] 1.2 1e-10]
+} -result {{01 OR 0.180000} {01 NOR 0.360000} {01 AND never} {01 NAND 0.000000} {11 OR 0.180000} {11 NOR 0.360000} {11 AND never} {11 NAND never}}
+
+test settle-before-ref "an output that enters its band before t_ref settles at 0" -body {
+    lindex [column::settle [file join $cases settle.txt] $names [dict create 01 $columns] 1.2 3e-10] 0
+} -result {01 OR 0.0}
+
+test settle-width "a line of the wrong width is refused" -body {
+    column::settle [file join $cases settle_width.txt] $names [dict create 01 $columns] 1.2 1e-10
+} -returnCodes error -match glob -result "*holds 9 numbers for 5 vectors*"
+
+test settle-word "a value that is not a number is refused" -body {
+    column::settle [file join $cases settle_word.txt] $names [dict create 01 $columns] 1.2 1e-10
+} -returnCodes error -match glob -result "*abc in*is not a number*"
+
+test settle-missing "a missing waveform file is refused" -body {
+    column::settle [file join $cases nokit.txt] $names [dict create 01 $columns] 1.2 1e-10
+} -returnCodes error -match glob -result "*no waveform file*nokit.txt*"
+
+test settle-unknown-vector "an output on a vector not in the names is refused" -body {
+    column::settle [file join $cases settle.txt] $names \
+        [dict create 01 {OR v(or) NOR v(nor) AND v(xor) NAND v(nand)}] 1.2 1e-10
+} -returnCodes error -match glob -result "*has no vector v(xor)*"
+
+# Sensing margins
+# Column 0 (00): level 0.875, trips 0.625 and 0.375: 250 and 500 mV
+# Column 1 (01): level 0.5, trips 0.6875 and 0.25: 187.5 and 250 mV
+# Column 2 (10): level 0.4375, trips 0.5625 and 0.375: 125 and 62.5 mV
+# Column 3 (11): level 0.125, trips 0.5 and 0.25: 375 and 125 mV
+set values {
+    level_0 0.875 trip_high_0 0.625 trip_low_0 0.375
+    level_1 0.5 trip_high_1 0.6875 trip_low_1 0.25
+    level_2 0.4375 trip_high_2 0.5625 trip_low_2 0.375
+    level_3 0.125 trip_high_3 0.5 trip_low_3 0.25
+}
+
+test margins-own-trips "each case's margins are taken against its own column's trips" -body {
+    operation::margins $values
+} -result {{00 high 250.0} {00 low 500.0} {01 high 187.5} {01 low 250.0} {10 high 125.0} {10 low 62.5} {11 high 375.0} {11 low 125.0}}
+
+test margins-wrong-side "a level on the wrong side of a trip gives a negative margin" -body {
+    set wrong [dict merge $values {level_0 0.5 level_3 0.3125}]
+    operation::margins $wrong
+} -result {{00 high -125.0} {00 low 125.0} {01 high 187.5} {01 low 250.0} {10 high 125.0} {10 low 62.5} {11 high 187.5} {11 low -62.5}}
+
+test margins-worst-own "the worst margin of the set is case 10's low margin" -body {
+    reduce::margin [operation::margins $values]
+} -result {62.5 10 low}
+
+test margins-worst-first-column "the worst margin is found in the first column" -body {
+    reduce::margin [operation::margins [dict merge $values {trip_low_0 0.84375}]]
+} -result {31.25 00 low}
+
+test margins-worst-last-column "the worst margin is found in the last column" -body {
+    reduce::margin [operation::margins [dict merge $values {trip_high_3 0.15625}]]
+} -result {31.25 11 high}
+
+test margins-worst-negative "a case 10 level above its high trip is the worst margin" -body {
+    reduce::margin [operation::margins [dict merge $values {level_2 0.6875}]]
+} -result {-125.0 10 high}
+
+cleanupTests

@@ -1,75 +1,111 @@
-# Bitcell sizing
+# Bitcell and read path sizing
 
-The bitcell is a 6T core with a read stack of two nfets. MN5 takes Q on its gate and SL on its source, and MN6 takes RWL on its gate and drives RBL from its drain. Each size below comes with its hand calculation and the short ngspice run that checks it. Every simulated figure comes from the deck that its table names, run by `make sizing-first`. The cell pitch is 4.78 um across the column by 1.18 um along the bitlines, so a 16-row RBL is about 19 um of Metal2.
+The bitcell is a 6T core with a read stack of two nfets. MN5 takes Q on its gate and SL on its source, and MN6 takes RWL on its gate and drives RBL from its drain. The read path ends each operation with a replica column, as the architecture describes: the replica RBL falls a little faster than case 01, its detector raises `DONE`, and the RWL drivers turn the RWLs off, which freezes every RBL between the sense pair's two trips. This page gives the sizes and the simulations that chose them. Every table between the markers `begin` and `end` is written by the Tcl script that it names, and `make sizing` reruns them all.
 
 | Device | Model | W/L (um) | Gate | Drain and source |
 |---|---|---|---|---|
 | PD1, PD2 | sg13_lv_nmos | 0.30/0.13 | QB, Q | Q or QB to VSS |
 | PG1, PG2 | sg13_lv_nmos | 0.30/0.13 | WWL | Q to WBL, QB to WBLB |
 | PU1, PU2 | sg13_lv_pmos | 0.30/0.13 | QB, Q | VDD to Q or QB |
-| MN5 | sg13_lv_nmos | 0.50/0.13 | Q | read node to SL |
-| MN6 | sg13_lv_nmos | 0.50/0.13 | RWL | RBL to read node |
+| MN5 | sg13_lv_nmos | 0.80/0.13 | Q | read node to SL |
+| MN6 | sg13_lv_nmos | 0.80/0.13 | RWL | RBL to read node |
 
-## Read devices
+## How the study runs
 
-MN5 and MN6 are 0.50 um wide because mismatch, not speed, sets the sense margin. The hand figure is the Pelgrom rule sigma(Vt) = A_vt / sqrt(W L) with A_vt = 3.9 mV um, as in the design review. This is also the coefficient of the kit's lv nmos mismatch model.
+The scripts live in `sizing/`, with their procedures in `sizing/lib/`. Each script writes its ngspice decks into its own run folder under `build/sizing/`, runs ngspice in batch mode with one thread for each run, reads the printed figures, and stops with a message on an ngspice error, a failed measure, a warning or a missing figure. The models are the kit's cornerMOSlv at the seven locked corners of the specification, and the crossings ss cold (ss, 1.08 V, -40 C) and ff hot at low supply (ff, 1.08 V, 125 C) are run beside them.
 
-| W/L (um) | W L (um2) | sigma(Vt) (mV) |
+Every bitcell in the study is the read stack of the drawn `bitcell_sl`, as `signoff extract signoff/compute_array.toml bitcell_sl` writes it into `build/extracted/`. The study keeps MN5 and MN6 with their extracted sizes, the shared drain of MN6 and source of MN5 at half their extracted area, and every wiring capacitor on RBL, RWL and the read node. Each table names the commit that it was run on. The periphery (precharge, capacitor, sense pair, detector and RWL drivers) is a schematic at the sizes of `column::defaults` in `sizing/lib/column.tcl`, and the SL of the selected pair is held at ground by an ideal source, which the SL study replaces with the SL driver.
+
+## Stack current and RBL load
+
+<!-- begin stack -->
+The DC current of one extracted read stack with RWL and Q at VDD, RBL at VDD and SL at ground, and the level of its read node.
+
+Written by sizing/stack.tcl on commit 0e92356 with uncommitted changes.
+
+| Corner | VDD (V) | Temp (C) | Stack (uA) | Read node (mV) |
+|---|---|---|---|---|
+| tt | 1.2 | 27 | 167.1 | 192 |
+| ss_hot | 1.08 | 125 | 90.9 | 164 |
+| ff_cold | 1.32 | -40 | 268.8 | 235 |
+| sf_hot | 1.08 | 125 | 101.0 | 172 |
+| sf_cold | 1.32 | -40 | 212.8 | 200 |
+| fs_hot | 1.08 | 125 | 122.7 | 191 |
+| fs_cold | 1.32 | -40 | 249.6 | 222 |
+<!-- end stack -->
+
+<!-- begin rbl_cap -->
+The RBL capacitance of 16 rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at commit 0e92356 with uncommitted changes; it is part of the stacks' row, not added again. The total is one RBL with every part on it at once.
+
+Written by sizing/stack.tcl on commit 0e92356 with uncommitted changes.
+
+| Corner | Part | RBL 1.2 V (fF) | RBL 0.9 V (fF) | RBL 0.6 V (fF) |
+|---|---|---|---|---|
+| tt | 16 read stacks (devices and wiring) | 13.13 | 13.42 | 13.74 |
+| tt | of which wiring (16 x extracted RBL) | 5.74 | 5.74 | 5.74 |
+| tt | Load capacitor 3.5/3.0 um | 133.99 | 130.80 | 123.70 |
+| tt | Sense pair input | 56.41 | 57.81 | 54.15 |
+| tt | Precharge pfet drain, off | 1.71 | 1.58 | 1.47 |
+| tt | Total | 205.25 | 203.60 | 193.06 |
+<!-- end rbl_cap -->
+
+<!-- begin hand_fall -->
+Case 01 at tt falls from VDD to VDD/2. By hand, t = C dV / I with C the total RBL capacitance at 0.9 V and I the stack current at tt; the simulation is the same column, one stack on with SL at ground, the other rows idle, the load capacitor, the precharge pfet off and the sense pair, started from the precharged level. The script stops if the ratio leaves 0.8 to 1.25.
+
+Written by sizing/stack.tcl on commit 0e92356 with uncommitted changes.
+
+| Corner | C at 0.9 V (fF) | Stack (uA) | Swing (V) | Hand (ps) | Simulated (ps) | Hand / simulated |
+|---|---|---|---|---|---|---|
+| tt | 203.60 | 167.1 | 0.60 | 731 | 761 | 0.96 |
+<!-- end hand_fall -->
+
+## Read scheme
+
+<!-- begin sizes -->
+<!-- end sizes -->
+
+<!-- begin scheme_replica -->
+<!-- end scheme_replica -->
+
+<!-- begin scheme_timing -->
+<!-- end scheme_timing -->
+
+<!-- begin scheme_compare -->
+<!-- end scheme_compare -->
+
+<!-- begin crossings -->
+<!-- end crossings -->
+
+## Mismatch
+
+<!-- begin mismatch -->
+<!-- end mismatch -->
+
+<!-- begin mismatch_400 -->
+<!-- end mismatch_400 -->
+
+## MN5 at minimum width
+
+<!-- begin mn5_min -->
+<!-- end mn5_min -->
+
+## Precharge
+
+<!-- begin precharge -->
+The restore phase is one controller clock (1 ns at tt). Each time runs from the 50% fall of PRE_N to the RBL's 90% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries 16 idle stacks, the 3.5/3.0 um capacitor and the sense pair behind a 2.0/0.13 um pfet; the replica RBL carries 8 columns of idle stacks, the 27.076/3.0 um capacitor of `column::tile` and the detector behind a 16.0/0.13 um pfet. The slowest corner is ss_hot for the data RBL (1013 ps) and ss_hot for the replica RBL (748 ps).
+
+Written by sizing/precharge.tcl on commit 0e92356 with uncommitted changes.
+
+| Corner | Data RBL (ps) | Replica RBL (ps) |
 |---|---|---|
-| 0.30/0.13 | 0.039 | 19.7 |
-| 0.50/0.13 | 0.065 | 15.3 |
-
-The wider device scales sigma(Vt) by sqrt(0.30/0.50) = 0.77. The stack current at VDS = VDD scales about with W, so the hand figure at 0.50 um is 5/3 of the 0.30 um stack currents in the architecture (32, 61 and 101 uA). Because gm/I is unchanged at the same bias, the relative spread of the read current falls by the same 0.77.
-
-## Stack current
-
-Each stack deck holds one 0.50 um stack and one 0.30 um stack with both gates at VDD, the drain at VDD and SL at ground, and prints the DC current of each.
-
-| Corner | VDD (V) | Temp (C) | Hand 0.50 (uA) | Simulated 0.50 (uA) | Simulated 0.30 (uA) | 0.50 over 0.30 | Deck |
-|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 27 | 101.7 | 100.4 | 60.9 | 1.65 | `stack_tt.sp` |
-| ss | 1.08 | 125 | 53.3 | 53.8 | 31.9 | 1.69 | `stack_ss.sp` |
-| ff | 1.32 | -40 | 168.3 | 163.8 | 101.3 | 1.62 | `stack_ff.sp` |
-
-The hand figures agree with simulation within 3% at every corner. The 0.30 um stacks reproduce the architecture's currents, and the read node sits between 164 mV (ss) and 236 mV (ff).
-
-## RBL capacitance
-
-Mirrored rows share one RBL contact, so each row owns half of a 0.50 um by 0.38 um drain. That is 0.095 um2 of bottom area, 0.38 um of STI edge and 0.50 um of gate edge. The junction rows use the kit's zero-bias values, reduced by (1 + V/Vbi)^-p at the precharged level of 1.2 V. The RWL of every idle row is low, so the gate overlap and outer fringe of its MN6 load the RBL too. These are larger than the junction and are counted.
-
-| Part | Formula | Per row (fF) | 16 rows (fF) |
-|---|---|---|---|
-| Bottom junction | 0.095 um2 x 0.976 fF/um2 x 0.73 | 0.068 | 1.09 |
-| STI edge | 0.38 um x 0.025 fF/um x 0.78 | 0.008 | 0.12 |
-| Gate edge | 0.50 um x 0.030 fF/um x 0.78 | 0.012 | 0.19 |
-| Gate overlap | eps_ox x 29 nm / 2.24 nm x W = 0.45 fF/um x 0.50 um | 0.227 | 3.63 |
-| Outer fringe | 0.20 fF/um x 0.50 um | 0.100 | 1.60 |
-| Metal2 wire | 19 um x 0.20 fF/um | | 3.80 |
-| Total | | | 10.4 |
-
-The wire is taken at 0.20 fF/um, the upper end of the usual range for Metal2 with neighbours. The RBL will run beside a write bitline at close to the 0.21 um minimum space, which alone gives about 0.085 fF/um for the kit's 0.49 um thick Metal2. The kit's Magic rules add 0.018 fF/um2 to substrate and 0.035 fF/um of fringe on each edge, and the RBL crosses the wordlines of every row. The high end also errs towards a slow read, which is the side that the 2.0 ns delay row checks. The periphery (precharge drain, sense pair and detector gates) is not in this figure. Replace the whole estimate with the extracted value once the first tile exists.
-
-`rbl_cap_tt.sp` (tt) places 16 MN6 devices with the drawn drain on one node and reads the capacitance from an AC current at 1 MHz. A second set with no bottom or STI junction splits the total.
-
-| RBL (V) | Total (fF) | Bottom and STI junction (fF) | Gate side (fF) |
-|---|---|---|---|
-| 1.2 | 5.63 | 1.21 | 4.42 |
-| 0.9 | 5.86 | 1.28 | 4.58 |
-| 0.6 | 6.12 | 1.36 | 4.76 |
-
-The junction matches the hand 1.21 fF. The hand device total of 6.6 fF is 18% high at 1.2 V, because the hand overlap ignores the depletion of the overlap region when the drain is above the gate. The hand figure therefore holds within a factor of 1.2.
-
-## Case 01 discharge
-
-In case 01 one stack discharges the RBL. The hand time to fall from VDD to VDD/2 is t = C dV / I = 10.4 fF x 0.6 V / 101.7 uA = 61 ps, a rate of 9.8 mV/ps. `discharge_tt.sp` (tt) starts the RBL at VDD with 16 drawn drains, one stack on and the 3.8 fF hand wire.
-
-| Figure | Hand | Simulated |
-|---|---|---|
-| Time to 0.6 V (ps) | 61 | 60.8 |
-| Rate over the first 100 mV (mV/ps) | 9.8 | 10.5 |
-| Mean rate to 0.6 V (mV/ps) | 9.8 | 9.9 |
-
-Hand and simulation agree within 7%. The hand C is 10% high, and the falling current and the rising junction C during the swing take back most of it. Case 11 falls about twice as fast. Note that the case 01 rate is about 2.6 times the 3.8 mV/ps that the architecture gives for the fall after the replica's crossing. The periphery load will lower it, but the detector trip must be placed with the simulated rate of the extracted tile.
+| tt | 694 | 502 |
+| ss_hot | **1013** (slowest) | **748** (slowest) |
+| ff_cold | 476 | 343 |
+| sf_hot | 731 | 536 |
+| sf_cold | 499 | 358 |
+| fs_hot | 968 | 714 |
+| fs_cold | 629 | 451 |
+<!-- end precharge -->
 
 ## 6T core
 
@@ -87,6 +123,6 @@ In hold, PG is off and each inverter swings from rail to rail. The largest squar
 
 Q falls 380 mV below the trip, and the hold SNM is well above the 250 mV row. The `snm` bench covers the other corners.
 
-## Rerunning the checks
+## Rerunning the study
 
-The decks live in `sizing/first/`. `make sizing-first` copies them with the kit's `.spiceinit` (which loads the PSP models) into `build/sizing/first/`, runs each one with ngspice in batch mode on one thread, and prints its figures as `name = value`. It stops on an ngspice error or warning. Each deck takes about a second.
+`make sizing` draws the cells, extracts `bitcell_sl` with `signoff extract`, and runs every script under `sizing/`. It takes about ten minutes on eight cores. `make sizing-mc` runs the mismatch script with 400 samples, which takes about an hour on eight cores. Neither runs in CI. `make sizing-first` reruns `sizing/first/core_tt.sp`, the deck of the 6T core.
