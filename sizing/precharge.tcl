@@ -86,7 +86,7 @@ foreach corner $corners {
 }
 sim::say $script "restore of both RBLs at [llength $corners] corners"
 set results {}
-foreach corner $corners values [sim::run_many $runs [llength $corners] $script] {
+foreach corner $corners values [sim::run_many $runs [study::jobs] $script] {
     set name [dict get $corner name]
     foreach side {data replica} {
         set start [dict get $values ${side}_start_mv]

@@ -26,36 +26,61 @@ proc run_corners {tag corners sizes} {
     return [operation::run_many $items $jobs $script]
 }
 
-# Centre case 01 between the trips at tt by bisection on one size
-# Case 01 freezes higher as the size grows (rising) or as it shrinks (falling).
-proc centre {tag key low high steps sense} {
+# Centre case 01 between the trips at tt by bisection, one size per scheme
+# Each search is {tag key low high sense}. Case 01 freezes higher as the size
+# grows (rising) or as it shrinks (falling). The schemes' steps run side by
+# side. Returns a dict of each tag's centred size.
+proc centre {searches steps} {
     global folder script sizes
     set corner [sim::corner tt]
+    set bounds {}
+    foreach search $searches {
+        lassign $search tag key low high sense
+        dict set bounds $tag [list $low $high]
+    }
     for {set step 1} {$step <= $steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        set trial [dict merge $sizes [list scheme $tag $key [format %.4f $middle]]]
-        set result [operation::run [file join $folder $tag centre$step] $corner $trial]
-        set values [dict get $result values]
-        set level [dict get $values level_1]
-        set target [expr {([dict get $values trip_high_1] + [dict get $values trip_low_1]) / 2}]
-        sim::say $script "$tag centring at tt, step $step of $steps: $key [format %.4f $middle], case 01 at [format %.3f $level] V against [format %.3f $target] V"
-        if {($level < $target) == ($sense eq "rising")} {
-            set low $middle
-        } else {
-            set high $middle
+        set items {}
+        foreach search $searches {
+            lassign $search tag key
+            lassign [dict get $bounds $tag] low high
+            set middle [format %.4f [expr {($low + $high) / 2.0}]]
+            lappend items [list [file join $folder $tag centre$step] $corner \
+                [dict merge $sizes [list scheme $tag $key $middle]] 0 1]
+        }
+        set results [operation::run_many $items [llength $items] $script]
+        foreach search $searches item $items result $results {
+            lassign $search tag key low high sense
+            lassign [dict get $bounds $tag] low high
+            set middle [dict get [lindex $item 2] $key]
+            set values [dict get $result values]
+            set level [dict get $values level_1]
+            set target [expr {([dict get $values trip_high_1] + [dict get $values trip_low_1]) / 2}]
+            sim::say $script "$tag centring at tt, step $step of $steps: $key $middle, case 01 at [format %.3f $level] V against [format %.3f $target] V"
+            if {($level < $target) == ($sense eq "rising")} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+            dict set bounds $tag [list $low $high]
         }
     }
-    return [format %.4f [expr {($low + $high) / 2.0}]]
+    set centred {}
+    dict for {tag bound} $bounds {
+        lassign $bound low high
+        dict set centred $tag [format %.4f [expr {($low + $high) / 2.0}]]
+    }
+    return $centred
 }
 
 # Replica-timed scheme at every corner and crossing
 set replica [run_corners replica [concat $corners $crossings] $sizes]
 
 # Fixed-time and ratioed schemes, centred at tt and run at every corner
-set fixed_ns [centre fixed fixed_ns 0.3 2.0 7 falling]
+set centred [centre {{fixed fixed_ns 0.3 2.0 falling} {ratioed ratioed_w 0.15 2.0 rising}} 7]
+set fixed_ns [dict get $centred fixed]
+set ratioed_w [dict get $centred ratioed]
 set fixed [run_corners fixed $corners [dict merge $sizes [list scheme fixed fixed_ns $fixed_ns]]]
-set ratioed_w [centre ratioed ratioed_w 0.15 2.0 7 rising]
-set ratioed [run_corners ratioed $corners [dict merge $sizes [list scheme ratioed ratioed_w $ratioed_w ratioed_l 0.13]]]
+set ratioed [run_corners ratioed $corners [dict merge $sizes [list scheme ratioed ratioed_w $ratioed_w]]]
 
 # Sizes of the read path
 set rows {}
@@ -142,7 +167,7 @@ sim::write_part $document scheme_timing $part
 
 # Fixed-time and ratioed schemes beside the replica
 set rows {}
-foreach corner $corners r $replica f $fixed q $ratioed {
+foreach corner $corners r [lrange $replica 0 [llength $corners]-1] f $fixed q $ratioed {
     set row [list [dict get $corner name]]
     foreach result [list $r $f $q] {
         lassign [dict get $result worst] worst case inverter
@@ -153,7 +178,7 @@ foreach corner $corners r $replica f $fixed q $ratioed {
 }
 set table [sim::table {Corner "Replica margin (mV)" "Replica latest (ns)" "Fixed margin (mV)" "Fixed latest (ns)" "Ratioed margin (mV)" "Ratioed latest (ns)"} $rows]
 set part "$written\n\n$table\n\n"
-append part "The fixed-time scheme holds the RWLs on for $fixed_ns ns, and the ratioed scheme keeps a precharge pfet of $ratioed_w/0.13 um on through the read with the RWLs on. Each was centred by seven bisection steps so that case 01 lies midway between the trips at tt, and then run at every corner with the same sizes. An output that never became correct is given the time from the RWL's 50% rise to the end of the transient, about 2.8 ns."
+append part "The fixed-time scheme holds the RWLs on for $fixed_ns ns, and the ratioed scheme keeps a precharge pfet of $ratioed_w/[dict get $sizes ratioed_l] um on through the read with the RWLs on. Each was centred by seven bisection steps so that case 01 lies midway between the trips at tt, and then run at every corner with the same sizes. An output that never became correct is given the time from the RWL's 50% rise to the end of the transient, about 2.8 ns."
 sim::write_part $document scheme_compare $part
 
 # Crossings outside the locked corners

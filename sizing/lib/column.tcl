@@ -15,7 +15,7 @@ namespace eval column {}
 # data RBL's gate load, so that the replica falls faster than case 01.
 proc column::defaults {} {
     return {
-        scheme replica fixed_ns 1.0 ratioed_w 0.3 ratioed_l 0.5
+        scheme replica fixed_ns 1.0 ratioed_w 0.3 ratioed_l 0.13
         rows 16 columns 16 pairs 4
         pre_w 2.0 pre_l 0.13
         cap_w 3.5 cap_l 3.0

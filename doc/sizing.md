@@ -21,7 +21,7 @@ Every bitcell in the study is the read stack of the drawn `bitcell_sl`, as `sign
 <!-- begin stack -->
 The DC current of one extracted read stack with RWL and Q at VDD, RBL at VDD and SL at ground, and the level of its read node.
 
-Written by sizing/stack.tcl on commit 0e92356 with uncommitted changes.
+Written by sizing/stack.tcl on commit 66f7c04.
 
 | Corner | VDD (V) | Temp (C) | Stack (uA) | Read node (mV) |
 |---|---|---|---|---|
@@ -35,9 +35,9 @@ Written by sizing/stack.tcl on commit 0e92356 with uncommitted changes.
 <!-- end stack -->
 
 <!-- begin rbl_cap -->
-The RBL capacitance of 16 rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at commit 0e92356 with uncommitted changes; it is part of the stacks' row, not added again. The total is one RBL with every part on it at once.
+The RBL capacitance of 16 rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at commit 66f7c04; it is part of the stacks' row, not added again. The total is one RBL with every part on it at once.
 
-Written by sizing/stack.tcl on commit 0e92356 with uncommitted changes.
+Written by sizing/stack.tcl on commit 66f7c04.
 
 | Corner | Part | RBL 1.2 V (fF) | RBL 0.9 V (fF) | RBL 0.6 V (fF) |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Written by sizing/stack.tcl on commit 0e92356 with uncommitted changes.
 <!-- begin hand_fall -->
 Case 01 at tt falls from VDD to VDD/2. By hand, t = C dV / I with C the total RBL capacitance at 0.9 V and I the stack current at tt; the simulation is the same column, one stack on with SL at ground, the other rows idle, the load capacitor, the precharge pfet off and the sense pair, started from the precharged level. The script stops if the ratio leaves 0.8 to 1.25.
 
-Written by sizing/stack.tcl on commit 0e92356 with uncommitted changes.
+Written by sizing/stack.tcl on commit 66f7c04.
 
 | Corner | C at 0.9 V (fF) | Stack (uA) | Swing (V) | Hand (ps) | Simulated (ps) | Hand / simulated |
 |---|---|---|---|---|---|---|
@@ -62,12 +62,59 @@ Written by sizing/stack.tcl on commit 0e92356 with uncommitted changes.
 ## Read scheme
 
 <!-- begin sizes -->
+Written by `sizing/read_scheme.tcl` on commit 66f7c04.
+
+| Stage | Role | pfet W/L (um) | nfet W/L (um) |
+|---|---|---|---|
+| high | high-trip inverter, RBL to NOR's driver | 4.0/0.13 | 0.15/1.0 x 2 in series |
+| out | output inverters of OR, NOR and AND | 1.0/0.13 | 0.5/0.13 |
+| low | low-trip inverter, RBL to the fast stage | 0.5/0.13 | 24.0/0.13 |
+| fast | low-trip stage after the low-trip inverter, driving NAND | 0.3/0.13 | 2.0/0.13 |
+| detector | detector on the replica RBL, driving DONE | 6.0/0.2 | 1.2/0.2 |
+| done | DONE_N buffer to the 16 RWL drivers | 1.0/0.13 | 6.0/0.13 |
+| rwl | RWL inverter of each RWL driver | 4.0/0.13 | 8.0/0.13 |
+| nand | NAND of RWL_IN and DONE_N in each RWL driver | 3.0/0.13 x 2 in parallel | 2.0/0.13 x 2 in series |
+
+Each data RBL carries a precharge pfet of 2.0/0.13 um and a load capacitor, an sg13_lv_nmos of 3.5/3.0 um with its gate on the RBL and its drain, source and body on VSS. The replica RBL joins 4 replica columns storing ones and 4 storing zeros, with a precharge pfet of 16.0/0.13 um and a capacitor of 27.08/3.0 um, which is 0.7 of the gate area (capacitor and sense inputs) of 8 data RBLs.
 <!-- end sizes -->
 
 <!-- begin scheme_replica -->
+Written by `sizing/read_scheme.tcl` on commit 66f7c04.
+
+| Corner | High trip (mV) | Low trip (mV) | Detector trip (mV) | Case 00 (mV) | Case 01 (mV) | Case 11 (mV) | Replica overshoot (mV) | Loop delay (ps) | Worst margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 788 | 360 | 616 | 1203 | 555 | 149 | 329 | 316 | 195 (01, low) |
+| ss_hot | 716 | 315 | 561 | 1082 | 497 | 128 | 309 | 506 | 181 (01, low) |
+| ff_cold | 893 | 382 | 681 | 1324 | 636 | 197 | 319 | 208 | 185 (11, low) |
+| sf_hot | 806 | 314 | 594 | 1083 | 546 | 164 | 272 | 410 | 149 (11, low) |
+| sf_cold | 882 | 446 | 708 | 1324 | 650 | 167 | 342 | 253 | 204 (01, low) |
+| fs_hot | 728 | 249 | 536 | 1082 | 481 | 135 | 289 | 395 | 114 (11, low) |
+| fs_cold | 811 | 387 | 653 | 1323 | 589 | 166 | 356 | 246 | 201 (01, low) |
+
+The levels are the RBLs 10 ps before the end of the 3.2 ns transient, long after the RWLs are off. Each trip is the switching threshold of the column's own inverter, from a DC sweep of its RBL through a switch after the transient. The overshoot is the replica RBL's fall past the detector's trip, and the loop delay runs from the replica's crossing of that trip to the RWL's 50% fall. The worst signed margin over the seven corners is 114 mV at fs_hot (case 11, low trip), which met the 80 mV of the sense-margin row in this study.
 <!-- end scheme_replica -->
 
 <!-- begin scheme_timing -->
+Written by `sizing/read_scheme.tcl` on commit 66f7c04.
+
+| Corner | RWL 50% to RWL off (ns) | Latest correct output (ns) | Against 2.0 ns |
+|---|---|---|---|
+| tt | 0.897 | 0.969 (11, NAND) | met |
+| ss_hot | 1.404 | 1.540 (11, NAND) | met |
+| ff_cold | 0.621 | 0.671 (11, NAND) | met |
+| sf_hot | 1.171 | 1.281 (11, NAND) | met |
+| sf_cold | 0.728 | 0.779 (11, NAND) | met |
+| fs_hot | 1.133 | 1.254 (11, NAND) | met |
+| fs_cold | 0.708 | 0.769 (11, NAND) | met |
+
+At ss_hot each output settles, within 10% of VDD of its correct level, this long after the RWL's 50% rise:
+
+| Case | OR (ns) | NOR (ns) | AND (ns) | NAND (ns) |
+|---|---|---|---|---|
+| 00 | 0.0 | 0.0 | 0.0 | 0.0 |
+| 01 | 1.42 | 1.424 | 0.0 | 0.0 |
+| 10 | 1.42 | 1.424 | 0.0 | 0.0 |
+| 11 | 0.853 | 0.852 | 1.535 | 1.54 |
 <!-- end scheme_timing -->
 
 <!-- begin scheme_compare -->
