@@ -1,14 +1,13 @@
 # Precharge restore of the data and replica RBLs of the sizing study
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib sim.tcl]
-source [file join $here lib column.tcl]
-source [file join $here lib operation.tcl]
-
+# Run as: tclsh sizing/precharge.tcl
+# Restores both RBLs at every locked corner with the pfets of column::defaults,
+# and tries other widths at ss_hot, and writes the precharge part of
+# doc/sizing.md.
+source [file join [file dirname [file normalize [info script]]] lib study.tcl]
 set script precharge
-set root [file dirname $here]
-set folder [file join $root build sizing precharge]
-set document [file join $root doc sizing.md]
+set folder [file join $study_root build sizing precharge]
+set document [file join $study_root doc sizing.md]
 set sizes [column::defaults]
 
 # Deck of the restore of both RBLs at one corner
@@ -21,6 +20,7 @@ proc restore_deck {corner stacks periphery sizes} {
     set vdd [dict get $corner vdd]
     set half [format %.4g [expr {$vdd / 2.0}]]
     set ninety [format %.4g [expr {0.9 * $vdd}]]
+    set full [format %.4g [expr {0.99 * $vdd}]]
     set rows [dict get $sizes rows]
     set pairs [dict get $sizes pairs]
     set replica_columns [expr {2 * $pairs}]
@@ -55,79 +55,101 @@ proc restore_deck {corner stacks periphery sizes} {
         "xdetector rbl_rep done vdd vss inv_detector" \
         "xdone_n done done_n vdd vss inv_done"
 
-    # Restore from 0 V to 90% of VDD
-    lappend lines ".ic v(rbl)=0 v(rbl_rep)=0" .control "tran 2p 4n" \
+    # Restore from 0 V to 90% and 99% of VDD
+    lappend lines ".ic v(rbl)=0 v(rbl_rep)=0" .control "tran 2p 6n" \
         "meas tran data_start find v(rbl) at=0" \
         "meas tran replica_start find v(rbl_rep) at=0" \
         "meas tran t_precharge when v(pre_n)=$half fall=1" \
         "meas tran t_data when v(rbl)=$ninety rise=1" \
         "meas tran t_replica when v(rbl_rep)=$ninety rise=1" \
+        "meas tran t_data_99 when v(rbl)=$full rise=1" \
+        "meas tran t_replica_99 when v(rbl_rep)=$full rise=1" \
         "let data_start_mv = data_start * 1000" \
         "let replica_start_mv = replica_start * 1000" \
         "let data_ps = (t_data - t_precharge) * 1e12" \
         "let replica_ps = (t_replica - t_precharge) * 1e12" \
-        "print data_start_mv replica_start_mv data_ps replica_ps" \
+        "let data_99_ps = (t_data_99 - t_precharge) * 1e12" \
+        "let replica_99_ps = (t_replica_99 - t_precharge) * 1e12" \
+        "print data_start_mv replica_start_mv data_ps replica_ps data_99_ps replica_99_ps" \
         .endc .end
     return [join $lines \n]
 }
 
-# Stacks and periphery
-set provenance [sim::provenance]
-set stacks [operation::stacks $sizes]
-set periphery [column::periphery $sizes]
-
-# Restore at each corner
-set corners [sim::corners]
-set runs {}
-foreach corner $corners {
-    lappend runs [list [file join $folder [dict get $corner name]] restore \
-        [restore_deck $corner $stacks $periphery $sizes] \
-        {data_start_mv replica_start_mv data_ps replica_ps} 1]
-}
-sim::say $script "restore of both RBLs at [llength $corners] corners"
-set results {}
-foreach corner $corners values [sim::run_many $runs [study::jobs] $script] {
-    set name [dict get $corner name]
+# Restore times of one run, checked
+# Returns {data_90 replica_90 data_99 replica_99} in ps.
+proc restore_times {name values} {
     foreach side {data replica} {
         set start [dict get $values ${side}_start_mv]
         if {abs($start) > 1} {
             error "precharge.tcl: the $side RBL at $name starts from $start mV, not 0 V"
         }
-        set time [dict get $values ${side}_ps]
+    }
+    set times {}
+    foreach key {data_ps replica_ps data_99_ps replica_99_ps} {
+        set time [dict get $values $key]
         if {$time <= 0} {
-            error "precharge.tcl: the $side RBL at $name reaches 90% of VDD before PRE_N falls ($time ps)"
+            error "precharge.tcl: $key at $name is $time ps, before PRE_N falls"
         }
+        lappend times $time
     }
-    lappend results [list $name [dict get $values data_ps] [dict get $values replica_ps]]
+    return $times
 }
 
-# Slowest corner of each RBL
-set slowest {}
-foreach side {data replica} index {1 2} {
-    set worst [lindex [lsort -real -decreasing -index $index $results] 0]
-    dict set slowest $side [list [lindex $worst 0] [lindex $worst $index]]
+# Every locked corner at the chosen widths, then other widths at ss_hot
+set provenance [sim::provenance]
+set corners [sim::corners]
+set trial_widths {1.0 3.0 4.0}
+set runs {}
+foreach corner $corners {
+    set trial $sizes
+    lappend runs [list [file join $folder [dict get $corner name]] restore \
+        [restore_deck $corner [operation::stacks $trial] [column::periphery $trial] $trial] \
+        {data_start_mv replica_start_mv data_ps replica_ps data_99_ps replica_99_ps} 1]
 }
+foreach width $trial_widths {
+    set trial [dict merge $sizes [list pre_w $width]]
+    lappend runs [list [file join $folder ss_hot_w$width] restore \
+        [restore_deck [sim::corner ss_hot] [operation::stacks $trial] [column::periphery $trial] $trial] \
+        {data_start_mv replica_start_mv data_ps replica_ps data_99_ps replica_99_ps} 1]
+}
+sim::say $script "restore of both RBLs at [llength $corners] corners and [llength $trial_widths] more widths at ss_hot"
+set all [sim::run_many $runs [study::jobs] $script]
+
+# The restore has two clocks before the next read: its own phase, and the
+# SL-low phase of the next operation, during which precharge is still applied
+set clock_ps 1000
 set rows {}
-foreach result $results {
-    lassign $result name data replica
-    set row [list $name]
-    foreach side {data replica} value [list $data $replica] {
-        set cell [format %.0f $value]
-        if {[lindex [dict get $slowest $side] 0] eq $name} {
-            set cell "**$cell** (slowest)"
-        }
-        lappend row $cell
-    }
-    lappend rows $row
-    sim::say $script "$name: data [format %.0f $data] ps, replica [format %.0f $replica] ps"
+set worst_99 {}
+foreach corner $corners values [lrange $all 0 [llength $corners]-1] {
+    set name [dict get $corner name]
+    lassign [restore_times $name $values] data replica data_99 replica_99
+    lappend worst_99 [list $name data $data_99] [list $name replica $replica_99]
+    lappend rows [list $name [format %.0f $data] [format %.0f $data_99] \
+        [format %.0f $replica] [format %.0f $replica_99]]
+    sim::say $script "$name: data [format %.0f $data] / [format %.0f $data_99] ps, replica [format %.0f $replica] / [format %.0f $replica_99] ps"
 }
+set corner_table [sim::table {Corner "Data RBL to 90% (ps)" "Data RBL to 99% (ps)" "Replica RBL to 90% (ps)" "Replica RBL to 99% (ps)"} $rows]
+lassign [lindex [lsort -real -decreasing -index 2 $worst_99] 0] slow_corner slow_side slow_ps
 
-# Table of the document
-lassign [dict get $slowest data] data_corner data_ps
-lassign [dict get $slowest replica] replica_corner replica_ps
+set rows {}
+foreach width [lsort -real [concat [dict get $sizes pre_w] $trial_widths]] {
+    if {$width == [dict get $sizes pre_w]} {
+        set values [lindex $all [lsearch -exact [lmap corner $corners {dict get $corner name}] ss_hot]]
+        set label "$width (chosen)"
+    } else {
+        set values [lindex $all [expr {[llength $corners] + [lsearch -exact $trial_widths $width]}]]
+        set label $width
+    }
+    lassign [restore_times ss_hot $values] data replica data_99 replica_99
+    lappend rows [list $label [format %.0f $data] [format %.0f $data_99] [format %.0f $replica_99]]
+}
+set width_table [sim::table {"Data pfet W (um), replica 8 x W" "Data RBL to 90% (ps)" "Data RBL to 99% (ps)" "Replica RBL to 99% (ps)"} $rows]
+
 set replica_w [expr {[dict get $sizes pre_w] * 2 * [dict get $sizes pairs]}]
 sim::write_part $document precharge [join [list \
-    "The restore phase is one controller clock (1 ns at tt). Each time runs from the 50% fall of PRE_N to the RBL's 90% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries [dict get $sizes rows] idle stacks, the [dict get $sizes cap_w]/[dict get $sizes cap_l] um capacitor and the sense pair behind a [dict get $sizes pre_w]/[dict get $sizes pre_l] um pfet; the replica RBL carries [expr {2 * [dict get $sizes pairs]}] columns of idle stacks, the [column::replica_capacitor_width $sizes]/[dict get $sizes cap_l] um capacitor of `column::tile` and the detector behind a $replica_w/[dict get $sizes pre_l] um pfet. The slowest corner is $data_corner for the data RBL ([format %.0f $data_ps] ps) and $replica_corner for the replica RBL ([format %.0f $replica_ps] ps)." \
-    "" "Written by sizing/precharge.tcl on $provenance." "" \
-    [sim::table {Corner "Data RBL (ps)" "Replica RBL (ps)"} $rows]] \n]
+    "Written by sizing/precharge.tcl on $provenance." "" \
+    "Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries [dict get $sizes rows] idle stacks, the [dict get $sizes cap_w]/[dict get $sizes cap_l] um capacitor and the sense pair behind a [dict get $sizes pre_w]/[dict get $sizes pre_l] um pfet; the replica RBL carries [expr {2 * [dict get $sizes pairs]}] columns of idle stacks, the [column::replica_capacitor_width $sizes]/[dict get $sizes cap_l] um capacitor and the detector behind a $replica_w/[dict get $sizes pre_l] um pfet." "" \
+    $corner_table "" \
+    "The precharge is applied through the restore phase and the SL-low phase of the next operation, two clocks of [expr {$clock_ps / 1000.0}] ns. The slowest restore to 99% of VDD is the $slow_side RBL at $slow_corner, [format %.0f $slow_ps] ps, which [study::verdict $slow_ps [expr {2 * $clock_ps}] max] the two clocks. At ss_hot, other pfet widths give:" "" \
+    $width_table] \n]
 sim::say $script "wrote the part precharge of doc/sizing.md"

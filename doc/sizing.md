@@ -21,7 +21,7 @@ Every bitcell in the study is the read stack of the drawn `bitcell_sl`, as `sign
 <!-- begin stack -->
 The DC current of one extracted read stack with RWL and Q at VDD, RBL at VDD and SL at ground, and the level of its read node.
 
-Written by sizing/stack.tcl on commit 66f7c04.
+Written by sizing/stack.tcl on commit 878194f.
 
 | Corner | VDD (V) | Temp (C) | Stack (uA) | Read node (mV) |
 |---|---|---|---|---|
@@ -35,9 +35,9 @@ Written by sizing/stack.tcl on commit 66f7c04.
 <!-- end stack -->
 
 <!-- begin rbl_cap -->
-The RBL capacitance of 16 rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at commit 66f7c04; it is part of the stacks' row, not added again. The total is one RBL with every part on it at once.
+The RBL capacitance of 16 rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at commit 878194f; it is part of the stacks' row, not added again. The total is one RBL with every part on it at once.
 
-Written by sizing/stack.tcl on commit 66f7c04.
+Written by sizing/stack.tcl on commit 878194f.
 
 | Corner | Part | RBL 1.2 V (fF) | RBL 0.9 V (fF) | RBL 0.6 V (fF) |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Written by sizing/stack.tcl on commit 66f7c04.
 <!-- begin hand_fall -->
 Case 01 at tt falls from VDD to VDD/2. By hand, t = C dV / I with C the total RBL capacitance at 0.9 V and I the stack current at tt; the simulation is the same column, one stack on with SL at ground, the other rows idle, the load capacitor, the precharge pfet off and the sense pair, started from the precharged level. The script stops if the ratio leaves 0.8 to 1.25.
 
-Written by sizing/stack.tcl on commit 66f7c04.
+Written by sizing/stack.tcl on commit 878194f.
 
 | Corner | C at 0.9 V (fF) | Stack (uA) | Swing (V) | Hand (ps) | Simulated (ps) | Hand / simulated |
 |---|---|---|---|---|---|---|
