@@ -155,7 +155,10 @@ foreach case {00 01 10 11} {
         foreach entry [dict get $ss_hot settle] {
             if {[lindex $entry 0] eq $case && [lindex $entry 1] eq $output} {
                 set time [lindex $entry 2]
-                lappend row [expr {$time eq "never" ? "never" : [study::fixed $time 3]}]
+                if {$time ne "never"} {
+                    set time [study::fixed $time 3]
+                }
+                lappend row $time
             }
         }
     }

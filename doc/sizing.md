@@ -62,7 +62,7 @@ Written by sizing/stack.tcl on commit 878194f.
 ## Read scheme
 
 <!-- begin sizes -->
-Written by `sizing/read_scheme.tcl` on commit 66f7c04.
+Written by `sizing/read_scheme.tcl` on commit 878194f.
 
 | Stage | Role | pfet W/L (um) | nfet W/L (um) |
 |---|---|---|---|
@@ -79,7 +79,7 @@ Each data RBL carries a precharge pfet of 2.0/0.13 um and a load capacitor, an s
 <!-- end sizes -->
 
 <!-- begin scheme_replica -->
-Written by `sizing/read_scheme.tcl` on commit 66f7c04.
+Written by `sizing/read_scheme.tcl` on commit 878194f.
 
 | Corner | High trip (mV) | Low trip (mV) | Detector trip (mV) | Case 00 (mV) | Case 01 (mV) | Case 11 (mV) | Replica overshoot (mV) | Loop delay (ps) | Worst margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The levels are the RBLs 10 ps before the end of the 3.2 ns transient, long after
 <!-- end scheme_replica -->
 
 <!-- begin scheme_timing -->
-Written by `sizing/read_scheme.tcl` on commit 66f7c04.
+Written by `sizing/read_scheme.tcl` on commit 878194f.
 
 | Corner | RWL 50% to RWL off (ns) | Latest correct output (ns) | Against 2.0 ns |
 |---|---|---|---|
@@ -118,9 +118,28 @@ At ss_hot each output settles, within 10% of VDD of its correct level, this long
 <!-- end scheme_timing -->
 
 <!-- begin scheme_compare -->
+Written by `sizing/read_scheme.tcl` on commit 878194f.
+
+| Corner | Replica margin (mV) | Replica latest (ns) | Fixed margin (mV) | Fixed latest (ns) | Ratioed margin (mV) | Ratioed latest (ns) |
+|---|---|---|---|---|---|---|
+| tt | 195 (01, low) | 0.969 | 193 (11, low) | 0.952 | 192 (11, low) | 1.653 |
+| ss_hot | 181 (01, low) | 1.540 | -95 (11, low) | 2.742 | 76 (01, high) | 2.742 |
+| ff_cold | 185 (11, low) | 0.671 | 8 (01, low) | 2.852 | 156 (11, low) | 1.108 |
+| sf_hot | 149 (11, low) | 1.281 | -25 (11, low) | 2.780 | 50 (11, low) | 2.545 |
+| sf_cold | 204 (01, low) | 0.779 | 56 (01, low) | 0.769 | 122 (01, high) | 1.738 |
+| fs_hot | 114 (11, low) | 1.254 | -6 (11, low) | 2.006 | 98 (11, low) | 1.815 |
+| fs_cold | 201 (01, low) | 0.769 | 28 (01, low) | 0.758 | 48 (01, low) | 1.184 |
+
+The fixed-time scheme holds the RWLs on for 0.8911 ns, and the ratioed scheme keeps a precharge pfet of 0.7788/0.13 um on through the read with the RWLs on. Each was centred by seven bisection steps so that case 01 lies midway between the trips at tt, and then run at every corner with the same sizes. An output that never became correct is given the time from the RWL's 50% rise to the end of the transient, about 2.8 ns.
 <!-- end scheme_compare -->
 
 <!-- begin crossings -->
+Written by `sizing/read_scheme.tcl` on commit 878194f.
+
+| Crossing | Condition | High trip (mV) | Low trip (mV) | Case 01 (mV) | Worst margin (mV) | Against 80 mV | Latest output (ns) | Against 2.0 ns |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.08 V, -40 C | 595 | 407 | 464 | 57 (01, low) | missed | 1.666 (10, NOR) | met |
+| ff_hot_low | ff, 1.08 V, 125 C | 818 | 249 | 532 | 76 (11, low) | missed | 1.069 (11, NAND) | met |
 <!-- end crossings -->
 
 ## Mismatch
