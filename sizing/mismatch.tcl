@@ -61,7 +61,7 @@ foreach entry [lrange [lsort -real -index 2 $margins] 0 4] {
         [study::fixed [expr {1000 * [dict get $values trip_high_1]}] 0] \
         [study::fixed [expr {1000 * [dict get $values trip_low_1]}] 0] \
         [study::fixed [expr {1000 * [dict get $values trip_detector]}] 0] \
-        "[study::fixed $value 0] ($label)"]
+        "[study::fixed $value 0] ([join $label {, }])"]
 }
 set table [sim::table {Seed "Case 01 (mV)" "High trip (mV)" "Low trip (mV)" "Detector trip (mV)" "Worst margin (mV)"} $rows]
 set part "Written by `sizing/mismatch.tcl` on $provenance, $samples samples at tt with seeds 1 to $samples.\n\n"

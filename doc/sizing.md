@@ -145,6 +145,17 @@ Written by `sizing/read_scheme.tcl` on commit 878194f.
 ## Mismatch
 
 <!-- begin mismatch -->
+Written by `sizing/mismatch.tcl` on commit 7d2e654, 40 samples at tt with seeds 1 to 40.
+
+The worst signed margin of the 40 samples is 159 mV (seed 30, case 01, low trip), which met the 80 mV of the row, and the median is 183 mV. Case 01 freezes at 554 mV with a standard deviation of 17.9 mV. The latest correct output of all samples comes 0.997 ns after the RWL's 50% rise (seed 15, case 11, NAND), which met the 2.0 ns row. The five worst samples:
+
+| Seed | Case 01 (mV) | High trip (mV) | Low trip (mV) | Detector trip (mV) | Worst margin (mV) |
+|---|---|---|---|---|---|
+| 30 | 523 | 791 | 364 | 613 | 159 (01 low) |
+| 38 | 524 | 787 | 364 | 611 | 160 (01 low) |
+| 14 | 543 | 788 | 363 | 612 | 162 (10 low) |
+| 17 | 537 | 791 | 357 | 618 | 166 (10 low) |
+| 24 | 560 | 787 | 360 | 615 | 169 (10 low) |
 <!-- end mismatch -->
 
 <!-- begin mismatch_400 -->
@@ -153,24 +164,43 @@ Written by `sizing/read_scheme.tcl` on commit 878194f.
 ## MN5 at minimum width
 
 <!-- begin mn5_min -->
+Written by `sizing/mn5_min.tcl` on commit 4aa62d9.
+
+| Corner | MN5 W (um) | Case 01 (mV) | High trip (mV) | Never-correct outputs | Latest output (ns) | Worst margin (mV) |
+|---|---|---|---|---|---|---|
+| ss_hot | 0.80 (drawn) | 497 | 716 | none | 1.540 | 181 (01, low) |
+| ss_hot | 0.15 | 850 | 716 | OR of 01, NOR of 01, OR of 10, NOR of 10, AND of 11, NAND of 11 | 2.715 | -311 (11, low) |
+| tt | 0.80 (drawn) | 555 | 788 | none | 0.969 | 195 (01, low) |
+| tt | 0.15 | 942 | 788 | OR of 01, NOR of 01, OR of 10, NOR of 10, AND of 11, NAND of 11 | 2.797 | -331 (11, low) |
+
+With MN5 at 0.15 um in the data cells only, the replica freezes the RBLs at its own time. At ss_hot the latest output then comes 2.715 ns after the RWL's 50% rise, so `output_delay` fails, and the worst margin is -311 mV, so `sense_margin` fails. The fault is catchable on both rows.
 <!-- end mn5_min -->
 
 ## Precharge
 
 <!-- begin precharge -->
-The restore phase is one controller clock (1 ns at tt). Each time runs from the 50% fall of PRE_N to the RBL's 90% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries 16 idle stacks, the 3.5/3.0 um capacitor and the sense pair behind a 2.0/0.13 um pfet; the replica RBL carries 8 columns of idle stacks, the 27.076/3.0 um capacitor of `column::tile` and the detector behind a 16.0/0.13 um pfet. The slowest corner is ss_hot for the data RBL (1013 ps) and ss_hot for the replica RBL (748 ps).
+Written by sizing/precharge.tcl on commit 4aa62d9.
 
-Written by sizing/precharge.tcl on commit 0e92356 with uncommitted changes.
+Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries 16 idle stacks, the 3.5/3.0 um capacitor and the sense pair behind a 2.0/0.13 um pfet; the replica RBL carries 8 columns of idle stacks, the 27.076/3.0 um capacitor and the detector behind a 16.0/0.13 um pfet.
 
-| Corner | Data RBL (ps) | Replica RBL (ps) |
-|---|---|---|
-| tt | 694 | 502 |
-| ss_hot | **1013** (slowest) | **748** (slowest) |
-| ff_cold | 476 | 343 |
-| sf_hot | 731 | 536 |
-| sf_cold | 499 | 358 |
-| fs_hot | 968 | 714 |
-| fs_cold | 629 | 451 |
+| Corner | Data RBL to 90% (ps) | Data RBL to 99% (ps) | Replica RBL to 90% (ps) | Replica RBL to 99% (ps) |
+|---|---|---|---|---|
+| tt | 694 | 1216 | 502 | 866 |
+| ss_hot | 1013 | 1731 | 748 | 1252 |
+| ff_cold | 476 | 851 | 343 | 599 |
+| sf_hot | 731 | 1270 | 536 | 919 |
+| sf_cold | 499 | 888 | 358 | 629 |
+| fs_hot | 968 | 1662 | 714 | 1197 |
+| fs_cold | 629 | 1125 | 451 | 782 |
+
+The precharge is applied through the restore phase and the SL-low phase of the next operation, two clocks of 1.0 ns. The slowest restore to 99% of VDD is the data RBL at ss_hot, 1731 ps, which met the two clocks. At ss_hot, other pfet widths give:
+
+| Data pfet W (um), replica 8 x W | Data RBL to 90% (ps) | Data RBL to 99% (ps) | Replica RBL to 99% (ps) |
+|---|---|---|---|
+| 1.0 | 1963 | 3428 | 2360 |
+| 2.0 (chosen) | 1013 | 1731 | 1252 |
+| 3.0 | 691 | 1165 | 1172 |
+| 4.0 | 528 | 883 | 1129 |
 <!-- end precharge -->
 
 ## 6T core
