@@ -18,12 +18,14 @@ Findings
 
 Findings 8, 13 and 15 to 19 are covered by the tapless bitcells, the edge dummy,
 the tap piece and the 4x3 blocks. Their figures come from ``signoff run
-signoff/compute_array.toml`` as ``make test`` ran it on commit 5aa5eb4, where
-``bitcell_sl`` measured 7.511 um2 against the 8.0 um2 row, and from the unit
-tests that ``make test`` runs first. Finding 16 is covered in the kit's deck for
+signoff/compute_array.toml`` as ``make test`` ran it on commit faa0041, where
+``bitcell_sl`` with 0.8 um read devices measured 7.955 um2 against the 8.0 um2
+row, and from the unit tests that ``make test`` runs first. Finding 16 is covered in the kit's deck for
 every edge except two data rows that meet on their bitline edge, which first
-occurs in the tiles. Every other finding is open, and its status names the part
-that will cover it.
+occurs in the tiles. Findings 1, 6, 7, 10 and 11 are answered by the sizing study of the read scheme
+(*Bitcell and read path sizing*), whose runs each status names, and stay open
+for the benches and fault entries that will sign them off. Every other finding
+is open, and its status names the part that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +44,10 @@ that will cover it.
      - high
      - The replica falls at the case 01 rate and ``DONE`` turns the RWLs off.
      - Frozen levels in the sizing study, ``compute`` and ``compute_mc`` margin
-     - open (sizing study, ``compute``, ``compute_mc``)
+     - study done, benches open (the sizing study's replica-timed scheme,
+       ``sizing/read_scheme.tcl`` on commit 4aa62d9, freezes cases 01 and 11
+       on their sides of both trips at all seven corners, worst 114 mV at
+       fs_hot; ``compute`` and ``compute_mc`` are not built yet)
    * - 2
      - SL driver inverts the tile's polarity
      - A controller with the wrong SL polarity grounds every SL in idle and times out.
@@ -79,7 +84,11 @@ that will cover it.
      - high
      - The replica has its own procedure, and an uncaught delay entry is a listed miss.
      - Shrunk case in the sizing study, two fault entries
-     - open (sizing study, ``compute`` fault entries)
+     - study done, fault entries open (``sizing/mn5_min.tcl`` on commit
+       4aa62d9: with MN5 at 0.15 um in the data cells and the replica as
+       drawn, case 01 freezes at 850 mV above the 716 mV high trip at ss_hot,
+       the latest output comes at 2.715 ns and the worst margin is -311 mV, so
+       both rows fail; the fault entries are not planted yet)
    * - 7
      - The 40-sample margin has no slack
      - With a device sigma(Vt) of 19.7 mV, the worst of 40 samples at tt was 78 mV
@@ -87,7 +96,10 @@ that will cover it.
      - high
      - Read devices and sense inverters are above minimum, with wider sense skew.
      - 40 samples in the sizing study, ``compute_mc``, ss-cold crossing run
-     - open (sizing study, ``compute_mc``)
+     - study done with a miss, bench open (``sizing/mismatch.tcl`` on commit
+       9519c72: worst of 40 samples at tt 159 mV; ``sizing/read_scheme.tcl`` on
+       commit 4aa62d9: ss cold crossing 57 mV, missed and listed as a
+       ``miss:`` row; ``compute_mc`` is not built yet)
    * - 8
      - Bitcell pitch and lone DRC conflict
      - Half contacts and half ties inside the pitch fail DRC in a lone cell.
@@ -95,7 +107,7 @@ that will cover it.
      - Shared shapes are whole, and area rows are budgeted on the bounding box.
      - ``cell_area`` row, DRC of each bitcell between edge dummies
      - covered (``drc`` of both bitcells between edge dummies passes, and
-       ``cell_area`` is 7.511 um2 within 8.0 um2 in the ``signoff run`` of
+       ``cell_area`` is 7.955 um2 within 8.0 um2 in the ``signoff run`` of
        ``make test``)
    * - 9
      - CI budget does not hold for 16x16 runs
@@ -112,7 +124,10 @@ that will cover it.
      - Each RBL carries a load capacitor and the replica RBL its share.
      - Sizing study table of loop delay and overshoot, ``compute`` and
        ``compute_mc`` margin
-     - open (sizing study, ``compute``, ``compute_mc``)
+     - study done, benches open (a 3.5/3.0 um nmos gate capacitor on each data
+       RBL slows case 01's fall to 761 ps at tt, ``sizing/stack.tcl`` on commit
+       878194f, against a loop of 316 ps, ``sizing/read_scheme.tcl`` on commit
+       4aa62d9; ``compute`` and ``compute_mc`` are not built yet)
    * - 11
      - A never-correct output voids the compute run
      - An output that is never correct left ``delay_ns`` without a value, so the
@@ -120,7 +135,10 @@ that will cover it.
      - high
      - The transient runs to a fixed end, and the reducer takes a never-correct token.
      - Reducer tests, ``mn5_min_width`` and ``rbl_open`` fault entries
-     - open (reducers, fault entries)
+     - reducers covered, fault entries open (``tests/reduce.test`` in ``make
+       test``: ``margin-never``, ``margin-never-chosen``, ``window-never`` and
+       the garbled-input cases; the sizing study's transient runs to a fixed
+       end; the fault entries are not planted yet)
    * - 12
      - The replica sees a different SL drop from the data columns
      - A 9 ohm strap lifts the far end of the SL by about 25 mV at ff_cold.
@@ -134,10 +152,10 @@ that will cover it.
      - medium
      - Read widths are no area lever, and the area row is held in CI once met.
      - Cell-area record, area row held in CI
-     - covered (``doc/cell_area.md`` records 7.511 um2 with 0.5 um and 7.955 um2
-       with 0.8 um read devices, from ``make test`` and ``make area-read800`` on
-       commit 5aa5eb4, and ``cell_area`` has left the pending list, so a later
-       miss fails CI)
+     - covered (the bitcell area record gives 7.955 um2 with the drawn 0.8 um
+       read devices from ``make test`` on commit faa0041 and 7.511 um2 with 0.5 um
+       ones from ``make area-read500``, and ``cell_area`` has left the pending
+       list, so a later miss fails CI)
    * - 14
      - The CI budget leaves out runs added since the first review
      - The runs added since the first budget bring it to about 100 CPU minutes.
@@ -181,7 +199,7 @@ that will cover it.
      - high
      - A printed row measures the plain box, and the ratio divides the two boxes.
      - ``plain_cell_area`` row, test of equal boxes
-     - covered (``plain_cell_area`` is 7.511 um2 and ``area_ratio`` 1.00 in the
+     - covered (``plain_cell_area`` is 7.955 um2 and ``area_ratio`` 1.00 in the
        ``signoff run`` of ``make test``, unit test ``box-common``)
    * - 19
      - Three attempts can be reached with no new compaction
@@ -189,7 +207,7 @@ that will cover it.
      - medium
      - Only attempts under the cell-area work count, the butted tie among them.
      - Cell-area record
-     - covered (``doc/cell_area.md`` counts only its two attempts, the butted tie
+     - covered (the bitcell area record counts only its two attempts, the butted tie
        of the tied cell and the tapless cell, and gives the first drawing's steps
        as history)
 

@@ -45,22 +45,33 @@ make test     # runs the unit tests, then signoff run signoff/compute_array.toml
 
 Both bitcells come from the procedure `bitcell::draw` in `layout/bitcell.tcl`, which takes a dict of device sizes in nanometres (`bitcell::defaults`), so the two variants share their outline and device sizes. The procedures draw in the column frame, with the bitlines along y as in the tiles, and the listed row cells are written turned so that the bitlines run along x. The inner nets Q, QB and RN (the read node between MN5 and MN6) are labelled on Metal1. The bitlines and the VDD and VSS rails run on Metal2 along the bitlines, the word lines and a VSS strap on Metal3, and the SL strap on Metal4. Rows mirror about both of their edges, columns mirror too, and the contacts and poly pads on the edges are drawn whole, so they overhang the pitch and coincide with the neighbour's in a block.
 
-The bitcells carry no tie. They are row cells (`row = true`), each with a LEF in `lef/` fixed to the pitch on the site `sram8t` of `lef/sites.lef`. `signoff` checks each one between two copies of `edge_dummy`, the library's tap cell, which holds the bitcell's devices with both word lines at VSS (so that the access devices and MN6 are off), the column's NWell and substrate ties, and the bitlines and rails carried through. The unit piece of the tap row (`tap_row::piece` in `layout/cells/tap_row.tcl`) holds the same ties without devices and is checked inside the blocks. The blocks `bitcell_sl_4x3` and `bitcell_plain_4x3` place four rows and three columns as the tiles will, with a tap row between the two row pairs and edge dummies at both ends. `doc/cell_area.md` gives the box as a sum of the kit's rules and records each attempt at the area row.
+The bitcells carry no tie. They are row cells (`row = true`), each with a LEF in `lef/` fixed to the pitch on the site `sram8t` of `lef/sites.lef`. `signoff` checks each one between two copies of `edge_dummy`, the library's tap cell, which holds the bitcell's devices with both word lines at VSS (so that the access devices and MN6 are off), the column's NWell and substrate ties, and the bitlines and rails carried through. The unit piece of the tap row (`tap_row::piece` in `layout/cells/tap_row.tcl`) holds the same ties without devices and is checked inside the blocks. The blocks `bitcell_sl_4x3` and `bitcell_plain_4x3` place four rows and three columns as the tiles will, with a tap row between the two row pairs and edge dummies at both ends. The bitcell area record, *Bitcell area* in `doc/cell_area.md`, gives the box as a sum of the kit's rules and records each attempt at the area row.
 
-After a change to a row cell, run `make lef-views` to copy its new LEF into `lef/`. The `rebuilt` check of `signoff` fails while a committed LEF differs from the build. `make area-read800` draws every cell with 0.8 um read devices into `build/gds_read800` and runs the kit's DRC and the area rows of `signoff` on them.
+After a change to a row cell, run `make lef-views` to copy its new LEF into `lef/`. The `rebuilt` check of `signoff` fails while a committed LEF differs from the build. `make area-read500` draws every cell with 0.5 um read devices, instead of the drawn 0.8 um, into `build/gds_read500` and runs the kit's DRC and the area rows of `signoff` on them.
+
+## Sizing study
+
+The sizing study, *Bitcell and read path sizing* in `doc/sizing.md`, covers the read path: the read stack's current and the RBL load, the read scheme with its sense pair, detector and RWL driver sizes, mismatch, MN5 at minimum width and the precharge. Its scripts in `sizing/` write ngspice decks from the kit's models at every corner of the locked specification, run them in batch mode, one thread each, and rewrite the study's tables between their markers. The study reads the extracted `bitcell_sl` that `signoff extract` writes. It is not part of CI.
+
+```
+make sizing      # extracts bitcell_sl, then runs every script of the study (about 25 minutes on 7 cores)
+make sizing-mc   # 400 mismatch samples at tt (outside CI)
+```
+
+`SIZING_JOBS` sets how many ngspice runs go at once (four unless set). Each script keeps its decks and logs in its own folder under `build/sizing/`.
 
 ## Status
 
-The figures below come from `signoff run signoff/compute_array.toml` as `make test` runs it, on commit 5aa5eb4. CI runs the same command on every submission.
+The figures below come from `signoff run signoff/compute_array.toml` as `make test` runs it, on commit faa0041. CI runs the same command on every submission.
 
 | Item | Result |
 |---|---|
 | DRC, LVS and extraction of every listed cell | pass |
 | LEF views of the row cells, held to the build | pass |
-| `cell_area`, the drawn box of `bitcell_sl` | 7.511 um2, within the 8.0 um2 row |
-| `plain_cell_area`, the drawn box of `bitcell_plain` | 7.511 um2 |
+| `cell_area`, the drawn box of `bitcell_sl` | 7.955 um2, within the 8.0 um2 row |
+| `plain_cell_area`, the drawn box of `bitcell_plain` | 7.955 um2 |
 | `area_ratio` | 1.00 |
-| `cell_area_stretch` | 7.511 um2, missing the 6.0 um2 stretch row |
+| `cell_area_stretch` | 7.955 um2, missing the 6.0 um2 stretch row |
 | planted fault `poly_diff_spacing` | caught by `drc` |
 
-With 0.8 um read devices the box is 7.955 um2 (`make area-read800` on the same commit). Everything else of the specification is on the pending list. `doc/sizing.md` gives the first device sizes and `doc/design_review.rst` the state of each design review finding.
+With 0.5 um read devices the box is 7.511 um2 (`make area-read500` on commit 66f7c04). Everything else of the specification is on the pending list. The sizing study gives the sizes of the read path and the read scheme, the bitcell area record the area attempts, and *Design review* in `doc/design_review.rst` the state of each design review finding.
