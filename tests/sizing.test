@@ -127,6 +127,42 @@ test harmless-other "a warning that is not listed is not harmless" -body {
     sim::harmless "Warning: singular matrix: check node rbl0"
 } -result 0
 
+# Seeds of the mismatch draw
+test prepare-seed-line "the seed is an option right after the title line" -body {
+    set folder [file join $outdir prepare]
+    sim::prepare $folder seeded "Title\n.lib x\n.end" 7
+    read_text [file join $folder seeded.sp]
+} -result "Title\n.option seed=7\n.lib x\n.end\n"
+
+test prepare-seed-word "a seed that is not a whole number is refused" -body {
+    sim::prepare [file join $outdir prepare] seeded "Title\n.end" random
+} -returnCodes error -match glob -result "*seed must be a whole number*"
+
+test prepare-seed-zero "a seed of 0 is refused" -body {
+    sim::prepare [file join $outdir prepare] seeded "Title\n.end" 0
+} -returnCodes error -match glob -result "*seed must be a whole number*"
+
+test prepare-title-only "a deck of one line is refused" -body {
+    sim::prepare [file join $outdir prepare] seeded "Title" 1
+} -returnCodes error -match glob -result "*no line after its title*"
+
+# Two nfets with the kit's mismatch at tt, run through sim::run
+proc mismatch_draw {tag seed} {
+    set deck [join [list "Mismatch draw" ".lib cornerMOSlv.lib mos_tt_mismatch" \
+        "xa da g 0 0 sg13_lv_nmos w=1u l=0.13u" "xb db g 0 0 sg13_lv_nmos w=1u l=0.13u" \
+        "va da 0 dc 1.2" "vb db 0 dc 1.2" "vg g 0 dc 0.5" \
+        .control op "let ia = -i(va) * 1e6" "let ib = -i(vb) * 1e6" "print ia ib" .endc .end] \n]
+    set values [sim::run [file join $::outdir draw_$tag] draw $deck {ia ib} $seed]
+    return [list [dict get $values ia] [dict get $values ib]]
+}
+
+test mismatch-seed-repeats "one seed gives the same mismatch draw in two runs, and another seed a different one" -body {
+    set first [mismatch_draw first 5]
+    set again [mismatch_draw again 5]
+    set other [mismatch_draw other 6]
+    list [expr {$first eq $again}] [expr {$first ne $other}] [expr {[lindex $first 0] != [lindex $first 1]}]
+} -result {1 1 1}
+
 # Generated parts of a document
 set document "# Study\n\nIntro.\n<!-- begin margins -->\nold table\n<!-- end margins -->\nOutro.\n<!-- begin times -->\nold times\n<!-- end times -->\n"
 

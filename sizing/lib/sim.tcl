@@ -62,8 +62,19 @@ proc sim::header {corner {mismatch 0}} {
         ".param vsupply=[dict get $corner vdd]"] \n]
 }
 
-# Write a deck and the kit's .spiceinit with the seed into a run folder
+# Write a deck with its seed and the kit's .spiceinit into a run folder
+# The seed goes into the deck as .option seed after the title line, because
+# ngspice draws the kit's agauss mismatch from it while it reads the deck; a
+# rndseed set in .spiceinit leaves those draws to the process.
 proc sim::prepare {folder name deck seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        error "sim::prepare: the seed must be a whole number of at least 1, not $seed"
+    }
+    set newline [string first \n $deck]
+    if {$newline < 0} {
+        error "sim::prepare: the deck of $name has no line after its title"
+    }
+    set deck "[string range $deck 0 $newline].option seed=$seed\n[string range $deck [expr {$newline + 1}] end]"
     file mkdir $folder
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file exists $spiceinit]} {
@@ -74,7 +85,6 @@ proc sim::prepare {folder name deck seed} {
     close $channel
     set channel [open [file join $folder .spiceinit] w]
     puts $channel $init
-    puts $channel "set rndseed=$seed"
     puts $channel "set num_threads=1"
     close $channel
     set channel [open [file join $folder $name.sp] w]
