@@ -163,6 +163,34 @@ test mismatch-seed-repeats "one seed gives the same mismatch draw in two runs, a
     list [expr {$first eq $again}] [expr {$first ne $other}] [expr {[lindex $first 0] != [lindex $first 1]}]
 } -result {1 1 1}
 
+# Charge time by hand: 100 fF through 100 uA over 1.0 V is 1000 ps. With
+# currents 200, 200, 100 and 100 uA half a volt apart, the three steps take
+# 100 fF x 0.5 V over 200, 150 and 100 uA: 250 + 333.333 + 500 ps
+test charge-constant "a constant current gives C dV / I" -body {
+    format %.3f [sim::charge_time_ps {100 100 100 100 100 100 100 100 100 100 100} 100 0.1]
+} -result 1000.000
+
+test charge-steps "each step takes its own current, in either order" -body {
+    list [format %.3f [sim::charge_time_ps {200 200 100 100} 100 0.5]] \
+        [format %.3f [sim::charge_time_ps {100 100 200 200} 100 0.5]]
+} -result {1083.333 1083.333}
+
+test charge-negative "a current that reverses is refused" -body {
+    sim::charge_time_ps {100 50 -60 100} 100 0.1
+} -returnCodes error -match glob -result "*no charging current between points 1 and 2*"
+
+test charge-zero-capacitance "a capacitance of zero is refused" -body {
+    sim::charge_time_ps {100 100} 0 0.1
+} -returnCodes error -match glob -result "*must be positive*"
+
+test charge-one-point "a single current is refused" -body {
+    sim::charge_time_ps {100} 100 0.1
+} -returnCodes error -match glob -result "*fewer than two currents*"
+
+test charge-garbled "a current that is not a number is refused" -body {
+    sim::charge_time_ps {100 1.2.3 100} 100 0.1
+} -returnCodes error -match glob -result "*1.2.3*not a number*"
+
 # Generated parts of a document
 set document "# Study\n\nIntro.\n<!-- begin margins -->\nold table\n<!-- end margins -->\nOutro.\n<!-- begin times -->\nold times\n<!-- end times -->\n"
 

@@ -239,6 +239,34 @@ proc sim::figures {text} {
     return $values
 }
 
+# Time in ps to charge a capacitance through a current known at even steps
+# The currents in uA are taken at levels one step of step_v apart, and each
+# step takes C dV / I with I the mean of its two ends. A current that is not
+# positive, a capacitance in fF that is not positive, a value that is not a
+# number or fewer than two currents is an error.
+proc sim::charge_time_ps {currents_ua capacitance_ff step_v} {
+    if {[catch {llength $currents_ua} count] || $count < 2} {
+        error "sim::charge_time_ps: fewer than two currents"
+    }
+    foreach value [list $capacitance_ff $step_v {*}$currents_ua] {
+        if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+            error "sim::charge_time_ps: [list $value] is not a number"
+        }
+    }
+    if {$capacitance_ff <= 0 || $step_v <= 0} {
+        error "sim::charge_time_ps: the capacitance and the step must be positive"
+    }
+    set time 0.0
+    for {set k 1} {$k < $count} {incr k} {
+        set current [expr {([lindex $currents_ua $k-1] + [lindex $currents_ua $k]) / 2.0}]
+        if {$current <= 0} {
+            error "sim::charge_time_ps: no charging current between points [expr {$k - 1}] and $k"
+        }
+        set time [expr {$time + $capacitance_ff * 1e-15 * $step_v / ($current * 1e-6)}]
+    }
+    return [expr {$time * 1e12}]
+}
+
 # Rewrite the generated part of a document between its two markers
 # The part is marked <!-- begin KEY --> and <!-- end KEY -->, and a missing
 # marker is an error, so a table never lands in the wrong place.
