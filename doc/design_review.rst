@@ -97,9 +97,10 @@ is open, and its status names the part that will cover it.
      - Read devices and sense inverters are above minimum, with wider sense skew.
      - 40 samples in the sizing study, ``compute_mc``, ss-cold crossing run
      - study done with a miss, bench open (``sizing/mismatch.tcl`` on commit
-       9519c72: worst of 40 samples at tt 159 mV; ``sizing/read_scheme.tcl`` on
+       a2f6662: worst of 40 samples at tt 152 mV; ``sizing/read_scheme.tcl`` on
        commit 4aa62d9: ss cold crossing 57 mV, missed and listed as a
-       ``miss:`` row; ``compute_mc`` is not built yet)
+       ``miss:`` row, with three trials by ``sizing/crossing_trials.tcl`` on
+       commit 8d9fa84 that reach 71 mV at best; ``compute_mc`` is not built yet)
    * - 8
      - Bitcell pitch and lone DRC conflict
      - Half contacts and half ties inside the pitch fail DRC in a lone cell.

@@ -10,6 +10,23 @@ The bitcell is a 6T core with a read stack of two nfets. MN5 takes Q on its gate
 | MN5 | sg13_lv_nmos | 0.80/0.13 | Q | read node to SL |
 | MN6 | sg13_lv_nmos | 0.80/0.13 | RWL | RBL to read node |
 
+## Results against the specification
+
+Each figure below comes from the part of this page that the last column names, where the run's commit is given. The study runs the read path of one 16-row tile with extracted read stacks and a schematic periphery, so it chooses sizes; the rows of the specification are signed off on the extracted tiles by the `compute`, `compute_mc` and `idle` benches, which are not built yet.
+
+| Question | Figure | Against | Verdict | Part |
+|---|---|---|---|---|
+| Worst margin of the replica-timed scheme over the seven corners | 114 mV at fs_hot (case 11, low trip) | 80 mV | met | Replica-timed scheme |
+| Latest correct output over the seven corners | 1.540 ns at ss_hot (case 11, NAND) | 2.0 ns | met | Timing |
+| Worst margin of 40 mismatch samples at tt | 152 mV (seed 37, case 01, low trip) | 80 mV | met | Mismatch |
+| Worst margin at the ss cold crossing (ss, 1.08 V, -40 C) | 57 mV (case 01, low trip) | 80 mV | missed | Crossings |
+| Worst margin at the ff hot crossing at low supply (ff, 1.08 V, 125 C) | 76 mV (case 11, low trip) | 80 mV | missed | Crossings |
+| MN5 at 0.15 um in the data cells at ss_hot | latest output 2.715 ns, worst margin -311 mV | 2.0 ns and 80 mV | both rows fail, so the fault is catchable | MN5 at minimum width |
+| Precharge restore to 99% of VDD | 1731 ps at ss_hot (data RBL) | two clocks, 2.0 ns | met | Precharge |
+| Case 01 fall at tt, hand against simulation | 731 ps against 761 ps, ratio 0.96 | 0.8 to 1.25 | agrees | Stack current and RBL load |
+
+The two crossings are missed, and each is a `miss:` row of the pending list; three trials at them are recorded under Crossings. The replica-timed scheme is chosen: the fixed-time and ratioed schemes miss the margin at several corners (Scheme comparison).
+
 ## How the study runs
 
 The scripts live in `sizing/`, with their procedures in `sizing/lib/`. Each script writes its ngspice decks into its own run folder under `build/sizing/`, runs ngspice in batch mode with one thread for each run, reads the printed figures, and stops with a message on an ngspice error, a failed measure, a warning or a missing figure. The models are the kit's cornerMOSlv at the seven locked corners of the specification, and the crossings ss cold (ss, 1.08 V, -40 C) and ff hot at low supply (ff, 1.08 V, 125 C) are run beside them.
@@ -17,6 +34,8 @@ The scripts live in `sizing/`, with their procedures in `sizing/lib/`. Each scri
 Every bitcell in the study is the read stack of the drawn `bitcell_sl`, as `signoff extract signoff/compute_array.toml bitcell_sl` writes it into `build/extracted/`. The study keeps MN5 and MN6 with their extracted sizes, the shared drain of MN6 and source of MN5 at half their extracted area, and every wiring capacitor on RBL, RWL and the read node. Each table names the commit that it was run on. The periphery (precharge, capacitor, sense pair, detector and RWL drivers) is a schematic at the sizes of `column::defaults` in `sizing/lib/column.tcl`, and the SL of the selected pair is held at ground by an ideal source, which the SL study replaces with the SL driver.
 
 ## Stack current and RBL load
+
+MN5 and MN6 are 0.8 um wide in both twins. Their sigma(Vt) scales with one over the square root of the gate area, so at 0.8 um it is sqrt(0.5/0.8) = 0.79 of its value at 0.5 um, which buys slack for the 40-sample row (design review, findings 7 and 13), and the cell still fits the 8.0 um2 area row (7.955 um2, Bitcell area, section "Result"). The tables below are at the drawn 0.8 um.
 
 <!-- begin stack -->
 The DC current of one extracted read stack with RWL and Q at VDD, RBL at VDD and SL at ground, and the level of its read node.
@@ -61,8 +80,15 @@ Written by sizing/stack.tcl on commit 878194f.
 
 ## Read scheme
 
+The study's operation reads the last row pair of a 16-row tile, whose SL is held at ground while the other pairs' SLs stay at VDD. Four data columns hold cases 00, 01, 10 and 11 in rows a and b, and the selected RWLs also drive the read stacks of the 12 other data columns. Each data RBL carries its precharge pfet, its load capacitor and the sense pair. The replica RBL joins four columns storing ones and four storing zeros in the selected rows, so it falls at the rate of case 01 from four times the stacks; its smaller capacitor (per column, 0.7 of a data RBL's gate load) makes it fall a little faster than case 01.
+
+The load capacitor answers design review finding 10. Without it case 01 fell from VDD to 0.6 V in 61 ps at tt, faster than the loop from the detector to the RWLs off. With it the fall takes 761 ps (Stack current and RBL load) against a loop of 316 ps at tt, so the overshoot past the detector's trip is a fraction of the swing, and the frozen levels track the replica at every corner.
+
+The sense pair's two inverters are skewed to their trips with ratios of more than 40 in W/L (finding 7): the high-trip inverter has a wide pfet against two long nfets in series, and the low-trip inverter a wide nfet against a narrow pfet. The low side drives NAND through a low-trip stage, because the low-trip inverter's weak pfet pulls its output up slowly. The detector, the DONE_N buffer, the NAND and the RWL inverter are each skewed towards the edge that ends the read.
+
+
 <!-- begin sizes -->
-Written by `sizing/read_scheme.tcl` on commit 878194f.
+Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
 
 | Stage | Role | pfet W/L (um) | nfet W/L (um) |
 |---|---|---|---|
@@ -78,8 +104,10 @@ Written by `sizing/read_scheme.tcl` on commit 878194f.
 Each data RBL carries a precharge pfet of 2.0/0.13 um and a load capacitor, an sg13_lv_nmos of 3.5/3.0 um with its gate on the RBL and its drain, source and body on VSS. The replica RBL joins 4 replica columns storing ones and 4 storing zeros, with a precharge pfet of 16.0/0.13 um and a capacitor of 27.08/3.0 um, which is 0.7 of the gate area (capacitor and sense inputs) of 8 data RBLs.
 <!-- end sizes -->
 
+### Replica-timed scheme
+
 <!-- begin scheme_replica -->
-Written by `sizing/read_scheme.tcl` on commit 878194f.
+Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
 
 | Corner | High trip (mV) | Low trip (mV) | Detector trip (mV) | Case 00 (mV) | Case 01 (mV) | Case 11 (mV) | Replica overshoot (mV) | Loop delay (ps) | Worst margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -94,8 +122,12 @@ Written by `sizing/read_scheme.tcl` on commit 878194f.
 The levels are the RBLs 10 ps before the end of the 3.2 ns transient, long after the RWLs are off. Each trip is the switching threshold of the column's own inverter, from a DC sweep of its RBL through a switch after the transient. The overshoot is the replica RBL's fall past the detector's trip, and the loop delay runs from the replica's crossing of that trip to the RWL's 50% fall. The worst signed margin over the seven corners is 114 mV at fs_hot (case 11, low trip), which met the 80 mV of the sense-margin row in this study.
 <!-- end scheme_replica -->
 
+### Timing
+
+A time of 0.000 ns is an output that is correct from the RWL's rise on, such as OR of case 00.
+
 <!-- begin scheme_timing -->
-Written by `sizing/read_scheme.tcl` on commit 878194f.
+Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
 
 | Corner | RWL 50% to RWL off (ns) | Latest correct output (ns) | Against 2.0 ns |
 |---|---|---|---|
@@ -111,14 +143,18 @@ At ss_hot each output settles, within 10% of VDD of its correct level, this long
 
 | Case | OR (ns) | NOR (ns) | AND (ns) | NAND (ns) |
 |---|---|---|---|---|
-| 00 | 0.0 | 0.0 | 0.0 | 0.0 |
-| 01 | 1.42 | 1.424 | 0.0 | 0.0 |
-| 10 | 1.42 | 1.424 | 0.0 | 0.0 |
-| 11 | 0.853 | 0.852 | 1.535 | 1.54 |
+| 00 | 0.000 | 0.000 | 0.000 | 0.000 |
+| 01 | 1.420 | 1.424 | 0.000 | 0.000 |
+| 10 | 1.420 | 1.424 | 0.000 | 0.000 |
+| 11 | 0.853 | 0.852 | 1.535 | 1.540 |
 <!-- end scheme_timing -->
 
+### Scheme comparison
+
+The fixed-time scheme is centred at tt and misses the margin at every other corner, because the read current moves with the corner while its time does not (finding 1): case 11 ends above the low trip at ss_hot (-95 mV) and case 01 below it at ff_cold (8 mV). The ratioed scheme keeps static levels, but the pfet and the stacks move apart over the corners, and its margin falls to 48 mV at fs_cold and 50 mV at sf_hot; its outputs at ss_hot are not correct by the end of the transient. The replica-timed scheme keeps at least 114 mV at every corner.
+
 <!-- begin scheme_compare -->
-Written by `sizing/read_scheme.tcl` on commit 878194f.
+Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
 
 | Corner | Replica margin (mV) | Replica latest (ns) | Fixed margin (mV) | Fixed latest (ns) | Ratioed margin (mV) | Ratioed latest (ns) |
 |---|---|---|---|---|---|---|
@@ -133,8 +169,12 @@ Written by `sizing/read_scheme.tcl` on commit 878194f.
 The fixed-time scheme holds the RWLs on for 0.8911 ns, and the ratioed scheme keeps a precharge pfet of 0.7788/0.13 um on through the read with the RWLs on. Each was centred by seven bisection steps so that case 01 lies midway between the trips at tt, and then run at every corner with the same sizes. An output that never became correct is given the time from the RWL's 50% rise to the end of the transient, about 2.8 ns.
 <!-- end scheme_compare -->
 
+### Crossings
+
+The crossings combine the slow or fast process with the low supply at the other temperature. At ss cold the sense pair's window between its trips is only 188 mV (595 mV against 407 mV). The high trip sits near VDD less the pfet's threshold and the low trip near the nfet's threshold, both thresholds rise at -40 C, and 1.08 V leaves little between them, so more skew moves the trips only a little. Case 01 placed midway in that window would have 94 mV to each trip; the replica leaves it at 464 mV, 57 mV above the low trip, and moving it up would move case 11 up twice as far, towards the low trip where fs_hot already has the least margin of the locked corners. The row is missed at both crossings, with the figures below, and each stays as a `miss:` row of the pending list until a sense scheme with more window (a reference-based sense amplifier, say) is studied. The locked corners are all met.
+
 <!-- begin crossings -->
-Written by `sizing/read_scheme.tcl` on commit 878194f.
+Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
 
 | Crossing | Condition | High trip (mV) | Low trip (mV) | Case 01 (mV) | Worst margin (mV) | Against 80 mV | Latest output (ns) | Against 2.0 ns |
 |---|---|---|---|---|---|---|---|---|
@@ -142,26 +182,48 @@ Written by `sizing/read_scheme.tcl` on commit 878194f.
 | ff_hot_low | ff, 1.08 V, 125 C | 818 | 249 | 532 | 76 (11, low) | missed | 1.069 (11, NAND) | met |
 <!-- end crossings -->
 
+Three trials at the crossings, each run at the seven locked corners and both crossings:
+
+<!-- begin crossing_trials -->
+Written by `sizing/crossing_trials.tcl` on commit 8d9fa84.
+
+| Trial | Change | Worst over the seven corners (mV) | ss_cold (mV) | ff_hot_low (mV) |
+|---|---|---|---|---|
+| narrow_low_pfet | low-trip inverter's pfet 0.5 to 0.3 um, to lower the low trip | 81 (fs_hot, 11, low) | 70 (01, low) | 51 (11, low) |
+| faster_replica | replica capacitor scale 0.7 to 0.6, to freeze case 01 higher | 73 (fs_hot, 11, low) | 71 (01, high) | 32 (11, low) |
+| both | both changes above | 50 (fs_hot, 11, low) | 71 (01, high) | 17 (11, low) |
+<!-- end crossing_trials -->
+
+Each trial that raises the margin at ss cold lowers it more at fs_hot and at the ff hot crossing, where case 11 must stay below the low trip. A narrower low-trip pfet lowers the low trip at every corner, and a faster replica freezes case 11 higher along with case 01. The best ss cold figure of the three is 71 mV, and each trial brings fs_hot, a locked corner, below the drawn sizes' 114 mV (to 81, 73 and 50 mV), so the drawn sizes are kept. With both trips set by inverters, the ss cold window of 188 mV leaves no placement of case 01 that meets 80 mV there and keeps the locked corners; a sense scheme whose trips track the corners is what a further attempt would need.
+
 ## Mismatch
 
-<!-- begin mismatch -->
-Written by `sizing/mismatch.tcl` on commit 7d2e654, 40 samples at tt with seeds 1 to 40.
+The kit's mismatch models (the `_mismatch` variants of cornerMOSlv) give each device its own threshold with a fixed seed per sample, so a rerun gives the same samples. The margin is taken against each column's own trips, which move with the sample.
 
-The worst signed margin of the 40 samples is 159 mV (seed 30, case 01, low trip), which met the 80 mV of the row, and the median is 183 mV. Case 01 freezes at 554 mV with a standard deviation of 17.9 mV. The latest correct output of all samples comes 0.997 ns after the RWL's 50% rise (seed 15, case 11, NAND), which met the 2.0 ns row. The five worst samples:
+
+<!-- begin mismatch -->
+Written by `sizing/mismatch.tcl` on commit a2f6662, 40 samples at tt with seeds 1 to 40.
+
+The worst signed margin of the 40 samples is 152 mV (seed 37, case 01, low trip), which met the 80 mV of the row, and the median is 185 mV. Case 01 freezes at 555 mV with a standard deviation of 19.5 mV. The latest correct output of all samples comes 0.999 ns after the RWL's 50% rise (seed 8, case 11, NAND), which met the 2.0 ns row. The five worst samples:
 
 | Seed | Case 01 (mV) | High trip (mV) | Low trip (mV) | Detector trip (mV) | Worst margin (mV) |
 |---|---|---|---|---|---|
-| 30 | 523 | 791 | 364 | 613 | 159 (01 low) |
-| 38 | 524 | 787 | 364 | 611 | 160 (01 low) |
-| 14 | 543 | 788 | 363 | 612 | 162 (10 low) |
-| 17 | 537 | 791 | 357 | 618 | 166 (10 low) |
-| 24 | 560 | 787 | 360 | 615 | 169 (10 low) |
+| 37 | 512 | 795 | 360 | 614 | 152 (01, low) |
+| 7 | 548 | 792 | 363 | 614 | 153 (10, low) |
+| 6 | 518 | 788 | 361 | 615 | 157 (01, low) |
+| 25 | 567 | 790 | 362 | 617 | 157 (10, low) |
+| 17 | 540 | 792 | 357 | 618 | 158 (10, low) |
 <!-- end mismatch -->
+
+`make sizing-mc` runs 400 samples with seeds 1 to 400, outside CI; its part below is empty until it is run.
 
 <!-- begin mismatch_400 -->
 <!-- end mismatch_400 -->
 
 ## MN5 at minimum width
+
+The fault `mn5_min_width` narrows MN5 in the data bitcell to 0.15 um and leaves the replica cells, which have their own procedure, as drawn (finding 6). The replica then ends the read at its usual time, and case 01 is left well above the high trip, so the outputs of case 01 and 10 are never correct and the delay row fails with them (finding 11).
+
 
 <!-- begin mn5_min -->
 Written by `sizing/mn5_min.tcl` on commit 4aa62d9.
@@ -177,6 +239,9 @@ With MN5 at 0.15 um in the data cells only, the replica freezes the RBLs at its 
 <!-- end mn5_min -->
 
 ## Precharge
+
+The restore phase is one clock of the row controller, 1 ns at tt, and precharge stays applied through the SL-low phase of the next operation, so each RBL has two clocks to come back from 0 V (case 11) before the next evaluation. A 2.0/0.13 um pfet per data RBL, and eight times that on the replica, meets the two clocks at every corner. At ss_hot 1.0 um would not, and 3.0 um would restore faster at 1.5 times the pfet's area and drain capacitance on every RBL, which the two clocks do not need. The replica RBL's restore hardly moves beyond 2.0 um (to 90% in 748, 730 and 723 ps at 2.0, 3.0 and 4.0 um, in the run folders of the table below), so something other than its pfet sets it; this study has not found what, and the precharge cell's own run should look again.
+
 
 <!-- begin precharge -->
 Written by sizing/precharge.tcl on commit 4aa62d9.
@@ -221,4 +286,4 @@ Q falls 380 mV below the trip, and the hold SNM is well above the 250 mV row. Th
 
 ## Rerunning the study
 
-`make sizing` draws the cells, extracts `bitcell_sl` with `signoff extract`, and runs every script under `sizing/`. It takes about ten minutes on eight cores. `make sizing-mc` runs the mismatch script with 400 samples, which takes about an hour on eight cores. Neither runs in CI. `make sizing-first` reruns `sizing/first/core_tt.sp`, the deck of the 6T core.
+`make sizing` draws the cells, extracts `bitcell_sl` with `signoff extract`, and runs `sizing/stack.tcl`, `sizing/read_scheme.tcl`, `sizing/mismatch.tcl` (40 samples), `sizing/mn5_min.tcl` and `sizing/precharge.tcl` in turn. With `SIZING_JOBS=8` it took about 20 minutes on this machine's eight cores. `make sizing-mc` runs the mismatch script with 400 samples. Neither runs in CI. `make sizing-first` reruns `sizing/first/core_tt.sp`, the deck of the 6T core. Every script keeps its decks and logs under `build/sizing/`, one folder for each run, and writes its tables between the markers of this page.
