@@ -24,12 +24,13 @@ Each figure below comes from the part of this page that the last column names, w
 | MN5 at 0.15 um in the data cells at ss_hot | latest output 2.715 ns, worst margin -311 mV | 2.0 ns and 80 mV | both rows fail, so the fault is catchable | MN5 at minimum width |
 | Precharge restore to 99% of VDD | 1731 ps at ss_hot (data RBL) | two clocks, 2.0 ns | met | Precharge |
 | Case 01 fall at tt, hand against simulation | 731 ps against 761 ps, ratio 0.96 | 0.8 to 1.25 | agrees | Stack current and RBL load |
+| Data RBL restore to 90% at tt, from the pfet's DC currents against the transient | 704 ps against 694 ps, ratio 1.01 | 0.8 to 1.25 | agrees | Precharge |
 
 The two crossings are missed, and each is a `miss:` row of the pending list; three trials at them are recorded under Crossings. The replica-timed scheme is chosen: the fixed-time and ratioed schemes miss the margin at several corners (Scheme comparison).
 
 ## How the study runs
 
-The scripts live in `sizing/`, with their procedures in `sizing/lib/`. Each script writes its ngspice decks into its own run folder under `build/sizing/`, runs ngspice in batch mode with one thread for each run, reads the printed figures, and stops with a message on an ngspice error, a failed measure, a warning or a missing figure. The models are the kit's cornerMOSlv at the seven locked corners of the specification, and the crossings ss cold (ss, 1.08 V, -40 C) and ff hot at low supply (ff, 1.08 V, 125 C) are run beside them.
+The scripts live in `sizing/`, with their procedures in `sizing/lib/`. Each script writes its ngspice decks into its own run folder under `build/sizing/`, runs ngspice in batch mode with one thread for each run, reads the printed figures, and stops with a message on an ngspice error, a failed measure, a warning or a missing figure. The models are the kit's cornerMOSlv at the seven locked corners of the specification, and the crossings ss cold (ss, 1.08 V, -40 C) and ff hot at low supply (ff, 1.08 V, 125 C) are run beside them. A mismatch sample takes its seed as `.option seed` in its deck, which fixes the kit's mismatch draw, so a seed gives the same sample in every run (unit test `mismatch-seed-repeats`); a seed set only as `rndseed` in `.spiceinit` did not, and the first two 40-sample runs of this study, on commits 7d2e654 and 9519c72, gave 159 and 138 mV for the same seeds before the seed moved into the deck.
 
 Every bitcell in the study is the read stack of the drawn `bitcell_sl`, as `signoff extract signoff/compute_array.toml bitcell_sl` writes it into `build/extracted/`. The study keeps MN5 and MN6 with their extracted sizes, the shared drain of MN6 and source of MN5 at half their extracted area, and every wiring capacitor on RBL, RWL and the read node. Each table names the commit that it was run on. The periphery (precharge, capacitor, sense pair, detector and RWL drivers) is a schematic at the sizes of `column::defaults` in `sizing/lib/column.tcl`, and the SL of the selected pair is held at ground by an ideal source, which the SL study replaces with the SL driver.
 
@@ -244,7 +245,7 @@ The restore phase is one clock of the row controller, 1 ns at tt, and precharge 
 
 
 <!-- begin precharge -->
-Written by sizing/precharge.tcl on commit 4aa62d9.
+Written by sizing/precharge.tcl on commit 086ab5d.
 
 Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries 16 idle stacks, the 3.5/3.0 um capacitor and the sense pair behind a 2.0/0.13 um pfet; the replica RBL carries 8 columns of idle stacks, the 27.076/3.0 um capacitor and the detector behind a 16.0/0.13 um pfet.
 
@@ -266,6 +267,12 @@ The precharge is applied through the restore phase and the SL-low phase of the n
 | 2.0 (chosen) | 1013 | 1731 | 1252 |
 | 3.0 | 691 | 1165 | 1172 |
 | 4.0 | 528 | 883 | 1129 |
+
+A second calculation of the data RBL's restore to 90% at tt: the RBL held by a source with PRE_N low, a DC sweep of the pfet's net current at 19 points from 0 V to 90% of VDD, and t as the sum of C dV / I over the steps, with C from an AC run at VDD/2. The script stops if the ratio leaves 0.8 to 1.25.
+
+| Corner | C at VDD/2 with the pfet on (fF) | Pfet current at 0 V (uA) | Pfet current at 90% (uA) | From the DC currents (ps) | Transient (ps) | Ratio |
+|---|---|---|---|---|---|---|
+| tt | 193.33 | 418 | 111.9 | 704 | 694 | 1.01 |
 <!-- end precharge -->
 
 ## 6T core
