@@ -47,7 +47,7 @@ is open, and its status names the part that will cover it.
      - study done, benches open (the sizing study's replica-timed scheme,
        ``sizing/read_scheme.tcl`` on commit 4aa62d9, freezes cases 01 and 11
        on their sides of both trips at all seven corners, worst 114 mV at
-       fs_hot; ``compute`` and ``compute_mc`` are not built yet)
+       fs_hot, and ``compute`` and ``compute_mc`` are not built yet)
    * - 2
      - SL driver inverts the tile's polarity
      - A controller with the wrong SL polarity grounds every SL in idle and times out.
@@ -88,7 +88,7 @@ is open, and its status names the part that will cover it.
        4aa62d9: with MN5 at 0.15 um in the data cells and the replica as
        drawn, case 01 freezes at 850 mV above the 716 mV high trip at ss_hot,
        the latest output comes at 2.715 ns and the worst margin is -311 mV, so
-       both rows fail; the fault entries are not planted yet)
+       both rows fail, and the fault entries are not planted yet)
    * - 7
      - The 40-sample margin has no slack
      - With a device sigma(Vt) of 19.7 mV, the worst of 40 samples at tt was 78 mV
@@ -96,11 +96,12 @@ is open, and its status names the part that will cover it.
      - high
      - Read devices and sense inverters are above minimum, with wider sense skew.
      - 40 samples in the sizing study, ``compute_mc``, ss-cold crossing run
-     - study done with a miss, bench open (``sizing/mismatch.tcl`` on commit
-       a2f6662: worst of 40 samples at tt 152 mV; ``sizing/read_scheme.tcl`` on
-       commit 4aa62d9: ss cold crossing 57 mV, missed and listed as a
-       ``miss:`` row, with three trials by ``sizing/crossing_trials.tcl`` on
-       commit 8d9fa84 that reach 71 mV at best; ``compute_mc`` is not built yet)
+     - study done with a miss, bench open (the worst of 40 samples at tt is
+       152 mV in ``sizing/mismatch.tcl`` on commit a2f6662, the ss cold
+       crossing is 57 mV in ``sizing/read_scheme.tcl`` on commit 4aa62d9,
+       missed and listed as a ``miss:`` row, three trials in
+       ``sizing/crossing_trials.tcl`` on commit 8d9fa84 reach 71 mV at best,
+       and ``compute_mc`` is not built yet)
    * - 8
      - Bitcell pitch and lone DRC conflict
      - Half contacts and half ties inside the pitch fail DRC in a lone cell.
@@ -128,7 +129,7 @@ is open, and its status names the part that will cover it.
      - study done, benches open (a 3.5/3.0 um nmos gate capacitor on each data
        RBL slows case 01's fall to 761 ps at tt, ``sizing/stack.tcl`` on commit
        878194f, against a loop of 316 ps, ``sizing/read_scheme.tcl`` on commit
-       4aa62d9; ``compute`` and ``compute_mc`` are not built yet)
+       4aa62d9, and ``compute`` and ``compute_mc`` are not built yet)
    * - 11
      - A never-correct output voids the compute run
      - An output that is never correct left ``delay_ns`` without a value, so the
@@ -136,10 +137,11 @@ is open, and its status names the part that will cover it.
      - high
      - The transient runs to a fixed end, and the reducer takes a never-correct token.
      - Reducer tests, ``mn5_min_width`` and ``rbl_open`` fault entries
-     - reducers covered, fault entries open (``tests/reduce.test`` in ``make
-       test``: ``margin-never``, ``margin-never-chosen``, ``window-never`` and
-       the garbled-input cases; the sizing study's transient runs to a fixed
-       end; the fault entries are not planted yet)
+     - reducers covered, fault entries open (the unit tests
+       ``margin-never``, ``margin-never-chosen``, ``window-never`` and the
+       garbled-input cases of ``tests/reduce.test`` run in ``make test``, the
+       sizing study's transient runs to a fixed end, and the fault entries are
+       not planted yet)
    * - 12
      - The replica sees a different SL drop from the data columns
      - A 9 ohm strap lifts the far end of the SL by about 25 mV at ff_cold.

@@ -1,9 +1,5 @@
 # Trials of the read scheme at the two crossings
 
-# Run as: tclsh sizing/crossing_trials.tcl
-# Runs the replica-timed scheme with each trial's changed sizes at the seven
-# locked corners and the two crossings, and writes the part crossing_trials of
-# doc/sizing.md. The trials are the recorded attempts at the crossings' margin.
 source [file join [file dirname [file normalize [info script]]] lib study.tcl]
 set script crossing_trials
 set folder [file join $study_root build sizing crossing_trials]

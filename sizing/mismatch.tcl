@@ -1,11 +1,9 @@
 # Mismatch samples of the read scheme
 
-# Run as: tclsh sizing/mismatch.tcl ?SAMPLES?
-# Runs the replica-timed scheme at tt with the kit's mismatch models, one
-# ngspice run for each sample with seeds 1 to SAMPLES (40 unless given), and
-# writes the part mismatch of doc/sizing.md, or mismatch_400 for 400 samples.
 source [file join [file dirname [file normalize [info script]]] lib study.tcl]
 set script mismatch
+
+# Samples from the command line, 40 unless given
 set samples [expr {[llength $argv] ? [lindex $argv 0] : 40}]
 if {![string is integer -strict $samples] || $samples < 2} {
     error "mismatch.tcl: the count of samples must be a whole number of at least 2, not $samples"
@@ -69,7 +67,7 @@ append part "The worst signed margin of the $samples samples is [study::fixed $w
 append part "Case 01 freezes at [study::fixed [expr {1000 * $mean}] 0] mV with a standard deviation of [study::fixed $sigma 1] mV. The latest correct output of all samples comes [study::fixed $latest 3] ns after the RWL's 50% rise (seed $latest_seed, case [lindex $latest_label 0], [lindex $latest_label 1]), which [study::verdict $latest 2.0 max] the 2.0 ns row. The five worst samples:\n\n$table"
 set key [expr {$samples == 400 ? "mismatch_400" : "mismatch"}]
 if {$samples != 40 && $samples != 400} {
-    sim::say $script "worst margin [study::fixed $worst 1] mV at seed $worst_seed; no table is written for $samples samples"
+    sim::say $script "worst margin [study::fixed $worst 1] mV at seed $worst_seed, and no table is written for $samples samples"
     exit 0
 }
 sim::write_part $document $key $part

@@ -1,9 +1,5 @@
 # Shrunk MN5 in the data cells
 
-# Run as: tclsh sizing/mn5_min.tcl
-# Runs the replica-timed scheme at ss_hot and tt with MN5 of every data cell at
-# 0.15 um and the replica untouched, beside the drawn cell, and writes the part
-# mn5_min of doc/sizing.md.
 source [file join [file dirname [file normalize [info script]]] lib study.tcl]
 set script mn5_min
 set folder [file join $study_root build sizing mn5_min]

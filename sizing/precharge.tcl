@@ -1,9 +1,5 @@
 # Precharge restore of the data and replica RBLs of the sizing study
 
-# Run as: tclsh sizing/precharge.tcl
-# Restores both RBLs at every locked corner with the pfets of column::defaults,
-# and tries other widths at ss_hot, and writes the precharge part of
-# doc/sizing.md.
 source [file join [file dirname [file normalize [info script]]] lib study.tcl]
 set script precharge
 set folder [file join $study_root build sizing precharge]
@@ -213,7 +209,7 @@ set hand_table [sim::table {Corner "C at VDD/2 with the pfet on (fF)" "Pfet curr
 set replica_w [expr {[dict get $sizes pre_w] * 2 * [dict get $sizes pairs]}]
 sim::write_part $document precharge [join [list \
     "Written by sizing/precharge.tcl on $provenance." "" \
-    "Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries [dict get $sizes rows] idle stacks, the [dict get $sizes cap_w]/[dict get $sizes cap_l] um capacitor and the sense pair behind a [dict get $sizes pre_w]/[dict get $sizes pre_l] um pfet; the replica RBL carries [expr {2 * [dict get $sizes pairs]}] columns of idle stacks, the [column::replica_capacitor_width $sizes]/[dict get $sizes cap_l] um capacitor and the detector behind a $replica_w/[dict get $sizes pre_l] um pfet." "" \
+    "Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries [dict get $sizes rows] idle stacks, the [dict get $sizes cap_w]/[dict get $sizes cap_l] um capacitor and the sense pair behind a [dict get $sizes pre_w]/[dict get $sizes pre_l] um pfet. The replica RBL carries [expr {2 * [dict get $sizes pairs]}] columns of idle stacks, the [column::replica_capacitor_width $sizes]/[dict get $sizes cap_l] um capacitor and the detector behind a $replica_w/[dict get $sizes pre_l] um pfet." "" \
     $corner_table "" \
     "The precharge is applied through the restore phase and the SL-low phase of the next operation, two clocks of [expr {$clock_ps / 1000.0}] ns. The slowest restore to 99% of VDD is the $slow_side RBL at $slow_corner, [format %.0f $slow_ps] ps, which [study::verdict $slow_ps [expr {2 * $clock_ps}] max] the two clocks. At ss_hot, other pfet widths give:" "" \
     $width_table "" \

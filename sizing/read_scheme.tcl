@@ -1,9 +1,5 @@
 # Read scheme study
 
-# Run as: tclsh sizing/read_scheme.tcl
-# Runs the replica-timed scheme at every locked corner and at the two
-# crossings, centres the fixed-time and ratioed schemes at tt and runs them at
-# every corner, and writes the tables of doc/sizing.md.
 source [file join [file dirname [file normalize [info script]]] lib study.tcl]
 set script read_scheme
 set folder [file join $study_root build sizing read_scheme]

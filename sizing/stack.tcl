@@ -235,9 +235,9 @@ sim::write_part $document stack [join [list \
     "" $written "" \
     [sim::table {Corner "VDD (V)" "Temp (C)" "Stack (uA)" "Read node (mV)"} $stack_rows]] \n]
 sim::write_part $document rbl_cap [join [list \
-    "The RBL capacitance of $rows rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at $provenance; it is part of the stacks' row, not added again. The total is one RBL with every part on it at once." \
+    "The RBL capacitance of $rows rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at $provenance, and it is part of the stacks' row, not added again. The total is one RBL with every part on it at once." \
     "" $written "" [sim::table $capacitance_header $capacitance_rows]] \n]
 sim::write_part $document hand_fall [join [list \
-    "Case 01 at tt falls from VDD to VDD/2. By hand, t = C dV / I with C the total RBL capacitance at 0.9 V and I the stack current at tt; the simulation is the same column, one stack on with SL at ground, the other rows idle, the load capacitor, the precharge pfet off and the sense pair, started from the precharged level. The script stops if the ratio leaves 0.8 to 1.25." \
+    "Case 01 at tt falls from VDD to VDD/2. By hand, t = C dV / I with C the total RBL capacitance at 0.9 V and I the stack current at tt. The simulation is the same column, one stack on with SL at ground, the other rows idle, the load capacitor, the precharge pfet off and the sense pair, started from the precharged level. The script stops if the ratio leaves 0.8 to 1.25." \
     "" $written "" [sim::table $fall_header $fall_rows]] \n]
 sim::say $script "wrote the parts stack, rbl_cap and hand_fall of doc/sizing.md"

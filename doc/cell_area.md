@@ -4,7 +4,7 @@ The cell-area row of the specification holds the drawn box of `bitcell_sl` to at
 
 ## Result
 
-The bitcells are tapless row cells. They carry no tie, and the edge dummy at each end of a column and the tap rows inside the array tie the column's NWell and the substrate. Both twins draw MN5 and MN6 at 0.8 um, the width that the read scheme study chose (Sizing study, section "Stack current and RBL load"). The figures of the drawn cells come from `signoff run signoff/compute_array.toml`, run by `make test` on commit faa0041. The 0.5 um column comes from `make area-read500` on commit 66f7c04, whose cells are drawn as on faa0041; it draws every cell with 0.5 um read devices and runs the kit's DRC and the area rows of `signoff` on them, and its DRC passed.
+The bitcells are tapless row cells. They carry no tie, and the edge dummy at each end of a column and the tap rows inside the array tie the column's NWell and the substrate. Both twins draw MN5 and MN6 at 0.8 um, the width that the read scheme study chose (Sizing study, section "Stack current and RBL load"). The figures of the drawn cells come from `signoff run signoff/compute_array.toml`, run by `make test` on commit faa0041. The 0.5 um column comes from `make area-read500` on commit 66f7c04, whose cells are drawn as on faa0041. That target draws every cell with 0.5 um read devices and runs the kit's DRC and the area rows of `signoff` on them, and its DRC passed.
 
 | Figure | 0.8 um read devices, drawn | 0.5 um read devices | Limit |
 |---|---|---|---|

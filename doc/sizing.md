@@ -12,7 +12,7 @@ The bitcell is a 6T core with a read stack of two nfets. MN5 takes Q on its gate
 
 ## Results against the specification
 
-Each figure below comes from the part of this page that the last column names, where the run's commit is given. The study runs the read path of one 16-row tile with extracted read stacks and a schematic periphery, so it chooses sizes; the rows of the specification are signed off on the extracted tiles by the `compute`, `compute_mc` and `idle` benches, which are not built yet.
+Each figure below comes from the part of this page that the last column names, where the run's commit is given. The study runs the read path of one 16-row tile with extracted read stacks and a schematic periphery, and it chooses sizes. The rows of the specification are signed off on the extracted tiles by the `compute`, `compute_mc` and `idle` benches, which are not built yet.
 
 | Question | Figure | Against | Verdict | Part |
 |---|---|---|---|---|
@@ -26,11 +26,11 @@ Each figure below comes from the part of this page that the last column names, w
 | Case 01 fall at tt, hand against simulation | 731 ps against 761 ps, ratio 0.96 | 0.8 to 1.25 | agrees | Stack current and RBL load |
 | Data RBL restore to 90% at tt, from the pfet's DC currents against the transient | 704 ps against 694 ps, ratio 1.01 | 0.8 to 1.25 | agrees | Precharge |
 
-The two crossings are missed, and each is a `miss:` row of the pending list; three trials at them are recorded under Crossings. The replica-timed scheme is chosen: the fixed-time and ratioed schemes miss the margin at several corners (Scheme comparison).
+The two crossings are missed, and each is a `miss:` row of the pending list. Three trials at them are recorded under Crossings. The replica-timed scheme is chosen, because the fixed-time and ratioed schemes miss the margin at several corners (Scheme comparison).
 
 ## How the study runs
 
-The scripts live in `sizing/`, with their procedures in `sizing/lib/`. Each script writes its ngspice decks into its own run folder under `build/sizing/`, runs ngspice in batch mode with one thread for each run, reads the printed figures, and stops with a message on an ngspice error, a failed measure, a warning or a missing figure. The models are the kit's cornerMOSlv at the seven locked corners of the specification, and the crossings ss cold (ss, 1.08 V, -40 C) and ff hot at low supply (ff, 1.08 V, 125 C) are run beside them. A mismatch sample takes its seed as `.option seed` in its deck, which fixes the kit's mismatch draw, so a seed gives the same sample in every run (unit test `mismatch-seed-repeats`); a seed set only as `rndseed` in `.spiceinit` did not, and the first two 40-sample runs of this study, on commits 7d2e654 and 9519c72, gave 159 and 138 mV for the same seeds before the seed moved into the deck.
+The scripts live in `sizing/`, with their procedures in `sizing/lib/`. Each script writes its ngspice decks into its own run folder under `build/sizing/`, runs ngspice in batch mode with one thread for each run, reads the printed figures, and stops with a message on an ngspice error, a failed measure, a warning or a missing figure. The models are the kit's cornerMOSlv at the seven locked corners of the specification, and the crossings ss cold (ss, 1.08 V, -40 C) and ff hot at low supply (ff, 1.08 V, 125 C) are run beside them. A mismatch sample takes its seed as `.option seed` in its deck, which fixes the kit's mismatch draw, so a seed gives the same sample in every run (unit test `mismatch-seed-repeats`). A seed set only as `rndseed` in `.spiceinit` did not, and the first two 40-sample runs of this study, on commits 7d2e654 and 9519c72, gave 159 and 138 mV for the same seeds before the seed moved into the deck.
 
 Every bitcell in the study is the read stack of the drawn `bitcell_sl`, as `signoff extract signoff/compute_array.toml bitcell_sl` writes it into `build/extracted/`. The study keeps MN5 and MN6 with their extracted sizes, the shared drain of MN6 and source of MN5 at half their extracted area, and every wiring capacitor on RBL, RWL and the read node. Each table names the commit that it was run on. The periphery (precharge, capacitor, sense pair, detector and RWL drivers) is a schematic at the sizes of `column::defaults` in `sizing/lib/column.tcl`, and the SL of the selected pair is held at ground by an ideal source, which the SL study replaces with the SL driver.
 
@@ -81,7 +81,7 @@ Written by sizing/stack.tcl on commit 878194f.
 
 ## Read scheme
 
-The study's operation reads the last row pair of a 16-row tile, whose SL is held at ground while the other pairs' SLs stay at VDD. Four data columns hold cases 00, 01, 10 and 11 in rows a and b, and the selected RWLs also drive the read stacks of the 12 other data columns. Each data RBL carries its precharge pfet, its load capacitor and the sense pair. The replica RBL joins four columns storing ones and four storing zeros in the selected rows, so it falls at the rate of case 01 from four times the stacks; its smaller capacitor (per column, 0.7 of a data RBL's gate load) makes it fall a little faster than case 01.
+The study's operation reads the last row pair of a 16-row tile, whose SL is held at ground while the other pairs' SLs stay at VDD. Four data columns hold cases 00, 01, 10 and 11 in rows a and b, and the selected RWLs also drive the read stacks of the 12 other data columns. Each data RBL carries its precharge pfet, its load capacitor and the sense pair. The replica RBL joins four columns storing ones and four storing zeros in the selected rows, so it falls at the rate of case 01 from four times the stacks. Its smaller capacitor (per column, 0.7 of a data RBL's gate load) makes it fall a little faster than case 01.
 
 The load capacitor answers design review finding 10. Without it case 01 fell from VDD to 0.6 V in 61 ps at tt, faster than the loop from the detector to the RWLs off. With it the fall takes 761 ps (Stack current and RBL load) against a loop of 316 ps at tt, so the overshoot past the detector's trip is a fraction of the swing, and the frozen levels track the replica at every corner.
 
@@ -152,7 +152,7 @@ At ss_hot each output settles, within 10% of VDD of its correct level, this long
 
 ### Scheme comparison
 
-The fixed-time scheme is centred at tt and misses the margin at every other corner, because the read current moves with the corner while its time does not (finding 1): case 11 ends above the low trip at ss_hot (-95 mV) and case 01 below it at ff_cold (8 mV). The ratioed scheme keeps static levels, but the pfet and the stacks move apart over the corners, and its margin falls to 48 mV at fs_cold and 50 mV at sf_hot; its outputs at ss_hot are not correct by the end of the transient. The replica-timed scheme keeps at least 114 mV at every corner.
+The fixed-time scheme is centred at tt and misses the margin at every other corner, because the read current moves with the corner while its time does not (finding 1). Case 11 ends above the low trip at ss_hot (-95 mV), and case 01 ends close to it at ff_cold (8 mV). The ratioed scheme keeps static levels, but the pfet and the stacks move apart over the corners, and its margin falls to 48 mV at fs_cold and 50 mV at sf_hot. Its outputs at ss_hot are not correct by the end of the transient. The replica-timed scheme keeps at least 114 mV at every corner.
 
 <!-- begin scheme_compare -->
 Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
@@ -172,7 +172,7 @@ The fixed-time scheme holds the RWLs on for 0.8911 ns, and the ratioed scheme ke
 
 ### Crossings
 
-The crossings combine the slow or fast process with the low supply at the other temperature. At ss cold the sense pair's window between its trips is only 188 mV (595 mV against 407 mV). The high trip sits near VDD less the pfet's threshold and the low trip near the nfet's threshold, both thresholds rise at -40 C, and 1.08 V leaves little between them, so more skew moves the trips only a little. Case 01 placed midway in that window would have 94 mV to each trip; the replica leaves it at 464 mV, 57 mV above the low trip, and moving it up would move case 11 up twice as far, towards the low trip where fs_hot already has the least margin of the locked corners. The row is missed at both crossings, with the figures below, and each stays as a `miss:` row of the pending list until a sense scheme with more window (a reference-based sense amplifier, say) is studied. The locked corners are all met.
+The crossings combine the slow or fast process with the low supply at the other temperature. At ss cold the sense pair's window between its trips is only 188 mV (595 mV against 407 mV). The high trip sits near VDD less the pfet's threshold and the low trip near the nfet's threshold, both thresholds rise at -40 C, and 1.08 V leaves little between them, so more skew moves the trips only a little. Case 01 placed midway in that window would have 94 mV to each trip. The replica leaves it at 464 mV, 57 mV above the low trip, and moving it up would move case 11 up twice as far, towards the low trip where fs_hot already has the least margin of the locked corners. The row is missed at both crossings, with the figures below, and each stays as a `miss:` row of the pending list until a sense scheme with more window (a reference-based sense amplifier, say) is studied. The locked corners are all met.
 
 <!-- begin crossings -->
 Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
@@ -195,7 +195,7 @@ Written by `sizing/crossing_trials.tcl` on commit 8d9fa84.
 | both | both changes above | 50 (fs_hot, 11, low) | 71 (01, high) | 17 (11, low) |
 <!-- end crossing_trials -->
 
-Each trial that raises the margin at ss cold lowers it more at fs_hot and at the ff hot crossing, where case 11 must stay below the low trip. A narrower low-trip pfet lowers the low trip at every corner, and a faster replica freezes case 11 higher along with case 01. The best ss cold figure of the three is 71 mV, and each trial brings fs_hot, a locked corner, below the drawn sizes' 114 mV (to 81, 73 and 50 mV), so the drawn sizes are kept. With both trips set by inverters, the ss cold window of 188 mV leaves no placement of case 01 that meets 80 mV there and keeps the locked corners; a sense scheme whose trips track the corners is what a further attempt would need.
+Each trial that raises the margin at ss cold lowers it more at fs_hot and at the ff hot crossing, where case 11 must stay below the low trip. A narrower low-trip pfet lowers the low trip at every corner, and a faster replica freezes case 11 higher along with case 01. The best ss cold figure of the three is 71 mV, and each trial brings fs_hot, a locked corner, below the drawn sizes' 114 mV (to 81, 73 and 50 mV), so the drawn sizes are kept. With both trips set by inverters, the ss cold window of 188 mV leaves no placement of case 01 that meets 80 mV there and keeps the locked corners. A further attempt would need a sense scheme whose trips track the corners.
 
 ## Mismatch
 
@@ -216,7 +216,7 @@ The worst signed margin of the 40 samples is 152 mV (seed 37, case 01, low trip)
 | 17 | 540 | 792 | 357 | 618 | 158 (10, low) |
 <!-- end mismatch -->
 
-`make sizing-mc` runs 400 samples with seeds 1 to 400, outside CI; its part below is empty until it is run.
+`make sizing-mc` runs 400 samples with seeds 1 to 400, outside CI.
 
 <!-- begin mismatch_400 -->
 <!-- end mismatch_400 -->
@@ -241,7 +241,7 @@ With MN5 at 0.15 um in the data cells only, the replica freezes the RBLs at its 
 
 ## Precharge
 
-The restore phase is one clock of the row controller, 1 ns at tt, and precharge stays applied through the SL-low phase of the next operation, so each RBL has two clocks to come back from 0 V (case 11) before the next evaluation. A 2.0/0.13 um pfet per data RBL, and eight times that on the replica, meets the two clocks at every corner. At ss_hot 1.0 um would not, and 3.0 um would restore faster at 1.5 times the pfet's area and drain capacitance on every RBL, which the two clocks do not need. The replica RBL's restore hardly moves beyond 2.0 um (to 90% in 748, 730 and 723 ps at 2.0, 3.0 and 4.0 um, in the run folders of the table below), so something other than its pfet sets it; this study has not found what, and the precharge cell's own run should look again.
+The restore phase is one clock of the row controller, 1 ns at tt, and precharge stays applied through the SL-low phase of the next operation, so each RBL has two clocks to come back from 0 V (case 11) before the next evaluation. A 2.0/0.13 um pfet per data RBL, and eight times that on the replica, meets the two clocks at every corner. At ss_hot 1.0 um would not, and 3.0 um would restore faster at 1.5 times the pfet's area and drain capacitance on every RBL, which the two clocks do not need. The replica RBL's restore hardly moves beyond 2.0 um (to 90% in 748, 730 and 723 ps at 2.0, 3.0 and 4.0 um, in the run folders of the table below), so something other than its pfet sets it. This study has not found what, and the precharge cell's own run should look again.
 
 
 <!-- begin precharge -->
