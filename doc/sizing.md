@@ -19,6 +19,7 @@ Each figure below comes from the part of this page that the last column names, w
 | Worst margin of the replica-timed scheme over the seven corners | 114 mV at fs_hot (case 11, low trip) | 80 mV | met | Replica-timed scheme |
 | Latest correct output over the seven corners | 1.540 ns at ss_hot (case 11, NAND) | 2.0 ns | met | Timing |
 | Worst margin of 40 mismatch samples at tt | 152 mV (seed 37, case 01, low trip) | 80 mV | met | Mismatch |
+| Worst margin of 400 mismatch samples at tt (`make sizing-mc`, outside CI) | 139 mV (seed 219, case 10, low trip) | 80 mV | met | Mismatch |
 | Worst margin at the ss cold crossing (ss, 1.08 V, -40 C) | 57 mV (case 01, low trip) | 80 mV | missed | Crossings |
 | Worst margin at the ff hot crossing at low supply (ff, 1.08 V, 125 C) | 76 mV (case 11, low trip) | 80 mV | missed | Crossings |
 | MN5 at 0.15 um in the data cells at ss_hot | latest output 2.715 ns, worst margin -311 mV | 2.0 ns and 80 mV | both rows fail, so the fault is catchable | MN5 at minimum width |
@@ -219,6 +220,17 @@ The worst signed margin of the 40 samples is 152 mV (seed 37, case 01, low trip)
 `make sizing-mc` runs 400 samples with seeds 1 to 400, outside CI.
 
 <!-- begin mismatch_400 -->
+Written by `sizing/mismatch.tcl` on commit a2f6662, 400 samples at tt with seeds 1 to 400.
+
+The worst signed margin of the 400 samples is 139 mV (seed 219, case 10, low trip), which met the 80 mV of the row, and the median is 185 mV. Case 01 freezes at 555 mV with a standard deviation of 16.5 mV. The latest correct output of all samples comes 1.016 ns after the RWL's 50% rise (seed 395, case 11, NAND), which met the 2.0 ns row. The five worst samples:
+
+| Seed | Case 01 (mV) | High trip (mV) | Low trip (mV) | Detector trip (mV) | Worst margin (mV) |
+|---|---|---|---|---|---|
+| 219 | 537 | 789 | 356 | 615 | 139 (10, low) |
+| 42 | 550 | 785 | 359 | 617 | 146 (10, low) |
+| 117 | 556 | 790 | 361 | 610 | 147 (10, low) |
+| 296 | 512 | 785 | 362 | 613 | 150 (01, low) |
+| 241 | 576 | 791 | 358 | 619 | 152 (10, low) |
 <!-- end mismatch_400 -->
 
 ## MN5 at minimum width
