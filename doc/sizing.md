@@ -42,7 +42,7 @@ MN5 and MN6 are 0.8 um wide in both twins. Their sigma(Vt) scales with one over 
 <!-- begin stack -->
 The DC current of one extracted read stack with RWL and Q at VDD, RBL at VDD and SL at ground, and the level of its read node.
 
-Written by sizing/stack.tcl on commit 878194f.
+Written by sizing/stack.tcl on commit 7823542.
 
 | Corner | VDD (V) | Temp (C) | Stack (uA) | Read node (mV) |
 |---|---|---|---|---|
@@ -56,9 +56,9 @@ Written by sizing/stack.tcl on commit 878194f.
 <!-- end stack -->
 
 <!-- begin rbl_cap -->
-The RBL capacitance of 16 rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at commit 878194f; it is part of the stacks' row, not added again. The total is one RBL with every part on it at once.
+The RBL capacitance of 16 rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at commit 7823542, and it is part of the stacks' row, not added again. The total is one RBL with every part on it at once.
 
-Written by sizing/stack.tcl on commit 878194f.
+Written by sizing/stack.tcl on commit 7823542.
 
 | Corner | Part | RBL 1.2 V (fF) | RBL 0.9 V (fF) | RBL 0.6 V (fF) |
 |---|---|---|---|---|
@@ -71,9 +71,9 @@ Written by sizing/stack.tcl on commit 878194f.
 <!-- end rbl_cap -->
 
 <!-- begin hand_fall -->
-Case 01 at tt falls from VDD to VDD/2. By hand, t = C dV / I with C the total RBL capacitance at 0.9 V and I the stack current at tt; the simulation is the same column, one stack on with SL at ground, the other rows idle, the load capacitor, the precharge pfet off and the sense pair, started from the precharged level. The script stops if the ratio leaves 0.8 to 1.25.
+Case 01 at tt falls from VDD to VDD/2. By hand, t = C dV / I with C the total RBL capacitance at 0.9 V and I the stack current at tt. The simulation is the same column, one stack on with SL at ground, the other rows idle, the load capacitor, the precharge pfet off and the sense pair, started from the precharged level. The script stops if the ratio leaves 0.8 to 1.25.
 
-Written by sizing/stack.tcl on commit 878194f.
+Written by sizing/stack.tcl on commit 7823542.
 
 | Corner | C at 0.9 V (fF) | Stack (uA) | Swing (V) | Hand (ps) | Simulated (ps) | Hand / simulated |
 |---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The sense pair's two inverters are skewed to their trips with ratios of more tha
 
 
 <!-- begin sizes -->
-Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
+Written by `sizing/read_scheme.tcl` on commit 7823542.
 
 | Stage | Role | pfet W/L (um) | nfet W/L (um) |
 |---|---|---|---|
@@ -109,7 +109,7 @@ Each data RBL carries a precharge pfet of 2.0/0.13 um and a load capacitor, an s
 ### Replica-timed scheme
 
 <!-- begin scheme_replica -->
-Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
+Written by `sizing/read_scheme.tcl` on commit 7823542.
 
 | Corner | High trip (mV) | Low trip (mV) | Detector trip (mV) | Case 00 (mV) | Case 01 (mV) | Case 11 (mV) | Replica overshoot (mV) | Loop delay (ps) | Worst margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ The levels are the RBLs 10 ps before the end of the 3.2 ns transient, long after
 A time of 0.000 ns is an output that is correct from the RWL's rise on, such as OR of case 00.
 
 <!-- begin scheme_timing -->
-Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
+Written by `sizing/read_scheme.tcl` on commit 7823542.
 
 | Corner | RWL 50% to RWL off (ns) | Latest correct output (ns) | Against 2.0 ns |
 |---|---|---|---|
@@ -156,7 +156,7 @@ At ss_hot each output settles, within 10% of VDD of its correct level, this long
 The fixed-time scheme is centred at tt and misses the margin at every other corner, because the read current moves with the corner while its time does not (finding 1). Case 11 ends above the low trip at ss_hot (-95 mV), and case 01 ends close to it at ff_cold (8 mV). The ratioed scheme keeps static levels, but the pfet and the stacks move apart over the corners, and its margin falls to 48 mV at fs_cold and 50 mV at sf_hot. Its outputs at ss_hot are not correct by the end of the transient. The replica-timed scheme keeps at least 114 mV at every corner.
 
 <!-- begin scheme_compare -->
-Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
+Written by `sizing/read_scheme.tcl` on commit 7823542.
 
 | Corner | Replica margin (mV) | Replica latest (ns) | Fixed margin (mV) | Fixed latest (ns) | Ratioed margin (mV) | Ratioed latest (ns) |
 |---|---|---|---|---|---|---|
@@ -176,7 +176,7 @@ The fixed-time scheme holds the RWLs on for 0.8911 ns, and the ratioed scheme ke
 The crossings combine the slow or fast process with the low supply at the other temperature. At ss cold the sense pair's window between its trips is only 188 mV (595 mV against 407 mV). The high trip sits near VDD less the pfet's threshold and the low trip near the nfet's threshold, both thresholds rise at -40 C, and 1.08 V leaves little between them, so more skew moves the trips only a little. Case 01 placed midway in that window would have 94 mV to each trip. The replica leaves it at 464 mV, 57 mV above the low trip, and moving it up would move case 11 up twice as far, towards the low trip where fs_hot already has the least margin of the locked corners. The row is missed at both crossings, with the figures below, and each stays as a `miss:` row of the pending list until a sense scheme with more window (a reference-based sense amplifier, say) is studied. The locked corners are all met.
 
 <!-- begin crossings -->
-Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
+Written by `sizing/read_scheme.tcl` on commit 7823542.
 
 | Crossing | Condition | High trip (mV) | Low trip (mV) | Case 01 (mV) | Worst margin (mV) | Against 80 mV | Latest output (ns) | Against 2.0 ns |
 |---|---|---|---|---|---|---|---|---|
@@ -187,7 +187,7 @@ Written by `sizing/read_scheme.tcl` on commit 4aa62d9.
 Three trials at the crossings, each run at the seven locked corners and both crossings:
 
 <!-- begin crossing_trials -->
-Written by `sizing/crossing_trials.tcl` on commit 8d9fa84.
+Written by `sizing/crossing_trials.tcl` on commit 7823542.
 
 | Trial | Change | Worst over the seven corners (mV) | ss_cold (mV) | ff_hot_low (mV) |
 |---|---|---|---|---|
@@ -204,7 +204,7 @@ The kit's mismatch models (the `_mismatch` variants of cornerMOSlv) give each de
 
 
 <!-- begin mismatch -->
-Written by `sizing/mismatch.tcl` on commit a2f6662, 40 samples at tt with seeds 1 to 40.
+Written by `sizing/mismatch.tcl` on commit 7823542, 40 samples at tt with seeds 1 to 40.
 
 The worst signed margin of the 40 samples is 152 mV (seed 37, case 01, low trip), which met the 80 mV of the row, and the median is 185 mV. Case 01 freezes at 555 mV with a standard deviation of 19.5 mV. The latest correct output of all samples comes 0.999 ns after the RWL's 50% rise (seed 8, case 11, NAND), which met the 2.0 ns row. The five worst samples:
 
@@ -239,7 +239,7 @@ The fault `mn5_min_width` narrows MN5 in the data bitcell to 0.15 um and leaves 
 
 
 <!-- begin mn5_min -->
-Written by `sizing/mn5_min.tcl` on commit 4aa62d9.
+Written by `sizing/mn5_min.tcl` on commit 7823542.
 
 | Corner | MN5 W (um) | Case 01 (mV) | High trip (mV) | Never-correct outputs | Latest output (ns) | Worst margin (mV) |
 |---|---|---|---|---|---|---|
@@ -257,9 +257,9 @@ The restore phase is one clock of the row controller, 1 ns at tt, and precharge 
 
 
 <!-- begin precharge -->
-Written by sizing/precharge.tcl on commit 086ab5d.
+Written by sizing/precharge.tcl on commit 7823542.
 
-Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries 16 idle stacks, the 3.5/3.0 um capacitor and the sense pair behind a 2.0/0.13 um pfet; the replica RBL carries 8 columns of idle stacks, the 27.076/3.0 um capacitor and the detector behind a 16.0/0.13 um pfet.
+Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries 16 idle stacks, the 3.5/3.0 um capacitor and the sense pair behind a 2.0/0.13 um pfet. The replica RBL carries 8 columns of idle stacks, the 27.076/3.0 um capacitor and the detector behind a 16.0/0.13 um pfet.
 
 | Corner | Data RBL to 90% (ps) | Data RBL to 99% (ps) | Replica RBL to 90% (ps) | Replica RBL to 99% (ps) |
 |---|---|---|---|---|
@@ -305,4 +305,4 @@ Q falls 380 mV below the trip, and the hold SNM is well above the 250 mV row. Th
 
 ## Rerunning the study
 
-`make sizing` draws the cells, extracts `bitcell_sl` with `signoff extract`, and runs `sizing/stack.tcl`, `sizing/read_scheme.tcl`, `sizing/mismatch.tcl` (40 samples), `sizing/mn5_min.tcl` and `sizing/precharge.tcl` in turn. With `SIZING_JOBS=8` it took about 20 minutes on this machine's eight cores. `make sizing-mc` runs the mismatch script with 400 samples. Neither runs in CI. `make sizing-first` reruns `sizing/first/core_tt.sp`, the deck of the 6T core. Every script keeps its decks and logs under `build/sizing/`, one folder for each run, and writes its tables between the markers of this page.
+`make sizing` draws the cells, extracts `bitcell_sl` with `signoff extract`, and runs `sizing/stack.tcl`, `sizing/read_scheme.tcl`, `sizing/mismatch.tcl` (40 samples), `sizing/mn5_min.tcl` and `sizing/precharge.tcl` in turn. On a clean clone of commit 7823542, with `SIZING_JOBS=8`, it took 414 s on this machine's eight cores and rewrote every table of this page except the 400 samples, with the same figures as the earlier runs. `make sizing-mc` runs the mismatch script with 400 samples, which took about 45 minutes with `SIZING_JOBS=7`. Neither runs in CI. `make sizing-first` reruns `sizing/first/core_tt.sp`, the deck of the 6T core. Every script keeps its decks and logs under `build/sizing/`, one folder for each run, and writes its tables between the markers of this page.
