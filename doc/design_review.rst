@@ -45,7 +45,7 @@ is open, and its status names the part that will cover it.
      - The replica falls at the case 01 rate and ``DONE`` turns the RWLs off.
      - Frozen levels in the sizing study, ``compute`` and ``compute_mc`` margin
      - study done, benches open (the sizing study's replica-timed scheme,
-       ``sizing/read_scheme.tcl`` on commit 4aa62d9, freezes cases 01 and 11
+       ``sizing/read_scheme.tcl`` on commit 7823542, freezes cases 01 and 11
        on their sides of both trips at all seven corners, worst 114 mV at
        fs_hot, and ``compute`` and ``compute_mc`` are not built yet)
    * - 2
@@ -85,7 +85,7 @@ is open, and its status names the part that will cover it.
      - The replica has its own procedure, and an uncaught delay entry is a listed miss.
      - Shrunk case in the sizing study, two fault entries
      - study done, fault entries open (``sizing/mn5_min.tcl`` on commit
-       4aa62d9: with MN5 at 0.15 um in the data cells and the replica as
+       7823542: with MN5 at 0.15 um in the data cells and the replica as
        drawn, case 01 freezes at 850 mV above the 716 mV high trip at ss_hot,
        the latest output comes at 2.715 ns and the worst margin is -311 mV, so
        both rows fail, and the fault entries are not planted yet)
@@ -97,10 +97,10 @@ is open, and its status names the part that will cover it.
      - Read devices and sense inverters are above minimum, with wider sense skew.
      - 40 samples in the sizing study, ``compute_mc``, ss-cold crossing run
      - study done with a miss, bench open (the worst of 40 samples at tt is
-       152 mV in ``sizing/mismatch.tcl`` on commit a2f6662, the ss cold
-       crossing is 57 mV in ``sizing/read_scheme.tcl`` on commit 4aa62d9,
+       152 mV in ``sizing/mismatch.tcl`` on commit 7823542, the ss cold
+       crossing is 57 mV in ``sizing/read_scheme.tcl`` on commit 7823542,
        missed and listed as a ``miss:`` row, three trials in
-       ``sizing/crossing_trials.tcl`` on commit 8d9fa84 reach 71 mV at best,
+       ``sizing/crossing_trials.tcl`` on commit 7823542 reach 71 mV at best,
        and ``compute_mc`` is not built yet)
    * - 8
      - Bitcell pitch and lone DRC conflict
@@ -128,8 +128,8 @@ is open, and its status names the part that will cover it.
        ``compute_mc`` margin
      - study done, benches open (a 3.5/3.0 um nmos gate capacitor on each data
        RBL slows case 01's fall to 761 ps at tt, ``sizing/stack.tcl`` on commit
-       878194f, against a loop of 316 ps, ``sizing/read_scheme.tcl`` on commit
-       4aa62d9, and ``compute`` and ``compute_mc`` are not built yet)
+       7823542, against a loop of 316 ps, ``sizing/read_scheme.tcl`` on commit
+       7823542, and ``compute`` and ``compute_mc`` are not built yet)
    * - 11
      - A never-correct output voids the compute run
      - An output that is never correct left ``delay_ns`` without a value, so the
