@@ -18,8 +18,6 @@ proc restore_deck {corner stacks periphery sizes} {
     set ninety [format %.4g [expr {0.9 * $vdd}]]
     set full [format %.4g [expr {0.99 * $vdd}]]
     set rows [dict get $sizes rows]
-    set pairs [dict get $sizes pairs]
-    set replica_columns [expr {2 * $pairs}]
     set pre_w [dict get $sizes pre_w]
     set pre_l [dict get $sizes pre_l]
     set cap_w [dict get $sizes cap_w]
@@ -38,18 +36,8 @@ proc restore_deck {corner stacks periphery sizes} {
         "xcap vss rbl vss vss sg13_lv_nmos w=${cap_w}u l=${cap_l}u ng=1" \
         "xsense rbl or nor and nand vdd vss sense_pair"
 
-    # Replica RBL
-    for {set c 0} {$c < $replica_columns} {incr c} {
-        set q [expr {$c < $pairs ? "one" : "vss"}]
-        for {set r 0} {$r < $rows} {incr r} {
-            lappend lines "xr${c}_$r rbl_rep vss one $q vss replica_stack"
-        }
-    }
-    lappend lines \
-        "xpre_rep rbl_rep pre_n vdd vdd sg13_lv_pmos w=[expr {$pre_w * $replica_columns}]u l=${pre_l}u ng=1" \
-        "xcap_rep vss rbl_rep vss vss sg13_lv_nmos w=[column::replica_capacitor_width $sizes]u l=${cap_l}u ng=1" \
-        "xdetector rbl_rep done vdd vss inv_detector" \
-        "xdone_n done done_n vdd vss inv_done"
+    # Replica RBL with every RWL low and every SL at VDD
+    lappend lines {*}[column::replica_rbl $sizes [lrepeat $rows vss] [lrepeat $rows one]]
 
     # Restore from 0 V to 90% and 99% of VDD
     lappend lines ".ic v(rbl)=0 v(rbl_rep)=0" .control "tran 2p 6n" \

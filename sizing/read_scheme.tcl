@@ -70,6 +70,8 @@ proc centre {searches steps} {
 
 # Replica-timed scheme at every corner and crossing
 set replica [run_corners replica [concat $corners $crossings] $sizes]
+set replica_locked [lrange $replica 0 [llength $corners]-1]
+set replica_crossings [lrange $replica [llength $corners] end]
 
 # Fixed-time and ratioed schemes, centred at tt and run at every corner
 set centred [centre {{fixed fixed_ns 0.3 2.0 falling} {ratioed ratioed_w 0.15 2.0 rising}} 7]
@@ -108,7 +110,7 @@ sim::write_part $document sizes $part
 
 # Frozen levels of the replica-timed scheme
 set rows {}
-foreach result [lrange $replica 0 [llength $corners]-1] corner $corners {
+foreach result $replica_locked corner $corners {
     set values [dict get $result values]
     lassign [dict get $result worst] worst case inverter
     lappend rows [list [dict get $corner name] \
@@ -123,7 +125,7 @@ foreach result [lrange $replica 0 [llength $corners]-1] corner $corners {
         "[study::fixed $worst 0] ($case, $inverter)"]
 }
 set table [sim::table {Corner "High trip (mV)" "Low trip (mV)" "Detector trip (mV)" "Case 00 (mV)" "Case 01 (mV)" "Case 11 (mV)" "Replica overshoot (mV)" "Loop delay (ps)" "Worst margin (mV)"} $rows]
-set worst_all [reduce::margin [lmap result [lrange $replica 0 [llength $corners]-1] corner $corners {
+set worst_all [reduce::margin [lmap result $replica_locked corner $corners {
     lassign [dict get $result worst] worst case inverter
     list [dict get $corner name] "$case $inverter" $worst
 }]]
@@ -135,7 +137,7 @@ sim::write_part $document scheme_replica $part
 
 # Timing of the replica-timed scheme
 set rows {}
-foreach result [lrange $replica 0 [llength $corners]-1] corner $corners {
+foreach result $replica_locked corner $corners {
     set values [dict get $result values]
     lassign [dict get $result latest] latest case output
     lappend rows [list [dict get $corner name] \
@@ -166,7 +168,7 @@ sim::write_part $document scheme_timing $part
 
 # Fixed-time and ratioed schemes beside the replica
 set rows {}
-foreach corner $corners r [lrange $replica 0 [llength $corners]-1] f $fixed q $ratioed {
+foreach corner $corners r $replica_locked f $fixed q $ratioed {
     set row [list [dict get $corner name]]
     foreach result [list $r $f $q] {
         lassign [dict get $result worst] worst case inverter
@@ -182,7 +184,7 @@ sim::write_part $document scheme_compare $part
 
 # Crossings outside the locked corners
 set rows {}
-foreach result [lrange $replica [llength $corners] end] corner $crossings {
+foreach result $replica_crossings corner $crossings {
     set values [dict get $result values]
     lassign [dict get $result worst] worst case inverter
     lassign [dict get $result latest] latest output_case output

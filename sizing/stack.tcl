@@ -1,22 +1,12 @@
 # Stack current and RBL load of the sizing study
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib sim.tcl]
-source [file join $here lib column.tcl]
-source [file join $here lib operation.tcl]
-
+source [file join [file dirname [file normalize [info script]]] lib study.tcl]
 set script stack
-set root [file dirname $here]
-set folder [file join $root build sizing stack]
-set document [file join $root doc sizing.md]
+set folder [file join $study_root build sizing stack]
+set document [file join $study_root doc sizing.md]
 set sizes [column::defaults]
 set rows [dict get $sizes rows]
 set biases {1.2 0.9 0.6}
-
-# Figure rounded to a number of decimals
-proc rounded {value decimals} {
-    return [format %.${decimals}f $value]
-}
 
 # Millivolt label of a bias, for the names of figures
 proc label {bias} {
@@ -152,7 +142,7 @@ foreach corner $corners values [sim::run_many $runs [llength $corners] $script] 
     }
     dict set currents $name $current
     lappend stack_rows [list $name [dict get $corner vdd] [dict get $corner temp] \
-        [rounded $current 1] [rounded [dict get $values read_node_mv] 0]]
+        [study::fixed $current 1] [study::fixed [dict get $values read_node_mv] 0]]
 }
 
 # RBL capacitance at tt
@@ -195,9 +185,9 @@ foreach {part title} [list \
     set row [list tt $title]
     foreach bias $biases {
         if {$part eq "wiring"} {
-            lappend row [rounded $wiring 2]
+            lappend row [study::fixed $wiring 2]
         } else {
-            lappend row [rounded [dict get $capacitance $part $bias] 2]
+            lappend row [study::fixed [dict get $capacitance $part $bias] 2]
         }
     }
     lappend capacitance_rows $row
@@ -219,15 +209,15 @@ if {abs($start_mv - 1000 * $vdd) > 1} {
 }
 set simulated_ps [dict get $values fall_ps]
 set ratio [expr {$hand_ps / $simulated_ps}]
-sim::say $script "hand [rounded $hand_ps 0] ps, simulated [rounded $simulated_ps 0] ps, ratio [rounded $ratio 3]"
+sim::say $script "hand [study::fixed $hand_ps 0] ps, simulated [study::fixed $simulated_ps 0] ps, ratio [study::fixed $ratio 3]"
 if {$ratio < 0.8 || $ratio > 1.25} {
-    error "stack.tcl: the hand fall time [rounded $hand_ps 0] ps is [rounded $ratio 3] of the\
-        simulated [rounded $simulated_ps 0] ps, outside 0.8 to 1.25, so the stack current\
+    error "stack.tcl: the hand fall time [study::fixed $hand_ps 0] ps is [study::fixed $ratio 3] of the\
+        simulated [study::fixed $simulated_ps 0] ps, outside 0.8 to 1.25, so the stack current\
         or the RBL capacitance is off"
 }
 set fall_header [list Corner "C at 0.9 V (fF)" "Stack (uA)" "Swing (V)" "Hand (ps)" "Simulated (ps)" "Hand / simulated"]
-set fall_rows [list [list tt [rounded $load 2] [rounded $current 1] [rounded $swing 2] \
-    [rounded $hand_ps 0] [rounded $simulated_ps 0] [rounded $ratio 2]]]
+set fall_rows [list [list tt [study::fixed $load 2] [study::fixed $current 1] [study::fixed $swing 2] \
+    [study::fixed $hand_ps 0] [study::fixed $simulated_ps 0] [study::fixed $ratio 2]]]
 
 # Tables of the document
 sim::write_part $document stack [join [list \

@@ -318,20 +318,38 @@ proc column::tile {sizes stacks} {
         return [join $lines \n]
     }
 
-    # Replica columns on one RBL, half storing ones and half zeros
+    # Replica columns with the selected rows' RWLs and SLs
+    set rwls {}
+    set sls {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend rwls rwl$r
+        lappend sls sl[expr {$r / 2}]
+    }
+    lappend lines {*}[column::replica_rbl $sizes $rwls $sls] \
+        "sforce_rep rbl_rep force switch_on 0 force_switch"
+    return [join $lines \n]
+}
+
+# Replica RBL with its columns, precharge pfet, capacitor and detector
+# Half the columns store ones and half zeros. Row r of every column takes its
+# RWL and SL from the lists rwls and sls.
+proc column::replica_rbl {sizes rwls sls} {
+    set sizes [dict merge [column::defaults] $sizes]
+    dict with sizes {}
+    set replica_columns [expr {2 * $pairs}]
+    set lines {}
     for {set c 0} {$c < $replica_columns} {incr c} {
         set q [expr {$c < $pairs ? "one" : "vss"}]
         for {set r 0} {$r < $rows} {incr r} {
-            lappend lines "xr${c}_$r rbl_rep rwl$r sl[expr {$r / 2}] $q vss replica_stack"
+            lappend lines "xr${c}_$r rbl_rep [lindex $rwls $r] [lindex $sls $r] $q vss replica_stack"
         }
     }
     lappend lines \
         "xpre_rep rbl_rep pre_n vdd vdd sg13_lv_pmos w=[expr {$pre_w * $replica_columns}]u l=${pre_l}u ng=1" \
         "xcap_rep vss rbl_rep vss vss sg13_lv_nmos w=[column::replica_capacitor_width $sizes]u l=${cap_l}u ng=1" \
         "xdetector rbl_rep done vdd vss inv_detector" \
-        "xdone_n done done_n vdd vss inv_done" \
-        "sforce_rep rbl_rep force switch_on 0 force_switch"
-    return [join $lines \n]
+        "xdone_n done done_n vdd vss inv_done"
+    return $lines
 }
 
 # Width in um of the replica RBL's capacitor, at the data capacitor's length

@@ -96,14 +96,6 @@ proc operation::reduce {folder corner sizes values} {
     return $result
 }
 
-# Run one operation at a corner and reduce it
-proc operation::run {folder corner sizes {mismatch 0} {seed 1}} {
-    set sizes [dict merge [column::defaults] $sizes]
-    set values [sim::run $folder operation [operation::deck $corner $sizes $mismatch] \
-        [operation::required [dict get $sizes scheme]] $seed]
-    return [operation::reduce $folder $corner $sizes $values]
-}
-
 # Run one operation at each of several corners or seeds at once
 # Each item is {folder corner sizes mismatch seed}. Returns the results in order.
 proc operation::run_many {items jobs script} {

@@ -121,7 +121,6 @@ proc sim::finish {folder name required status message} {
 # Each run is {folder name deck required seed}. Returns the figures of each
 # run in order, and fails on the first run that fails.
 proc sim::run_many {runs jobs {script sim}} {
-    variable pending
     variable finished
     set queue {}
     set index 0
@@ -187,17 +186,7 @@ proc sim::provenance {} {
 # error, a failed measure, a warning that is not listed as harmless, or a
 # missing figure among those required.
 proc sim::run {folder name deck required {seed 1}} {
-    set folder [file normalize $folder]
-    sim::prepare $folder $name $deck $seed
-
-    # Run in the run folder, where ngspice finds the copied .spiceinit
-    set here [pwd]
-    cd $folder
-    set status [catch {
-        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $name.sp >& $name.log
-    } message]
-    cd $here
-    return [sim::finish $folder $name $required $status $message]
+    return [lindex [sim::run_many [list [list $folder $name $deck $required $seed]] 1] 0]
 }
 
 # First line of a log that shows an error, a failed measure or a warning
