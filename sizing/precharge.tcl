@@ -171,9 +171,9 @@ foreach width [lsort -real [concat [dict get $sizes pre_w] $trial_widths]] {
         set label $width
     }
     lassign [restore_times ss_hot $values] data replica data_99 replica_99
-    lappend rows [list $label [format %.0f $data] [format %.0f $data_99] [format %.0f $replica_99]]
+    lappend rows [list $label [format %.0f $data] [format %.0f $data_99] [format %.0f $replica] [format %.0f $replica_99]]
 }
-set width_table [sim::table {"Data pfet W (um), replica 8 x W" "Data RBL to 90% (ps)" "Data RBL to 99% (ps)" "Replica RBL to 99% (ps)"} $rows]
+set width_table [sim::table {"Data pfet W (um), replica 8 x W" "Data RBL to 90% (ps)" "Data RBL to 99% (ps)" "Replica RBL to 90% (ps)" "Replica RBL to 99% (ps)"} $rows]
 
 # Second calculation of the data RBL's restore to 90% at tt
 set hand_currents {}

@@ -253,7 +253,7 @@ With MN5 at 0.15 um in the data cells only, the replica freezes the RBLs at its 
 
 ## Precharge
 
-The restore phase is one clock of the row controller, 1 ns at tt, and precharge stays applied through the SL-low phase of the next operation, so each RBL has two clocks to come back from 0 V (case 11) before the next evaluation. A 2.0/0.13 um pfet per data RBL, and eight times that on the replica, meets the two clocks at every corner. At ss_hot 1.0 um would not, and 3.0 um would restore faster at 1.5 times the pfet's area and drain capacitance on every RBL, which the two clocks do not need. The replica RBL's restore hardly moves beyond 2.0 um (to 90% in 748, 730 and 723 ps at 2.0, 3.0 and 4.0 um, in the run folders of the table below), so something other than its pfet sets it. This study has not found what, and the precharge cell's own run should look again.
+The restore phase is one clock of the row controller, 1 ns at tt, and precharge stays applied through the SL-low phase of the next operation, so each RBL has two clocks to come back from 0 V (case 11) before the next evaluation. A 2.0/0.13 um pfet per data RBL, and eight times that on the replica, meets the two clocks at every corner. At ss_hot 1.0 um would not, and 3.0 um would restore faster at 1.5 times the pfet's area and drain capacitance on every RBL, which the two clocks do not need. The replica RBL's restore hardly moves beyond 2.0 um (to 90% in 748, 730 and 723 ps at 2.0, 3.0 and 4.0 um in the table below), so something other than its pfet sets it. This study has not found what, and the precharge cell's own run should look again.
 
 
 <!-- begin precharge -->
@@ -291,7 +291,7 @@ A second calculation of the data RBL's restore to 90% at tt: the RBL held by a s
 
 The pull-up ratio (W/L of PU over W/L of PG) is 1. At equal size the nfet PG carries about twice the current of the pfet PU, so during a write it pulls Q well below the trip of the opposite inverter, which sits near VDD/2. The cell ratio PD over PG is also 1, which would be marginal for a 6T read. It is safe here because every read goes through MN5 and MN6, as long as WWL is raised only while WBL and WBLB are driven on every column of the row.
 
-In hold, PG is off and each inverter swings from rail to rail. The largest square in the butterfly is then bounded by the smaller of the trip VM and VDD - VM, at most 0.6 V, and the finite gain of the inverters takes some of it off. `core_tt.sp` (tt) checks both. The hold SNM is the largest square of the butterfly found in axes rotated by 45 degrees.
+In hold, PG is off and each inverter swings from rail to rail. The largest square in the butterfly is then bounded by the smaller of the trip VM and VDD - VM, at most 0.6 V, and the finite gain of the inverters takes some of it off. `core_tt.sp` (tt) checks both, and the figures below come from `make sizing-first` on commit 1068d8b. The hold SNM is the largest square of the butterfly found in axes rotated by 45 degrees.
 
 | Figure | Simulated |
 |---|---|
