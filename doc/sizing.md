@@ -257,7 +257,7 @@ The restore phase is one clock of the row controller, 1 ns at tt, and precharge 
 
 
 <!-- begin precharge -->
-Written by sizing/precharge.tcl on commit 7823542.
+Written by sizing/precharge.tcl on commit 7d0cf56.
 
 Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries 16 idle stacks, the 3.5/3.0 um capacitor and the sense pair behind a 2.0/0.13 um pfet. The replica RBL carries 8 columns of idle stacks, the 27.076/3.0 um capacitor and the detector behind a 16.0/0.13 um pfet.
 
@@ -273,12 +273,12 @@ Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 
 
 The precharge is applied through the restore phase and the SL-low phase of the next operation, two clocks of 1.0 ns. The slowest restore to 99% of VDD is the data RBL at ss_hot, 1731 ps, which met the two clocks. At ss_hot, other pfet widths give:
 
-| Data pfet W (um), replica 8 x W | Data RBL to 90% (ps) | Data RBL to 99% (ps) | Replica RBL to 99% (ps) |
-|---|---|---|---|
-| 1.0 | 1963 | 3428 | 2360 |
-| 2.0 (chosen) | 1013 | 1731 | 1252 |
-| 3.0 | 691 | 1165 | 1172 |
-| 4.0 | 528 | 883 | 1129 |
+| Data pfet W (um), replica 8 x W | Data RBL to 90% (ps) | Data RBL to 99% (ps) | Replica RBL to 90% (ps) | Replica RBL to 99% (ps) |
+|---|---|---|---|---|
+| 1.0 | 1963 | 3428 | 1399 | 2360 |
+| 2.0 (chosen) | 1013 | 1731 | 748 | 1252 |
+| 3.0 | 691 | 1165 | 730 | 1172 |
+| 4.0 | 528 | 883 | 723 | 1129 |
 
 A second calculation of the data RBL's restore to 90% at tt: the RBL held by a source with PRE_N low, a DC sweep of the pfet's net current at 19 points from 0 V to 90% of VDD, and t as the sum of C dV / I over the steps, with C from an AC run at VDD/2. The script stops if the ratio leaves 0.8 to 1.25.
 
