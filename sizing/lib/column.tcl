@@ -13,6 +13,8 @@ namespace eval column {}
 # edge that ends the read. Each data RBL carries an nmos gate capacitor (cap),
 # and the replica RBL one whose area per replica column is rep_cap_scale of a
 # data RBL's gate load, so that the replica falls faster than case 01.
+# Each row pair's SL driver (sl) is an inverter with a wide pull-down, and
+# SL_SEL high pulls the pair's SL to ground.
 proc column::defaults {} {
     return {
         scheme replica fixed_ns 1.0 ratioed_w 0.3 ratioed_l 0.13
@@ -28,6 +30,7 @@ proc column::defaults {} {
         done {1.0 0.13 1 6.0 0.13 1}
         nand_wp 3.0 nand_wn 2.0
         rwl {4.0 0.13 1 8.0 0.13 1}
+        sl {4.0 0.13 1 16.0 0.13 1}
     }
 }
 
@@ -54,7 +57,7 @@ proc column::inverter {name sizes} {
 # Subcircuits of the periphery at the given sizes
 proc column::periphery {sizes} {
     set lines {}
-    foreach name {high low out fast detector done rwl} {
+    foreach name {high low out fast detector done rwl sl} {
         lappend lines [column::inverter inv_$name [dict get $sizes $name]]
     }
     set wp [dict get $sizes nand_wp]

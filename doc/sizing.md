@@ -287,6 +287,31 @@ A second calculation of the data RBL's restore to 90% at tt: the RBL held by a s
 | tt | 193.33 | 418 | 111.9 | 704 | 694 | 1.01 |
 <!-- end precharge -->
 
+## Idle stress
+
+<!-- begin idle_sag -->
+<!-- end idle_sag -->
+
+<!-- begin idle_remedies -->
+<!-- end idle_remedies -->
+
+<!-- begin idle_check -->
+<!-- end idle_check -->
+
+## Source line
+
+<!-- begin sl_driver -->
+<!-- end sl_driver -->
+
+<!-- begin sl_strap -->
+<!-- end sl_strap -->
+
+<!-- begin sl_hand -->
+<!-- end sl_hand -->
+
+<!-- begin sl_operation -->
+<!-- end sl_operation -->
+
 ## 6T core
 
 The pull-up ratio (W/L of PU over W/L of PG) is 1. At equal size the nfet PG carries about twice the current of the pfet PU, so during a write it pulls Q well below the trip of the opposite inverter, which sits near VDD/2. The cell ratio PD over PG is also 1, which would be marginal for a 6T read. It is safe here because every read goes through MN5 and MN6, as long as WWL is raised only while WBL and WBLB are driven on every column of the row.
