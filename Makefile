@@ -52,7 +52,7 @@ signoff: gds
 	signoff run signoff/compute_array.toml
 
 # Sizing study, outside CI: the extracted bitcell, then every script
-SIZING_SCRIPTS := stack read_scheme crossing_trials mismatch mn5_min precharge
+SIZING_SCRIPTS := stack read_scheme crossing_trials mismatch mn5_min precharge idle source_line
 sizing: gds
 	signoff extract signoff/compute_array.toml bitcell_sl
 	@for script in $(SIZING_SCRIPTS); do \

@@ -200,7 +200,7 @@ proc bitcell::draw {variant {params {}} {names {}}} {
     draw::via via2 $x_vss 0 {v h}
     draw::rect metal3 -145 -100 [expr {$x_vss + 145}] 100
 
-    # Source of MN5: the SL strap on Metal4, or VSS in the plain twin and the dummy
+    # Source of MN5: the SL strap on Metal4 and Metal5, or VSS in the plain twin and the dummy
     if {$variant eq "sl"} {
         draw::rect metal1 [expr {$d_mid - $ext}] [expr {-$half}] $x_right $half
         draw::via via1 $x_right 0
@@ -209,6 +209,15 @@ proc bitcell::draw {variant {params {}} {names {}}} {
         draw::rect metal3 [expr {$x_right - 580}] -100 [expr {$x_right + 145}] 100
         draw::via via3 $x_right 0
         draw::rect metal4 -145 -100 [expr {$x_right + 145}] 500
+
+        # Stack Metal5 on the strap to halve its resistance
+        # Metal5 keeps the strap's width, because a wider Metal4 strap would cover
+        # 85% of the array against the kit's 60% global density limit. The vias
+        # sit 250 nm from the SL edge, clear of the mirrored row's.
+        draw::rect metal5 -145 -100 [expr {$x_right + 145}] 500
+        for {set x 500} {$x < $x_right} {incr x 1000} {
+            draw::centred via4 $x 250 $rules::via_drawn $rules::via_drawn
+        }
     } else {
         draw::rect metal1 $x_vss [expr {-$half}] [expr {$d_mid + $ext}] $half
     }

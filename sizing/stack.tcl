@@ -43,20 +43,6 @@ proc idle_stacks {net suffix first count} {
     return $lines
 }
 
-# Deck of the DC stack current at one corner
-proc stack_deck {corner stack} {
-    return [join [list "Read stack current at [dict get $corner name]" \
-        [sim::header $corner] $stack \
-        "vdd vdd 0 dc {vsupply}" "vss vss 0 dc 0" "vsl sl 0 dc 0" \
-        "vrbl vdd rbl dc 0" \
-        "xstack rbl vdd sl vdd vss read_stack" \
-        .control op \
-        "let stack_ua = i(vrbl) * 1e6" \
-        "let read_node_mv = v(xstack.rn) * 1000" \
-        "print stack_ua read_node_mv" \
-        .endc .end] \n]
-}
-
 # Deck of the RBL capacitance at tt, each part on its own RBL
 # Each RBL is biased by its own source, and the AC current of that source at
 # 1 MHz gives the capacitance. The total RBL carries every part at once.
@@ -128,7 +114,7 @@ set corners [sim::corners]
 set runs {}
 foreach corner $corners {
     set name [dict get $corner name]
-    lappend runs [list [file join $folder $name] stack [stack_deck $corner $stack] \
+    lappend runs [list [file join $folder $name] stack [column::stack_deck $corner $stack] \
         {stack_ua read_node_mv} 1]
 }
 sim::say $script "stack current at [llength $corners] corners"

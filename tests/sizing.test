@@ -320,10 +320,12 @@ test read-stack-flipped "a read stack extracted the other way round keeps the ha
 
 # Fixture's RBL capacitors: 80 + 50 + 40 + 20 + 10 + 50 aF = 0.25 fF
 # Fixture's RWL capacitors: 80 + 120 + 1200 + 30 + 6 aF = 1.436 fF
-test read-stack-totals "the RBL and RWL wiring totals are the sums of their capacitors in fF" -body {
+# Fixture's SL capacitors to still nets: 400 aF to VSS + 15 aF to q = 0.415 fF
+test read-stack-totals "the RBL, RWL and still SL wiring totals are the sums of their capacitors in fF" -body {
     set totals [lindex [column::read_stack [file join $cases bitcell_sl.spice] data_stack] 1]
-    list [lsort [dict keys $totals]] [near [dict get $totals rbl] 0.25] [near [dict get $totals rwl] 1.436]
-} -result {{rbl rwl} 1 1}
+    list [lsort [dict keys $totals]] [near [dict get $totals rbl] 0.25] [near [dict get $totals rwl] 1.436] \
+        [near [dict get $totals sl] 0.415]
+} -result {{rbl rwl sl} 1 1 1}
 
 test read-stack-wiring "capacitors to other nets go to vss and those off RBL, RWL and the read node are left out" -body {
     capacitors [lindex [column::read_stack [file join $cases bitcell_sl.spice] data_stack] 0]
@@ -514,5 +516,94 @@ test margins-worst-last-column "the worst margin is found in the last column" -b
 test margins-worst-negative "a case 10 level above its high trip is the worst margin" -body {
     reduce::margin [operation::margins [dict merge $values {level_2 0.6875}]]
 } -result {-125.0 10 high}
+
+# SL strap
+test strap-order-one-end "one end keeps the data columns first and alternates the replica's ones and zeros" -body {
+    column::strap_order {columns 3 pairs 2 placement one_end}
+} -result {{data 0} {data 1} {data 2} {replica 0} {replica 2} {replica 1} {replica 3}}
+
+test strap-order-near "replica_near puts the replica between the drivers and the data" -body {
+    column::strap_order {columns 2 pairs 1 placement replica_near}
+} -result {{replica 0} {replica 1} {data 0} {data 1}}
+
+test strap-order-split "both_ends_split puts half the replica at each end" -body {
+    column::strap_order {columns 2 pairs 2 placement both_ends_split}
+} -result {{replica 0} {replica 2} {data 0} {data 1} {replica 1} {replica 3}}
+
+test strap-order-unknown "an unknown placement is refused" -body {
+    column::strap_order {placement middle}
+} -returnCodes error -result {column::driver_ends: unknown placement middle}
+
+# 0.1 ohm per square over a 5 um pitch is 0.5 ohm at 1 um, 0.125 ohm at 2 um on two metals
+test strap-ohm "a segment is sheet times pitch over width and metals" -body {
+    list [column::strap_ohm {strap_sheet 0.1 strap_width 1.0 strap_metals 1} 5.0] \
+        [column::strap_ohm {strap_sheet 0.1 strap_width 2.0 strap_metals 2} 5.0]
+} -result {0.5 0.125}
+
+test strap-ohm-zero-width "a strap of no width is refused" -body {
+    column::strap_ohm {strap_width 0} 5.0
+} -returnCodes error -result {column::strap_ohm: strap_width must be a positive number, not 0}
+
+test strap-ohm-pitch "the pitch is the drawn bitcell's width along the SL" -body {
+    column::pitch_um
+} -result 5.08
+
+test source-line-both-ends "both ends share the driver and take half a segment each" -body {
+    lassign [column::source_line {columns 1 pairs 1 placement both_ends strap_sheet 0.1 strap_width 1.0 strap_metals 1
+        sl {4.0 0.13 1 16.0 0.13 1}} s sel 1.0] text nodes
+    list [lsearch -all -inline -regexp [split $text \n] {^(rstrap|xsl|xn1)}] $nodes
+} -result {{{xn1 y a vss vss sg13_lv_nmos w=8.0u l=0.13u ng=1} {rstraps_0 s_left s_0 0.254} {rstraps_1 s_0 s_1 0.508} {rstraps_2 s_1 s_2 0.508} {rstraps_right s_2 s_right 0.254} {xsl_left sel s_left vdd vss inv_sl_end} {xsl_right sel s_right vdd vss inv_sl_end}} {{data 0} s_0 {replica 0} s_1 {replica 1} s_2}}
+
+test source-line-one-end "one end has one driver of the whole width and no right end" -body {
+    lassign [column::source_line {columns 1 pairs 1 placement one_end sl {4.0 0.13 1 16.0 0.13 1}} s sel 1.0] text
+    lsearch -all -inline -regexp [split $text \n] {^(rstraps_right|xsl|xn1)}
+} -result {{xn1 y a vss vss sg13_lv_nmos w=16.0u l=0.13u ng=1} {xsl_left sel s_left vdd vss inv_sl_end}}
+
+# Replica mean over its ones (replica 0 and 1 of pairs 2): (10 + 20) / 2 = 15 mV
+test sl-difference-far-data "the data column farthest from the replica's mean is taken" -body {
+    column::sl_difference {{data 0 5} {data 1 40} {replica 0 10} {replica 2 99} {replica 1 20} {replica 3 0}} 2
+} -result {25.0 {data 1} 15.0}
+
+test sl-difference-order "the worst data column is found whichever comes first" -body {
+    column::sl_difference {{data 1 40} {data 0 5} {replica 0 10} {replica 1 20}} 2
+} -result {25.0 {data 1} 15.0}
+
+test sl-difference-below "a data column below the replica counts by its distance" -body {
+    column::sl_difference {{data 0 2} {data 1 20} {replica 0 14} {replica 1 16}} 2
+} -result {13.0 {data 0} 15.0}
+
+test sl-difference-just-past "a difference just past 10 mV is given as found" -body {
+    lindex [column::sl_difference {{data 0 25.01} {replica 0 15}} 1] 0
+} -match glob -result {10.01*}
+
+test sl-difference-zeros-only "a replica without columns storing ones is refused" -body {
+    column::sl_difference {{data 0 5} {replica 1 10}} 1
+} -returnCodes error -result {column::sl_difference: the entries need data columns and replica columns storing ones}
+
+test sl-difference-garbled "an SL that is not a number is refused" -body {
+    column::sl_difference {{data 0 5} {replica 0 abc}} 1
+} -returnCodes error -result {column::sl_difference: the SL of replica 0 is not a number: abc}
+
+test sl-difference-short "an entry of two elements is refused" -body {
+    column::sl_difference {{data 0} {replica 0 1}} 1
+} -returnCodes error -result {column::sl_difference: entry {data 0} is not three elements}
+
+# Three columns of 2, 0 and 1 stacks at 100 uA, 1 ohm segments:
+# segment 1 carries 0 + 1 stacks, segment 2 carries 1 stack, 0.1 + 0.1 = 0.2 mV
+test strap-drop-hand "each segment carries the columns beyond it" -body {
+    column::strap_drop_mv 1.0 {2 0 1} 100.0
+} -match glob -result {0.2*}
+
+test strap-drop-uniform "a uniform strap of N columns drops I R N (N - 1) / 2" -body {
+    near [column::strap_drop_mv 0.5 {1 1 1 1 1} 200.0] 1.0
+} -result 1
+
+test strap-drop-one-column "a strap of one column is refused" -body {
+    column::strap_drop_mv 1.0 {2} 100.0
+} -returnCodes error -result {column::strap_drop_mv: a strap needs at least two columns}
+
+test strap-drop-garbled "a count that is not a number is refused" -body {
+    column::strap_drop_mv 1.0 {2 x} 100.0
+} -returnCodes error -result {column::strap_drop_mv: x is not a number of at least 0}
 
 cleanupTests

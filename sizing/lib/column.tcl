@@ -1,6 +1,8 @@
 # Read path of a 16-row tile for the sizing study
 
-namespace eval column {}
+namespace eval column {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
 
 # Sizes of the read path in micrometres
 # Each inverter is {wp lp pstack wn ln nstack}, with stacked devices in
@@ -14,11 +16,19 @@ namespace eval column {}
 # and the replica RBL one whose area per replica column is rep_cap_scale of a
 # data RBL's gate load, so that the replica falls faster than case 01.
 # Each row pair's SL driver (sl) is an inverter with a wide pull-down, and
-# SL_SEL high pulls the pair's SL to ground.
+# SL_SEL high pulls the pair's SL to ground. With sl_model ideal the selected
+# pair's SL is a source at ground, and with drawn it is the drivers and the
+# strap of the SL study, SL_SEL rising one clock before the read. The strap
+# is strap_metals layers of strap_width um in parallel, at the sheet
+# resistance of the kit's Magic extraction for Metal4 and Metal5 at its
+# high-end corner (0.103 ohm per square, 0.088 typical). Only full_columns
+# data columns carry a sense pair and their own RBL.
 proc column::defaults {} {
     return {
         scheme replica fixed_ns 1.0 ratioed_w 0.3 ratioed_l 0.13
-        rows 16 columns 16 pairs 4
+        rows 16 columns 16 pairs 4 full_columns 4
+        sl_model ideal placement both_ends clock_ns 1.0
+        strap_width 1.0 strap_metals 2 strap_sheet 0.103
         pre_w 2.0 pre_l 0.13
         cap_w 3.5 cap_l 3.0
         rep_cap_scale 0.7
@@ -30,7 +40,7 @@ proc column::defaults {} {
         done {1.0 0.13 1 6.0 0.13 1}
         nand_wp 3.0 nand_wn 2.0
         rwl {4.0 0.13 1 8.0 0.13 1}
-        sl {4.0 0.13 1 16.0 0.13 1}
+        sl {4.0 0.13 1 64.0 0.13 1}
     }
 }
 
@@ -86,6 +96,8 @@ proc column::periphery {sizes} {
 # each keeps half of its extracted area and perimeter. Returns the subcircuit
 # and a dict with the RBL and RWL wiring capacitance of one cell in fF. A
 # width in um for MN5 replaces the drawn one, for the study of a shrunk MN5.
+# The dict also gives the SL's wiring capacitance to the nets that stand
+# still (sl), which the subcircuit leaves out.
 proc column::read_stack {extracted name {mn5_w {}} {mn6_w {}}} {
     if {![file exists $extracted]} {
         error "column::read_stack: no extracted netlist $extracted"
@@ -173,7 +185,7 @@ proc column::read_stack {extracted name {mn5_w {}} {mn6_w {}}} {
 
     # Wiring capacitance of RBL, RWL and the read node
     set names [list RBL rbl RWL rwl SL sl $read_node rn $q q]
-    set totals {rbl 0 rwl 0}
+    set totals {rbl 0 rwl 0 sl 0}
     set index 0
     foreach capacitor $capacitors {
         lassign $capacitor one two value
@@ -182,7 +194,11 @@ proc column::read_stack {extracted name {mn5_w {}} {mn6_w {}}} {
         if {$a eq "vss" && $b eq "vss"} {
             continue
         }
+        # Count the SL's wiring to the still nets, which the subcircuit leaves out
         if {$a ni {rbl rwl rn} && $b ni {rbl rwl rn}} {
+            if {"sl" in [list $a $b] && $a ne $b} {
+                dict set totals sl [expr {[dict get $totals sl] + $value * 1e15}]
+            }
             continue
         }
         lappend lines "cw[incr index] $a $b $value"
@@ -194,6 +210,22 @@ proc column::read_stack {extracted name {mn5_w {}} {mn6_w {}}} {
     }
     lappend lines ".ends $name"
     return [list [join $lines \n] $totals]
+}
+
+# Deck of the DC current of one read stack at a corner
+# RWL, Q and RBL are at VDD and SL at ground. The stack is the subcircuit
+# read_stack of column::read_stack.
+proc column::stack_deck {corner stack} {
+    return [join [list "Read stack current at [dict get $corner name]" \
+        [sim::header $corner] $stack \
+        "vdd vdd 0 dc {vsupply}" "vss vss 0 dc 0" "vsl sl 0 dc 0" \
+        "vrbl vdd rbl dc 0" \
+        "xstack rbl vdd sl vdd vss read_stack" \
+        .control op \
+        "let stack_ua = i(vrbl) * 1e6" \
+        "let read_node_mv = v(xstack.rn) * 1000" \
+        "print stack_ua read_node_mv" \
+        .endc .end] \n]
 }
 
 # Halve the area and perimeter of a shared drain (d) or source (s)
@@ -230,46 +262,255 @@ proc column::case_of {column} {
     return 11
 }
 
+# Data columns that carry their own RBL, precharge, capacitor and sense pair
+proc column::full_columns {sizes} {
+    set sizes [dict merge [column::defaults] $sizes]
+    set count [dict get $sizes full_columns]
+    if {![string is integer -strict $count] || $count < 4 || $count > [dict get $sizes columns]} {
+        error "column::full_columns: full_columns must be 4 to [dict get $sizes columns], not $count"
+    }
+    set list {}
+    for {set c 0} {$c < $count} {incr c} {
+        lappend list $c
+    }
+    return $list
+}
+
+# Label of a data column's case in margins and settling times
+# The four case columns of the study's first tile are named by their case
+# alone, and the columns of a wider tile by case and column (11/15).
+proc column::label {sizes c} {
+    set case [column::case_of $c]
+    if {[llength [column::full_columns $sizes]] == 4} {
+        return $case
+    }
+    return $case/$c
+}
+
+# Delay in ps of the read from the start of the deck
+# With the drawn SL, SL_SEL rises at 100 ps and the read starts one clock later.
+proc column::shift_ps {sizes} {
+    set sizes [dict merge [column::defaults] $sizes]
+    if {[dict get $sizes sl_model] eq "ideal"} {
+        return 0
+    }
+    return [expr {round(1000 * [dict get $sizes clock_ns])}]
+}
+
+# Column pitch along the SL in um, from the drawn bitcell
+proc column::pitch_um {} {
+    variable root
+    if {[info commands ::bitcell::geometry] eq ""} {
+        foreach file {rules.tcl bitcell.tcl} {
+            uplevel #0 [list source [file join $root layout $file]]
+        }
+    }
+    return [expr {[dict get [bitcell::geometry {}] width] / 1000.0}]
+}
+
+# Resistance in ohms of the SL strap over one column pitch
+proc column::strap_ohm {sizes {pitch {}}} {
+    set sizes [dict merge [column::defaults] $sizes]
+    dict with sizes {}
+    if {$pitch eq ""} {
+        set pitch [column::pitch_um]
+    }
+    foreach {name value} [list strap_width $strap_width strap_metals $strap_metals strap_sheet $strap_sheet pitch $pitch] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "column::strap_ohm: $name must be a positive number, not $value"
+        }
+    }
+    return [expr {$strap_sheet * $pitch / ($strap_width * $strap_metals)}]
+}
+
+# Ends of the strap that carry an SL driver
+proc column::driver_ends {sizes} {
+    set placement [dict get [dict merge [column::defaults] $sizes] placement]
+    switch -- $placement {
+        one_end - replica_near {return {left}}
+        both_ends - both_ends_split {return {left right}}
+    }
+    error "column::driver_ends: unknown placement $placement"
+}
+
+# Columns along the selected pair's SL strap, from the left end
+# Each entry is {data c} or {replica k}. With one_end and both_ends the data
+# columns sit next to the left drivers and the replica on the right, as in the
+# architecture's floorplan. replica_near puts the replica between the left
+# drivers and the data columns, and both_ends_split half the replica at each
+# end. The replica's columns storing ones (k below pairs) and zeros alternate.
+proc column::strap_order {sizes} {
+    set sizes [dict merge [column::defaults] $sizes]
+    dict with sizes {}
+    column::driver_ends $sizes
+    set data {}
+    for {set c 0} {$c < $columns} {incr c} {
+        lappend data [list data $c]
+    }
+    set replica {}
+    for {set j 0} {$j < 2 * $pairs} {incr j} {
+        lappend replica [list replica [expr {$j % 2 == 0 ? $j / 2 : $pairs + $j / 2}]]
+    }
+    switch -- $placement {
+        one_end - both_ends {return [concat $data $replica]}
+        replica_near {return [concat $replica $data]}
+        both_ends_split {
+            return [concat [lrange $replica 0 $pairs-1] $data [lrange $replica $pairs end]]
+        }
+    }
+}
+
+# Selected pair's SL: its drivers, the strap and a node for each column
+# Each driver end gets an inverter of the SL driver's sizes divided by the
+# number of ends. The strap runs from the left end through the centre of each
+# column, half a pitch from an end to the first column. Each column carries
+# the SL wiring capacitance of its two cells (sl_ff). Returns {lines nodes},
+# with nodes a dict from each strap entry ({data c} or {replica k}) to its node.
+proc column::source_line {sizes net select sl_ff} {
+    set sizes [dict merge [column::defaults] $sizes]
+    set ends [column::driver_ends $sizes]
+    set order [column::strap_order $sizes]
+    set segment [column::strap_ohm $sizes]
+    lassign [dict get $sizes sl] wp lp pstack wn ln nstack
+    set share [llength $ends]
+    set lines [list [column::inverter inv_sl_end \
+        [list [expr {$wp / $share}] $lp $pstack [expr {$wn / $share}] $ln $nstack]]]
+    set nodes {}
+    set previous ${net}_left
+    set length [expr {$segment / 2.0}]
+    set j 0
+    foreach entry $order {
+        set node ${net}_$j
+        lappend lines "rstrap${net}_$j $previous $node [format %.6g $length]" \
+            "cstrap${net}_$j $node 0 [format %.6g [expr {2 * $sl_ff}]]f"
+        dict set nodes $entry $node
+        set previous $node
+        set length $segment
+        incr j
+    }
+    if {"right" in $ends} {
+        lappend lines "rstrap${net}_right $previous ${net}_right [format %.6g [expr {$segment / 2.0}]]"
+    }
+    foreach end $ends {
+        lappend lines "xsl_$end $select ${net}_$end vdd vss inv_sl_end"
+    }
+    return [list [join $lines \n] $nodes]
+}
+
+# Largest SL difference in mV between a data column and the replica
+# Each entry is {kind index mv} along the strap, kind data or replica. The
+# replica's SL is the mean over its columns storing ones (index below pairs),
+# because only those draw current. Returns {difference {data c} replica_mv},
+# the first data column keeping its place on a tie.
+proc column::sl_difference {entries pairs} {
+    if {![string is integer -strict $pairs] || $pairs < 1} {
+        error "column::sl_difference: pairs must be a whole number of at least 1, not $pairs"
+    }
+    set sum 0.0
+    set count 0
+    set data {}
+    foreach entry $entries {
+        if {[catch {llength $entry} size] || $size != 3} {
+            error "column::sl_difference: entry [list $entry] is not three elements"
+        }
+        lassign $entry kind index value
+        if {![reduce::finite $value]} {
+            error "column::sl_difference: the SL of $kind $index is not a number: [list $value]"
+        }
+        if {$kind eq "replica"} {
+            if {$index < $pairs} {
+                set sum [expr {$sum + $value}]
+                incr count
+            }
+        } elseif {$kind eq "data"} {
+            lappend data $entry
+        } else {
+            error "column::sl_difference: unknown kind $kind"
+        }
+    }
+    if {$count == 0 || [llength $data] == 0} {
+        error "column::sl_difference: the entries need data columns and replica columns storing ones"
+    }
+    set replica [expr {$sum / $count}]
+    set best {}
+    foreach entry $data {
+        lassign $entry kind index value
+        set difference [expr {abs($value - $replica)}]
+        if {$best eq "" || $difference > [lindex $best 0]} {
+            set best [list $difference [list data $index] $replica]
+        }
+    }
+    return $best
+}
+
+# Drop in mV along a strap fed from its first column
+# Segment k joins column k - 1 to column k and carries the current of every
+# column from k on, each column drawing its count of stacks at stack_ua.
+proc column::strap_drop_mv {segment_ohm counts stack_ua} {
+    foreach value [list $segment_ohm $stack_ua {*}$counts] {
+        if {![reduce::finite $value] || $value < 0} {
+            error "column::strap_drop_mv: [list $value] is not a number of at least 0"
+        }
+    }
+    if {[llength $counts] < 2} {
+        error "column::strap_drop_mv: a strap needs at least two columns"
+    }
+    set drop 0.0
+    for {set k 1} {$k < [llength $counts]} {incr k} {
+        set beyond 0
+        foreach count [lrange $counts $k end] {
+            set beyond [expr {$beyond + $count}]
+        }
+        set drop [expr {$drop + $segment_ohm * $beyond * $stack_ua * 1e-3}]
+    }
+    return $drop
+}
+
 # Netlist of the tile's read path with a transient of one operation
-# Rows a and b are the last pair, which shares one SL held at ground, and the
-# other pairs' SLs are at VDD. Every cell is an extracted read stack with its
+# Rows a and b are the last pair, whose SL is pulled to ground, and the other
+# pairs' SLs are at VDD. Every cell is an extracted read stack with its
 # stored value on an ideal node, data_stack in the data columns and
-# replica_stack in the replica. Four data columns hold cases 00, 01, 10 and
-# 11, and the selected RWLs also drive the read stacks of the other data
-# columns, whose RBL is held at VDD. Each data RBL carries the precharge
-# pfet, the capacitor and the sense pair.
+# replica_stack in the replica. The full data columns hold cases 00, 01 and 10
+# in columns 0 to 2 and 11 in the rest, each with the precharge pfet, the
+# capacitor and the sense pair on its RBL, and the selected RWLs also drive
+# the read stacks of the other data columns, whose RBL is held at VDD and
+# which store zeros. With sl_model ideal the SLs are sources, and with drawn
+# each pair has its SL driver and the selected pair its strap.
 # The scheme decides how the read ends. With replica, the replica RBL carries
 # the precharge, its capacitor and the detector, and the loop from the
 # detector to the RWLs has four stages (detector, DONE_N buffer, NAND and RWL
 # inverter). With fixed, the RWLs are on for fixed_ns. With ratioed, the
 # precharge pfets stay on as loads of ratioed_w and the RWLs stay on.
 # Every RBL can be forced through a switch for the DC sweep that finds the trips.
-proc column::tile {sizes stacks} {
+proc column::tile {sizes stacks {sl_ff 0}} {
     set sizes [dict merge [column::defaults] $sizes]
     dict with sizes {}
     set a [expr {$rows - 2}]
     set b [expr {$rows - 1}]
+    set full [column::full_columns $sizes]
+    set shift [column::shift_ps $sizes]
     set lines [list {*}$stacks [column::periphery $sizes]]
 
     # Supplies, controls and the forcing switches
     lappend lines "vdd vdd 0 dc {vsupply}" "vss vss 0 dc 0" "vone one 0 dc {vsupply}" \
         "vforce force 0 dc 0" "vswitch switch_on 0 dc 0" \
         ".model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"
+    set pre "vpre pre_n 0 pwl(0 0 [expr {200 + $shift}]p 0 [expr {220 + $shift}]p {vsupply})"
+    set in_rise "0 0 [expr {250 + $shift}]p 0 [expr {270 + $shift}]p {vsupply}"
     switch -- $scheme {
         replica {
-            lappend lines "vpre pre_n 0 pwl(0 0 200p 0 220p {vsupply})" \
-                "vin in_on 0 pwl(0 0 250p 0 270p {vsupply})"
+            lappend lines $pre "vin in_on 0 pwl($in_rise)"
         }
         fixed {
-            set off [expr {270 + 1000 * $fixed_ns}]
-            lappend lines "vpre pre_n 0 pwl(0 0 200p 0 220p {vsupply})" \
-                "vin in_on 0 pwl(0 0 250p 0 270p {vsupply} ${off}p {vsupply} [expr {$off + 20}]p 0)" \
+            set off [expr {270 + $shift + 1000 * $fixed_ns}]
+            lappend lines $pre \
+                "vin in_on 0 pwl($in_rise ${off}p {vsupply} [expr {$off + 20}]p 0)" \
                 "vdone done_n 0 dc {vsupply}"
             set pairs 0
         }
         ratioed {
             lappend lines "vpre pre_n 0 dc 0" \
-                "vin in_on 0 pwl(0 0 250p 0 270p {vsupply})" \
+                "vin in_on 0 pwl($in_rise)" \
                 "vdone done_n 0 dc {vsupply}"
             set pre_w $ratioed_w
             set pre_l $ratioed_l
@@ -280,13 +521,31 @@ proc column::tile {sizes stacks} {
         }
     }
     set replica_columns [expr {2 * $pairs}]
+
+    # Source lines, the selected pair's last
+    set selected [expr {$rows / 2 - 1}]
+    set strap {}
     for {set p 0} {$p < $rows / 2} {incr p} {
-        if {$p == $rows / 2 - 1} {
-            lappend lines "vsl$p sl$p 0 dc 0"
+        if {$sl_model eq "ideal"} {
+            lappend lines "vsl$p sl$p 0 dc [expr {$p == $selected ? 0 : "{vsupply}"}]"
+        } elseif {$sl_model ne "drawn"} {
+            error "column::tile: unknown sl_model $sl_model"
+        } elseif {$p == $selected} {
+            lappend lines "vsel sl_sel 0 pwl(0 0 100p 0 120p {vsupply})"
+            lassign [column::source_line [dict replace $sizes pairs $pairs] sl$p sl_sel $sl_ff] text strap
+            lappend lines $text
         } else {
-            lappend lines "vsl$p sl$p 0 dc {vsupply}"
+            lappend lines "xsl$p vss sl$p vdd vss inv_sl"
         }
     }
+
+    # SL node of a cell, the strap's node for the selected pair's cells
+    set sl_of {apply {{strap entry r rows} {
+        if {[dict exists $strap $entry] && $r >= $rows - 2} {
+            return [dict get $strap $entry]
+        }
+        return sl[expr {$r / 2}]
+    }}}
 
     # RWL drivers, rows a and b driven and the others held off
     for {set r 0} {$r < $rows} {incr r} {
@@ -295,14 +554,14 @@ proc column::tile {sizes stacks} {
             "xrwl$r rwl_b$r rwl$r vdd vss inv_rwl"
     }
 
-    # Data columns of the four cases and their periphery
-    foreach c {0 1 2 3} {
+    # Full data columns and their periphery
+    foreach c $full {
         set case [column::case_of $c]
         for {set r 0} {$r < $rows} {incr r} {
             set q one
             if {$r == $a} {set q [expr {[string index $case 0] ? "one" : "vss"}]}
             if {$r == $b} {set q [expr {[string index $case 1] ? "one" : "vss"}]}
-            lappend lines "xd${c}_$r rbl$c rwl$r sl[expr {$r / 2}] $q vss data_stack"
+            lappend lines "xd${c}_$r rbl$c rwl$r [{*}$sl_of $strap [list data $c] $r $rows] $q vss data_stack"
         }
         lappend lines \
             "xpre$c rbl$c pre_n vdd vdd sg13_lv_pmos w=${pre_w}u l=${pre_l}u ng=1" \
@@ -312,9 +571,9 @@ proc column::tile {sizes stacks} {
     }
 
     # The selected rows' stacks in the other data columns load the RWLs only
-    for {set c 4} {$c < $columns} {incr c} {
+    for {set c [llength $full]} {$c < $columns} {incr c} {
         foreach r [list $a $b] {
-            lappend lines "xload${c}_$r one rwl$r sl[expr {$r / 2}] vss vss data_stack"
+            lappend lines "xload${c}_$r one rwl$r [{*}$sl_of $strap [list data $c] $r $rows] vss vss data_stack"
         }
     }
     if {$replica_columns == 0} {
@@ -324,19 +583,30 @@ proc column::tile {sizes stacks} {
     # Replica columns with the selected rows' RWLs and SLs
     set rwls {}
     set sls {}
+    set by_column {}
     for {set r 0} {$r < $rows} {incr r} {
         lappend rwls rwl$r
         lappend sls sl[expr {$r / 2}]
     }
-    lappend lines {*}[column::replica_rbl $sizes $rwls $sls] \
+    if {[dict size $strap]} {
+        foreach r [list $a $b] {
+            set nodes {}
+            for {set k 0} {$k < $replica_columns} {incr k} {
+                lappend nodes [dict get $strap [list replica $k]]
+            }
+            dict set by_column $r $nodes
+        }
+    }
+    lappend lines {*}[column::replica_rbl $sizes $rwls $sls $by_column] \
         "sforce_rep rbl_rep force switch_on 0 force_switch"
     return [join $lines \n]
 }
 
 # Replica RBL with its columns, precharge pfet, capacitor and detector
 # Half the columns store ones and half zeros. Row r of every column takes its
-# RWL and SL from the lists rwls and sls.
-proc column::replica_rbl {sizes rwls sls} {
+# RWL and SL from the lists rwls and sls, unless by_column gives row r a list
+# of SL nodes, one for each replica column.
+proc column::replica_rbl {sizes rwls sls {by_column {}}} {
     set sizes [dict merge [column::defaults] $sizes]
     dict with sizes {}
     set replica_columns [expr {2 * $pairs}]
@@ -344,7 +614,11 @@ proc column::replica_rbl {sizes rwls sls} {
     for {set c 0} {$c < $replica_columns} {incr c} {
         set q [expr {$c < $pairs ? "one" : "vss"}]
         for {set r 0} {$r < $rows} {incr r} {
-            lappend lines "xr${c}_$r rbl_rep [lindex $rwls $r] [lindex $sls $r] $q vss replica_stack"
+            set sl [lindex $sls $r]
+            if {[dict exists $by_column $r]} {
+                set sl [lindex [dict get $by_column $r] $c]
+            }
+            lappend lines "xr${c}_$r rbl_rep [lindex $rwls $r] $sl $q vss replica_stack"
         }
     }
     lappend lines \
@@ -373,13 +647,21 @@ proc column::replica_capacitor_width {sizes} {
 # Each RBL is forced through its switch for a DC sweep that finds the trip of
 # each sensing inverter, the switches open, and the transient runs to end_ns.
 # It prints the RWL crossings, each RBL at the end and, with a replica, the
-# detector's crossing. The outputs and the RWL go to outputs.txt.
-proc column::control {corner scheme end_ns} {
+# detector's crossing. With the drawn SL it prints the selected pair's SL at
+# each column at the RWL's 50% rise and its peak through the read. The outputs
+# and the RWL go to outputs.txt.
+proc column::control {corner sizes end_ns} {
+    set sizes [dict merge [column::defaults] $sizes]
+    set scheme [dict get $sizes scheme]
+    if {$scheme ne "replica"} {
+        dict set sizes pairs 0
+    }
+    set full [column::full_columns $sizes]
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
     set sample [format %.4g [expr {$end_ns - 0.01}]]
     set lines [list .control "alter vswitch dc=1" "dc vforce 0 $vdd 0.002"]
-    foreach c {0 1 2 3} {
+    foreach c $full {
         lappend lines "meas dc trip_high_$c when v(xsense$c.high_y)=$half cross=1" \
             "meas dc trip_low_$c when v(xsense$c.low_y)=$half cross=1"
     }
@@ -393,11 +675,20 @@ proc column::control {corner scheme end_ns} {
     if {$scheme ne "ratioed"} {
         lappend lines "meas tran t_rwl_fall when v(rwl15)=$half fall=1"
     }
-    foreach c {0 1 2 3} {
+    foreach c $full {
         lappend lines "meas tran level_$c find v(rbl$c) at=${sample}n"
     }
+    if {[dict get $sizes sl_model] eq "drawn"} {
+        set start [expr {[column::shift_ps $sizes] + 250}]
+        set net sl[expr {[dict get $sizes rows] / 2 - 1}]
+        set count [llength [column::strap_order $sizes]]
+        for {set j 0} {$j < $count} {incr j} {
+            lappend lines "meas tran sl_rwl_$j find v(${net}_$j) when v(rwl15)=$half rise=1" \
+                "meas tran sl_peak_$j max v(${net}_$j) from=${start}p to=${end_ns}n"
+        }
+    }
     set vectors {v(rwl15)}
-    foreach c {0 1 2 3} {
+    foreach c $full {
         lappend vectors v(or$c) v(nor$c) v(and$c) v(nand$c)
     }
     if {$scheme eq "replica"} {

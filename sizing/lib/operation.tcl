@@ -2,7 +2,11 @@
 
 namespace eval operation {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable end_ns 3.2
+}
+
+# End of the transient in ns, 3.2 ns after the start of the read
+proc operation::end_ns {sizes} {
+    return [expr {3.2 + [column::shift_ps $sizes] / 1000.0}]
 }
 
 # The extracted bitcell that the study's read stacks come from
@@ -23,21 +27,28 @@ proc operation::stacks {sizes} {
         [lindex [column::read_stack $file replica_stack] 0]]
 }
 
-# Deck of one operation at a corner
-proc operation::deck {corner sizes {mismatch 0}} {
-    variable end_ns
-    set sizes [dict merge [column::defaults] $sizes]
-    return [join [list "Compute operation of the tile's read path" \
-        [sim::header $corner $mismatch] \
-        [column::tile $sizes [operation::stacks $sizes]] \
-        [column::control $corner [dict get $sizes scheme] $end_ns]] \n]
+# SL wiring capacitance in fF of one extracted cell
+proc operation::sl_ff {} {
+    return [dict get [lindex [column::read_stack [operation::extracted] sl_stack] 1] sl]
 }
 
-# Figures that every run must print, by scheme
-proc operation::required {scheme} {
-    set names {t_rwl_rise level_0 level_1 level_2 level_3}
-    foreach c {0 1 2 3} {
-        lappend names trip_high_$c trip_low_$c
+# Deck of one operation at a corner
+proc operation::deck {corner sizes {mismatch 0}} {
+    set sizes [dict merge [column::defaults] $sizes]
+    set sl_ff [expr {[dict get $sizes sl_model] eq "ideal" ? 0 : [operation::sl_ff]}]
+    return [join [list "Compute operation of the tile's read path" \
+        [sim::header $corner $mismatch] \
+        [column::tile $sizes [operation::stacks $sizes] $sl_ff] \
+        [column::control $corner $sizes [operation::end_ns $sizes]]] \n]
+}
+
+# Figures that every run must print, by scheme, columns and SL model
+proc operation::required {sizes} {
+    set sizes [dict merge [column::defaults] $sizes]
+    set scheme [dict get $sizes scheme]
+    set names {t_rwl_rise}
+    foreach c [column::full_columns $sizes] {
+        lappend names level_$c trip_high_$c trip_low_$c
     }
     if {$scheme ne "ratioed"} {
         lappend names t_rwl_fall
@@ -45,38 +56,45 @@ proc operation::required {scheme} {
     if {$scheme eq "replica"} {
         lappend names trip_detector t_detector level_replica
     }
+    if {[dict get $sizes sl_model] eq "drawn"} {
+        for {set j 0} {$j < [llength [column::strap_order $sizes]]} {incr j} {
+            lappend names sl_rwl_$j sl_peak_$j
+        }
+    }
     return $names
 }
 
 # Signed margin of each case and sensing inverter, in mV
 # A stored one in either row must bring the RBL below the high trip, and two
 # ones below the low trip. Each column is held to its own inverters' trips.
-proc operation::margins {values} {
+# Each entry is named by the column's label in sizes.
+proc operation::margins {values {sizes {}}} {
     set margins {}
-    foreach c {0 1 2 3} {
+    foreach c [column::full_columns $sizes] {
         set case [column::case_of $c]
+        set label [column::label $sizes $c]
         set level [dict get $values level_$c]
         set high [dict get $values trip_high_$c]
         set low [dict get $values trip_low_$c]
         set ones [expr {[string index $case 0] + [string index $case 1]}]
         set above_high [expr {1000 * ($level - $high)}]
         set above_low [expr {1000 * ($level - $low)}]
-        lappend margins [list $case high [expr {$ones > 0 ? -$above_high : $above_high}]] \
-            [list $case low [expr {$ones == 2 ? -$above_low : $above_low}]]
+        lappend margins [list $label high [expr {$ones > 0 ? -$above_high : $above_high}]] \
+            [list $label low [expr {$ones == 2 ? -$above_low : $above_low}]]
     }
     return $margins
 }
 
 # Reduce the figures and waveforms of a finished run into one result dict
 proc operation::reduce {folder corner sizes values} {
-    variable end_ns
     set sizes [dict merge [column::defaults] $sizes]
+    set end_ns [operation::end_ns $sizes]
     set scheme [dict get $sizes scheme]
     set names {v(rwl15)}
     set cases {}
-    foreach c {0 1 2 3} {
+    foreach c [column::full_columns $sizes] {
         lappend names v(or$c) v(nor$c) v(and$c) v(nand$c)
-        dict set cases [column::case_of $c] \
+        dict set cases [column::label $sizes $c] \
             [list OR v(or$c) NOR v(nor$c) AND v(and$c) NAND v(nand$c)]
     }
     if {$scheme eq "replica"} {
@@ -86,9 +104,22 @@ proc operation::reduce {folder corner sizes values} {
         [dict get $corner vdd] [dict get $values t_rwl_rise]]
     # An output that is never correct takes the time to the end of the transient
     set never_ns [expr {$end_ns - 1e9 * [dict get $values t_rwl_rise]}]
-    set margins [operation::margins $values]
+    set margins [operation::margins $values $sizes]
     set result [dict create values $values margins $margins settle $settle \
         worst [reduce::margin $margins] latest [reduce::window $settle $never_ns]]
+    if {[dict get $sizes sl_model] eq "drawn"} {
+        set at_rwl {}
+        set peak {}
+        foreach entry [column::strap_order $sizes] {
+            set j [llength $at_rwl]
+            lappend at_rwl [list [lindex $entry 0] [lindex $entry 1] [expr {1000 * [dict get $values sl_rwl_$j]}]]
+            lappend peak [list [lindex $entry 0] [lindex $entry 1] [expr {1000 * [dict get $values sl_peak_$j]}]]
+        }
+        dict set result sl_rwl $at_rwl
+        dict set result sl_peak $peak
+        dict set result sl_rwl_worst [reduce::extreme operation::reduce $at_rwl 0 greatest]
+        dict set result sl_peak_worst [reduce::extreme operation::reduce $peak 0 greatest]
+    }
     if {$scheme eq "replica"} {
         dict set result loop_ps [expr {1e12 * ([dict get $values t_rwl_fall] - [dict get $values t_detector])}]
         dict set result overshoot_mv [expr {1000 * ([dict get $values trip_detector] - [dict get $values level_replica])}]
@@ -104,7 +135,7 @@ proc operation::run_many {items jobs script} {
         lassign $item folder corner sizes mismatch seed
         set sizes [dict merge [column::defaults] $sizes]
         lappend runs [list $folder operation [operation::deck $corner $sizes $mismatch] \
-            [operation::required [dict get $sizes scheme]] $seed]
+            [operation::required $sizes] $seed]
     }
     set results {}
     foreach item $items values [sim::run_many $runs $jobs $script] {

@@ -289,13 +289,101 @@ A second calculation of the data RBL's restore to 90% at tt: the RBL held by a s
 
 ## Idle stress
 
+In idle every SL is at VDD, so MN5 in a cell that stores a one has its gate and its SL terminal at the same level. Its source is the lower of SL and the read node, though, and the read node is held only by leakage. With RWL low, MN6's gate leakage draws current out of the read node, and the node falls until MN5, whose gate is at VDD, carries the same current in subthreshold. The idle row of the specification asks for vgs_mv, V(Q) minus the lower of V(SL) and V(rn), of at most 50 mV at every corner with Q = 1 and SL at VDD (design review, finding 3).
+
+The study's idle model is a DC operating point, at each of the seven corners, of a probe column of 16 rows of the full extracted `bitcell_sl`, every cell storing a one. It holds:
+
+- the probe column's RBL on its precharge pfet, with PRE_N low as in idle,
+- each pair's SL on its SL driver, with SL_SEL low,
+- each RWL on its RWL driver (the NAND of RWL_IN and DONE_N, then the RWL inverter), with DONE_N high and RWL_IN low,
+- on the last pair's SL, the cells of that pair in the tile's 23 other columns (15 data and 8 replica), 46 more full cells storing a one with their RBLs at VDD,
+- WBL and WBLB at VDD and every WWL at 0 V.
+
+The supplies, the tile's ports and the other columns' RBLs are ideal sources, and the drivers are the schematic periphery at the sizes of `column::defaults`. The ones are set by `.nodeset` on Q and QB of every cell, and the script stops if any cell ends with Q below 90% of VDD. vgs_mv is the largest over the probe column's 16 cells. The operating points run with tighter tolerances than the ngspice defaults (abstol 1e-14, reltol 1e-6), because the read node is held by currents of picoamperes, and with the defaults its level moved by up to 1 mV with the starting point. The study runs no mismatch and no extracted tile. The `idle` bench of sign-off, which holds `array_sl_16x16`, is not built yet.
+
+You can rerun this section alone with `tclsh sizing/idle.tcl` from any folder. It writes each deck into its own folder under `build/sizing/idle/`, runs them `SIZING_JOBS` at a time, draws the cell of each geometry with Magic into `build/sizing/idle/area_NAME/`, and rewrites the four parts below. With four jobs a full run takes about 25 s on this machine.
+
+Today's cell misses the row at tt and at the three cold corners. The gate leakage that pulls the read node down changes little with temperature, while MN5's subthreshold current falls steeply in the cold, so the read node must sag further before MN5 carries the leakage.
+
 <!-- begin idle_sag -->
+Written by sizing/idle.tcl on commit f6b580b with uncommitted changes.
+
+Each row gives the cell of the probe column with the largest vgs_mv and the read-node sag VDD - V(rn). The 16 cells of the probe column differ by less than 0.001 mV in every run, so the row of the worst cell is not given. At tt the probe column draws 88.63 nA in all, of which the RWL and SL drivers draw 85.38 nA.
+
+| Corner | VDD (V) | Temp (C) | V(Q) (mV) | V(SL) (mV) | V(rn) (mV) | Sag (mV) | vgs_mv (mV) | Against 50 mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | 27 | 1200.00 | 1200.00 | 1131.98 | 68.02 | 68.02 | missed |
+| ss_hot | 1.08 | 125 | 1080.00 | 1079.96 | 1055.74 | 24.26 | 24.26 | met |
+| ff_cold | 1.32 | -40 | 1320.00 | 1320.00 | 1179.61 | 140.39 | 140.39 | missed |
+| sf_hot | 1.08 | 125 | 1080.00 | 1079.91 | 1068.44 | 11.56 | 11.56 | met |
+| sf_cold | 1.32 | -40 | 1320.00 | 1320.00 | 1129.27 | 190.73 | 190.73 | missed |
+| fs_hot | 1.08 | 125 | 1079.99 | 1079.48 | 1075.48 | 4.52 | 4.52 | met |
+| fs_cold | 1.32 | -40 | 1320.00 | 1320.00 | 1166.85 | 153.15 | 153.15 | missed |
 <!-- end idle_sag -->
 
+Four remedies were run through the same model. Each stays within the cell's ports and leaves both bitcell variants alike.
+
+| Remedy | Change | Effect on the read node |
+|---|---|---|
+| (a) | MN5 1.2 um wide | MN5 carries the leakage at a lower gate voltage over its source |
+| (b) | MN6 0.5 um wide | less gate area leaks out of the read node |
+| (c) | both (a) and (b) | both effects |
+| (d) | every RWL held at VDD in idle, through RWL_IN | MN6's gate leakage flows into the read node, and MN6 ties it to the precharged RBL |
+
+The geometry remedies edit the extracted netlist (`idle::resize` in `sizing/lib/idle.tcl`). MN5 and MN6 are found by their connections, take the new width, scale their drain and source areas by the width ratio and add twice the width change to their perimeters. The wiring capacitors stay as extracted, and a DC operating point does not use them. The geometry takes about 10 to 23 mV off where today's cell misses, far less than sf_cold needs. With RWL high, only leakage to the substrate still pulls the read node down, and it grows with temperature, so the figure of (d) is largest at ss_hot.
+
 <!-- begin idle_remedies -->
+Written by sizing/idle.tcl on commit f6b580b with uncommitted changes.
+
+The largest vgs_mv of the probe column at each corner, for today's cell and each remedy:
+
+| Variant | tt (mV) | ss_hot (mV) | ff_cold (mV) | sf_hot (mV) | sf_cold (mV) | fs_hot (mV) | fs_cold (mV) | Worst (mV) | Against 50 mV |
+|---|---|---|---|---|---|---|---|---|---|
+| Today's cell (MN5 and MN6 0.8 um, RWL low) | 68.02 | 24.26 | 140.39 | 11.56 | 190.73 | 4.52 | 153.15 | 190.73 (sf_cold) | missed |
+| (a) MN5 1.2 um | 54.97 | 18.30 | 128.48 | 8.30 | 177.44 | 3.21 | 140.71 | 177.44 (sf_cold) | missed |
+| (b) MN6 0.5 um | 57.15 | 19.92 | 130.08 | 8.95 | 181.13 | 3.33 | 142.99 | 181.13 (sf_cold) | missed |
+| (c) MN5 1.2 um and MN6 0.5 um | 44.78 | 15.42 | 118.21 | 6.66 | 167.87 | 2.46 | 130.59 | 167.87 (sf_cold) | missed |
+| (d) RWL at VDD in idle | 0.46 | 11.58 | 0.01 | 4.19 | 0.27 | 0.96 | 0.02 | 11.58 (ss_hot) | met |
 <!-- end idle_remedies -->
 
+The cost of each remedy is given below. The cell is drawn by `layout/build.tcl` with the remedy's widths, as the Makefile's `area-read500` target does. The stack current comes from a DC run like that of `sizing/stack.tcl`, through `column::read_stack` with the new widths. C_RWL comes from an AC run at 1 MHz at tt on one RWL, loaded by its driver's output and by the read stacks of 24 columns (16 data and 8 replica), at seven RWL levels from 0 V to VDD with the driver pulling up.
+
+<!-- begin idle_cost -->
+Written by sizing/idle.tcl on commit f6b580b with uncommitted changes.
+
+The area is the drawn box of bitcell_sl as layout/build.tcl prints it. The leakage is the current drawn from every source at VDD in the idle column, divided by its 62 cells, and the drivers' share is that of the 16 RWL drivers and 8 SL drivers over the same cells. In a tile each driver serves all the columns, so the drivers' share per cell is smaller there. The stack current is one read stack with RWL, Q and RBL at VDD and SL at ground. The RWL capacitance at tt is 76.02 fF, the mean over RWL levels from 0 V to VDD, so each RWL swing costs C_RWL x VDD^2 = 109.5 fJ.
+
+| Variant | Cell area (um2) | Against 8.0 um2 | Leakage per cell at tt (nA) | Drivers' share at tt (nA) | Largest leakage per cell (nA) | Stack at tt (uA) | Stack at ss_hot (uA) | Extra RWL energy per operation at tt (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| Today's cell (MN5 and MN6 0.8 um, RWL low) | 7.955 | met | 1.430 | 1.377 | 105.39 (fs_hot) | 167.1 | 90.9 | 0 |
+| (a) MN5 1.2 um | 8.547 | missed | 1.430 | 1.377 | 105.39 (fs_hot) | 205.2 | 111.9 | 0 |
+| (b) MN6 0.5 um | 7.955 | met | 1.429 | 1.377 | 105.39 (fs_hot) | 126.8 | 68.3 | 0 |
+| (c) MN5 1.2 um and MN6 0.5 um | 8.547 | missed | 1.429 | 1.377 | 105.39 (fs_hot) | 145.7 | 78.5 | 0 |
+| (d) RWL at VDD in idle | 7.955 | met | 1.496 | 1.426 | 115.34 (fs_hot) | 167.1 | 90.9 | 1752 |
+
+The chosen remedy is (d) RWL at VDD in idle. It meets 50 mV at every corner, with the largest figure 11.58 mV at ss_hot, and it costs the least of the remedies that meet the row, taking the cell area first and the extra energy second.
+
+The remedy changes no device, and it asks this of the rest of the design:
+
+- The row controller must drive every RWL_IN high in idle and drop them all at the edge that starts the SL-low phase, so that no RWL of the selected pair is high while its SL falls.
+- In the restore phase the controller raises every RWL_IN again, and the RWLs come back high only after DONE falls, because each RWL driver gates RWL_IN with DONE_N. The selected pair's SL should be back at VDD by then, or the cells of that pair that store a one draw current against the precharge until it is.
+- Each operation swings all 16 RWLs once more than today. The 14 rows that are not read fall and rise once, and the two selected rows now fall at the SL-low edge and rise again after the read, so the extra energy at tt is 16 x C_RWL x VDD^2 = 1752 fJ. The NAND output of each driver swings with its RWL, so a full cycle takes 159.5 fJ from the driver's supply against the 109.5 fJ of C_RWL x VDD^2.
+- Each RWL driver with its output high leaks 38.5 nA more than with its output low at fs_hot, the corner of the largest leakage.
+- The plain twin must keep its RWLs low in idle. Its MN5 sources are on VSS, so an RWL held high would discharge every RBL through its cells that store a one, against the precharge.
+- The idle bench must drive every RWL_IN high, which is the controller's idle level, with DONE_N high.
+
+With the remedy vgs_mv is a few mV or less (down to 0.01 mV at ff_cold), and leakage sets its sign. Note that sign-off fails a figure that meets a lone maximum only by being negative, unless the bench lists it in its as_printed. The idle bench must therefore list vgs_mv in its as_printed, or a negative figure at some corner will fail the row even though it meets 50 mV.
+<!-- end idle_cost -->
+
+Two figures have a second calculation, because sign-off will not simulate them again now. The sag at tt of one extracted cell with ideal sources (RBL, WBL, WBLB and SL at VDD, RWL and WWL at 0 V) must agree with the probe column within 10% or 5 mV, whichever is larger. The supply charge x VDD of one RWL rising in a short transient, with the RWL driver switching the same load as the AC run, must lie within 0.8 to 1.25 of C_RWL x VDD^2. The script stops if either check fails.
+
 <!-- begin idle_check -->
+Written by sizing/idle.tcl on commit f6b580b with uncommitted changes.
+
+| Figure | Second calculation | This study | Difference | Allowed | Result |
+|---|---|---|---|---|---|
+| Read-node sag at tt (mV) | 68.02 (one cell, ideal sources) | 68.02 (probe column) | 0.00 | 6.80 mV | agrees |
+| Energy of one RWL rise at tt (fJ) | 111.4 (supply charge x VDD) | 109.5 (C_RWL x VDD^2) | ratio 1.02 | 0.8 to 1.25 | agrees |
 <!-- end idle_check -->
 
 ## Source line
