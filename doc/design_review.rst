@@ -22,9 +22,9 @@ signoff/compute_array.toml`` as ``make test`` ran it on commit faa0041, where
 ``bitcell_sl`` with 0.8 um read devices measured 7.955 um2 against the 8.0 um2
 row, and from the unit tests that ``make test`` runs first. Finding 16 is covered in the kit's deck for
 every edge except two data rows that meet on their bitline edge, which first
-occurs in the tiles. Findings 1, 6, 7, 10 and 11 are answered by the sizing study of the read scheme
+occurs in the tiles. Findings 1, 3, 6, 7, 10, 11 and 12 are answered by the sizing study
 (*Bitcell and read path sizing*), whose runs each status names, and stay open
-for the benches and fault entries that will sign them off. Every other finding
+for the benches, tiles and fault entries that will sign them off. Every other finding
 is open, and its status names the part that will cover it.
 
 .. list-table::
@@ -62,7 +62,11 @@ is open, and its status names the part that will cover it.
      - high
      - ``vgs_mv`` is taken against the lower of SL and the read node.
      - ``idle`` bench, read-node sag in the sizing study
-     - open (``idle`` bench, sizing study)
+     - study done, bench open (``sizing/idle.tcl`` on commit 23a9402 finds
+       today's cell at up to 190.73 mV at sf_cold with RWL low, and four
+       remedies. Every RWL held at VDD in idle meets 50 mV at every corner,
+       worst 11.58 mV at ss_hot, and is chosen. The ``idle`` bench is not
+       built yet)
    * - 4
      - SL-short fault ends as an error
      - A short inside ``bitcell_sl`` joins two ports, so the item errors instead of failing.
@@ -148,7 +152,10 @@ is open, and its status names the part that will cover it.
      - high
      - Strap and driver placement hold the SL difference within 10 mV.
      - SL study, both-end SL probes in ``compute``
-     - open (SL study, ``compute``)
+     - study done, tile and bench open (``sizing/source_line.tcl`` on commit
+       23a9402 puts an SL driver at each end of every pair and stacks Metal5
+       on the Metal4 strap, which holds the difference to 4.9 mV in the worst
+       pattern at ff_cold. The 16x16 tile and ``compute`` are not built yet)
    * - 13
      - Area levers work against the margin
      - Narrower read devices would buy area at the price of sigma(Vt).

@@ -43,7 +43,7 @@ make test     # runs the unit tests, then signoff run signoff/compute_array.toml
 | `bitcell_sl_4x3` | WBL_c WBLB_c RBL_c (c = 0 to 2), WWL_r RWL_r (r = 0 to 3), SL_0 SL_1, VDD VSS | `layout/cells/bitcell_sl_4x3.tcl` | `netlist/bitcell_sl_4x3.spice` |
 | `bitcell_plain_4x3` | as `bitcell_sl_4x3` without SL | `layout/cells/bitcell_plain_4x3.tcl` | `netlist/bitcell_plain_4x3.spice` |
 
-Both bitcells come from the procedure `bitcell::draw` in `layout/bitcell.tcl`, which takes a dict of device sizes in nanometres (`bitcell::defaults`), so the two variants share their outline and device sizes. The procedures draw in the column frame, with the bitlines along y as in the tiles, and the listed row cells are written turned so that the bitlines run along x. The inner nets Q, QB and RN (the read node between MN5 and MN6) are labelled on Metal1. The bitlines and the VDD and VSS rails run on Metal2 along the bitlines, the word lines and a VSS strap on Metal3, and the SL strap on Metal4. Rows mirror about both of their edges, columns mirror too, and the contacts and poly pads on the edges are drawn whole, so they overhang the pitch and coincide with the neighbour's in a block.
+Both bitcells come from the procedure `bitcell::draw` in `layout/bitcell.tcl`, which takes a dict of device sizes in nanometres (`bitcell::defaults`), so the two variants share their outline and device sizes. The procedures draw in the column frame, with the bitlines along y as in the tiles, and the listed row cells are written turned so that the bitlines run along x. The inner nets Q, QB and RN (the read node between MN5 and MN6) are labelled on Metal1. The bitlines and the VDD and VSS rails run on Metal2 along the bitlines, the word lines and a VSS strap on Metal3, and the SL strap on Metal4 with Metal5 stacked on it. Rows mirror about both of their edges, columns mirror too, and the contacts and poly pads on the edges are drawn whole, so they overhang the pitch and coincide with the neighbour's in a block.
 
 The bitcells carry no tie. They are row cells (`row = true`), each with a LEF in `lef/` fixed to the pitch on the site `sram8t` of `lef/sites.lef`. `signoff` checks each one between two copies of `edge_dummy`, the library's tap cell, which holds the bitcell's devices with both word lines at VSS (so that the access devices and MN6 are off), the column's NWell and substrate ties, and the bitlines and rails carried through. The unit piece of the tap row (`tap_row::piece` in `layout/cells/tap_row.tcl`) holds the same ties without devices and is checked inside the blocks. The blocks `bitcell_sl_4x3` and `bitcell_plain_4x3` place four rows and three columns as the tiles will, with a tap row between the two row pairs and edge dummies at both ends. The bitcell area record, *Bitcell area* in `doc/cell_area.md`, gives the box as a sum of the kit's rules and records each attempt at the area row.
 
@@ -51,7 +51,7 @@ After a change to a row cell, run `make lef-views` to copy its new LEF into `lef
 
 ## Sizing study
 
-The sizing study, *Bitcell and read path sizing* in `doc/sizing.md`, covers the read path: the read stack's current and the RBL load, the read scheme with its sense pair, detector and RWL driver sizes, mismatch, MN5 at minimum width and the precharge. Its scripts in `sizing/` write ngspice decks from the kit's models at every corner of the locked specification, run them in batch mode, one thread each, and rewrite the study's tables between their markers. The study reads the extracted `bitcell_sl` that `signoff extract` writes. It is not part of CI.
+The sizing study, *Bitcell and read path sizing* in `doc/sizing.md`, covers the read path: the read stack's current and the RBL load, the read scheme with its sense pair, detector and RWL driver sizes, mismatch, MN5 at minimum width and the precharge. It also covers the idle stress of MN5 with its remedies, and the SL drivers, strap and placement. Its scripts in `sizing/` write ngspice decks from the kit's models at every corner of the locked specification, run them in batch mode, one thread each, and rewrite the study's tables between their markers. The study reads the extracted `bitcell_sl` that `signoff extract` writes. It is not part of CI.
 
 ```
 make sizing      # extracts bitcell_sl, then runs every script of the study (about 7 minutes on 8 cores)
