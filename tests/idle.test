@@ -177,25 +177,25 @@ test worst-no-rows "a column of no rows is refused" -body {
 } -returnCodes error -match glob -result "*rows must be a whole number of at least 1*"
 
 # Drawn box
-# build_good.log has the box -0.15 -0.145 1.33 5.23, so 1.48 x 5.375 um
+# build_good.txt has the box -0.15 -0.145 1.33 5.23, so 1.48 x 5.375 um
 test bbox-good "the area is the width times the height of the printed box" -body {
-    format %.3f [idle::bbox_area [read_text [file join $cases build_good.log]]]
+    format %.3f [idle::bbox_area [read_text [file join $cases build_good.txt]]]
 } -result 7.955
 
 test bbox-missing "a log without a bbox line is refused" -body {
-    idle::bbox_area [read_text [file join $cases build_no_bbox.log]]
+    idle::bbox_area [read_text [file join $cases build_no_bbox.txt]]
 } -returnCodes error -match glob -result "*no bbox line*"
 
 test bbox-short "a bbox line with three numbers is refused" -body {
-    idle::bbox_area [read_text [file join $cases build_garbled.log]]
+    idle::bbox_area [read_text [file join $cases build_garbled.txt]]
 } -returnCodes error -match glob -result "*garbled bbox line*"
 
 test bbox-word "a bbox line with a word for a number is refused" -body {
-    idle::bbox_area [read_text [file join $cases build_word.log]]
+    idle::bbox_area [read_text [file join $cases build_word.txt]]
 } -returnCodes error -match glob -result "*garbled bbox line*"
 
 test bbox-twice "a log with two bbox lines is refused" -body {
-    set text [read_text [file join $cases build_good.log]]
+    set text [read_text [file join $cases build_good.txt]]
     idle::bbox_area "$text$text"
 } -returnCodes error -match glob -result "*2 bbox lines*"
 
