@@ -7,7 +7,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds lef-views tools test unit signoff sizing sizing-mc sizing-first area-read500 clean
+.PHONY: all gds lef-views tools test unit signoff sizing sizing-mc sizing-first area-read500 plots clean
 
 all: gds
 
@@ -89,6 +89,25 @@ area-read500: | tools
 	    grep "^build.tcl:" build/gds_read500/log/$$cell.log; \
 	done
 	signoff run signoff/compute_array.toml -D gds=build/gds_read500 --only drc,spec -v
+
+# Draw the hold butterfly of each corner that the last sign-off run left
+SNM_RUNS := build/signoff/compute_array/spec/snm
+plots:
+	@command -v gnuplot >/dev/null || { echo "make: gnuplot is not on PATH, and make plots needs it" >&2; exit 1; }
+	@ls -d $(SNM_RUNS)/*/ >/dev/null 2>&1 || { echo "make: $(SNM_RUNS) holds no run, so run signoff run signoff/compute_array.toml --only spec first" >&2; exit 1; }
+	@mkdir -p build/plots
+	@for run in $(SNM_RUNS)/*/; do \
+	    for file in inverter1.txt inverter2.txt lobes.txt hold.txt; do \
+	        test -f $$run$$file || { echo "make: the snm run in $$run has no $$file" >&2; exit 1; }; \
+	    done; \
+	    grep -q '^hold_mv = ' $${run}hold.txt || { echo "make: $${run}hold.txt gives no hold_mv" >&2; exit 1; }; \
+	done
+	@for run in $(SNM_RUNS)/*/; do \
+	    corner=$$(basename $$run); \
+	    hold=$$(sed -n 's/^hold_mv = //p' $${run}hold.txt); \
+	    echo "make: drawing the butterfly at $$corner into build/plots/snm_$$corner.png"; \
+	    gnuplot -c benches/snm.gp $$run $$corner $$hold build/plots/snm_$$corner.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

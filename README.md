@@ -60,6 +60,20 @@ make sizing-mc   # 400 mismatch samples at tt (about 45 minutes on 7 cores)
 
 `SIZING_JOBS` sets how many ngspice runs go at once (four unless set). Each script keeps its decks and logs in its own folder under `build/sizing/`.
 
+## Benches
+
+The benches of the specification run through `signoff` on the extracted netlists, once for each corner. The hold SNM bench `snm` is a Tcl command, `benches/snm.tcl`, with its procedures in `benches/lib/snm.tcl`. It finds the two cross-coupled inverters of `bitcell_sl` by their connections, gives each inverter its own input, and sweeps both inputs from 0 V to VDD in DC with the cell in hold (WWL at 0 V, and WBL, WBLB, RBL, RWL and SL at VDD). It prints `hold_mv`, the side of the largest square that fits in the smaller lobe of the butterfly, and leaves these files in the run folder of each corner:
+
+| File | Contents |
+|---|---|
+| `bitcell_sl_open.spice` | the extracted cell with its loop broken |
+| `snm.sp`, `snm.log` | the ngspice deck and its log |
+| `inverter1.txt`, `inverter2.txt` | input and output of each inverter in V |
+| `lobes.txt` | lower-left corner and side of the largest square in each lobe |
+| `hold.txt` | the printed figure |
+
+While you work on the cell, `signoff sim signoff/compute_array.toml snm --corner tt` runs the bench at one corner. After `signoff run signoff/compute_array.toml --only spec`, `make plots` draws the butterfly of every corner with gnuplot into `build/plots/`. CI does not run it.
+
 ## Status
 
 The figures below come from `signoff run signoff/compute_array.toml` as `make test` runs it, on commit faa0041. CI runs the same command on every submission.
