@@ -1,6 +1,6 @@
 # Split-SL compute array
 
-ROW_CELLS := bitcell_sl bitcell_plain edge_dummy
+ROW_CELLS := bitcell_sl bitcell_plain edge_dummy replica_sl replica_sl_zero replica_plain replica_plain_zero
 CELLS := $(ROW_CELLS) bitcell_sl_4x3 bitcell_plain_4x3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)

@@ -92,6 +92,12 @@ proc bitcell::labels {variant} {
         dummy {
             return {WBL WBL WBLB WBLB RBL RBL VDD VDD VSS VSS}
         }
+        replica_sl - replica_sl_zero {
+            return {RBL RBL RWL RWL SL SL VDD VDD VSS VSS Q Q QB QB RN RN}
+        }
+        replica_plain - replica_plain_zero {
+            return {RBL RBL RWL RWL VDD VDD VSS VSS Q Q QB QB RN RN}
+        }
     }
     error "bitcell::labels: unknown variant $variant"
 }
@@ -100,10 +106,16 @@ proc bitcell::labels {variant} {
 # Variant sl puts the source of MN5 on the SL strap, variant plain on VSS.
 # Variant dummy is the edge dummy's device set, with MN5 on VSS and both word
 # lines held at VSS, so that its access devices and MN6 are off.
+# The replica variants keep every device and store a one (replica_sl and
+# replica_plain) or a zero (replica_sl_zero and replica_plain_zero), with Q and
+# QB strapped to the rails and the write access held off.
 proc bitcell::draw {variant {params {}} {names {}}} {
-    if {$variant ni {sl plain dummy}} {
+    set replicas {replica_sl replica_sl_zero replica_plain replica_plain_zero}
+    if {$variant ni [list sl plain dummy {*}$replicas]} {
         error "bitcell::draw: unknown variant $variant"
     }
+    set replica [expr {$variant in $replicas}]
+    set on_sl [expr {$variant in {sl replica_sl replica_sl_zero}}]
     set labels [bitcell::labels $variant]
     dict for {net text} $labels {
         if {[dict exists $names $net]} {
@@ -201,7 +213,7 @@ proc bitcell::draw {variant {params {}} {names {}}} {
     draw::rect metal3 -145 -100 [expr {$x_vss + 145}] 100
 
     # Source of MN5: the SL strap on Metal4 and Metal5, or VSS in the plain twin and the dummy
-    if {$variant eq "sl"} {
+    if {$on_sl} {
         draw::rect metal1 [expr {$d_mid - $ext}] [expr {-$half}] $x_right $half
         draw::via via1 $x_right 0
         draw::rect metal2 [expr {$x_right - 150}] -145 [expr {$x_right + 150}] 335
@@ -223,10 +235,14 @@ proc bitcell::draw {variant {params {}} {names {}}} {
     }
 
     # Bitlines on Metal2 with their vias at the bitline edge
-    # The pad of WBLB leans right, away from the word line contact of PG2
-    foreach x [list $x_wbl $c_mid $d_mid] shift {0 45 0} {
+    # The pad of WBLB leans right, away from the word line contact of PG2. A
+    # replica keeps the pads of the write bitlines and leaves out their lines.
+    foreach x [list $x_wbl $c_mid $d_mid] shift {0 45 0} write {1 1 0} {
         draw::rect metal1 [expr {$x - 150 + $shift}] [expr {$height - 150}] \
             [expr {$x + 150 + $shift}] [expr {$height + 150}]
+        if {$replica && $write} {
+            continue
+        }
         draw::via via1 $x $height v
         draw::rect metal2 [expr {$x - 100}] 0 [expr {$x + 100}] $height
     }
@@ -258,12 +274,42 @@ proc bitcell::draw {variant {params {}} {names {}}} {
         [expr {$x_right + 150}] [expr {$g2_mid + 155}]
     draw::rect metal2 [expr {$x_right - 150}] 545 [expr {$x_right + 150}] [expr {$g2_mid + 145}]
     draw::via via2 $x_right $y_rwl
-    draw::rect metal3 -145 [expr {$y_wwl - 100}] [expr {$x_right + 145}] [expr {$y_wwl + 100}]
+    if {!$replica} {
+        draw::rect metal3 -145 [expr {$y_wwl - 100}] [expr {$x_right + 145}] [expr {$y_wwl + 100}]
+    }
     draw::rect metal3 -145 [expr {$y_rwl - 100}] [expr {$x_right + 145}] [expr {$y_rwl + 100}]
+
+    # Hold the write access of a replica off
+    # Its WWL ends one Metal3 space short of the WWL that a data column beside
+    # the replica brings 145 nm over the shared edge. The WWL is tied to the VSS
+    # strap, and the pads of both write bitlines are tied to the WWL on Metal1,
+    # so that PG1 and PG2 are off and no node floats.
+    if {$replica} {
+        set wwl_end [expr {$x_right - 145 - $rules::m3_space}]
+        draw::rect metal3 [expr {$x_wa - 145}] [expr {$y_wwl - 100}] $wwl_end [expr {$y_wwl + 100}]
+        draw::rect metal3 [expr {$x_vss - 145}] -100 [expr {$x_vss + 145}] [expr {$y_wwl + 100}]
+        draw::rect metal1 [expr {$x_wbl - 150}] [expr {$height - 250}] $x_wa [expr {$height - 90}]
+        draw::rect metal1 $x_wc [expr {$height - 250}] [expr {$c_mid + 195}] [expr {$height - 90}]
+    }
 
     # Hold both word lines of the dummy at VSS through one Metal3 bar
     if {$variant eq "dummy"} {
         draw::rect metal3 [expr {$x_vss - 145}] -100 [expr {$x_vss + 145}] [expr {$y_rwl + 100}]
+    }
+
+    # Strap the core of a replica to the rails on Metal1
+    # A one ties Q to the strip's VDD contact and QB over PD2 to its source, and
+    # a zero ties QB to the VDD contact and Q over PD1 to its source. The stored
+    # values differ in these two rectangles only, which keep the VDD pad's space
+    # from the Q corridor.
+    set strap_low [expr {$corridor_bot + 340}]
+    set strap_high [expr {$strip_mid + $half}]
+    if {$variant in {replica_sl replica_plain}} {
+        draw::rect metal1 $x_q $strap_low $x_vdd $strap_high
+        draw::rect metal1 [expr {$c_mid - $half}] 0 [expr {$c_mid + $half}] $c_low
+    } elseif {$replica} {
+        draw::rect metal1 $x_vdd $strap_low $x_qb $strap_high
+        draw::rect metal1 [expr {$a_mid - $half}] 0 [expr {$a_mid + $half}] $a_low
     }
 
     # Ports on metal, and the probed inner nets

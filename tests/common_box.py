@@ -3,6 +3,7 @@
 # Run as: $PYTHON_EXE tests/common_box.py A.gds B.gds
 # Prints the box of each cell and the box of the layer-by-layer AND of the two,
 # in nanometres, and exits non-zero on a missing or unreadable file.
+import os
 import sys
 
 import klayout.db as db
@@ -13,7 +14,7 @@ def top_cell(path):
     layout.read(path)
     tops = layout.top_cells()
     if len(tops) != 1:
-        raise SystemExit(f"common_box.py: {path} has {len(tops)} top cells")
+        raise SystemExit(f"{os.path.basename(sys.argv[0])}: {path} has {len(tops)} top cells")
     return layout, tops[0]
 
 

@@ -1,0 +1,15 @@
+* Split-SL replica cell storing a zero
+
+.subckt replica_sl_zero RBL RWL SL VDD VSS
+* Storage core, Q strapped to VSS and QB to VDD
+XPU1 VSS VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XPD1 VSS VDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPU2 VDD VSS VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XPD2 VDD VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Write access, held off with WWL and both write bitlines at VSS
+XPG1 VSS VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPG2 VSS VSS VDD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Read stack, MN5 on the split source line
+XMN5 RN VSS SL VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMN6 RBL RWL RN VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+.ends replica_sl_zero
