@@ -1,0 +1,261 @@
+# Transistor primitive and the cells drawn with it
+
+package require tcltest 2
+namespace import tcltest::*
+tcltest::configure -verbose {pass error}
+set root [file dirname [file dirname [file normalize [info script]]]]
+set magicrc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set outdir [file join $root build tests fet]
+file mkdir $outdir
+foreach file {rules.tcl magic.tcl bitcell.tcl fet.tcl} {
+    source [file join $root layout $file]
+}
+
+# Draw a script in a fresh cell in batch Magic, extract it and read the result
+# Returns the Magic DRC count, the device lines of the extracted netlist and
+# what the script returned
+proc magic_case {name script} {
+    global root magicrc outdir
+    set template {
+        foreach file {rules.tcl magic.tcl bitcell.tcl array.tcl fet.tcl} {
+            source [file join @ROOT@ layout $file]
+        }
+        foreach file [glob [file join @ROOT@ layout cells *.tcl]] {
+            source $file
+        }
+
+        # Layer and place in nanometres of each named port label
+        proc pins {names} {
+            set found {}
+            foreach name $names {
+                findlabel $name
+                lassign [box values] x y
+                select area label
+                lappend found $name [list [setlabel layer] [expr {round($x * 1000)}] [expr {round($y * 1000)}]]
+                select clear
+            }
+            return $found
+        }
+
+        drc off
+        cellname rename (UNNAMED) @NAME@
+        load @NAME@
+        if {[catch {
+            @SCRIPT@
+        } result]} {
+            puts "case: error $result"
+            quit -noprompt
+        }
+        select top cell
+        drc on
+        drc check
+        drc catchup
+        puts "case: drc [drc list count total]"
+        puts "case: result $result"
+        cd @OUT@
+        extract all
+        ext2spice lvs
+        ext2spice -o [file join @OUT@ @NAME@.spice]
+        quit -noprompt
+    }
+    set file [file join $outdir $name.tcl]
+    set channel [open $file w]
+    puts $channel [string map [list @ROOT@ $root @OUT@ $outdir @NAME@ $name @SCRIPT@ $script] $template]
+    close $channel
+    file delete [file join $outdir $name.spice]
+    puts "fet.test: drawing $name in Magic"
+    set output [exec magic -dnull -noconsole -rcfile $magicrc $file </dev/null 2>@1]
+    if {[regexp -line {^case: error (.*)$} $output -> message]} {
+        error $message
+    }
+    if {![regexp -line {^case: drc (\d+)$} $output -> count]} {
+        error "Magic printed no DRC count for $name"
+    }
+    regexp -line {^case: result (.*)$} $output -> result
+    return [list $count [devices [file join $outdir $name.spice]] $result]
+}
+
+# Read the transistors of an extracted netlist as {model drain gate source w l}
+proc devices {file} {
+    if {![file exists $file]} {
+        error "no extracted netlist $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\s.*\sw=([0-9.]+)u\s+l=([0-9.]+)u} \
+                  $line -> drain gate source model w l]} {
+            continue
+        }
+        lappend found [list $model $drain $gate $source $w $l]
+    }
+    return $found
+}
+
+# Count, total width in um, models and the nets on source and drain
+proc summary {devices} {
+    set total 0.0
+    set models {}
+    set nets {}
+    foreach device $devices {
+        lassign $device model drain gate source w
+        set total [expr {$total + $w}]
+        lappend models $model
+        lappend nets $drain $source
+    }
+    return [list [llength $devices] [format %.3f $total] [lsort -unique $models] \
+        [llength [lsort -unique $nets]]]
+}
+
+# Devices in Magic
+test fet-odd "three fingers of an nfet give three devices, 3.0 um in all, on one source and one drain" -body {
+    lassign [magic_case odd {fet::draw {type n w 1000 fingers 3}}] count devices
+    list $count [summary $devices]
+} -result {0 {3 3.000 sg13_lv_nmos 2}}
+
+test fet-even "two fingers of a pfet give two devices, 4.0 um in all, with the drain shared" -body {
+    lassign [magic_case even {fet::draw {type p w 2000 fingers 2 gate_bar bottom}}] count devices
+    list $count [summary $devices]
+} -result {0 {2 4.000 sg13_lv_pmos 2}}
+
+test fet-regions-apart "without straps each of four regions is its own net" -body {
+    lassign [magic_case apart {fet::draw {type n w 500 fingers 3 source_strap none drain_strap none}}] count devices
+    list $count [summary $devices]
+} -result {0 {3 1.500 sg13_lv_nmos 4}}
+
+test fet-narrow "a finger of 0.15 um gets pads around its contacts and keeps its width" -body {
+    lassign [magic_case narrow {fet::draw {type n w 150 l 1000 gate_bar both}}] count devices
+    list $count [lrange [lindex $devices 0] 4 5] [llength $devices]
+} -result {0 {0.15 1} 1}
+
+test fet-turned "a turned device keeps its size, and its gate is returned in the cell's frame" -body {
+    lassign [magic_case turned {
+        set t [fet::draw {type n w 2000 fingers 2} {0 1 1 0 1000 500}]
+        dict get $t gate
+    }] count devices result
+    lassign [lindex $result 0] x0 y0 x1 y1
+    list $count [summary $devices] [expr {$x0 > 1000 + 2000}] [expr {$y1 - $y0 > $x1 - $x0}]
+} -result {0 {2 4.000 sg13_lv_nmos 2} 1 1}
+
+test fet-ties "both tie strips draw clean and hold no device" -body {
+    lassign [magic_case ties {
+        fet::tie {type p length 1000}
+        fet::tie {type n length 1000} {0 1500}
+    }] count devices
+    list $count $devices
+} -result {0 {}}
+
+# Parameters refused before drawing
+test fet-off-grid "a finger width off the 5 nm grid is refused" -body {
+    fet::plan {w 1002}
+} -returnCodes error -result {fet::draw: finger width 1002 nm is off the 5 nm grid}
+
+test fet-no-fingers "a finger count of 0 is refused" -body {
+    fet::plan {fingers 0}
+} -returnCodes error -result {fet::draw: fingers must be a whole number of at least 1, not 0}
+
+test fet-short-gate "a gate length under 130 nm is refused" -body {
+    fet::plan {l 120}
+} -returnCodes error -result {fet::draw: gate length 120 nm is under the minimum of 130 nm}
+
+test fet-straps-one-side "source and drain straps on one side are refused" -body {
+    fet::plan {source_strap top drain_strap top}
+} -returnCodes error -result {fet::draw: the source and drain straps cannot both go at the top in Metal1}
+
+test fet-unknown-key "an unknown parameter is refused" -body {
+    fet::plan {nf 2}
+} -returnCodes error -result {fet::draw: unknown parameter nf}
+
+test fet-garbled "parameters that are not a dict are refused" -body {
+    fet::plan {w}
+} -returnCodes error -result {fet::draw: the parameters are not a dict: w}
+
+test tie-small "a substrate tie under the minimum pSD area is refused" -body {
+    fet::tie_plan {type p length 500}
+} -returnCodes error -result {fet::tie: a p tie of 500 by 300 nm is under the minimum pSD area of 250000 nm2}
+
+test fet-error-in-magic "a refused size stops the drawing in Magic with its message" -body {
+    magic_case refused {fet::draw {w 1002}}
+} -returnCodes error -result {fet::draw: finger width 1002 nm is off the 5 nm grid}
+
+# Plans without Magic
+test plan-regions "regions alternate from the first terminal" -body {
+    lassign [fet::plan {fingers 3 first drain source_strap none drain_strap none}] - t
+    list [llength [dict get $t drain]] [llength [dict get $t source]] \
+        [expr {[lindex [dict get $t drain] 0 0] < [lindex [dict get $t source] 0 0]}]
+} -result {2 2 1}
+
+test plan-bars "a bar at both ends gives two gate strips, one above and one below the diffusion" -body {
+    lassign [fet::plan {gate_bar both}] - t
+    lassign [dict get $t gate] below above
+    list [llength [dict get $t gate]] [expr {[lindex $below 3] < 0}] [expr {[lindex $above 1] > 1000}]
+} -result {2 1 1}
+
+test plan-nwell "only a pfet has an NWell, one enclosure around its diffusion" -body {
+    lassign [fet::plan {type p w 1000}] - p
+    lassign [fet::plan {type n w 1000}] - n
+    lassign [dict get $p diffusion] x0 y0
+    list [expr {[lindex [dict get $p nwell] 1] == $y0 - $rules::nw_enc_pact}] [dict get $n nwell]
+} -result {1 {}}
+
+# Cells in the tile's frames
+set geometry [bitcell::geometry {}]
+
+test precharge-pins "the precharge is one column wide, with RBL and VDD on the bitcell's Metal2 tracks" -body {
+    lassign [magic_case precharge_pins {
+        precharge
+        select top cell
+        list [box values] [pins {RBL VDD PRE_N}]
+    }] count devices result
+    lassign $result box pins
+    list $count [summary $devices] [lindex $box 2] [dict get $pins RBL] \
+        [lrange [dict get $pins VDD] 0 1] [lindex [dict get $pins PRE_N] 0]
+} -result [list 0 {1 2.000 sg13_lv_pmos 2} 5.08 \
+    [list metal2 [dict get $geometry d_mid] 935] [list metal2 [dict get $geometry x_vdd]] metal3]
+
+test sl-driver-pins "the SL driver is one row pair tall, with SL on Metal4 at the pair's SL edge" -body {
+    lassign [magic_case sl_driver_pins {
+        sl_driver
+        select top cell
+        list [box values] [pins {SL_SEL SL VDD VSS}]
+    }] count devices result
+    lassign $result box pins
+    set widths {}
+    foreach model {sg13_lv_nmos sg13_lv_pmos} {
+        lappend widths [lindex [summary [lsearch -all -inline -index 0 $devices $model]] 1]
+    }
+    list $count $widths [lindex $box 1] [lindex $box 3] [dict get $pins SL] \
+        [lmap name {SL_SEL VDD VSS} {lindex [dict get $pins $name] 0}]
+} -result [list 0 {32.000 2.000} 0 2.36 [list metal4 5675 [dict get $geometry height]] {metal2 metal1 metal2}]
+
+test precharge-abut "three precharges in alternately mirrored columns are clean in Magic's rules" -body {
+    lassign [magic_case precharge_abut {
+        set width [dict get [bitcell::geometry {}] width]
+        foreach column {0 1 2} {
+            draw::within [array::column_frame $column $width] {
+                precharge::draw
+            }
+        }
+    }] count devices
+    list $count [llength $devices]
+} -result {0 3}
+
+test sl-driver-stack "SL drivers of three row pairs stacked as in the tile are clean in Magic's rules" -body {
+    lassign [magic_case sl_driver_stack {
+        set pair [expr {2 * [dict get [bitcell::geometry {}] height]}]
+        foreach k {0 1 2} {
+            draw::within [draw::move 0 [expr {$k * $pair}]] {
+                sl_driver::draw
+            }
+        }
+    }] count devices
+    list $count [llength $devices]
+} -result {0 18}
+
+test sl-driver-odd "an odd nfet finger count, which would put SL on a pair edge, is refused" -body {
+    magic_case sl_driver_odd {sl_driver {n_fingers 3 n_w 10000}}
+} -returnCodes error -result {sl_driver::draw: the nfet needs an even number of fingers, not 3}
+
+cleanupTests

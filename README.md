@@ -46,12 +46,23 @@ make test     # runs the unit tests, then signoff run signoff/compute_array.toml
 | `replica_plain_zero` | RBL RWL VDD VSS | `layout/cells/replica_plain_zero.tcl` | `netlist/replica_plain_zero.spice` |
 | `bitcell_sl_4x3` | WBL_c WBLB_c RBL_c (c = 0 to 2), WWL_r RWL_r (r = 0 to 3), SL_0 SL_1, VDD VSS | `layout/cells/bitcell_sl_4x3.tcl` | `netlist/bitcell_sl_4x3.spice` |
 | `bitcell_plain_4x3` | as `bitcell_sl_4x3` without SL | `layout/cells/bitcell_plain_4x3.tcl` | `netlist/bitcell_plain_4x3.spice` |
+| `precharge` | RBL PRE_N VDD | `layout/cells/precharge.tcl` | `netlist/precharge.spice` |
+| `sl_driver` | SL_SEL SL VDD VSS | `layout/cells/sl_driver.tcl` | `netlist/sl_driver.spice` |
 
 Both bitcells come from the procedure `bitcell::draw` in `layout/bitcell.tcl`, which takes a dict of device sizes in nanometres (`bitcell::defaults`), so the two variants share their outline and device sizes. The procedures draw in the column frame, with the bitlines along y as in the tiles, and the listed row cells are written turned so that the bitlines run along x. The inner nets Q, QB and RN (the read node between MN5 and MN6) are labelled on Metal1. The bitlines and the VDD and VSS rails run on Metal2 along the bitlines, the word lines and a VSS strap on Metal3, and the SL strap on Metal4 with Metal5 stacked on it. Rows mirror about both of their edges, columns mirror too, and the contacts and poly pads on the edges are drawn whole, so they overhang the pitch and coincide with the neighbour's in a block.
 
 The replica cells are the bitcell's devices, drawn by the replica variants of `bitcell::draw` from their own cell files, so a size changed in `layout/cells/bitcell_sl.tcl` does not reach them. Q is strapped to VDD in `replica_sl` and `replica_plain` and to VSS in the two cells ending in `_zero`, with QB on the other rail, so each stores its value by construction. The WWL of the access devices is held at VSS inside the cell, and the pads of both write bitlines are tied to it, so a replica has no WBL, WBLB or WWL port and no write bitline along its column. Its diffusion, gates, RBL, RWL and SL strap are those of the bitcell of its variant, and the ones and zeros cells differ only in two Metal1 rectangles of the strap. In a tile the replica columns store ones and zeros in pairs on one replica RBL.
 
 The bitcells and the replica cells carry no tie. They are row cells (`row = true`), each with a LEF in `lef/` fixed to the pitch on the site `sram8t` of `lef/sites.lef`. `signoff` checks each one between two copies of `edge_dummy`, the library's tap cell, which holds the bitcell's devices with both word lines at VSS (so that the access devices and MN6 are off), the column's NWell and substrate ties, and the bitlines and rails carried through. The unit piece of the tap row (`tap_row::piece` in `layout/cells/tap_row.tcl`) holds the same ties without devices and is checked inside the blocks. The blocks `bitcell_sl_4x3` and `bitcell_plain_4x3` place four rows and three columns as the tiles will, with a tap row between the two row pairs and edge dummies at both ends. The bitcell area record, *Bitcell area* in `doc/cell_area.md`, gives the box as a sum of the kit's rules and records each attempt at the area row.
+
+The periphery cells are blocks with their own NWell and substrate ties, drawn with the transistor primitive in `layout/fet.tcl`. `fet::draw` takes a dict of sizes and options (`fet::defaults`: type, finger width and length, fingers, contact rows, the gate bar at the top, the bottom or both, and where the Metal1 straps of source and drain go) and a placement, draws one multi-finger device whose neighbour fingers share their source or drain, and returns the Metal1 of its terminals in the caller's frame. `fet::plan` gives the same shapes without drawing them, and `fet::tie` draws a substrate or NWell tie strip. Each periphery cell is drawn in the frame in which the tile places it, so the tile places it without a turn.
+
+| Cell | Box (um) | Pins |
+|---|---|---|
+| `precharge` | 5.08 by 1.87, one column wide, in the column frame with y = 0 at its lower edge | RBL on Metal2 at x = 4.41 (the bitcell's RBL track) and VDD on Metal2 at x = 1.89 (its VDD track), both on the whole height, and PRE_N on Metal3 across the whole width at y = 1.055 to 1.255 |
+| `sl_driver` | 11.355 by 2.36, one row pair tall, with the array to its right and the pair's SL edge at y = 1.18 | SL on Metal4 with Metal5 stacked across the whole width at y = 0.68 to 1.68, SL_SEL on Metal2 from the left edge at y = 0.2 to 0.4, VDD on the Metal1 of the NWell tie at the left edge, and VSS on a Metal2 rail on the whole height at x = 10.67 to 11.25 |
+
+The precharge has no nfet, so it needs no substrate tie. Its NWell, tie and PRE_N line span the column, so mirrored neighbours merge with it. The SL driver keeps Metal3 free except at its SL edge, so the word lines can pass through it, and its outer sources, VSS rail, ties and NWell meet those of the pairs above and below. `tests/fet.test` checks a row of mirrored precharges and a stack of three SL drivers in Magic's rules.
 
 After a change to a row cell, run `make lef-views` to copy its new LEF into `lef/`. The `rebuilt` check of `signoff` fails while a committed LEF differs from the build. `make area-read500` draws every cell with 0.5 um read devices, instead of the drawn 0.8 um, into `build/gds_read500` and runs the kit's DRC and the area rows of `signoff` on them.
 
