@@ -57,9 +57,9 @@ is open, and its status names the part that will cover it.
        ``tests/sl_driver.test`` for the cell
      - cell covered, controller and bench open (``tests/sl_driver.test`` holds
        ``netlist/sl_driver.spice`` at tt to SL below 10% of VDD with ``SL_SEL``
-       at VDD and above 90% with ``SL_SEL`` at 0 V, and fails on a copy with
-       the polarity inverted. The controller testbench and the ``idle`` bench
-       are not built yet)
+       at VDD and above 90% with ``SL_SEL`` at 0 V. A copy of the netlist with
+       the polarity inverted failed it in one run outside the tests. The
+       controller testbench and the ``idle`` bench are not built yet)
    * - 3
      - Idle VGS is negative or over the limit
      - MN6's gate leakage pulls the read node down in idle, by 85, 153 and 212 mV
