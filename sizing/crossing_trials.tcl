@@ -11,9 +11,9 @@ set locked [llength [sim::corners]]
 
 # Each trial is {name change overrides}
 set trials {
-    {narrow_low_pfet "low-trip inverter's pfet 0.5 to 0.3 um, to lower the low trip" {low {0.3 0.13 1 24.0 0.13 1}}}
+    {narrow_low_pfet "low-trip inverter's pfet 0.5 to 0.3 um, to lower the low trip" {low {0.3 0.13 1 24.0 0.13 1 1 8}}}
     {faster_replica "replica capacitor scale 0.7 to 0.6, to freeze case 01 higher" {rep_cap_scale 0.6}}
-    {both "both changes above" {low {0.3 0.13 1 24.0 0.13 1} rep_cap_scale 0.6}}
+    {both "both changes above" {low {0.3 0.13 1 24.0 0.13 1 1 8} rep_cap_scale 0.6}}
 }
 
 set items {}

@@ -91,11 +91,13 @@ foreach {name role} {
     done "DONE_N buffer to the 16 RWL drivers"
     rwl "RWL inverter of each RWL driver"
 } {
-    lassign [dict get $sizes $name] wp lp pstack wn ln nstack
+    lassign [dict get $sizes $name] wp lp pstack wn ln nstack pfingers nfingers
     set p "${wp}/${lp}"
     set n "${wn}/${ln}"
     if {$pstack > 1} {append p " x $pstack in series"}
     if {$nstack > 1} {append n " x $nstack in series"}
+    if {$pfingers > 1} {append p " in $pfingers fingers"}
+    if {$nfingers > 1} {append n " in $nfingers fingers"}
     lappend rows [list $name $role $p $n]
 }
 lappend rows [list nand "NAND of RWL_IN and DONE_N in each RWL driver" \

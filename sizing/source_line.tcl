@@ -213,8 +213,9 @@ set hand_rows [list [list ff_cold [study::fixed [dict get $option strap_sheet] 3
 # Driver width at every corner, one operation of the compute pattern
 set items {}
 foreach width $widths {
-    lassign [dict get $sizes sl] wp lp pstack wn ln nstack
-    set trial [dict merge $sizes [list sl [list $wp $lp $pstack $width $ln $nstack]]]
+    lassign [dict get $sizes sl] wp lp pstack wn ln nstack pfingers nfingers
+    set trial [dict merge $sizes [list sl [list $wp $lp $pstack $width $ln $nstack $pfingers \
+        [expr {max(2, round($width * $nfingers / $wn))}]]]]
     foreach corner $corners {
         lappend items [list [file join $folder width w$width [dict get $corner name]] $corner $trial 0 1]
     }
@@ -294,7 +295,7 @@ foreach corner $corners values $restore_results {
 }
 
 # Parts of the document
-lassign [dict get $sizes sl] wp lp pstack wn ln nstack
+lassign [dict get $sizes sl] wp lp pstack wn ln nstack pfingers nfingers
 set ends [llength [column::driver_ends $sizes]]
 set part "$written\n\n"
 append part "Each operation is the compute pattern on a 16-column tile with every data column full (cases 00, 01 and 10 in columns 0 to 2 and 11 in the other 13), the drivers and strap of the chosen placement, and SL_SEL rising one clock ([dict get $sizes clock_ns] ns) before RWL_IN. The SL figure is the highest SL along the strap at the RWL's 50% rise, and the bounce is the highest SL during the read. The nfet width W is the total over the pair's drivers, so each of the $ends drivers at the strap's ends has W/$ends at L = $ln um.\n\n"

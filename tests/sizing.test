@@ -552,12 +552,12 @@ test source-line-both-ends "both ends share the driver and take half a segment e
     lassign [column::source_line {columns 1 pairs 1 placement both_ends strap_sheet 0.1 strap_width 1.0 strap_metals 1
         sl {4.0 0.13 1 16.0 0.13 1}} s sel 1.0] text nodes
     list [lsearch -all -inline -regexp [split $text \n] {^(rstrap|xsl|xn1)}] $nodes
-} -result {{{xn1 y a vss vss sg13_lv_nmos w=8.0u l=0.13u ng=1} {rstraps_0 s_left s_0 0.254} {rstraps_1 s_0 s_1 0.508} {rstraps_2 s_1 s_2 0.508} {rstraps_right s_2 s_right 0.254} {xsl_left sel s_left vdd vss inv_sl_end} {xsl_right sel s_right vdd vss inv_sl_end}} {{data 0} s_0 {replica 0} s_1 {replica 1} s_2}}
+} -result {{{xn1 y a vss vss sg13_lv_nmos w=8u l=0.13u ng=1} {rstraps_0 s_left s_0 0.254} {rstraps_1 s_0 s_1 0.508} {rstraps_2 s_1 s_2 0.508} {rstraps_right s_2 s_right 0.254} {xsl_left sel s_left vdd vss inv_sl_end} {xsl_right sel s_right vdd vss inv_sl_end}} {{data 0} s_0 {replica 0} s_1 {replica 1} s_2}}
 
 test source-line-one-end "one end has one driver of the whole width and no right end" -body {
     lassign [column::source_line {columns 1 pairs 1 placement one_end sl {4.0 0.13 1 16.0 0.13 1}} s sel 1.0] text
     lsearch -all -inline -regexp [split $text \n] {^(rstraps_right|xsl|xn1)}
-} -result {{xn1 y a vss vss sg13_lv_nmos w=16.0u l=0.13u ng=1} {xsl_left sel s_left vdd vss inv_sl_end}}
+} -result {{xn1 y a vss vss sg13_lv_nmos w=16u l=0.13u ng=1} {xsl_left sel s_left vdd vss inv_sl_end}}
 
 # Replica mean over its ones (replica 0 and 1 of pairs 2): (10 + 20) / 2 = 15 mV
 test sl-difference-far-data "the data column farthest from the replica's mean is taken" -body {
@@ -605,5 +605,23 @@ test strap-drop-one-column "a strap of one column is refused" -body {
 test strap-drop-garbled "a count that is not a number is refused" -body {
     column::strap_drop_mv 1.0 {2 x} 100.0
 } -returnCodes error -result {column::strap_drop_mv: x is not a number of at least 0}
+
+# Inverter fingers
+test inverter-fingers "each stacked device is drawn as its fingers in parallel" -body {
+    lrange [split [column::inverter inv {4.0 0.13 1 0.3 1.0 2 2 1}] \n] 1 end-1
+} -result {{xp1_1 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1} {xp1_2 y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1} {xn1 y a n1 vss sg13_lv_nmos w=0.3u l=1.0u ng=1} {xn2 n1 a vss vss sg13_lv_nmos w=0.3u l=1.0u ng=1}}
+
+test inverter-no-fingers "sizes without fingers give one device each" -body {
+    lrange [split [column::inverter inv {1.0 0.13 1 24.0 0.13 1}] \n] 1 end-1
+} -result {{xp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1} {xn1 y a vss vss sg13_lv_nmos w=24u l=0.13u ng=1}}
+
+test inverter-zero-fingers "a finger count of 0 is refused" -body {
+    column::inverter inv {1.0 0.13 1 24.0 0.13 1 1 0}
+} -returnCodes error -result {column::inverter: inv has 0 nfet fingers}
+
+test source-line-fingers "each driver end takes its share of the fingers" -body {
+    lassign [column::source_line {columns 1 pairs 1 placement both_ends sl {4.0 0.13 1 64.0 0.13 1 4 8}} s sel 1.0] text
+    llength [lsearch -all -regexp [split $text \n] {^xn1_\d+ y a vss vss sg13_lv_nmos w=8u}]
+} -result 4
 
 cleanupTests

@@ -5,8 +5,11 @@ namespace eval column {
 }
 
 # Sizes of the read path in micrometres
-# Each inverter is {wp lp pstack wn ln nstack}, with stacked devices in
-# series. The sense pair has a high-trip inverter (high) and a low-trip
+# Each inverter is {wp lp pstack wn ln nstack pfingers nfingers}, with stacked
+# devices in series and each of them drawn as fingers of equal width in
+# parallel, as the periphery cells draw them. A finger's narrow width moves
+# its threshold, so the fingers count (the low-trip nfet's 8 fingers of 3 um
+# trip 35 mV higher at tt than one device of 24 um). The sense pair has a high-trip inverter (high) and a low-trip
 # inverter (low). The high side restores through two output inverters (out),
 # and the low side through a low-trip stage (fast) and an output inverter,
 # because the low-trip inverter's weak pfet pulls up slowly. The detector
@@ -32,33 +35,41 @@ proc column::defaults {} {
         pre_w 2.0 pre_l 0.13
         cap_w 3.5 cap_l 3.0
         rep_cap_scale 0.7
-        high {4.0 0.13 1 0.15 1.0 2}
-        low {0.5 0.13 1 24.0 0.13 1}
-        out {1.0 0.13 1 0.5 0.13 1}
-        fast {0.3 0.13 1 2.0 0.13 1}
-        detector {6.0 0.2 1 1.2 0.2 1}
-        done {1.0 0.13 1 6.0 0.13 1}
+        high {4.0 0.13 1 0.15 1.0 2 2 1}
+        low {0.5 0.13 1 24.0 0.13 1 1 8}
+        out {1.0 0.13 1 0.5 0.13 1 1 1}
+        fast {0.3 0.13 1 2.0 0.13 1 1 1}
+        detector {6.0 0.2 1 1.2 0.2 1 2 1}
+        done {1.0 0.13 1 6.0 0.13 1 1 2}
         nand_wp 3.0 nand_wn 2.0
-        rwl {4.0 0.13 1 8.0 0.13 1}
-        sl {4.0 0.13 1 64.0 0.13 1}
+        rwl {4.0 0.13 1 8.0 0.13 1 2 2}
+        sl {4.0 0.13 1 64.0 0.13 1 4 8}
     }
 }
 
-# Inverter subcircuit with stacked devices
+# Inverter subcircuit with stacked devices, each of its fingers in parallel
+# Fingers left out of the sizes count as one.
 proc column::inverter {name sizes} {
-    lassign $sizes wp lp pstack wn ln nstack
+    lassign $sizes wp lp pstack wn ln nstack pfingers nfingers
     set lines [list ".subckt $name a y vdd vss"]
-    set node y
-    for {set i 1} {$i <= $pstack} {incr i} {
-        set next [expr {$i == $pstack ? "vdd" : "p$i"}]
-        lappend lines "xp$i $node a $next vdd sg13_lv_pmos w=${wp}u l=${lp}u ng=1"
-        set node $next
-    }
-    set node y
-    for {set i 1} {$i <= $nstack} {incr i} {
-        set next [expr {$i == $nstack ? "vss" : "n$i"}]
-        lappend lines "xn$i $node a $next vss sg13_lv_nmos w=${wn}u l=${ln}u ng=1"
-        set node $next
+    foreach type {p n} width [list $wp $wn] length [list $lp $ln] stack [list $pstack $nstack] \
+            fingers [list $pfingers $nfingers] rail {vdd vss} {
+        if {$fingers eq ""} {
+            set fingers 1
+        }
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "column::inverter: $name has [list $fingers] ${type}fet fingers"
+        }
+        set finger [format %.6g [expr {double($width) / $fingers}]]
+        set node y
+        for {set i 1} {$i <= $stack} {incr i} {
+            set next [expr {$i == $stack ? $rail : "$type$i"}]
+            for {set f 1} {$f <= $fingers} {incr f} {
+                set device x$type$i[expr {$fingers > 1 ? "_$f" : ""}]
+                lappend lines "$device $node a $next $rail sg13_lv_${type}mos w=${finger}u l=${length}u ng=1"
+            }
+            set node $next
+        }
     }
     lappend lines ".ends $name"
     return [join $lines \n]
@@ -371,10 +382,16 @@ proc column::source_line {sizes net select sl_ff} {
     set ends [column::driver_ends $sizes]
     set order [column::strap_order $sizes]
     set segment [column::strap_ohm $sizes]
-    lassign [dict get $sizes sl] wp lp pstack wn ln nstack
+    lassign [dict get $sizes sl] wp lp pstack wn ln nstack pfingers nfingers
     set share [llength $ends]
+    foreach name {pfingers nfingers} {
+        if {[set $name] eq ""} {
+            set $name 1
+        }
+        set $name [expr {max(1, [set $name] / $share)}]
+    }
     set lines [list [column::inverter inv_sl_end \
-        [list [expr {$wp / $share}] $lp $pstack [expr {$wn / $share}] $ln $nstack]]]
+        [list [expr {$wp / $share}] $lp $pstack [expr {$wn / $share}] $ln $nstack $pfingers $nfingers]]]
     set nodes {}
     set previous ${net}_left
     set length [expr {$segment / 2.0}]
