@@ -45,9 +45,11 @@ is open, and its status names the part that will cover it.
      - The replica falls at the case 01 rate and ``DONE`` turns the RWLs off.
      - Frozen levels in the sizing study, ``compute`` and ``compute_mc`` margin
      - study done, benches open (the sizing study's replica-timed scheme,
-       ``sizing/read_scheme.tcl`` on commit 7823542, freezes cases 01 and 11
-       on their sides of both trips at all seven corners, worst 114 mV at
-       fs_hot, and ``compute`` and ``compute_mc`` are not built yet)
+       ``sizing/read_scheme.tcl`` on commit 3142d78, freezes cases 01 and 11
+       on their sides of both trips at all seven corners, worst 142 mV at
+       ss_hot with the SL at ground, and 126 mV at fs_hot with the SL drivers
+       and strap in ``sizing/source_line.tcl`` on the same commit, and
+       ``compute`` and ``compute_mc`` are not built yet)
    * - 2
      - SL driver inverts the tile's polarity
      - A controller with the wrong SL polarity grounds every SL in idle and times out.
@@ -67,10 +69,10 @@ is open, and its status names the part that will cover it.
      - high
      - ``vgs_mv`` is taken against the lower of SL and the read node.
      - ``idle`` bench, read-node sag in the sizing study
-     - study done, bench open (``sizing/idle.tcl`` on commit 23a9402 finds
+     - study done, bench open (``sizing/idle.tcl`` on commit 3142d78 finds
        today's cell at up to 190.73 mV at sf_cold with RWL low, and four
        remedies. Every RWL held at VDD in idle meets 50 mV at every corner,
-       worst 11.58 mV at ss_hot, and is chosen. The ``idle`` bench is not
+       worst 11.57 mV at ss_hot, and is chosen. The ``idle`` bench is not
        built yet)
    * - 4
      - SL-short fault ends as an error
@@ -94,9 +96,9 @@ is open, and its status names the part that will cover it.
      - The replica has its own procedure, and an uncaught delay entry is a listed miss.
      - Shrunk case in the sizing study, two fault entries
      - study done, fault entries open (``sizing/mn5_min.tcl`` on commit
-       7823542: with MN5 at 0.15 um in the data cells and the replica as
-       drawn, case 01 freezes at 850 mV above the 716 mV high trip at ss_hot,
-       the latest output comes at 2.715 ns and the worst margin is -311 mV, so
+       3142d78: with MN5 at 0.15 um in the data cells and the replica as
+       drawn, case 01 freezes at 849 mV above the 716 mV high trip at ss_hot,
+       the latest output comes at 2.716 ns and the worst margin is -273 mV, so
        both rows fail, and the fault entries are not planted yet)
    * - 7
      - The 40-sample margin has no slack
@@ -106,10 +108,10 @@ is open, and its status names the part that will cover it.
      - Read devices and sense inverters are above minimum, with wider sense skew.
      - 40 samples in the sizing study, ``compute_mc``, ss-cold crossing run
      - study done with a miss, bench open (the worst of 40 samples at tt is
-       152 mV in ``sizing/mismatch.tcl`` on commit 7823542, the ss cold
-       crossing is 57 mV in ``sizing/read_scheme.tcl`` on commit 7823542,
+       122 mV in ``sizing/mismatch.tcl`` on commit 3142d78, the ss cold
+       crossing is 24 mV in ``sizing/read_scheme.tcl`` on commit 3142d78,
        missed and listed as a ``miss:`` row, three trials in
-       ``sizing/crossing_trials.tcl`` on commit 7823542 reach 71 mV at best,
+       ``sizing/crossing_trials.tcl`` on commit 3142d78 reach 75 mV at best,
        and ``compute_mc`` is not built yet)
    * - 8
      - Bitcell pitch and lone DRC conflict
@@ -136,9 +138,9 @@ is open, and its status names the part that will cover it.
      - Sizing study table of loop delay and overshoot, ``compute`` and
        ``compute_mc`` margin
      - study done, benches open (a 3.5/3.0 um nmos gate capacitor on each data
-       RBL slows case 01's fall to 761 ps at tt, ``sizing/stack.tcl`` on commit
-       7823542, against a loop of 316 ps, ``sizing/read_scheme.tcl`` on commit
-       7823542, and ``compute`` and ``compute_mc`` are not built yet)
+       RBL slows case 01's fall to 760 ps at tt, ``sizing/stack.tcl`` on commit
+       3142d78, against a loop of 321 ps, ``sizing/read_scheme.tcl`` on commit
+       3142d78, and ``compute`` and ``compute_mc`` are not built yet)
    * - 11
      - A never-correct output voids the compute run
      - An output that is never correct left ``delay_ns`` without a value, so the
@@ -158,8 +160,8 @@ is open, and its status names the part that will cover it.
      - Strap and driver placement hold the SL difference within 10 mV.
      - SL study, both-end SL probes in ``compute``
      - study done, tile and bench open (``sizing/source_line.tcl`` on commit
-       23a9402 puts an SL driver at each end of every pair and stacks Metal5
-       on the Metal4 strap, which holds the difference to 4.9 mV in the worst
+       3142d78 puts an SL driver at each end of every pair and stacks Metal5
+       on the Metal4 strap, which holds the difference to 4.8 mV in the worst
        pattern at ff_cold. The 16x16 tile and ``compute`` are not built yet)
    * - 13
      - Area levers work against the margin

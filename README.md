@@ -79,7 +79,7 @@ After a change to a row cell, run `make lef-views` to copy its new LEF into `lef
 The sizing study, *Bitcell and read path sizing* in `doc/sizing.md`, covers the read path: the read stack's current and the RBL load, the read scheme with its sense pair, detector and RWL driver sizes, mismatch, MN5 at minimum width and the precharge. It also covers the idle stress of MN5 with its remedies, and the SL drivers, strap and placement. Its scripts in `sizing/` write ngspice decks from the kit's models at every corner of the locked specification, run them in batch mode, one thread each, and rewrite the study's tables between their markers. The study reads the extracted `bitcell_sl` that `signoff extract` writes. It is not part of CI.
 
 ```
-make sizing      # extracts bitcell_sl, then runs every script of the study (about 7 minutes on 8 cores)
+make sizing      # extracts bitcell_sl, then runs every script of the study (about 18 minutes on 8 cores)
 make sizing-mc   # 400 mismatch samples at tt (about 45 minutes on 7 cores)
 ```
 

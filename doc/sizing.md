@@ -16,27 +16,27 @@ Each figure below comes from the part of this page that the last column names, w
 
 | Question | Figure | Against | Verdict | Part |
 |---|---|---|---|---|
-| Worst margin over the seven corners, with the SL drivers and strap | 91 mV at fs_hot (case 11 in column 11, low trip) | 80 mV | met | Driver width |
-| Latest correct output over the seven corners, with the SL drivers and strap | 1.710 ns at ss_hot (case 11 in column 11, NAND) | 2.0 ns | met | Driver width |
-| SL at the RWL 50% rise over the seven corners | 9.4 mV at ff_cold | 120 mV | met | Driver width |
-| SL difference between a data column and the replica, worst pattern at ff_cold | 4.9 mV (data column 10) | 10 mV | met | Strap and placement |
-| Idle vgs_mv over the seven corners, RWL held at VDD in idle | 11.58 mV at ss_hot | 50 mV | met | Idle stress |
+| Worst margin over the seven corners, with the SL drivers and strap | 126 mV at fs_hot (case 11 in column 11, low trip) | 80 mV | met | Driver width |
+| Latest correct output over the seven corners, with the SL drivers and strap | 1.717 ns at ss_hot (case 11 in column 11, NAND) | 2.0 ns | met | Driver width |
+| SL at the RWL 50% rise over the seven corners | 9.9 mV at ff_cold | 120 mV | met | Driver width |
+| SL difference between a data column and the replica, worst pattern at ff_cold | 4.8 mV (data column 10) | 10 mV | met | Strap and placement |
+| Idle vgs_mv over the seven corners, RWL held at VDD in idle | 11.57 mV at ss_hot | 50 mV | met | Idle stress |
 | Idle vgs_mv over the seven corners, RWL low in idle | 190.73 mV at sf_cold | 50 mV | missed, so RWL is held high | Idle stress |
-| Worst margin of the replica-timed scheme over the seven corners, SL at ground | 114 mV at fs_hot (case 11, low trip) | 80 mV | met | Replica-timed scheme |
-| Latest correct output over the seven corners, SL at ground | 1.540 ns at ss_hot (case 11, NAND) | 2.0 ns | met | Timing |
-| Worst margin of 40 mismatch samples at tt | 152 mV (seed 37, case 01, low trip) | 80 mV | met | Mismatch |
-| Worst margin of 400 mismatch samples at tt (`make sizing-mc`, outside CI) | 139 mV (seed 219, case 10, low trip) | 80 mV | met | Mismatch |
-| Worst margin at the ss cold crossing (ss, 1.08 V, -40 C) | 57 mV (case 01, low trip) with the SL at ground, 64 mV with the SL drivers | 80 mV | missed | Crossings, Crossings with the drawn SL |
-| Worst margin at the ff hot crossing at low supply (ff, 1.08 V, 125 C) | 76 mV (case 11, low trip) with the SL at ground, 51 mV with the SL drivers | 80 mV | missed | Crossings, Crossings with the drawn SL |
-| MN5 at 0.15 um in the data cells at ss_hot | latest output 2.714 ns, worst margin -311 mV | 2.0 ns and 80 mV | both rows fail, so the fault is catchable | MN5 at minimum width |
+| Worst margin of the replica-timed scheme over the seven corners, SL at ground | 142 mV at ss_hot (case 01, low trip) | 80 mV | met | Replica-timed scheme |
+| Latest correct output over the seven corners, SL at ground | 1.538 ns at ss_hot (case 11, NAND) | 2.0 ns | met | Timing |
+| Worst margin of 40 mismatch samples at tt | 122 mV (seed 33, case 01, low trip) | 80 mV | met | Mismatch |
+| Worst margin of 400 mismatch samples at tt (`make sizing-mc`, outside CI) | 139 mV (seed 219, case 10, low trip) on commit a2f6662, before the inverters took the drawn fingers | 80 mV | met | Mismatch |
+| Worst margin at the ss cold crossing (ss, 1.08 V, -40 C) | 24 mV (case 01, low trip) with the SL at ground, 31 mV with the SL drivers | 80 mV | missed | Crossings, Crossings with the drawn SL |
+| Worst margin at the ff hot crossing at low supply (ff, 1.08 V, 125 C) | 111 mV (case 11, low trip) with the SL at ground, 82 mV with the SL drivers | 80 mV | met | Crossings, Crossings with the drawn SL |
+| MN5 at 0.15 um in the data cells at ss_hot | latest output 2.716 ns, worst margin -273 mV | 2.0 ns and 80 mV | both rows fail, so the fault is catchable | MN5 at minimum width |
 | Precharge restore to 99% of VDD | 1731 ps at ss_hot (data RBL) | two clocks, 2.0 ns | met | Precharge |
-| Case 01 fall at tt, hand against simulation | 731 ps against 761 ps, ratio 0.96 | 0.8 to 1.25 | agrees | Stack current and RBL load |
-| Data RBL restore to 90% at tt, from the pfet's DC currents against the transient | 704 ps against 694 ps, ratio 1.01 | 0.8 to 1.25 | agrees | Precharge |
-| Strap drop at ff_cold, hand against simulation | 43.33 mV against 42.34 mV, ratio 1.02 | 0.8 to 1.25 | agrees | Hand calculation of the strap drop |
+| Case 01 fall at tt, hand against simulation | 731 ps against 760 ps, ratio 0.96 | 0.8 to 1.25 | agrees | Stack current and RBL load |
+| Data RBL restore to 90% at tt, from the pfet's DC currents against the transient | 703 ps against 694 ps, ratio 1.01 | 0.8 to 1.25 | agrees | Precharge |
+| Strap drop at ff_cold, hand against simulation | 42.76 mV against 41.79 mV, ratio 1.02 | 0.8 to 1.25 | agrees | Hand calculation of the strap drop |
 | Read-node sag at tt, one cell against the probe column | 68.02 mV against 68.02 mV | 10% or 5 mV | agrees | Idle stress |
-| RWL rise energy at tt, supply charge against C_RWL VDD^2 | 111.8 fJ against 109.9 fJ, ratio 1.02 | 0.8 to 1.25 | agrees | Idle stress |
+| RWL rise energy at tt, supply charge against C_RWL VDD^2 | 111.9 fJ against 110.1 fJ, ratio 1.02 | 0.8 to 1.25 | agrees | Idle stress |
 
-The two crossings are missed, and each is a `miss:` row of the pending list. Three trials at them are recorded under Crossings. The replica-timed scheme is chosen, because the fixed-time and ratioed schemes miss the margin at several corners (Scheme comparison). The SL drivers lower the worst margin from 114 to 91 mV and delay the latest output from 1.540 to 1.710 ns, because the SL's bounce slows every stack and raises case 11's frozen level (Source line).
+The ss cold crossing is missed and is a `miss:` row of the pending list, and three trials at it are recorded under Crossings. The replica-timed scheme is chosen, because the fixed-time and ratioed schemes miss the margin at several corners (Scheme comparison). The SL drivers lower the worst margin from 142 to 126 mV and delay the latest output from 1.538 to 1.717 ns, because the SL's bounce slows every stack and raises case 11's frozen level (Source line). Every inverter of the study is modelled with the fingers that its periphery cell draws. The low-trip inverter's nfet is drawn as 8 fingers of 3 um, whose narrow width puts the low trip 35 mV above that of one 24 um device at tt, and the tables of this page from commit 3142d78 on include it.
 
 ## How the study runs
 
@@ -51,7 +51,7 @@ MN5 and MN6 are 0.8 um wide in both twins. Their sigma(Vt) scales with one over 
 <!-- begin stack -->
 The DC current of one extracted read stack with RWL and Q at VDD, RBL at VDD and SL at ground, and the level of its read node.
 
-Written by sizing/stack.tcl on commit 23a9402.
+Written by sizing/stack.tcl on commit 3142d78.
 
 | Corner | VDD (V) | Temp (C) | Stack (uA) | Read node (mV) |
 |---|---|---|---|---|
@@ -65,51 +65,51 @@ Written by sizing/stack.tcl on commit 23a9402.
 <!-- end stack -->
 
 <!-- begin rbl_cap -->
-The RBL capacitance of 16 rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at commit 23a9402, and it is part of the stacks' row, not added again. The total is one RBL with every part on it at once.
+The RBL capacitance of 16 rows at tt, from the AC current at 1 MHz at three RBL levels, with every row idle (RWL low, Q and SL at VDD). The wiring is from the extracted bitcell (`build/extracted/bitcell_sl.spice`) at commit 3142d78, and it is part of the stacks' row, not added again. The total is one RBL with every part on it at once.
 
-Written by sizing/stack.tcl on commit 23a9402.
+Written by sizing/stack.tcl on commit 3142d78.
 
 | Corner | Part | RBL 1.2 V (fF) | RBL 0.9 V (fF) | RBL 0.6 V (fF) |
 |---|---|---|---|---|
 | tt | 16 read stacks (devices and wiring) | 13.16 | 13.44 | 13.76 |
 | tt | of which wiring (16 x extracted RBL) | 5.76 | 5.76 | 5.76 |
 | tt | Load capacitor 3.5/3.0 um | 133.99 | 130.80 | 123.70 |
-| tt | Sense pair input | 56.41 | 57.81 | 54.15 |
+| tt | Sense pair input | 56.46 | 57.76 | 53.74 |
 | tt | Precharge pfet drain, off | 1.71 | 1.58 | 1.47 |
-| tt | Total | 205.27 | 203.62 | 193.08 |
+| tt | Total | 205.31 | 203.57 | 192.67 |
 <!-- end rbl_cap -->
 
 <!-- begin hand_fall -->
 Case 01 at tt falls from VDD to VDD/2. By hand, t = C dV / I with C the total RBL capacitance at 0.9 V and I the stack current at tt. The simulation is the same column, one stack on with SL at ground, the other rows idle, the load capacitor, the precharge pfet off and the sense pair, started from the precharged level. The script stops if the ratio leaves 0.8 to 1.25.
 
-Written by sizing/stack.tcl on commit 23a9402.
+Written by sizing/stack.tcl on commit 3142d78.
 
 | Corner | C at 0.9 V (fF) | Stack (uA) | Swing (V) | Hand (ps) | Simulated (ps) | Hand / simulated |
 |---|---|---|---|---|---|---|
-| tt | 203.62 | 167.1 | 0.60 | 731 | 761 | 0.96 |
+| tt | 203.57 | 167.1 | 0.60 | 731 | 760 | 0.96 |
 <!-- end hand_fall -->
 
 ## Read scheme
 
 The study's operation reads the last row pair of a 16-row tile, whose SL is held at ground while the other pairs' SLs stay at VDD. Four data columns hold cases 00, 01, 10 and 11 in rows a and b, and the selected RWLs also drive the read stacks of the 12 other data columns. Each data RBL carries its precharge pfet, its load capacitor and the sense pair. The replica RBL joins four columns storing ones and four storing zeros in the selected rows, so it falls at the rate of case 01 from four times the stacks. Its smaller capacitor (per column, 0.7 of a data RBL's gate load) makes it fall a little faster than case 01.
 
-The load capacitor answers design review finding 10. Without it case 01 fell from VDD to 0.6 V in 61 ps at tt, faster than the loop from the detector to the RWLs off. With it the fall takes 761 ps (Stack current and RBL load) against a loop of 316 ps at tt, so the overshoot past the detector's trip is a fraction of the swing, and the frozen levels track the replica at every corner.
+The load capacitor answers design review finding 10. Without it case 01 fell from VDD to 0.6 V in 61 ps at tt, faster than the loop from the detector to the RWLs off. With it the fall takes 760 ps (Stack current and RBL load) against a loop of 321 ps at tt, so the overshoot past the detector's trip is a fraction of the swing, and the frozen levels track the replica at every corner.
 
 The sense pair's two inverters are skewed to their trips with ratios of more than 40 in W/L (finding 7): the high-trip inverter has a wide pfet against two long nfets in series, and the low-trip inverter a wide nfet against a narrow pfet. The low side drives NAND through a low-trip stage, because the low-trip inverter's weak pfet pulls its output up slowly. The detector, the DONE_N buffer, the NAND and the RWL inverter are each skewed towards the edge that ends the read.
 
 
 <!-- begin sizes -->
-Written by `sizing/read_scheme.tcl` on commit 23a9402.
+Written by `sizing/read_scheme.tcl` on commit 3142d78.
 
 | Stage | Role | pfet W/L (um) | nfet W/L (um) |
 |---|---|---|---|
-| high | high-trip inverter, RBL to NOR's driver | 4.0/0.13 | 0.15/1.0 x 2 in series |
+| high | high-trip inverter, RBL to NOR's driver | 4.0/0.13 in 2 fingers | 0.15/1.0 x 2 in series |
 | out | output inverters of OR, NOR and AND | 1.0/0.13 | 0.5/0.13 |
-| low | low-trip inverter, RBL to the fast stage | 0.5/0.13 | 24.0/0.13 |
+| low | low-trip inverter, RBL to the fast stage | 0.5/0.13 | 24.0/0.13 in 8 fingers |
 | fast | low-trip stage after the low-trip inverter, driving NAND | 0.3/0.13 | 2.0/0.13 |
-| detector | detector on the replica RBL, driving DONE | 6.0/0.2 | 1.2/0.2 |
-| done | DONE_N buffer to the 16 RWL drivers | 1.0/0.13 | 6.0/0.13 |
-| rwl | RWL inverter of each RWL driver | 4.0/0.13 | 8.0/0.13 |
+| detector | detector on the replica RBL, driving DONE | 6.0/0.2 in 2 fingers | 1.2/0.2 |
+| done | DONE_N buffer to the 16 RWL drivers | 1.0/0.13 | 6.0/0.13 in 2 fingers |
+| rwl | RWL inverter of each RWL driver | 4.0/0.13 in 2 fingers | 8.0/0.13 in 2 fingers |
 | nand | NAND of RWL_IN and DONE_N in each RWL driver | 3.0/0.13 x 2 in parallel | 2.0/0.13 x 2 in series |
 
 Each data RBL carries a precharge pfet of 2.0/0.13 um and a load capacitor, an sg13_lv_nmos of 3.5/3.0 um with its gate on the RBL and its drain, source and body on VSS. The replica RBL joins 4 replica columns storing ones and 4 storing zeros, with a precharge pfet of 16.0/0.13 um and a capacitor of 27.08/3.0 um, which is 0.7 of the gate area (capacitor and sense inputs) of 8 data RBLs.
@@ -118,19 +118,19 @@ Each data RBL carries a precharge pfet of 2.0/0.13 um and a load capacitor, an s
 ### Replica-timed scheme
 
 <!-- begin scheme_replica -->
-Written by `sizing/read_scheme.tcl` on commit 23a9402.
+Written by `sizing/read_scheme.tcl` on commit 3142d78.
 
 | Corner | High trip (mV) | Low trip (mV) | Detector trip (mV) | Case 00 (mV) | Case 01 (mV) | Case 11 (mV) | Replica overshoot (mV) | Loop delay (ps) | Worst margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 788 | 360 | 616 | 1203 | 555 | 148 | 329 | 316 | 195 (01, low) |
-| ss_hot | 716 | 315 | 561 | 1082 | 497 | 128 | 309 | 506 | 181 (01, low) |
-| ff_cold | 893 | 382 | 681 | 1324 | 636 | 197 | 319 | 208 | 185 (11, low) |
-| sf_hot | 806 | 314 | 594 | 1083 | 546 | 164 | 272 | 410 | 149 (11, low) |
-| sf_cold | 882 | 446 | 708 | 1324 | 650 | 167 | 342 | 254 | 204 (01, low) |
-| fs_hot | 728 | 249 | 536 | 1082 | 481 | 135 | 289 | 396 | 114 (11, low) |
-| fs_cold | 811 | 387 | 653 | 1323 | 588 | 166 | 356 | 246 | 201 (01, low) |
+| tt | 788 | 394 | 618 | 1203 | 552 | 145 | 333 | 321 | 157 (01, low) |
+| ss_hot | 716 | 351 | 562 | 1082 | 493 | 126 | 313 | 514 | 142 (01, low) |
+| ff_cold | 893 | 416 | 682 | 1324 | 634 | 192 | 323 | 211 | 218 (01, low) |
+| sf_hot | 807 | 350 | 596 | 1083 | 544 | 160 | 277 | 417 | 190 (11, low) |
+| sf_cold | 882 | 482 | 709 | 1324 | 647 | 161 | 347 | 257 | 165 (01, low) |
+| fs_hot | 728 | 283 | 537 | 1082 | 478 | 133 | 293 | 401 | 150 (11, low) |
+| fs_cold | 810 | 421 | 654 | 1323 | 585 | 163 | 361 | 249 | 164 (01, low) |
 
-The levels are the RBLs 10 ps before the end of the 3.2 ns transient, long after the RWLs are off. Each trip is the switching threshold of the column's own inverter, from a DC sweep of its RBL through a switch after the transient. The overshoot is the replica RBL's fall past the detector's trip, and the loop delay runs from the replica's crossing of that trip to the RWL's 50% fall. The worst signed margin over the seven corners is 114 mV at fs_hot (case 11, low trip), which met the 80 mV of the sense-margin row in this study.
+The levels are the RBLs 10 ps before the end of the 3.2 ns transient, long after the RWLs are off. Each trip is the switching threshold of the column's own inverter, from a DC sweep of its RBL through a switch after the transient. The overshoot is the replica RBL's fall past the detector's trip, and the loop delay runs from the replica's crossing of that trip to the RWL's 50% fall. The worst signed margin over the seven corners is 142 mV at ss_hot (case 01, low trip), which met the 80 mV of the sense-margin row in this study.
 <!-- end scheme_replica -->
 
 ### Timing
@@ -138,74 +138,74 @@ The levels are the RBLs 10 ps before the end of the 3.2 ns transient, long after
 A time of 0.000 ns is an output that is correct from the RWL's rise on, such as OR of case 00.
 
 <!-- begin scheme_timing -->
-Written by `sizing/read_scheme.tcl` on commit 23a9402.
+Written by `sizing/read_scheme.tcl` on commit 3142d78.
 
 | Corner | RWL 50% to RWL off (ns) | Latest correct output (ns) | Against 2.0 ns |
 |---|---|---|---|
-| tt | 0.897 | 0.969 (11, NAND) | met |
-| ss_hot | 1.405 | 1.540 (11, NAND) | met |
-| ff_cold | 0.621 | 0.671 (11, NAND) | met |
-| sf_hot | 1.171 | 1.282 (11, NAND) | met |
-| sf_cold | 0.728 | 0.779 (11, NAND) | met |
-| fs_hot | 1.133 | 1.255 (11, NAND) | met |
-| fs_cold | 0.708 | 0.770 (11, NAND) | met |
+| tt | 0.900 | 0.967 (11, NAND) | met |
+| ss_hot | 1.410 | 1.538 (11, NAND) | met |
+| ff_cold | 0.623 | 0.668 (11, NAND) | met |
+| sf_hot | 1.175 | 1.272 (11, NAND) | met |
+| sf_cold | 0.731 | 0.777 (11, NAND) | met |
+| fs_hot | 1.136 | 1.246 (11, NAND) | met |
+| fs_cold | 0.711 | 0.769 (11, NAND) | met |
 
 At ss_hot each output settles, within 10% of VDD of its correct level, this long after the RWL's 50% rise:
 
 | Case | OR (ns) | NOR (ns) | AND (ns) | NAND (ns) |
 |---|---|---|---|---|
 | 00 | 0.000 | 0.000 | 0.000 | 0.000 |
-| 01 | 1.421 | 1.424 | 0.000 | 0.000 |
-| 10 | 1.421 | 1.424 | 0.000 | 0.000 |
-| 11 | 0.853 | 0.852 | 1.536 | 1.540 |
+| 01 | 1.419 | 1.422 | 0.000 | 0.000 |
+| 10 | 1.419 | 1.422 | 0.000 | 0.000 |
+| 11 | 0.851 | 0.850 | 1.534 | 1.538 |
 <!-- end scheme_timing -->
 
 ### Scheme comparison
 
-The fixed-time scheme is centred at tt and misses the margin at every other corner, because the read current moves with the corner while its time does not (finding 1). Case 11 ends above the low trip at ss_hot (-95 mV), and case 01 ends close to it at ff_cold (8 mV). The ratioed scheme keeps static levels, but the pfet and the stacks move apart over the corners, and its margin falls to 48 mV at fs_cold and 50 mV at sf_hot. Its outputs at ss_hot are not correct by the end of the transient. The replica-timed scheme keeps at least 114 mV at every corner.
+The fixed-time scheme is centred at tt and misses the margin at every other corner, because the read current moves with the corner while its time does not (finding 1). Case 11 ends above the low trip at ss_hot (-80 mV), and case 01 ends close to it at ff_cold (4 mV). The ratioed scheme keeps static levels, but the pfet and the stacks move apart over the corners, and its margin falls to 31 mV at fs_cold and 64 mV at sf_hot. Its outputs at ss_hot are not correct by the end of the transient. The replica-timed scheme keeps at least 142 mV at every corner.
 
 <!-- begin scheme_compare -->
-Written by `sizing/read_scheme.tcl` on commit 23a9402.
+Written by `sizing/read_scheme.tcl` on commit 3142d78.
 
 | Corner | Replica margin (mV) | Replica latest (ns) | Fixed margin (mV) | Fixed latest (ns) | Ratioed margin (mV) | Ratioed latest (ns) |
 |---|---|---|---|---|---|---|
-| tt | 195 (01, low) | 0.969 | 193 (11, low) | 0.952 | 192 (11, low) | 1.653 |
-| ss_hot | 181 (01, low) | 1.540 | -96 (11, low) | 2.742 | 76 (01, high) | 2.742 |
-| ff_cold | 185 (11, low) | 0.671 | 8 (01, low) | 2.852 | 156 (11, low) | 1.108 |
-| sf_hot | 149 (11, low) | 1.282 | -25 (11, low) | 2.780 | 50 (11, low) | 2.546 |
-| sf_cold | 204 (01, low) | 0.779 | 57 (01, low) | 0.769 | 122 (01, high) | 1.738 |
-| fs_hot | 114 (11, low) | 1.255 | -6 (11, low) | 2.030 | 98 (11, low) | 1.816 |
-| fs_cold | 201 (01, low) | 0.770 | 28 (01, low) | 0.759 | 48 (01, low) | 1.184 |
+| tt | 157 (01, low) | 0.967 | 195 (01, high) | 0.950 | 192 (01, low) | 1.695 |
+| ss_hot | 142 (01, low) | 1.538 | -80 (11, low) | 2.743 | 68 (01, high) | 2.743 |
+| ff_cold | 218 (01, low) | 0.668 | 4 (01, low) | 2.853 | 185 (11, low) | 1.138 |
+| sf_hot | 190 (11, low) | 1.272 | -18 (11, low) | 2.781 | 64 (01, high) | 2.637 |
+| sf_cold | 165 (01, low) | 0.777 | 46 (01, low) | 0.768 | 106 (01, high) | 1.828 |
+| fs_hot | 150 (11, low) | 1.246 | 0 (11, low) | 1.657 | 130 (11, low) | 1.806 |
+| fs_cold | 164 (01, low) | 0.769 | 25 (01, low) | 0.758 | 31 (01, low) | 1.209 |
 
-The fixed-time scheme holds the RWLs on for 0.8911 ns, and the ratioed scheme keeps a precharge pfet of 0.7788/0.13 um on through the read with the RWLs on. Each was centred by seven bisection steps so that case 01 lies midway between the trips at tt, and then run at every corner with the same sizes. An output that never became correct is given the time from the RWL's 50% rise to the end of the transient, about 2.8 ns.
+The fixed-time scheme holds the RWLs on for 0.8645 ns, and the ratioed scheme keeps a precharge pfet of 0.7932/0.13 um on through the read with the RWLs on. Each was centred by seven bisection steps so that case 01 lies midway between the trips at tt, and then run at every corner with the same sizes. An output that never became correct is given the time from the RWL's 50% rise to the end of the transient, about 2.8 ns.
 <!-- end scheme_compare -->
 
 ### Crossings
 
-The crossings combine the slow or fast process with the low supply at the other temperature. At ss cold the sense pair's window between its trips is only 188 mV (595 mV against 407 mV). The high trip sits near VDD less the pfet's threshold and the low trip near the nfet's threshold, both thresholds rise at -40 C, and 1.08 V leaves little between them, so more skew moves the trips only a little. Case 01 placed midway in that window would have 94 mV to each trip. The replica leaves it at 464 mV, 57 mV above the low trip, and moving it up would move case 11 up twice as far, towards the low trip where fs_hot already has the least margin of the locked corners. The row is missed at both crossings, with the figures below, and each stays as a `miss:` row of the pending list until a sense scheme with more window (a reference-based sense amplifier, say) is studied. The locked corners are all met.
+The crossings combine the slow or fast process with the low supply at the other temperature. At ss cold the sense pair's window between its trips is only 156 mV (594 mV against 438 mV). The high trip sits near VDD less the pfet's threshold and the low trip near the nfet's threshold, both thresholds rise at -40 C, and 1.08 V leaves little between them, so more skew moves the trips only a little. The low-trip nfet's narrow fingers raise the low trip further. Case 01 placed midway in that window would have 78 mV to each trip, short of 80 mV even there. The replica leaves it at 462 mV, 24 mV above the low trip. The row is missed at ss cold, with the figures below, and stays as a `miss:` row of the pending list until a sense scheme with more window (a reference-based sense amplifier, say) is studied. The ff hot crossing at low supply is met, and so are the locked corners.
 
 <!-- begin crossings -->
-Written by `sizing/read_scheme.tcl` on commit 23a9402.
+Written by `sizing/read_scheme.tcl` on commit 3142d78.
 
 | Crossing | Condition | High trip (mV) | Low trip (mV) | Case 01 (mV) | Worst margin (mV) | Against 80 mV | Latest output (ns) | Against 2.0 ns |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.08 V, -40 C | 595 | 407 | 464 | 57 (01, low) | missed | 1.666 (10, NOR) | met |
-| ff_hot_low | ff, 1.08 V, 125 C | 818 | 249 | 532 | 76 (11, low) | missed | 1.070 (11, NAND) | met |
+| ss_cold | ss, 1.08 V, -40 C | 594 | 438 | 462 | 24 (01, low) | missed | 1.653 (10, NOR) | met |
+| ff_hot_low | ff, 1.08 V, 125 C | 820 | 284 | 530 | 111 (11, low) | met | 1.051 (11, NAND) | met |
 <!-- end crossings -->
 
 Three trials at the crossings, each run at the seven locked corners and both crossings:
 
 <!-- begin crossing_trials -->
-Written by `sizing/crossing_trials.tcl` on commit 23a9402.
+Written by `sizing/crossing_trials.tcl` on commit 3142d78.
 
 | Trial | Change | Worst over the seven corners (mV) | ss_cold (mV) | ff_hot_low (mV) |
 |---|---|---|---|---|
-| narrow_low_pfet | low-trip inverter's pfet 0.5 to 0.3 um, to lower the low trip | 81 (fs_hot, 11, low) | 70 (01, low) | 51 (11, low) |
-| faster_replica | replica capacitor scale 0.7 to 0.6, to freeze case 01 higher | 73 (fs_hot, 11, low) | 71 (01, high) | 32 (11, low) |
-| both | both changes above | 50 (fs_hot, 11, low) | 71 (01, high) | 17 (11, low) |
+| narrow_low_pfet | low-trip inverter's pfet 0.5 to 0.3 um, to lower the low trip | 114 (fs_hot, 11, low) | 34 (01, low) | 83 (11, low) |
+| faster_replica | replica capacitor scale 0.7 to 0.6, to freeze case 01 higher | 108 (fs_hot, 11, low) | 75 (01, high) | 60 (11, low) |
+| both | both changes above | 81 (fs_hot, 11, low) | 75 (01, high) | 40 (11, low) |
 <!-- end crossing_trials -->
 
-Each trial that raises the margin at ss cold lowers it more at fs_hot and at the ff hot crossing, where case 11 must stay below the low trip. A narrower low-trip pfet lowers the low trip at every corner, and a faster replica freezes case 11 higher along with case 01. The best ss cold figure of the three is 71 mV, and each trial brings fs_hot, a locked corner, below the drawn sizes' 114 mV (to 81, 73 and 50 mV), so the drawn sizes are kept. With both trips set by inverters, the ss cold window of 188 mV leaves no placement of case 01 that meets 80 mV there and keeps the locked corners. A further attempt would need a sense scheme whose trips track the corners.
+A narrower low-trip pfet lowers the low trip at every corner, and a faster replica freezes case 01 higher, and case 11 with it. The narrower pfet reaches 34 mV at ss cold, with the locked corners' worst at 114 mV. The faster replica reaches 75 mV there, set by the high trip, but the ff hot crossing falls to 60 mV, and both changes together give 75 mV at ss cold with the ff hot crossing at 40 mV and the locked corners' worst at 81 mV. None of the three meets 80 mV at ss cold, and the two that come closest give up the ff hot crossing, so the drawn sizes are kept. With both trips set by inverters, the ss cold window of 156 mV leaves less than 80 mV on each side of any placement of case 01. A further attempt would need a sense scheme whose trips track the corners.
 
 ## Mismatch
 
@@ -213,17 +213,17 @@ The kit's mismatch models (the `_mismatch` variants of cornerMOSlv) give each de
 
 
 <!-- begin mismatch -->
-Written by `sizing/mismatch.tcl` on commit 23a9402, 40 samples at tt with seeds 1 to 40.
+Written by `sizing/mismatch.tcl` on commit 3142d78, 40 samples at tt with seeds 1 to 40.
 
-The worst signed margin of the 40 samples is 152 mV (seed 37, case 01, low trip), which met the 80 mV of the row, and the median is 185 mV. Case 01 freezes at 555 mV with a standard deviation of 19.5 mV. The latest correct output of all samples comes 0.999 ns after the RWL's 50% rise (seed 8, case 11, NAND), which met the 2.0 ns row. The five worst samples:
+The worst signed margin of the 40 samples is 122 mV (seed 33, case 01, low trip), which met the 80 mV of the row, and the median is 150 mV. Case 01 freezes at 557 mV with a standard deviation of 18.8 mV. The latest correct output of all samples comes 1.000 ns after the RWL's 50% rise (seed 2, case 11, NAND), which met the 2.0 ns row. The five worst samples:
 
 | Seed | Case 01 (mV) | High trip (mV) | Low trip (mV) | Detector trip (mV) | Worst margin (mV) |
 |---|---|---|---|---|---|
-| 37 | 512 | 795 | 360 | 614 | 152 (01, low) |
-| 7 | 548 | 792 | 363 | 614 | 153 (10, low) |
-| 6 | 518 | 788 | 361 | 615 | 157 (01, low) |
-| 25 | 567 | 790 | 362 | 617 | 157 (10, low) |
-| 17 | 540 | 792 | 357 | 618 | 158 (10, low) |
+| 33 | 519 | 784 | 397 | 620 | 122 (01, low) |
+| 4 | 584 | 787 | 390 | 619 | 125 (10, low) |
+| 38 | 564 | 783 | 396 | 622 | 130 (10, low) |
+| 23 | 529 | 791 | 396 | 611 | 133 (01, low) |
+| 30 | 532 | 790 | 397 | 621 | 135 (01, low) |
 <!-- end mismatch -->
 
 `make sizing-mc` runs 400 samples with seeds 1 to 400, outside CI.
@@ -248,16 +248,16 @@ The fault `mn5_min_width` narrows MN5 in the data bitcell to 0.15 um and leaves 
 
 
 <!-- begin mn5_min -->
-Written by `sizing/mn5_min.tcl` on commit 23a9402.
+Written by `sizing/mn5_min.tcl` on commit 3142d78.
 
 | Corner | MN5 W (um) | Case 01 (mV) | High trip (mV) | Never-correct outputs | Latest output (ns) | Worst margin (mV) |
 |---|---|---|---|---|---|---|
-| ss_hot | 0.80 (drawn) | 497 | 716 | none | 1.540 | 181 (01, low) |
-| ss_hot | 0.15 | 850 | 716 | OR of 01, NOR of 01, OR of 10, NOR of 10, AND of 11, NAND of 11 | 2.714 | -311 (11, low) |
-| tt | 0.80 (drawn) | 555 | 788 | none | 0.969 | 195 (01, low) |
-| tt | 0.15 | 942 | 788 | OR of 01, NOR of 01, OR of 10, NOR of 10, AND of 11, NAND of 11 | 2.796 | -331 (11, low) |
+| ss_hot | 0.80 (drawn) | 493 | 716 | none | 1.538 | 142 (01, low) |
+| ss_hot | 0.15 | 849 | 716 | OR of 01, NOR of 01, OR of 10, NOR of 10, AND of 11, NAND of 11 | 2.716 | -273 (11, low) |
+| tt | 0.80 (drawn) | 552 | 788 | none | 0.967 | 157 (01, low) |
+| tt | 0.15 | 941 | 788 | OR of 01, NOR of 01, OR of 10, NOR of 10, AND of 11, NAND of 11 | 2.797 | -294 (11, low) |
 
-With MN5 at 0.15 um in the data cells only, the replica freezes the RBLs at its own time. At ss_hot the latest output then comes 2.714 ns after the RWL's 50% rise, so `output_delay` fails, and the worst margin is -311 mV, so `sense_margin` fails. The fault is catchable on both rows.
+With MN5 at 0.15 um in the data cells only, the replica freezes the RBLs at its own time. At ss_hot the latest output then comes 2.716 ns after the RWL's 50% rise, so `output_delay` fails, and the worst margin is -273 mV, so `sense_margin` fails. The fault is catchable on both rows.
 <!-- end mn5_min -->
 
 ## Precharge
@@ -266,7 +266,7 @@ The restore phase is one clock of the row controller, 1 ns at tt, and precharge 
 
 
 <!-- begin precharge -->
-Written by sizing/precharge.tcl on commit 23a9402.
+Written by sizing/precharge.tcl on commit 3142d78.
 
 Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries 16 idle stacks, the 3.5/3.0 um capacitor and the sense pair behind a 2.0/0.13 um pfet. The replica RBL carries 8 columns of idle stacks, the 27.076/3.0 um capacitor and the detector behind a 16.0/0.13 um pfet.
 
@@ -277,14 +277,14 @@ Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 
 | ff_cold | 476 | 852 | 343 | 599 |
 | sf_hot | 731 | 1270 | 536 | 919 |
 | sf_cold | 499 | 888 | 358 | 629 |
-| fs_hot | 968 | 1663 | 714 | 1197 |
+| fs_hot | 968 | 1662 | 714 | 1197 |
 | fs_cold | 629 | 1125 | 451 | 782 |
 
 The precharge is applied through the restore phase and the SL-low phase of the next operation, two clocks of 1.0 ns. The slowest restore to 99% of VDD is the data RBL at ss_hot, 1731 ps, which met the two clocks. At ss_hot, other pfet widths give:
 
 | Data pfet W (um), replica 8 x W | Data RBL to 90% (ps) | Data RBL to 99% (ps) | Replica RBL to 90% (ps) | Replica RBL to 99% (ps) |
 |---|---|---|---|---|
-| 1.0 | 1963 | 3429 | 1399 | 2360 |
+| 1.0 | 1962 | 3427 | 1399 | 2360 |
 | 2.0 (chosen) | 1013 | 1731 | 749 | 1252 |
 | 3.0 | 691 | 1165 | 730 | 1172 |
 | 4.0 | 528 | 883 | 723 | 1129 |
@@ -293,7 +293,7 @@ A second calculation of the data RBL's restore to 90% at tt: the RBL held by a s
 
 | Corner | C at VDD/2 with the pfet on (fF) | Pfet current at 0 V (uA) | Pfet current at 90% (uA) | From the DC currents (ps) | Transient (ps) | Ratio |
 |---|---|---|---|---|---|---|
-| tt | 193.35 | 418 | 111.9 | 704 | 694 | 1.01 |
+| tt | 192.95 | 418 | 111.9 | 703 | 694 | 1.01 |
 <!-- end precharge -->
 
 ## Idle stress
@@ -315,18 +315,18 @@ You can rerun this section alone with `tclsh sizing/idle.tcl` from any folder. I
 Today's cell misses the row at tt and at the three cold corners. The gate leakage that pulls the read node down changes little with temperature, while MN5's subthreshold current falls steeply in the cold, so the read node must sag further before MN5 carries the leakage.
 
 <!-- begin idle_sag -->
-Written by sizing/idle.tcl on commit 23a9402.
+Written by sizing/idle.tcl on commit 3142d78.
 
-Each row gives the cell of the probe column with the largest vgs_mv and the read-node sag VDD - V(rn). The 16 cells of the probe column differ by less than 0.001 mV in every run, so the row of the worst cell is not given. At tt the probe column draws 88.63 nA in all, of which the RWL and SL drivers draw 85.38 nA.
+Each row gives the cell of the probe column with the largest vgs_mv and the read-node sag VDD - V(rn). The 16 cells of the probe column differ by less than 0.001 mV in every run, so the row of the worst cell is not given. At tt the probe column draws 41.52 nA in all, of which the RWL and SL drivers draw 38.27 nA.
 
 | Corner | VDD (V) | Temp (C) | V(Q) (mV) | V(SL) (mV) | V(rn) (mV) | Sag (mV) | vgs_mv (mV) | Against 50 mV |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.2 | 27 | 1200.00 | 1200.00 | 1131.98 | 68.02 | 68.02 | missed |
-| ss_hot | 1.08 | 125 | 1080.00 | 1079.96 | 1055.74 | 24.26 | 24.26 | met |
+| ss_hot | 1.08 | 125 | 1080.00 | 1079.98 | 1055.75 | 24.25 | 24.24 | met |
 | ff_cold | 1.32 | -40 | 1320.00 | 1320.00 | 1179.61 | 140.39 | 140.39 | missed |
-| sf_hot | 1.08 | 125 | 1080.00 | 1079.91 | 1068.44 | 11.56 | 11.56 | met |
+| sf_hot | 1.08 | 125 | 1080.00 | 1079.96 | 1068.48 | 11.52 | 11.52 | met |
 | sf_cold | 1.32 | -40 | 1320.00 | 1320.00 | 1129.27 | 190.73 | 190.73 | missed |
-| fs_hot | 1.08 | 125 | 1079.99 | 1079.48 | 1075.48 | 4.52 | 4.52 | met |
+| fs_hot | 1.08 | 125 | 1079.99 | 1079.77 | 1075.74 | 4.26 | 4.25 | met |
 | fs_cold | 1.32 | -40 | 1320.00 | 1320.00 | 1166.85 | 153.15 | 153.15 | missed |
 <!-- end idle_sag -->
 
@@ -342,42 +342,42 @@ Four remedies were run through the same model. Each stays within the cell's port
 The geometry remedies edit the extracted netlist (`idle::resize` in `sizing/lib/idle.tcl`). MN5 and MN6 are found by their connections, take the new width, scale their drain and source areas by the width ratio and add twice the width change to their perimeters. The wiring capacitors stay as extracted, and a DC operating point does not use them. The geometry takes about 10 to 23 mV off where today's cell misses, far less than sf_cold needs. With RWL high, only leakage to the substrate still pulls the read node down, and it grows with temperature, so the figure of (d) is largest at ss_hot.
 
 <!-- begin idle_remedies -->
-Written by sizing/idle.tcl on commit 23a9402.
+Written by sizing/idle.tcl on commit 3142d78.
 
 The largest vgs_mv of the probe column at each corner, for today's cell and each remedy:
 
 | Variant | tt (mV) | ss_hot (mV) | ff_cold (mV) | sf_hot (mV) | sf_cold (mV) | fs_hot (mV) | fs_cold (mV) | Worst (mV) | Against 50 mV |
 |---|---|---|---|---|---|---|---|---|---|
-| Today's cell (MN5 and MN6 0.8 um, RWL low) | 68.02 | 24.26 | 140.39 | 11.56 | 190.73 | 4.52 | 153.15 | 190.73 (sf_cold) | missed |
-| (a) MN5 1.2 um | 54.97 | 18.30 | 128.48 | 8.30 | 177.44 | 3.21 | 140.71 | 177.44 (sf_cold) | missed |
-| (b) MN6 0.5 um | 57.15 | 19.92 | 130.08 | 8.95 | 181.13 | 3.33 | 142.99 | 181.13 (sf_cold) | missed |
-| (c) MN5 1.2 um and MN6 0.5 um | 44.78 | 15.42 | 118.21 | 6.66 | 167.87 | 2.46 | 130.59 | 167.87 (sf_cold) | missed |
-| (d) RWL at VDD in idle | 0.46 | 11.58 | 0.01 | 4.19 | 0.27 | 0.96 | 0.02 | 11.58 (ss_hot) | met |
+| Today's cell (MN5 and MN6 0.8 um, RWL low) | 68.02 | 24.24 | 140.39 | 11.52 | 190.73 | 4.25 | 153.15 | 190.73 (sf_cold) | missed |
+| (a) MN5 1.2 um | 54.97 | 18.28 | 128.48 | 8.26 | 177.44 | 2.94 | 140.71 | 177.44 (sf_cold) | missed |
+| (b) MN6 0.5 um | 57.15 | 19.91 | 130.08 | 8.91 | 181.13 | 3.05 | 142.99 | 181.13 (sf_cold) | missed |
+| (c) MN5 1.2 um and MN6 0.5 um | 44.78 | 15.40 | 118.21 | 6.61 | 167.87 | 2.19 | 130.59 | 167.87 (sf_cold) | missed |
+| (d) RWL at VDD in idle | 0.46 | 11.57 | 0.01 | 4.16 | 0.27 | 0.82 | 0.02 | 11.57 (ss_hot) | met |
 <!-- end idle_remedies -->
 
 The cost of each remedy is given below. The cell is drawn by `layout/build.tcl` with the remedy's widths, as the Makefile's `area-read500` target does. The stack current comes from a DC run like that of `sizing/stack.tcl`, through `column::read_stack` with the new widths. C_RWL comes from an AC run at 1 MHz at tt on one RWL, loaded by its driver's output and by the read stacks of 24 columns (16 data and 8 replica), at seven RWL levels from 0 V to VDD with the driver pulling up.
 
 <!-- begin idle_cost -->
-Written by sizing/idle.tcl on commit 23a9402.
+Written by sizing/idle.tcl on commit 3142d78.
 
-The area is the drawn box of bitcell_sl as layout/build.tcl prints it. The leakage is the current drawn from every source at VDD in the idle column, divided by its 62 cells, and the drivers' share is that of the 16 RWL drivers and 8 SL drivers over the same cells. In a tile each driver serves all the columns, so the drivers' share per cell is smaller there. The stack current is one read stack with RWL, Q and RBL at VDD and SL at ground. The RWL capacitance at tt is 76.32 fF, the mean over RWL levels from 0 V to VDD, so each RWL swing costs C_RWL x VDD^2 = 109.9 fJ.
+The area is the drawn box of bitcell_sl as layout/build.tcl prints it. The leakage is the current drawn from every source at VDD in the idle column, divided by its 62 cells, and the drivers' share is that of the 16 RWL drivers and 8 SL drivers over the same cells. In a tile each driver serves all the columns, so the drivers' share per cell is smaller there. The stack current is one read stack with RWL, Q and RBL at VDD and SL at ground. The RWL capacitance at tt is 76.46 fF, the mean over RWL levels from 0 V to VDD, so each RWL swing costs C_RWL x VDD^2 = 110.1 fJ.
 
 | Variant | Cell area (um2) | Against 8.0 um2 | Leakage per cell at tt (nA) | Drivers' share at tt (nA) | Largest leakage per cell (nA) | Stack at tt (uA) | Stack at ss_hot (uA) | Extra RWL energy per operation at tt (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| Today's cell (MN5 and MN6 0.8 um, RWL low) | 7.955 | met | 1.430 | 1.377 | 105.39 (fs_hot) | 167.1 | 90.9 | 0 |
-| (a) MN5 1.2 um | 8.547 | missed | 1.430 | 1.377 | 105.39 (fs_hot) | 205.2 | 111.9 | 0 |
-| (b) MN6 0.5 um | 7.955 | met | 1.429 | 1.377 | 105.39 (fs_hot) | 126.8 | 68.3 | 0 |
-| (c) MN5 1.2 um and MN6 0.5 um | 8.547 | missed | 1.429 | 1.377 | 105.39 (fs_hot) | 145.7 | 78.5 | 0 |
-| (d) RWL at VDD in idle | 7.955 | met | 1.496 | 1.426 | 115.34 (fs_hot) | 167.1 | 90.9 | 1758 |
+| Today's cell (MN5 and MN6 0.8 um, RWL low) | 7.955 | met | 0.670 | 0.617 | 50.46 (fs_hot) | 167.1 | 90.9 | 0 |
+| (a) MN5 1.2 um | 8.547 | missed | 0.670 | 0.617 | 50.46 (fs_hot) | 205.2 | 111.9 | 0 |
+| (b) MN6 0.5 um | 7.955 | met | 0.669 | 0.617 | 50.46 (fs_hot) | 126.8 | 68.3 | 0 |
+| (c) MN5 1.2 um and MN6 0.5 um | 8.547 | missed | 0.669 | 0.617 | 50.46 (fs_hot) | 145.7 | 78.5 | 0 |
+| (d) RWL at VDD in idle | 7.955 | met | 0.704 | 0.634 | 57.87 (fs_hot) | 167.1 | 90.9 | 1762 |
 
-The chosen remedy is (d) RWL at VDD in idle. It meets 50 mV at every corner, with the largest figure 11.58 mV at ss_hot, and it costs the least of the remedies that meet the row, taking the cell area first and the extra energy second.
+The chosen remedy is (d) RWL at VDD in idle. It meets 50 mV at every corner, with the largest figure 11.57 mV at ss_hot, and it costs the least of the remedies that meet the row, taking the cell area first and the extra energy second.
 
 The remedy changes no device, and it asks this of the rest of the design:
 
 - The row controller must drive every RWL_IN high in idle and drop them all at the edge that starts the SL-low phase, so that no RWL of the selected pair is high while its SL falls.
 - In the restore phase the controller raises every RWL_IN again, and the RWLs come back high only after DONE falls, because each RWL driver gates RWL_IN with DONE_N. The selected pair's SL should be back at VDD by then, or the cells of that pair that store a one draw current against the precharge until it is.
-- Each operation swings all 16 RWLs once more than today. The 14 rows that are not read fall and rise once, and the two selected rows now fall at the SL-low edge and rise again after the read, so the extra energy at tt is 16 x C_RWL x VDD^2 = 1758 fJ. The NAND output of each driver swings with its RWL, so a full cycle takes 159.9 fJ from the driver's supply against the 109.9 fJ of C_RWL x VDD^2.
-- Each RWL driver with its output high leaks 38.5 nA more than with its output low at fs_hot, the corner of the largest leakage.
+- Each operation swings all 16 RWLs once more than today. The 14 rows that are not read fall and rise once, and the two selected rows now fall at the SL-low edge and rise again after the read, so the extra energy at tt is 16 x C_RWL x VDD^2 = 1762 fJ. The NAND output of each driver swings with its RWL, so a full cycle takes 160.0 fJ from the driver's supply against the 110.1 fJ of C_RWL x VDD^2.
+- Each RWL driver with its output high leaks 28.6 nA more than with its output low at fs_hot, the corner of the largest leakage.
 - The plain twin must keep its RWLs low in idle. Its MN5 sources are on VSS, so an RWL held high would discharge every RBL through its cells that store a one, against the precharge.
 - The idle bench must drive every RWL_IN high, which is the controller's idle level, with DONE_N high.
 
@@ -387,12 +387,12 @@ With the remedy vgs_mv is a few mV or less (down to 0.01 mV at ff_cold), and lea
 Two figures have a second calculation, because sign-off will not simulate them again now. The sag at tt of one extracted cell with ideal sources (RBL, WBL, WBLB and SL at VDD, RWL and WWL at 0 V) must agree with the probe column within 10% or 5 mV, whichever is larger. The supply charge x VDD of one RWL rising in a short transient, with the RWL driver switching the same load as the AC run, must lie within 0.8 to 1.25 of C_RWL x VDD^2. The script stops if either check fails.
 
 <!-- begin idle_check -->
-Written by sizing/idle.tcl on commit 23a9402.
+Written by sizing/idle.tcl on commit 3142d78.
 
 | Figure | Second calculation | This study | Difference | Allowed | Result |
 |---|---|---|---|---|---|
 | Read-node sag at tt (mV) | 68.02 (one cell, ideal sources) | 68.02 (probe column) | 0.00 | 6.80 mV | agrees |
-| Energy of one RWL rise at tt (fJ) | 111.8 (supply charge x VDD) | 109.9 (C_RWL x VDD^2) | ratio 1.02 | 0.8 to 1.25 | agrees |
+| Energy of one RWL rise at tt (fJ) | 111.9 (supply charge x VDD) | 110.1 (C_RWL x VDD^2) | ratio 1.02 | 0.8 to 1.25 | agrees |
 <!-- end idle_check -->
 
 ## Source line
@@ -404,70 +404,72 @@ The study runs the compute pattern on a tile of 16 full data columns and the rep
 ### Driver width
 
 <!-- begin sl_driver -->
-Written by `sizing/source_line.tcl` on commit 23a9402.
+Written by `sizing/source_line.tcl` on commit 3142d78.
 
 Each operation is the compute pattern on a 16-column tile with every data column full (cases 00, 01 and 10 in columns 0 to 2 and 11 in the other 13), the drivers and strap of the chosen placement, and SL_SEL rising one clock (1.0 ns) before RWL_IN. The SL figure is the highest SL along the strap at the RWL's 50% rise, and the bounce is the highest SL during the read. The nfet width W is the total over the pair's drivers, so each of the 2 drivers at the strap's ends has W/2 at L = 0.13 um.
 
 | nfet W (um) | SL at the RWL 50% rise (mV) | SL bounce (mV) | Worst margin (mV) | Latest output (ns) |
 |---|---|---|---|---|
-| 16.0 | 26.9 (ff_cold) | 194.2 (ff_cold) | 40 (fs_hot, 11/11, low) | 2.230 (ss_hot) |
-| 32.0 | 16.3 (ff_cold) | 115.3 (ff_cold) | 72 (fs_hot, 11/11, low) | 1.871 (ss_hot) |
-| 48.0 | 11.8 (ff_cold) | 83.3 (ff_cold) | 85 (fs_hot, 11/11, low) | 1.762 (ss_hot) |
-| 64.0 (chosen) | 9.4 (ff_cold) | 66.0 (ff_cold) | 91 (fs_hot, 11/11, low) | 1.710 (ss_hot) |
-| 96.0 | 6.8 (ff_cold) | 47.7 (ff_cold) | 98 (fs_hot, 11/11, low) | 1.659 (ss_hot) |
+| 16.0 | 26.9 (ff_cold) | 194.3 (ff_cold) | 71 (fs_hot, 11/11, low) | 2.213 (ss_hot) |
+| 32.0 | 16.6 (ff_cold) | 118.4 (ff_cold) | 105 (fs_hot, 11/11, low) | 1.878 (ss_hot) |
+| 48.0 | 12.3 (ff_cold) | 86.7 (ff_cold) | 118 (fs_hot, 11/11, low) | 1.770 (ss_hot) |
+| 64.0 (chosen) | 9.9 (ff_cold) | 69.3 (ff_cold) | 126 (fs_hot, 11/11, low) | 1.717 (ss_hot) |
+| 96.0 | 7.2 (ff_cold) | 50.6 (ff_cold) | 133 (fs_hot, 11/11, low) | 1.665 (ss_hot) |
 
 At the chosen width of 64.0 um, at every corner:
 
 | Corner | SL at the RWL 50% rise (mV) | Against 120 mV | SL bounce (mV) | Data to replica, at the peaks (mV) | Worst margin (mV) | Against 80 mV | Latest output (ns) | Against 2.0 ns |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.9 | met | 49.8 | 2.5 (data 11) | 185 (11/11, low) | met | 1.084 (11/11, NAND) | met |
-| ss_hot | 4.3 | met | 39.2 | 1.4 (data 11) | 167 (11/11, low) | met | 1.710 (11/11, NAND) | met |
-| ff_cold | 9.4 | met | 66.0 | 3.9 (data 11) | 147 (11/11, low) | met | 0.761 (11/11, NAND) | met |
-| sf_hot | 5.6 | met | 42.6 | 1.5 (data 11) | 121 (11/11, low) | met | 1.434 (11/11, NAND) | met |
-| sf_cold | 5.3 | met | 52.3 | 3.2 (data 11) | 217 (10/2, high) | met | 0.869 (11/11, NAND) | met |
-| fs_hot | 8.1 | met | 49.0 | 1.8 (data 11) | 91 (11/11, low) | met | 1.412 (11/11, NAND) | met |
-| fs_cold | 7.6 | met | 60.4 | 3.6 (data 11) | 191 (11/11, low) | met | 0.864 (11/11, NAND) | met |
+| tt | 6.2 | met | 52.8 | 2.4 (data 11) | 171 (01/1, low) | met | 1.088 (11/11, NAND) | met |
+| ss_hot | 4.6 | met | 42.1 | 1.4 (data 11) | 155 (01/1, low) | met | 1.717 (11/11, NAND) | met |
+| ff_cold | 9.9 | met | 69.3 | 3.9 (data 11) | 184 (11/11, low) | met | 0.760 (11/11, NAND) | met |
+| sf_hot | 5.9 | met | 45.4 | 1.5 (data 11) | 160 (11/11, low) | met | 1.430 (11/11, NAND) | met |
+| sf_cold | 5.6 | met | 55.8 | 3.2 (data 11) | 180 (01/1, low) | met | 0.872 (11/11, NAND) | met |
+| fs_hot | 8.5 | met | 51.8 | 1.8 (data 11) | 126 (11/11, low) | met | 1.407 (11/11, NAND) | met |
+| fs_cold | 8.0 | met | 63.8 | 3.6 (data 11) | 179 (01/1, low) | met | 0.868 (11/11, NAND) | met |
 
 The pfet of 4.0/0.13 um (in total) restores the SL from ground to 90% of VDD at the strap's farthest point from a driver, from SL_SEL's 50% fall, in:
 
 | Corner | SL restore to 90% (ps) |
 |---|---|
-| tt | 416 |
-| ss_hot | 654 |
-| ff_cold | 267 |
-| sf_hot | 456 |
-| sf_cold | 296 |
-| fs_hot | 587 |
-| fs_cold | 362 |
+| tt | 411 |
+| ss_hot | 642 |
+| ff_cold | 264 |
+| sf_hot | 450 |
+| sf_cold | 293 |
+| fs_hot | 578 |
+| fs_cold | 357 |
 <!-- end sl_driver -->
+
+The chosen 64 um keeps the latest output at ss_hot 0.28 ns inside the 2.0 ns row, which the extraction of the tile will eat into. A 32 um nfet would keep the margin above 80 mV as well, but its latest output at ss_hot is within 0.13 ns of the row.
 
 ### Strap and placement
 
 The strap carries the current of every column to the drivers, so the SL is higher far from a driver. The replica must see the SL of the data columns, or it runs at another rate and freezes case 01 away from its place between the trips (design review, finding 12). The worst pattern stores ones in both selected rows of all 16 data columns. The four replica columns storing ones add 8 stacks, so 40 stacks are on, six more than the 34 of the architecture, which counted one replica pair.
 
 <!-- begin sl_strap -->
-Written by `sizing/source_line.tcl` on commit 23a9402.
+Written by `sizing/source_line.tcl` on commit 3142d78.
 
 Each run is a DC operating point at ff_cold with the RWLs of the selected rows and every RBL at VDD, as at the start of a read, in the worst pattern (both rows store ones in all 16 data columns, and 4 of the 8 replica columns store ones, so 40 stacks are on). The SL driver is the chosen 64.0 um nfet in total. The segment is the strap's resistance over one column pitch of 5.08 um at 0.103 ohm per square. The replica's SL is the mean over its columns storing ones, and the difference is the largest distance of a data column's SL from it.
 
 | Placement | Strap | Segment (ohm) | SL at the driver (mV) | Highest SL (mV) | Replica SL (mV) | Largest data to replica difference (mV) | Against 10 mV |
 |---|---|---|---|---|---|---|---|
-| drivers at the left end, replica at the right | Metal4, 1.0 um | 0.523 | 61.4 | 106.0 (replica 3) | 104.9 | 41.3 (data 0) | missed |
-| drivers at the left end, replica beside them | Metal4, 1.0 um | 0.523 | 59.6 | 116.3 (data 15) | 73.4 | 42.8 (data 15) | missed |
-| drivers at both ends, replica at the right | Metal4, 1.0 um | 0.523 | 62.9 | 80.8 (data 10) | 71.6 | 9.2 (data 10) | met |
-| drivers at both ends, half the replica at each end | Metal4, 1.0 um | 0.523 | 65.4 | 81.1 (data 8) | 69.9 | 11.2 (data 8) | missed |
-| drivers at the left end, replica at the right | Metal4, 2.0 um | 0.262 | 63.6 | 86.9 (replica 3) | 86.3 | 21.6 (data 0) | missed |
-| drivers at the left end, replica beside them | Metal4, 2.0 um | 0.262 | 62.6 | 92.6 (data 15) | 69.8 | 22.8 (data 15) | missed |
-| drivers at both ends, replica at the right | Metal4, 2.0 um | 0.262 | 64.8 | 74.2 (data 10) | 69.4 | 4.9 (data 10) | met |
-| drivers at both ends, half the replica at each end | Metal4, 2.0 um | 0.262 | 66.3 | 74.3 (data 8) | 68.7 | 5.7 (data 8) | met |
-| drivers at the left end, replica at the right | Metal4 and Metal5, 1.0 um each (drawn) | 0.262 | 63.6 | 86.9 (replica 3) | 86.3 | 21.6 (data 0) | missed |
-| drivers at the left end, replica beside them | Metal4 and Metal5, 1.0 um each (drawn) | 0.262 | 62.6 | 92.6 (data 15) | 69.8 | 22.8 (data 15) | missed |
-| drivers at both ends, replica at the right | Metal4 and Metal5, 1.0 um each (drawn) | 0.262 | 64.8 | 74.2 (data 10) | 69.4 | 4.9 (data 10) | met |
-| drivers at both ends, half the replica at each end | Metal4 and Metal5, 1.0 um each (drawn) | 0.262 | 66.3 | 74.3 (data 8) | 68.7 | 5.7 (data 8) | met |
-| drivers at the left end, replica at the right | Metal4 and Metal5, 2.0 um each | 0.131 | 64.8 | 76.7 (replica 3) | 76.4 | 11.0 (data 0) | missed |
-| drivers at the left end, replica beside them | Metal4 and Metal5, 2.0 um each | 0.131 | 64.2 | 79.7 (data 15) | 68.0 | 11.7 (data 15) | missed |
-| drivers at both ends, replica at the right | Metal4 and Metal5, 2.0 um each | 0.131 | 66.0 | 70.8 (data 10) | 68.3 | 2.5 (data 10) | met |
-| drivers at both ends, half the replica at each end | Metal4 and Metal5, 2.0 um each | 0.131 | 66.9 | 70.9 (data 8) | 68.0 | 2.9 (data 8) | met |
+| drivers at the left end, replica at the right | Metal4, 1.0 um | 0.523 | 66.3 | 110.3 (replica 3) | 109.2 | 40.7 (data 0) | missed |
+| drivers at the left end, replica beside them | Metal4, 1.0 um | 0.523 | 64.3 | 120.3 (data 15) | 78.0 | 42.3 (data 15) | missed |
+| drivers at both ends, replica at the right | Metal4, 1.0 um | 0.523 | 66.6 | 84.4 (data 10) | 75.2 | 9.1 (data 10) | met |
+| drivers at both ends, half the replica at each end | Metal4, 1.0 um | 0.523 | 69.1 | 84.6 (data 8) | 73.6 | 11.1 (data 8) | missed |
+| drivers at the left end, replica at the right | Metal4, 2.0 um | 0.262 | 68.6 | 91.6 (replica 3) | 91.0 | 21.3 (data 0) | missed |
+| drivers at the left end, replica beside them | Metal4, 2.0 um | 0.262 | 67.5 | 97.2 (data 15) | 74.7 | 22.5 (data 15) | missed |
+| drivers at both ends, replica at the right | Metal4, 2.0 um | 0.262 | 68.6 | 77.9 (data 10) | 73.1 | 4.8 (data 10) | met |
+| drivers at both ends, half the replica at each end | Metal4, 2.0 um | 0.262 | 70.1 | 78.0 (data 8) | 72.4 | 5.6 (data 8) | met |
+| drivers at the left end, replica at the right | Metal4 and Metal5, 1.0 um each (drawn) | 0.262 | 68.6 | 91.6 (replica 3) | 91.0 | 21.3 (data 0) | missed |
+| drivers at the left end, replica beside them | Metal4 and Metal5, 1.0 um each (drawn) | 0.262 | 67.5 | 97.2 (data 15) | 74.7 | 22.5 (data 15) | missed |
+| drivers at both ends, replica at the right | Metal4 and Metal5, 1.0 um each (drawn) | 0.262 | 68.6 | 77.9 (data 10) | 73.1 | 4.8 (data 10) | met |
+| drivers at both ends, half the replica at each end | Metal4 and Metal5, 1.0 um each (drawn) | 0.262 | 70.1 | 78.0 (data 8) | 72.4 | 5.6 (data 8) | met |
+| drivers at the left end, replica at the right | Metal4 and Metal5, 2.0 um each | 0.131 | 69.9 | 81.6 (replica 3) | 81.3 | 10.9 (data 0) | missed |
+| drivers at the left end, replica beside them | Metal4 and Metal5, 2.0 um each | 0.131 | 69.3 | 84.6 (data 15) | 73.0 | 11.6 (data 15) | missed |
+| drivers at both ends, replica at the right | Metal4 and Metal5, 2.0 um each | 0.131 | 69.8 | 74.6 (data 10) | 72.1 | 2.5 (data 10) | met |
+| drivers at both ends, half the replica at each end | Metal4 and Metal5, 2.0 um each | 0.131 | 70.6 | 74.6 (data 8) | 71.8 | 2.8 (data 8) | met |
 <!-- end sl_strap -->
 
 With the drivers at one end, the far end of the strap is tens of mV above the near end, and no placement of the replica at one end keeps every data column within 10 mV of it. Drivers at both ends leave the highest SL in the middle of the strap, so a replica at the right end, beside a driver, sees the SL of the columns near the ends. The drawn strap is Metal4 with Metal5 stacked on it, 1.0 um each along every row pair, and the tile places an SL driver at each end of every pair. A single Metal4 strap of 2.0 um would meet the limit as well, but it would cover 85% of the array in Metal4, against the 60% of the kit's global density rule for each metal, while the stacked strap covers about 42% in each of Metal4 and Metal5.
@@ -475,13 +477,13 @@ With the drivers at one end, the far end of the strap is tens of mV above the ne
 ### Hand calculation of the strap drop
 
 <!-- begin sl_hand -->
-Written by `sizing/source_line.tcl` on commit 23a9402.
+Written by `sizing/source_line.tcl` on commit 3142d78.
 
 The drop along a Metal4 strap of 1.0 um from the first column to the last, with the drivers at the left end and the worst pattern at ff_cold (the first row of the strap table). By hand, each segment's resistance (sheet resistance times pitch over width) carries the current of every column beyond it, with each stack at the run's mean stack current, so the comparison checks the strap's resistance and the path of its current, and not the stack model. The script stops if the ratio leaves 0.8 to 1.25.
 
 | Corner | Sheet (ohm/sq) | Pitch (um) | Width (um) | Segment (ohm) | Columns | Stacks on | Mean stack (uA) | Hand (mV) | Simulated (mV) | Hand / simulated |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_cold | 0.103 | 5.08 | 1.0 | 0.523 | 24 | 40 | 211.2 | 43.33 | 42.34 | 1.023 |
+| ff_cold | 0.103 | 5.08 | 1.0 | 0.523 | 24 | 40 | 208.5 | 42.76 | 41.79 | 1.023 |
 <!-- end sl_hand -->
 
 ### Crossings with the drawn SL
@@ -489,12 +491,12 @@ The drop along a Metal4 strap of 1.0 um from the first column to the last, with 
 The crossings of the read scheme, run again with the chosen drivers and strap:
 
 <!-- begin sl_operation -->
-Written by `sizing/source_line.tcl` on commit 23a9402.
+Written by `sizing/source_line.tcl` on commit 3142d78.
 
 | Crossing | Condition | SL at the RWL 50% rise (mV) | SL bounce (mV) | Worst margin (mV) | Against 80 mV | Latest output (ns) | Against 2.0 ns |
 |---|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.08 V, -40 C | 1.6 | 30.6 | 64 (01/1, low) | missed | 1.849 (10/2, NOR) | met |
-| ff_hot_low | ff, 1.08 V, 125 C | 9.9 | 53.5 | 51 (11/11, low) | missed | 1.221 (11/11, NAND) | met |
+| ss_cold | ss, 1.08 V, -40 C | 1.7 | 33.8 | 31 (01/1, low) | missed | 1.854 (10/2, NOR) | met |
+| ff_hot_low | ff, 1.08 V, 125 C | 10.3 | 56.2 | 82 (11/11, low) | met | 1.200 (11/11, NAND) | met |
 <!-- end sl_operation -->
 
 ## 6T core
@@ -515,4 +517,4 @@ Q falls 380 mV below the trip, and the hold SNM is well above the 250 mV row. Th
 
 ## Rerunning the study
 
-`make sizing` draws the cells, extracts `bitcell_sl` with `signoff extract`, and runs `sizing/stack.tcl`, `sizing/read_scheme.tcl`, `sizing/crossing_trials.tcl`, `sizing/mismatch.tcl` (40 samples), `sizing/mn5_min.tcl`, `sizing/precharge.tcl`, `sizing/idle.tcl` and `sizing/source_line.tcl` in turn. On a clean clone of commit 23a9402, with `SIZING_JOBS=7`, it took about 19 minutes on this machine's eight cores, while other work shared them, and rewrote every table of this page except the 400 samples. The Metal5 strap of that commit moved the earlier tables' figures by at most 1 mV, 0.03 fF and 1 ps, except the fixed-time scheme's latest output at fs_hot (2.006 to 2.030 ns). `make sizing-mc` runs the mismatch script with 400 samples, which took about 45 minutes with `SIZING_JOBS=7`. Neither runs in CI. `make sizing-first` reruns `sizing/first/core_tt.sp`, the deck of the 6T core. Every script keeps its decks and logs under `build/sizing/`, one folder for each run, and writes its tables between the markers of this page.
+`make sizing` draws the cells, extracts `bitcell_sl` with `signoff extract`, and runs `sizing/stack.tcl`, `sizing/read_scheme.tcl`, `sizing/crossing_trials.tcl`, `sizing/mismatch.tcl` (40 samples), `sizing/mn5_min.tcl`, `sizing/precharge.tcl`, `sizing/idle.tcl` and `sizing/source_line.tcl` in turn. On a clean clone of commit 3142d78, with `SIZING_JOBS=8`, it took 18 minutes on this machine's eight cores, while other work shared them, and rewrote every table of this page except the 400 samples. `make sizing-mc` runs the mismatch script with 400 samples, which took about 45 minutes with `SIZING_JOBS=7`. Neither runs in CI. `make sizing-first` reruns `sizing/first/core_tt.sp`, the deck of the 6T core. Every script keeps its decks and logs under `build/sizing/`, one folder for each run, and writes its tables between the markers of this page.
