@@ -1,6 +1,6 @@
 # SG13G2 layout rules used by the cells
 
-# Values in nanometres, and areas in square nanometres, from the SG13G2 Layout Rules, Chapter 5
+# Values in nanometres, and areas in square nanometres, from the SG13G2 Layout Rules, Chapters 5 and 7
 namespace eval rules {
     # Activ (Section 5.5)
     variable act_width 150
@@ -18,6 +18,8 @@ namespace eval rules {
     variable psd_area 250000
     variable psd_enc_pfet 300
     variable psd_to_ntap 30
+    variable psd_space 310
+    variable psd_hole_area 250000
     # NWell (Section 5.1)
     variable nw_enc_pact 310
     variable nw_to_nact 310
@@ -41,4 +43,6 @@ namespace eval rules {
     variable m2_width 200
     variable m2_space 210
     variable m3_space 210
+    # Latch-up (Section 7.2)
+    variable tie_reach 6000
 }

@@ -72,6 +72,18 @@ The precharge has no nfet, so it needs no substrate tie. Its NWell, tie and PRE_
 
 The sense pair of each data column and the detector of the replica RBL come from one procedure, `sense_pair::draw`, with the variant `sense` or `detector` and a dict of device sizes (`sense_pair::defaults`). Both are one column pitch wide and are drawn in the column frame, so the tile places them below their columns without a turn. RBL enters on Metal2 through the upper edge on the bitcell's RBL track, and the outputs leave on Metal2 through the lower edge. Each cell carries its own substrate and NWell ties, and its Metal1 supply rails and NWell reach both side edges, where they merge with those of the mirrored neighbour. The two cells have their rails at different heights, so a detector must not abut a sense pair side by side, or VDD and VSS would short.
 
+The guard ring that surrounds every tile comes from `guard_ring::draw` in `layout/cells/guard_ring.tcl`. It draws a closed substrate tie (pSD over Activ) on VSS around the rectangle from (0, 0) to the inner width and height, in the current edit cell and the caller's frame, with Metal1 over the whole ring and a line of contacts along the middle of each side. Each corner holds a contact, and the contacts between the corners lie on the contact pitch, at least one pitch from the corners. The procedure takes a dict of sizes in nanometres (`guard_ring::defaults`) and returns the ring's outer and inner boxes and the Metal1 of its four sides. `guard_ring::plan` gives the same shapes without drawing them.
+
+| Key | Default | Meaning |
+|---|---|---|
+| `inner_width`, `inner_height` | 6000, 4000 | size of the enclosed rectangle |
+| `clearance` | 500 | space from the rectangle to the ring's inner edge |
+| `ring_width` | 400 | width of the ring on Activ and Metal1 |
+| `contact_pitch` | 400 | pitch of the contacts between the corners |
+| `label` | 0 | 1 puts the VSS port on the Metal1 of the lower side |
+
+A size off the 5 nm grid, an inner size that is not positive or a negative clearance is refused. So is a ring too narrow for one contact with its Activ and Metal1 enclosures (Cnt.a, Cnt.c, M1.c1), a pitch under the contact width plus space (Cnt.b), a hole that breaks the pSD space or enclosed area (pSD.b, pSD.l), and a ring that leaves tie diffusion more than 6 um from a contact (LU.d1). The message names the rule. The ring has no device, so it is not a listed cell and is checked inside the tiles. `tests/guard_ring.test` draws it alone through the test procedure `guard_ring_sample` and checks it in Magic's rules and in its GDS.
+
 After a change to a row cell, run `make lef-views` to copy its new LEF into `lef/`. The `rebuilt` check of `signoff` fails while a committed LEF differs from the build. `make area-read500` draws every cell with 0.5 um read devices, instead of the drawn 0.8 um, into `build/gds_read500` and runs the kit's DRC and the area rows of `signoff` on them.
 
 ## Sizing study
