@@ -1,7 +1,7 @@
 # Split-SL compute array
 
 ROW_CELLS := bitcell_sl bitcell_plain edge_dummy replica_sl replica_sl_zero replica_plain replica_plain_zero
-CELLS := $(ROW_CELLS) bitcell_sl_4x3 bitcell_plain_4x3 precharge sl_driver rwl_driver sense_pair detector
+CELLS := $(ROW_CELLS) bitcell_sl_4x3 bitcell_plain_4x3 precharge sl_driver rwl_driver sense_pair detector rbl_load
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)

@@ -258,4 +258,47 @@ test sl-driver-odd "an odd nfet finger count, which would put SL on a pair edge,
     magic_case sl_driver_odd {sl_driver {n_fingers 3 n_w 10000}}
 } -returnCodes error -result {sl_driver::draw: the nfet needs an even number of fingers, not 3}
 
+test rbl-load-pins "the RBL load is one column wide, one nfet of 3.5/3.0 um, with RBL on Metal2 on the bitcell's RBL track" -body {
+    lassign [magic_case rbl_load_pins {
+        rbl_load
+        select top cell
+        list [box values] [pins {RBL VSS}]
+    }] count devices result
+    lassign $result box pins
+    list $count [summary $devices] [lindex $devices 0 5] $box [dict get $pins RBL] \
+        [lrange [dict get $pins VSS] 0 1]
+} -result [list 0 {1 3.500 sg13_lv_nmos 1} 3 {0 0 5.08 4.17} \
+    [list metal2 [dict get $geometry d_mid] 2085] {metal2 205}]
+
+test rbl-load-column "three columns of a sense pair, the RBL load and a precharge stacked and alternately mirrored are clean in Magic's rules" -body {
+    lassign [magic_case rbl_load_column {
+        set width [dict get [bitcell::geometry {}] width]
+
+        # Stack the first column and read the height of each cell
+        set bases {}
+        set base 0
+        foreach cell {sense_pair rbl_load precharge} {
+            lappend bases $base
+            draw::within [draw::move 0 $base] {
+                $cell
+            }
+            select top cell
+            set base [expr {round([lindex [box values] 3] * 1000)}]
+        }
+
+        # Repeat it in the mirrored and the plain column beside it
+        foreach column {1 2} {
+            draw::within [array::column_frame $column $width] {
+                foreach cell {sense_pair rbl_load precharge} base $bases {
+                    draw::within [draw::move 0 $base] {
+                        $cell
+                    }
+                }
+            }
+        }
+        set bases
+    }] count devices result
+    list $count [llength [lsearch -all -index 5 $devices 3]] $result
+} -result {0 3 {0 13820 17990}}
+
 cleanupTests

@@ -51,6 +51,7 @@ make test     # runs the unit tests, then signoff run signoff/compute_array.toml
 | `rwl_driver` | IN DONE_N RWL VDD VSS | `layout/cells/rwl_driver.tcl` | `netlist/rwl_driver.spice` |
 | `sense_pair` | RBL OR NOR AND NAND VDD VSS | `layout/cells/sense_pair.tcl` | `netlist/sense_pair.spice` |
 | `detector` | RBL DONE DONE_N VDD VSS | `layout/cells/detector.tcl` | `netlist/detector.spice` |
+| `rbl_load` | RBL VSS | `layout/cells/rbl_load.tcl` | `netlist/rbl_load.spice` |
 
 Both bitcells come from the procedure `bitcell::draw` in `layout/bitcell.tcl`, which takes a dict of device sizes in nanometres (`bitcell::defaults`), so the two variants share their outline and device sizes. The procedures draw in the column frame, with the bitlines along y as in the tiles, and the listed row cells are written turned so that the bitlines run along x. The inner nets Q, QB and RN (the read node between MN5 and MN6) are labelled on Metal1. The bitlines and the VDD and VSS rails run on Metal2 along the bitlines, the word lines and a VSS strap on Metal3, and the SL strap on Metal4 with Metal5 stacked on it. Rows mirror about both of their edges, columns mirror too, and the contacts and poly pads on the edges are drawn whole, so they overhang the pitch and coincide with the neighbour's in a block.
 
@@ -67,8 +68,11 @@ The periphery cells are blocks with their own NWell and substrate ties, drawn wi
 | `rwl_driver` | 15.145 by 1.18, one row tall, with the array to its right, y = 0 at the row pair's SL edge and mirrored rows flipped | IN on Metal1 from the left edge at y = 0.57 to 0.73, RWL on Metal3 to the right edge on the bitcell's RWL track (y = 0.72 to 0.92), DONE_N, VDD and VSS on Metal2 rails on the whole height at x = 0.24, 7.04 and 14.73, and VSS on Metal3 along the SL edge |
 | `sense_pair` | 5.08 by 13.82, one column wide, in the column frame | RBL on Metal2 through the upper edge on the bitcell's RBL track (x = 4.41), NAND, AND, NOR and OR on Metal2 through the lower edge at x = 1.37, 2.39, 3.555 and 4.575, VSS on a Metal2 rail at x = 0.205 and Metal1 rails along both edges, VDD on a Metal1 rail at y = 5.24 to 5.54 |
 | `detector` | 5.08 by 8.47, one column wide, in the column frame | RBL on Metal2 through the upper edge at x = 4.41, DONE and DONE_N on Metal2 through the lower edge at x = 3.14 and 0.455, VDD on a Metal1 rail at y = 0.24 to 0.54 and VSS at y = 8.14 to 8.44 |
+| `rbl_load` | 5.08 by 4.17, one column wide, in the column frame | RBL on Metal2 on the bitcell's RBL track (x = 4.31 to 4.51) on the whole height, VSS on Metal2 at x = 0.105 to 0.305 from the lower edge to y = 0.72 and on a Metal1 strap across the whole width at y = 0.15 to 0.36 |
 
 The precharge has no nfet, so it needs no substrate tie. Its NWell, tie and PRE_N line span the column, so mirrored neighbours merge with it. The SL driver keeps Metal3 free except at its SL edge, so the word lines can pass through it, and its outer sources, VSS rail, ties and NWell meet those of the pairs above and below. `tests/fet.test` checks a row of mirrored precharges and a stack of three SL drivers in Magic's rules.
+
+The RBL load `rbl_load` is the data RBL's load capacitor of the sizing study, an nfet of 3.5/3.0 um with its gate on RBL and its source, drain and body on VSS, drawn by `rbl_load::draw` with a dict of sizes (`rbl_load::defaults`). It sits between the sense pair below and the precharge above, and RBL passes through it on Metal2 on the bitcell's RBL track. Its gate lies under that track and reaches it through a line of poly contacts and one Via1. The precharge's VDD track (x = 1.89) carries no Metal2 in it, so VDD can pass through. Its substrate tie stands at the left edge. `tests/fet.test` checks three mirrored columns of a sense pair, the RBL load and a precharge stacked in Magic's rules, and `tests/rbl_load.test` compares the netlist's capacitance at tt with C_ox W L.
 
 The sense pair of each data column and the detector of the replica RBL come from one procedure, `sense_pair::draw`, with the variant `sense` or `detector` and a dict of device sizes (`sense_pair::defaults`). Both are one column pitch wide and are drawn in the column frame, so the tile places them below their columns without a turn. RBL enters on Metal2 through the upper edge on the bitcell's RBL track, and the outputs leave on Metal2 through the lower edge. Each cell carries its own substrate and NWell ties, and its Metal1 supply rails and NWell reach both side edges, where they merge with those of the mirrored neighbour. The two cells have their rails at different heights, so a detector must not abut a sense pair side by side, or VDD and VSS would short.
 
