@@ -441,7 +441,7 @@ The pfet of 4.0/0.13 um (in total) restores the SL from ground to 90% of VDD at 
 | fs_cold | 357 |
 <!-- end sl_driver -->
 
-The chosen 64 um keeps the latest output at ss_hot 0.28 ns inside the 2.0 ns row, which the extraction of the tile will eat into. A 32 um nfet would keep the margin above 80 mV as well, but its latest output at ss_hot is within 0.13 ns of the row.
+The chosen 64 um keeps the latest output at ss_hot 0.28 ns inside the 2.0 ns row, which the extraction of the tile will eat into. A 32 um nfet would keep the margin above 80 mV as well, but its latest output at ss_hot is within 0.13 ns of the row. The cell `sl_driver` draws each end's half in a block 11.355 um wide, one row pair tall, so the drivers at both ends add about 23 um to the width of a tile, whose 16 data and 8 replica columns span 122 um.
 
 ### Strap and placement
 
