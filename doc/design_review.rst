@@ -108,8 +108,9 @@ is open, and its status names the part that will cover it.
      - Read devices and sense inverters are above minimum, with wider sense skew.
      - 40 samples in the sizing study, ``compute_mc``, ss-cold crossing run
      - study done with a miss, bench open (the worst of 40 samples at tt is
-       122 mV in ``sizing/mismatch.tcl`` on commit 3142d78, the ss cold
-       crossing is 24 mV in ``sizing/read_scheme.tcl`` on commit 3142d78,
+       122 mV and of 400 samples 97 mV in ``sizing/mismatch.tcl`` on commit
+       3142d78, the ss cold crossing is 24 mV in ``sizing/read_scheme.tcl``
+       on commit 3142d78,
        missed and listed as a ``miss:`` row, three trials in
        ``sizing/crossing_trials.tcl`` on commit 3142d78 reach 75 mV at best,
        and ``compute_mc`` is not built yet)

@@ -96,7 +96,7 @@ The sizing study, *Bitcell and read path sizing* in `doc/sizing.md`, covers the 
 
 ```
 make sizing      # extracts bitcell_sl, then runs every script of the study (about 18 minutes on 8 cores)
-make sizing-mc   # 400 mismatch samples at tt (about 45 minutes on 7 cores)
+make sizing-mc   # 400 mismatch samples at tt (about 41 minutes on 6 cores)
 ```
 
 `SIZING_JOBS` sets how many ngspice runs go at once (four unless set). Each script keeps its decks and logs in its own folder under `build/sizing/`.

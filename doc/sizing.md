@@ -25,7 +25,7 @@ Each figure below comes from the part of this page that the last column names, w
 | Worst margin of the replica-timed scheme over the seven corners, SL at ground | 142 mV at ss_hot (case 01, low trip) | 80 mV | met | Replica-timed scheme |
 | Latest correct output over the seven corners, SL at ground | 1.538 ns at ss_hot (case 11, NAND) | 2.0 ns | met | Timing |
 | Worst margin of 40 mismatch samples at tt | 122 mV (seed 33, case 01, low trip) | 80 mV | met | Mismatch |
-| Worst margin of 400 mismatch samples at tt (`make sizing-mc`, outside CI) | 139 mV (seed 219, case 10, low trip) on commit a2f6662, before the inverters took the drawn fingers | 80 mV | met | Mismatch |
+| Worst margin of 400 mismatch samples at tt (`make sizing-mc`, outside CI) | 97 mV (seed 197, case 10, low trip) | 80 mV | met | Mismatch |
 | Worst margin at the ss cold crossing (ss, 1.08 V, -40 C) | 24 mV (case 01, low trip) with the SL at ground, 31 mV with the SL drivers | 80 mV | missed | Crossings, Crossings with the drawn SL |
 | Worst margin at the ff hot crossing at low supply (ff, 1.08 V, 125 C) | 111 mV (case 11, low trip) with the SL at ground, 82 mV with the SL drivers | 80 mV | met | Crossings, Crossings with the drawn SL |
 | MN5 at 0.15 um in the data cells at ss_hot | latest output 2.716 ns, worst margin -273 mV | 2.0 ns and 80 mV | both rows fail, so the fault is catchable | MN5 at minimum width |
@@ -229,17 +229,17 @@ The worst signed margin of the 40 samples is 122 mV (seed 33, case 01, low trip)
 `make sizing-mc` runs 400 samples with seeds 1 to 400, outside CI.
 
 <!-- begin mismatch_400 -->
-Written by `sizing/mismatch.tcl` on commit a2f6662, 400 samples at tt with seeds 1 to 400.
+Written by `sizing/mismatch.tcl` on commit 3142d78, 400 samples at tt with seeds 1 to 400.
 
-The worst signed margin of the 400 samples is 139 mV (seed 219, case 10, low trip), which met the 80 mV of the row, and the median is 185 mV. Case 01 freezes at 555 mV with a standard deviation of 16.5 mV. The latest correct output of all samples comes 1.016 ns after the RWL's 50% rise (seed 395, case 11, NAND), which met the 2.0 ns row. The five worst samples:
+The worst signed margin of the 400 samples is 97 mV (seed 197, case 10, low trip), which met the 80 mV of the row, and the median is 149 mV. Case 01 freezes at 553 mV with a standard deviation of 17.8 mV. The latest correct output of all samples comes 1.000 ns after the RWL's 50% rise (seed 2, case 11, NAND), which met the 2.0 ns row. The five worst samples:
 
 | Seed | Case 01 (mV) | High trip (mV) | Low trip (mV) | Detector trip (mV) | Worst margin (mV) |
 |---|---|---|---|---|---|
-| 219 | 537 | 789 | 356 | 615 | 139 (10, low) |
-| 42 | 550 | 785 | 359 | 617 | 146 (10, low) |
-| 117 | 556 | 790 | 361 | 610 | 147 (10, low) |
-| 296 | 512 | 785 | 362 | 613 | 150 (01, low) |
-| 241 | 576 | 791 | 358 | 619 | 152 (10, low) |
+| 197 | 547 | 792 | 399 | 615 | 97 (10, low) |
+| 185 | 497 | 788 | 394 | 614 | 103 (01, low) |
+| 379 | 555 | 784 | 397 | 614 | 110 (10, low) |
+| 299 | 579 | 786 | 393 | 619 | 114 (10, low) |
+| 69 | 511 | 791 | 394 | 612 | 117 (01, low) |
 <!-- end mismatch_400 -->
 
 ## MN5 at minimum width
@@ -517,4 +517,4 @@ Q falls 380 mV below the trip, and the hold SNM is well above the 250 mV row. Th
 
 ## Rerunning the study
 
-`make sizing` draws the cells, extracts `bitcell_sl` with `signoff extract`, and runs `sizing/stack.tcl`, `sizing/read_scheme.tcl`, `sizing/crossing_trials.tcl`, `sizing/mismatch.tcl` (40 samples), `sizing/mn5_min.tcl`, `sizing/precharge.tcl`, `sizing/idle.tcl` and `sizing/source_line.tcl` in turn. On a clean clone of commit 3142d78, with `SIZING_JOBS=8`, it took 18 minutes on this machine's eight cores, while other work shared them, and rewrote every table of this page except the 400 samples. `make sizing-mc` runs the mismatch script with 400 samples, which took about 45 minutes with `SIZING_JOBS=7`. Neither runs in CI. `make sizing-first` reruns `sizing/first/core_tt.sp`, the deck of the 6T core. Every script keeps its decks and logs under `build/sizing/`, one folder for each run, and writes its tables between the markers of this page.
+`make sizing` draws the cells, extracts `bitcell_sl` with `signoff extract`, and runs `sizing/stack.tcl`, `sizing/read_scheme.tcl`, `sizing/crossing_trials.tcl`, `sizing/mismatch.tcl` (40 samples), `sizing/mn5_min.tcl`, `sizing/precharge.tcl`, `sizing/idle.tcl` and `sizing/source_line.tcl` in turn. On a clean clone of commit 3142d78, with `SIZING_JOBS=8`, it took 18 minutes on this machine's eight cores, while other work shared them, and rewrote every table of this page except the 400 samples. `make sizing-mc` runs the mismatch script with 400 samples, which took 41 minutes on the same clone with `SIZING_JOBS=6`, while other work shared the cores. Neither runs in CI. `make sizing-first` reruns `sizing/first/core_tt.sp`, the deck of the 6T core. Every script keeps its decks and logs under `build/sizing/`, one folder for each run, and writes its tables between the markers of this page.
