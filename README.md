@@ -117,11 +117,11 @@ While you work on the cell, `signoff sim signoff/compute_array.toml snm --corner
 
 ## Status
 
-The figures below come from `signoff run signoff/compute_array.toml` as `make test` runs it in `.ci/run`, on a clean clone of commit 9956643, and the hold SNM from `signoff run signoff/compute_array.toml --only spec -v` on the same commit. CI runs the same command on every submission.
+The figures below come from `signoff run signoff/compute_array.toml` as `make test` runs it in `.ci/run`, on a clean clone of commit e2dcd02, and the hold SNM from `signoff run signoff/compute_array.toml --only spec -v` on the same commit. CI runs the same command on every submission.
 
 | Item | Result |
 |---|---|
-| DRC, LVS and extraction of every listed cell (bitcells, edge dummy, replica cells, 4x3 blocks, precharge, SL driver, RWL driver, sense pair, detector) | pass |
+| DRC, LVS and extraction of every listed cell (bitcells, edge dummy, replica cells, 4x3 blocks, precharge, SL driver, RWL driver, sense pair, detector, RBL load) | pass |
 | LEF views of the row cells, held to the build | pass |
 | `cell_area`, the drawn box of `bitcell_sl` | 7.955 um2, within the 8.0 um2 row |
 | `plain_cell_area`, the drawn box of `bitcell_plain` | 7.955 um2 |
