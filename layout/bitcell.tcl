@@ -69,11 +69,16 @@ proc bitcell::geometry {params} {
     set width [expr {$d_right + $rules::poly_endcap + $rules::poly_space / 2}]
     set x_right $width
 
+    # Tracks of the word lines on Metal3
+    set y_wwl 410
+    set y_rwl 820
+
     return [dict create {*}[concat {*}[lmap name {
         w_core w_pu w_mn5 w_mn6 l height width g1_bot g1_top g2_bot g2_top g2_mid
         strip_bot strip_top strip_mid x_wbl a_mid a_left a_right nw_left
         s_left x_q p1_left p1_right x_vdd p2_left p2_right x_qb s_right nw_right
         c_left c_right c_mid x_vss d_left d_right d_mid x_right cont_ext rail_half
+        y_wwl y_rwl
     } {list $name [set $name]}]]]
 }
 
@@ -256,8 +261,6 @@ proc bitcell::draw {variant {params {}} {names {}}} {
         [expr {$d_mid + 150}] [expr {$c_low + 150}]
 
     # Word lines on Metal3, reached through Metal2 stubs
-    set y_wwl 410
-    set y_rwl 820
     draw::via via1 $x_wa $g2_mid v
     draw::rect metal1 [expr {$x_wa - 145}] [expr {$a_low + 260}] \
         [expr {$x_wa + 145}] [expr {$height - 90}]

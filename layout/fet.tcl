@@ -53,6 +53,15 @@ proc fet::merge {defaults params caller} {
     return [dict merge $defaults $params]
 }
 
+# Merge the parameters of a device or tie and refuse a type other than n or p
+proc fet::typed {defaults params caller} {
+    set p [fet::merge $defaults $params $caller]
+    if {[dict get $p type] ni {n p}} {
+        error "$caller: type must be n or p, not [dict get $p type]"
+    }
+    return $p
+}
+
 # Check that a length is a whole number of nanometres on the grid and large enough
 proc fet::check_length {caller what value least} {
     if {![string is integer -strict $value]} {
@@ -69,11 +78,8 @@ proc fet::check_length {caller what value least} {
 # Check the parameters of a device and return them merged with the defaults
 proc fet::checked {params} {
     set caller fet::draw
-    set p [fet::merge [fet::defaults] $params $caller]
+    set p [fet::typed [fet::defaults] $params $caller]
     dict with p {}
-    if {$type ni {n p}} {
-        error "$caller: type must be n or p, not $type"
-    }
     fet::check_length $caller "finger width" $w $rules::act_width
     fet::check_length $caller "gate length" $l $rules::gate_length
     fet::check_length $caller "strap width" $strap_width $rules::m1_width
@@ -351,11 +357,8 @@ proc fet::draw {params {placement {0 0}}} {
 # diffusion, nwell and box.
 proc fet::tie_plan {params} {
     set caller fet::tie
-    set p [fet::merge [fet::tie_defaults] $params $caller]
+    set p [fet::typed [fet::tie_defaults] $params $caller]
     dict with p {}
-    if {$type ni {n p}} {
-        error "$caller: type must be n or p, not $type"
-    }
     set pad [expr {$rules::cont + 2 * $rules::act_enc_cont}]
     fet::check_length $caller "width" $width $pad
     fet::check_length $caller "length" $length $pad

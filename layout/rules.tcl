@@ -42,6 +42,7 @@ namespace eval rules {
     variable via_endcap 45
     variable m2_width 200
     variable m2_space 210
+    variable m2_area 144000
     variable m3_space 210
     # Latch-up (Section 7.2)
     variable tie_reach 6000

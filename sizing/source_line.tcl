@@ -26,18 +26,27 @@ set placements {
 }
 set widths {16.0 32.0 48.0 64.0 96.0}
 
-# Stacks that a strap entry turns on in the selected rows
+# Values stored by a strap entry in the selected rows a and b, as a case
 # The worst pattern stores ones in both rows of every data column, and the
 # replica's columns below pairs store ones.
-proc stacks_on {sizes entry pattern} {
+proc stored {sizes entry pattern} {
     lassign $entry kind index
     if {$kind eq "replica"} {
-        return [expr {$index < [dict get $sizes pairs] ? 2 : 0}]
+        # Return the case as a string, because expr would read 00 as the number 0
+        if {$index < [dict get $sizes pairs]} {
+            return 11
+        }
+        return 00
     }
-    set case [column::case_of $index]
     if {$pattern eq "worst"} {
-        set case 11
+        return 11
     }
+    return [column::case_of $index]
+}
+
+# Stacks that a strap entry turns on in the selected rows
+proc stacks_on {sizes entry pattern} {
+    set case [stored $sizes $entry $pattern]
     return [expr {[string index $case 0] + [string index $case 1]}]
 }
 
@@ -57,19 +66,8 @@ proc strap_deck {corner stacks sizes sl_ff pattern} {
     set j 0
     foreach entry [column::strap_order $sizes] {
         lassign $entry kind index
-        if {$kind eq "data"} {
-            set stack data_stack
-            set case [column::case_of $index]
-            if {$pattern eq "worst"} {
-                set case 11
-            }
-        } else {
-            set stack replica_stack
-            set case 00
-            if {$index < [dict get $sizes pairs]} {
-                set case 11
-            }
-        }
+        set stack [expr {$kind eq "data" ? "data_stack" : "replica_stack"}]
+        set case [stored $sizes $entry $pattern]
         lappend lines "vrbl_$j one rbl_$j dc 0"
         foreach row {a b} digit [split $case ""] {
             lappend lines "x${row}_$j rbl_$j one [dict get $nodes $entry] [expr {$digit ? "one" : "vss"}] vss $stack"

@@ -6,11 +6,8 @@ namespace eval rbl_load {
     # up to that edge
     variable bottom_space 300
     # Inset of the substrate tie from the left edge, so that its pSD keeps
-    # half the pSD space (pSD.b, 310 nm) from the edge
-    variable tie_inset 185
-    # pSD space (pSD.b) and minimum Metal2 area (M2.d, nm2) of the kit's rules
-    variable psd_space 310
-    variable m2_area 144000
+    # half the pSD space (pSD.b) from the edge
+    variable tie_inset [expr {$rules::psd_space / 2 + $rules::psd_ptap_enc}]
 }
 
 # Size of the nfet in nanometres
@@ -109,7 +106,7 @@ proc rbl_load::draw {{params {}}} {
     # Substrate tie along the left edge, from one pSD space above the lower
     # edge to the NWell space below the upper edge
     # The precharge above brings its NWell down to the upper edge.
-    set tie_bot [expr {$rbl_load::psd_space + $rules::psd_ptap_enc}]
+    set tie_bot [expr {$rules::psd_space + $rules::psd_ptap_enc}]
     set tie_top [fet::floor5 [expr {$height - $rules::nw_to_ptap}]]
     set tie [fet::tie [list type p length [expr {$tie_top - $tie_bot}] width $tie_width] \
         [list 0 1 1 0 $rbl_load::tie_inset $tie_bot]]
@@ -137,7 +134,7 @@ proc rbl_load::draw {{params {}}} {
     set x_vss [expr {$rules::m2_space / 2 + $rules::m2_width / 2}]
     set y_vss [expr {($strap_bot + $strap_top) / 2}]
     draw::via via1 $x_vss $y_vss {h v}
-    set vss_top [fet::ceil5 [expr {double($rbl_load::m2_area) / $rules::m2_width}]]
+    set vss_top [fet::ceil5 [expr {double($rules::m2_area) / $rules::m2_width}]]
     draw::rect metal2 [expr {$x_vss - $rail_half}] 0 [expr {$x_vss + $rail_half}] $vss_top
 
     # Ports on metal

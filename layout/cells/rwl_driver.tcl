@@ -49,7 +49,7 @@ proc rwl_driver::geometry {params} {
     }
     set bitcell [bitcell::geometry {}]
     set pitch [dict get $bitcell height]
-    set y_rwl 820
+    set y_rwl [dict get $bitcell y_rwl]
     set half [expr {$rules::cont / 2}]
     set cont_ext [expr {$half + $rules::act_enc_cont}]
     set poly_pad [expr {$rules::cont + 2 * $rules::poly_enc_cont}]

@@ -8,8 +8,8 @@ namespace eval sense_pair {
     # Long side of a via pad
     variable pad 290
     # Inset of a substrate tie from the side edges, so that its pSD keeps
-    # half the pSD space (pSD.b, 310 nm) from the edge and stays in the cell
-    variable tie_inset 185
+    # half the pSD space (pSD.b) from the edge and stays in the cell
+    variable tie_inset [expr {$rules::psd_space / 2 + $rules::psd_ptap_enc}]
 }
 
 # Sizes in nanometres
