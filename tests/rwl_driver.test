@@ -75,10 +75,12 @@ proc levels {netlist} {
 # The tile's 16 data columns and 8 replica columns each put one read stack
 # on the RWL. IN rises with DONE_N high, and DONE_N falls later to end the
 # read. Every stack stores a one with its SL at ground and its RBL at VDD,
-# which is the heaviest gate load that a read puts on an RWL.
+# which is the heaviest gate load that a read puts on an RWL. The stacks come
+# from the hand-written bitcell, which carries no wiring, so the tile's RWL
+# wire is left out.
 proc transient {netlist extracted} {
     global corner outdir vdd
-    lassign [column::read_stack $extracted read_stack] stack totals
+    lassign [column::read_stack $extracted read_stack] stack
     set low [expr {0.1 * $vdd}]
     set half [expr {0.5 * $vdd}]
     set high [expr {0.9 * $vdd}]
@@ -103,7 +105,7 @@ proc transient {netlist extracted} {
         "let off_ps = (t_off - t_done) * 1e12" \
         "let end_mv = rwl_end * 1000" \
         "print rise_ps on_ps off_ps end_mv" .endc .end
-    sim::say rwl_driver "transient with 24 read stacks at tt, [format %.2f [expr {24 * [dict get $totals rwl]}]] fF of RWL wiring"
+    sim::say rwl_driver "transient with 24 read stacks of [file tail $extracted] at tt"
     return [sim::run [file join $outdir transient] transient [join $lines \n] \
         {rise_ps on_ps off_ps end_mv}]
 }
@@ -196,7 +198,7 @@ test logic-no-netlist "a missing netlist stops the run" -body {
 
 # Rise under load
 test rise-loaded "RWL rises and falls on IN and DONE_N with 24 read stacks at tt" -body {
-    set values [transient $netlist [file join $cases bitcell_sl.spice]]
+    set values [transient $netlist [file join $root netlist bitcell_sl.spice]]
     foreach name {rise_ps on_ps off_ps end_mv} {
         sim::say rwl_driver "$name = [format %.1f [dict get $values $name]]"
     }

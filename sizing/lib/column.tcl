@@ -9,7 +9,8 @@ namespace eval column {
 # devices in series and each of them drawn as fingers of equal width in
 # parallel, as the periphery cells draw them. A finger's narrow width moves
 # its threshold, so the fingers count (the low-trip nfet's 8 fingers of 3 um
-# trip 35 mV higher at tt than one device of 24 um). The sense pair has a high-trip inverter (high) and a low-trip
+# moved the read scheme's low trip at tt from 360 to 394 mV, from commit
+# 23a9402 to commit 3142d78). The sense pair has a high-trip inverter (high) and a low-trip
 # inverter (low). The high side restores through two output inverters (out),
 # and the low side through a low-trip stage (fast) and an output inverter,
 # because the low-trip inverter's weak pfet pulls up slowly. The detector

@@ -61,6 +61,8 @@ The bitcells and the replica cells carry no tie. They are row cells (`row = true
 
 The periphery cells are blocks with their own NWell and substrate ties, drawn with the transistor primitive in `layout/fet.tcl`. `fet::draw` takes a dict of sizes and options (`fet::defaults`: type, finger width and length, fingers, contact rows, the gate bar at the top, the bottom or both, and where the Metal1 straps of source and drain go) and a placement, draws one multi-finger device whose neighbour fingers share their source or drain, and returns the Metal1 of its terminals in the caller's frame. `fet::plan` gives the same shapes without drawing them, and `fet::tie` draws a substrate or NWell tie strip. Each periphery cell is drawn in the frame in which the tile places it, so the tile places it without a turn.
 
+The boxes below are the pitch at which the tile places each cell, and the pins are where `make gds` draws them on commit 21d595b. The RWL driver's drawn box overhangs its 1.18 um pitch by 0.46 um on each edge, where it meets its mirrored neighbours.
+
 | Cell | Box (um) | Pins |
 |---|---|---|
 | `precharge` | 5.08 by 1.87, one column wide, in the column frame with y = 0 at its lower edge | RBL on Metal2 at x = 4.41 (the bitcell's RBL track) and VDD on Metal2 at x = 1.89 (its VDD track), both on the whole height, and PRE_N on Metal3 across the whole width at y = 1.055 to 1.255 |
@@ -95,8 +97,8 @@ After a change to a row cell, run `make lef-views` to copy its new LEF into `lef
 The sizing study, *Bitcell and read path sizing* in `doc/sizing.md`, covers the read path: the read stack's current and the RBL load, the read scheme with its sense pair, detector and RWL driver sizes, mismatch, MN5 at minimum width and the precharge. It also covers the idle stress of MN5 with its remedies, and the SL drivers, strap and placement. Its scripts in `sizing/` write ngspice decks from the kit's models at every corner of the locked specification, run them in batch mode, one thread each, and rewrite the study's tables between their markers. The study reads the extracted `bitcell_sl` that `signoff extract` writes. It is not part of CI.
 
 ```
-make sizing      # extracts bitcell_sl, then runs every script of the study (about 18 minutes on 8 cores)
-make sizing-mc   # 400 mismatch samples at tt (about 41 minutes on 6 cores)
+make sizing      # extracts bitcell_sl, then runs every script of the study (18 minutes on 8 cores, clean clone of 3142d78)
+make sizing-mc   # 400 mismatch samples at tt (41 minutes on 6 cores, clean clone of 3142d78)
 ```
 
 `SIZING_JOBS` sets how many ngspice runs go at once (four unless set). Each script keeps its decks and logs in its own folder under `build/sizing/`.

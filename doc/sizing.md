@@ -36,7 +36,7 @@ Each figure below comes from the part of this page that the last column names, w
 | Read-node sag at tt, one cell against the probe column | 68.02 mV against 68.02 mV | 10% or 5 mV | agrees | Idle stress |
 | RWL rise energy at tt, supply charge against C_RWL VDD^2 | 111.9 fJ against 110.1 fJ, ratio 1.02 | 0.8 to 1.25 | agrees | Idle stress |
 
-The ss cold crossing is missed and is a `miss:` row of the pending list, and three trials at it are recorded under Crossings. The replica-timed scheme is chosen, because the fixed-time and ratioed schemes miss the margin at several corners (Scheme comparison). The SL drivers lower the worst margin from 142 to 126 mV and delay the latest output from 1.538 to 1.717 ns, because the SL's bounce slows every stack and raises case 11's frozen level (Source line). Every inverter of the study is modelled with the fingers that its periphery cell draws. The low-trip inverter's nfet is drawn as 8 fingers of 3 um, whose narrow width puts the low trip 35 mV above that of one 24 um device at tt, and the tables of this page from commit 3142d78 on include it.
+The ss cold crossing is missed and is a `miss:` row of the pending list, and three trials at it are recorded under Crossings. The replica-timed scheme is chosen, because the fixed-time and ratioed schemes miss the margin at several corners (Scheme comparison). The SL drivers lower the worst margin from 142 to 126 mV and delay the latest output from 1.538 to 1.717 ns, because the SL's bounce slows every stack and raises case 11's frozen level (Source line). Every inverter of the study is modelled with the fingers that its periphery cell draws. The low-trip inverter's nfet is drawn as 8 fingers of 3 um, whose narrow width raises the low trip at tt from 360 mV with one 24 um device (read scheme table on commit 23a9402) to 394 mV (the same table on commit 3142d78), and the tables of this page from commit 3142d78 on include it.
 
 ## How the study runs
 
@@ -310,7 +310,7 @@ The study's idle model is a DC operating point, at each of the seven corners, of
 
 The supplies, the tile's ports and the other columns' RBLs are ideal sources, and the drivers are the schematic periphery at the sizes of `column::defaults`. The ones are set by `.nodeset` on Q and QB of every cell, and the script stops if any cell ends with Q below 90% of VDD. vgs_mv is the largest over the probe column's 16 cells. The operating points run with tighter tolerances than the ngspice defaults (abstol 1e-14, reltol 1e-6), because the read node is held by currents of picoamperes, and with the defaults its level moved by up to 1 mV with the starting point. The study runs no mismatch and no extracted tile. The `idle` bench of sign-off, which holds `array_sl_16x16`, is not built yet.
 
-You can rerun this section alone with `tclsh sizing/idle.tcl` from any folder. It writes each deck into its own folder under `build/sizing/idle/`, runs them `SIZING_JOBS` at a time, draws the cell of each geometry with Magic into `build/sizing/idle/area_NAME/`, and rewrites the four parts below. With four jobs a full run takes about 25 s on this machine.
+You can rerun this section alone with `tclsh sizing/idle.tcl` from any folder. It writes each deck into its own folder under `build/sizing/idle/`, runs them `SIZING_JOBS` at a time, draws the cell of each geometry with Magic into `build/sizing/idle/area_NAME/`, and rewrites the four parts below.
 
 Today's cell misses the row at tt and at the three cold corners. The gate leakage that pulls the read node down changes little with temperature, while MN5's subthreshold current falls steeply in the cold, so the read node must sag further before MN5 carries the leakage.
 
@@ -441,7 +441,7 @@ The pfet of 4.0/0.13 um (in total) restores the SL from ground to 90% of VDD at 
 | fs_cold | 357 |
 <!-- end sl_driver -->
 
-The chosen 64 um keeps the latest output at ss_hot 0.28 ns inside the 2.0 ns row, which the extraction of the tile will eat into. A 32 um nfet would keep the margin above 80 mV as well, but its latest output at ss_hot is within 0.13 ns of the row. The cell `sl_driver` draws each end's half in a block 11.355 um wide, one row pair tall, so the drivers at both ends add about 23 um to the width of a tile, whose 16 data and 8 replica columns span 122 um.
+The chosen 64 um keeps the latest output at ss_hot 0.28 ns inside the 2.0 ns row, which the extraction of the tile will eat into. A 32 um nfet would keep the margin above 80 mV as well, but its latest output at ss_hot is within 0.13 ns of the row. The cell `sl_driver` draws each end's half in a block 11.355 um wide, one row pair tall (`make gds` on commit 21d595b), so the drivers at both ends add about 23 um to the width of a tile, whose 16 data and 8 replica columns span 122 um.
 
 ### Strap and placement
 
@@ -472,7 +472,7 @@ Each run is a DC operating point at ff_cold with the RWLs of the selected rows a
 | drivers at both ends, half the replica at each end | Metal4 and Metal5, 2.0 um each | 0.131 | 70.6 | 74.6 (data 8) | 71.8 | 2.8 (data 8) | met |
 <!-- end sl_strap -->
 
-With the drivers at one end, the far end of the strap is tens of mV above the near end, and no placement of the replica at one end keeps every data column within 10 mV of it. Drivers at both ends leave the highest SL in the middle of the strap, so a replica at the right end, beside a driver, sees the SL of the columns near the ends. The drawn strap is Metal4 with Metal5 stacked on it, 1.0 um each along every row pair, and the tile places an SL driver at each end of every pair. A single Metal4 strap of 2.0 um would meet the limit as well, but it would cover 85% of the array in Metal4, against the 60% of the kit's global density rule for each metal, while the stacked strap covers about 42% in each of Metal4 and Metal5.
+With the drivers at one end, the far end of the strap is tens of mV above the near end, and no placement of the replica at one end keeps every data column within 10 mV of it. Drivers at both ends leave the highest SL in the middle of the strap, so a replica at the right end, beside a driver, sees the SL of the columns near the ends. The drawn strap is Metal4 with Metal5 stacked on it, 1.0 um each along every row pair, and the tile places an SL driver at each end of every pair. A single Metal4 strap of 2.0 um would meet the limit as well, but it would cover 85% of the array in Metal4 (2.0 um of each 2.36 um row pair), against the 60% of the kit's global density rule for each metal, while the stacked strap covers about 42% (1.0 um of 2.36 um) in each of Metal4 and Metal5.
 
 ### Hand calculation of the strap drop
 
