@@ -1,17 +1,23 @@
 # Split-SL compute array
 
 ROW_CELLS := bitcell_sl bitcell_plain edge_dummy replica_sl replica_sl_zero replica_plain replica_plain_zero
-CELLS := $(ROW_CELLS) bitcell_sl_4x3 bitcell_plain_4x3 precharge sl_driver rwl_driver sense_pair detector rbl_load
+TILES := array_sl_16x16 array_plain_16x16
+CELLS := $(ROW_CELLS) bitcell_sl_4x3 bitcell_plain_4x3 precharge sl_driver rwl_driver sense_pair detector rbl_load $(TILES)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds lef-views tools test unit signoff sizing sizing-mc sizing-first area-read500 plots clean
+.PHONY: all gds netlists lef-views tools test unit signoff sizing sizing-mc sizing-first area-read500 plots clean
 
 all: gds
 
 gds: $(GDS) $(LEF)
+
+# Write the committed tile netlists again
+netlists:
+	tclsh netlist/tile.tcl sl 16 16 netlist/array_sl_16x16.spice
+	tclsh netlist/tile.tcl plain 16 16 netlist/array_plain_16x16.spice
 
 # Copy the row cells' LEF views into lef/, where signoff holds them to the build
 lef-views: $(LEF)
@@ -41,6 +47,21 @@ build/gds/%.gds: $(LAYOUT_SOURCES) | tools
 	    > build/log/$*.log 2>&1 </dev/null || { cat build/log/$*.log >&2; echo "make: Magic failed on $*" >&2; exit 1; }
 	@grep "^build.tcl:" build/log/$*.log
 	@test -f $@ || { echo "make: Magic wrote no $@" >&2; exit 1; }
+
+# Magic draws a tile without fill, and the fill procedure adds it
+build/gds/raw/%.gds: $(LAYOUT_SOURCES) | tools
+	@mkdir -p build/gds/raw build/log
+	@echo "make: drawing $*"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $* build/gds/raw \
+	    > build/log/$*.log 2>&1 </dev/null || { cat build/log/$*.log >&2; echo "make: Magic failed on $*" >&2; exit 1; }
+	@grep "^build.tcl:" build/log/$*.log
+	@test -f $@ || { echo "make: Magic wrote no $@" >&2; exit 1; }
+
+# Remove a filled layout whose density misses the kit's range, so that make does not take it as built
+$(TILES:%=build/gds/%.gds): build/gds/%.gds: build/gds/raw/%.gds layout/fill.py
+	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the fill procedure needs KLayout's Python" >&2; exit 1; }
+	@echo "make: filling $*"
+	@$(PYTHON_EXE) layout/fill.py $< $@ || { rm -f $@; echo "make: fill failed on $*" >&2; exit 1; }
 
 test: unit signoff
 
@@ -80,14 +101,16 @@ sizing-first: | tools
 
 # Measure the drawn box with 0.5 um read devices, by DRC and the area rows of signoff
 READ500 := w_mn5 500 w_mn6 500
-area-read500: | tools
+area-read500: $(TILES:%=build/gds/%.gds) | tools
 	@rm -rf build/gds_read500 && mkdir -p build/gds_read500/log
-	@for cell in $(CELLS); do \
+	@for cell in $(filter-out $(TILES),$(CELLS)); do \
 	    echo "make: drawing $$cell with 0.5 um read devices"; \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl $$cell build/gds_read500 '$(READ500)' \
 	        > build/gds_read500/log/$$cell.log 2>&1 </dev/null || { cat build/gds_read500/log/$$cell.log >&2; exit 1; }; \
 	    grep "^build.tcl:" build/gds_read500/log/$$cell.log; \
 	done
+	@echo "make: the tiles take no bitcell sizes, so their built layouts are copied as they are"
+	@cp $(TILES:%=build/gds/%.gds) build/gds_read500/
 	signoff run signoff/compute_array.toml -D gds=build/gds_read500 --only drc,spec -v
 
 # Draw the hold butterfly of each corner that the last sign-off run left

@@ -30,66 +30,88 @@ proc array::cell_names {variant row column} {
     return $names
 }
 
+# Rows of a block from the bottom up, in the column frame
+# Row 0 starts above the lower row of edge dummies, two pitches up. Returns
+# rows (the lower edge of each row and whether it is drawn upside down, as
+# the lower row of each pair is), taps (the lower edge of each tap row) and
+# top (the lower edge of the upper row of edge dummies).
+proc array::rows {rows height tap_every} {
+    if {$rows % 2 || $rows < 2} {
+        error "array::rows: $rows rows is no whole number of row pairs"
+    }
+    if {$tap_every % 2 || $tap_every < 2} {
+        error "array::rows: a tap row every $tap_every rows splits a row pair"
+    }
+    set y [expr {2 * $height}]
+    set placed {}
+    set taps {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend placed [list $y [expr {$r % 2 == 0}]]
+        incr y $height
+        if {($r + 1) % $tap_every == 0 && $r + 1 < $rows} {
+            lappend taps $y
+            incr y $height
+        }
+    }
+    return [dict create rows $placed taps $taps top $y]
+}
+
+# Frame of a row from its place in array::rows
+proc array::row_frame {place height} {
+    lassign $place y flipped
+    if {$flipped} {
+        return [list 1 0 0 -1 0 [expr {$y + $height}]]
+    }
+    return [draw::move 0 $y]
+}
+
 # Draw a block of bitcells in the column frame, as the tiles place them
 # From the bottom up: a row of edge dummies, the bitcell rows in mirrored
 # pairs that share their SL edge, a tap row after every tap_every rows, and
 # a row of edge dummies. Returns the block's height.
 proc array::block {variant rows columns {params {}} {tap_every 8}} {
-    if {$rows % 2 || $rows < 2 || $columns < 1} {
+    if {$columns < 1} {
         error "array::block: $rows rows by $columns columns is no block of row pairs"
-    }
-    if {$tap_every % 2 || $tap_every < 2} {
-        error "array::block: a tap row every $tap_every rows splits a row pair"
     }
     set g [bitcell::geometry $params]
     set height [dict get $g height]
     set width [dict get $g width]
+    if {[catch {array::rows $rows $height $tap_every} plan]} {
+        if {[string match "*splits a row pair*" $plan]} {
+            error "array::block: $plan"
+        }
+        error "array::block: $rows rows by $columns columns is no block of row pairs"
+    }
     set quiet {WBL {} WBLB {} RBL {} VDD {} VSS {}}
 
-    # Edge dummies below, turned to face the array
     for {set c 0} {$c < $columns} {incr c} {
         draw::within [array::column_frame $c $width] {
+            # Edge dummies below, turned to face the array
             draw::within [draw::flip_y [expr {2 * $height}]] {
                 edge_dummy::draw $params $quiet
             }
-        }
-    }
-    set y [expr {2 * $height}]
 
-    # Bitcell rows, the lower row of each pair upside down
-    for {set r 0} {$r < $rows} {incr r} {
-        for {set c 0} {$c < $columns} {incr c} {
-            set names [array::cell_names $variant $r $c]
-            draw::within [draw::move 0 $y] {
-                draw::within [array::column_frame $c $width] {
-                    if {$r % 2} {
-                        bitcell::draw $variant $params $names
-                    } else {
-                        draw::within [draw::flip_y $height] {
-                            bitcell::draw $variant $params $names
-                        }
-                    }
+            # Bitcell rows, the lower row of each pair upside down
+            set r 0
+            foreach place [dict get $plan rows] {
+                draw::within [array::row_frame $place $height] {
+                    bitcell::draw $variant $params [array::cell_names $variant $r $c]
                 }
+                incr r
             }
-        }
-        incr y $height
 
-        # Tap row between row pairs
-        if {($r + 1) % $tap_every == 0 && $r + 1 < $rows} {
-            draw::within [draw::move 0 $y] {
-                tap_row::across $columns $params
-            }
-            incr y $height
-        }
-    }
-
-    # Edge dummies above
-    for {set c 0} {$c < $columns} {incr c} {
-        draw::within [draw::move 0 $y] {
-            draw::within [array::column_frame $c $width] {
+            # Edge dummies above
+            draw::within [draw::move 0 [dict get $plan top]] {
                 edge_dummy::draw $params $quiet
             }
         }
     }
-    return [expr {$y + 2 * $height}]
+
+    # Tap rows between row pairs
+    foreach y [dict get $plan taps] {
+        draw::within [draw::move 0 $y] {
+            tap_row::across $columns $params
+        }
+    }
+    return [expr {[dict get $plan top] + 2 * $height}]
 }

@@ -227,11 +227,12 @@ proc bitcell::draw {variant {params {}} {names {}}} {
         draw::via via3 $x_right 0
         draw::rect metal4 -145 -100 [expr {$x_right + 145}] 500
 
-        # Stack Metal5 on the strap to halve its resistance
-        # Metal5 keeps the strap's width, because a wider Metal4 strap would cover
-        # 85% of the array against the kit's 60% global density limit. The vias
-        # sit 250 nm from the SL edge, clear of the mirrored row's.
-        draw::rect metal5 -145 -100 [expr {$x_right + 145}] 500
+        # Stack Metal5 on the strap, up to the wide-metal space (M5.e) from the next pair's
+        # Metal5 carries nothing else in the array, so it takes the whole pair
+        # but that space. Metal4 keeps its width, because it also carries the
+        # tiles' SL_SEL lines. The vias sit 250 nm from the SL edge, clear of
+        # the mirrored row's.
+        draw::rect metal5 -145 -100 [expr {$x_right + 145}] [expr {$height - $rules::m5_wide_space / 2}]
         for {set x 500} {$x < $x_right} {incr x 1000} {
             draw::centred via4 $x 250 $rules::via_drawn $rules::via_drawn
         }

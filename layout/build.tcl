@@ -2,7 +2,7 @@
 
 # Run as: magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl CELL OUTDIR [PARAMS]
 set here [file dirname [file normalize [info script]]]
-foreach file {rules.tcl magic.tcl bitcell.tcl array.tcl fet.tcl} {
+foreach file {rules.tcl magic.tcl bitcell.tcl array.tcl fet.tcl tile.tcl} {
     source [file join $here $file]
 }
 foreach file [glob [file join $here cells *.tcl]] {

@@ -45,16 +45,20 @@ proc draw::apply {frame x y} {
     return [list [expr {$a * $x + $b * $y + $e}] [expr {$c * $x + $d * $y + $f}]]
 }
 
-# Run a script with a frame applied inside the current one
-proc draw::within {frame script} {
-    variable frames
-    lassign [lindex $frames end] a b c d e f
-    lassign $frame a2 b2 c2 d2 e2 f2
-    set composed [list \
+# Frame that applies inner first and then outer
+proc draw::compose {outer inner} {
+    lassign $outer a b c d e f
+    lassign $inner a2 b2 c2 d2 e2 f2
+    return [list \
         [expr {$a * $a2 + $b * $c2}] [expr {$a * $b2 + $b * $d2}] \
         [expr {$c * $a2 + $d * $c2}] [expr {$c * $b2 + $d * $d2}] \
         [expr {$a * $e2 + $b * $f2 + $e}] [expr {$c * $e2 + $d * $f2 + $f}]]
-    lappend frames $composed
+}
+
+# Run a script with a frame applied inside the current one
+proc draw::within {frame script} {
+    variable frames
+    lappend frames [draw::compose [lindex $frames end] $frame]
     catch {uplevel 1 $script} result options
     set frames [lrange $frames 0 end-1]
     return -options $options $result
@@ -122,14 +126,54 @@ proc draw::via {type x y {endcap h}} {
     }
 }
 
+# Names of the labels that a caller gives the cells it draws
+# Each entry is a dict from a cell's label to the caller's text, where an
+# empty text leaves the label out, and a list of the caller's texts that are
+# inner nets, labelled but not made ports.
+namespace eval draw {
+    variable naming {{{} {}}}
+}
+
+# Run a script with its labels renamed
+proc draw::naming {names inner script} {
+    variable naming
+    lappend naming [list $names $inner]
+    catch {uplevel 1 $script} result options
+    set naming [lrange $naming 0 end-1]
+    return -options $options $result
+}
+
 # Label a port or a probed net on a layer at a point
 proc draw::label {name layer x y {port 0}} {
+    variable naming
+    lassign [lindex $naming end] names inner
+    if {[dict exists $names $name]} {
+        set name [dict get $names $name]
+    }
+    if {$name eq ""} {
+        return
+    }
+    if {$name in $inner} {
+        set port 0
+    }
     draw::setbox $x $y $x $y
     magic::label $name c $layer
     if {$port} {
         port make
         port use [expr {$name in {VDD} ? "power" : ($name in {VSS} ? "ground" : "signal")}]
     }
+}
+
+# Run a drawing in a scratch cell and keep only what it returns
+# A caller that must know a cell's size before it places the cell asks the
+# cell's own procedure this way, so that no size is copied out of it.
+proc draw::trial {script} {
+    set edit [cellname list self]
+    load draw_trial -silent
+    catch {uplevel 1 $script} result options
+    load $edit -silent
+    cellname delete draw_trial
+    return -options $options $result
 }
 
 # Mark the edit cell as a row cell on a site, with its outline fixed to the pitch

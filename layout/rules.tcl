@@ -37,13 +37,14 @@ namespace eval rules {
     variable m1_space 180
     variable m1_area 90000
     variable m1_cont_endcap 50
-    # Metal2 to Metal4 with Via1 to Via3 (Sections 5.17, 5.19 and 5.20)
+    # Metal2 to Metal5 with Via1 to Via3 (Sections 5.17, 5.19 and 5.20)
     variable via_drawn 200
     variable via_endcap 45
     variable m2_width 200
     variable m2_space 210
     variable m2_area 144000
     variable m3_space 210
+    variable m5_wide_space 240
     # Latch-up (Section 7.2)
     variable tie_reach 6000
 }

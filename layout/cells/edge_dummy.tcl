@@ -5,7 +5,8 @@ namespace eval edge_dummy {}
 # Draw the dummy in the column frame, two bitcell pitches long
 # The bitcell's devices, with both word lines at VSS so that the access devices
 # and MN6 are off, face the array with their bitline edge at y = 0, and the
-# column's ties lie behind them.
+# column's ties lie behind them. Returns the heights of the Metal3 lines
+# that join the columns (vss and vdd).
 proc edge_dummy::draw {{params {}} {names {}}} {
     set g [bitcell::geometry $params]
     set height [dict get $g height]
@@ -14,11 +15,12 @@ proc edge_dummy::draw {{params {}} {names {}}} {
         bitcell::draw dummy $params $names
     }
     draw::within [draw::move 0 $height] {
-        tap_row::piece $params 0
+        set lines [tap_row::piece $params 0]
     }
 
     # Carry the device set's VSS strap across the column to join the columns
     draw::rect metal3 -145 [expr {$height - 100}] [expr {$width + 145}] [expr {$height + 100}]
+    return [dict create vss $height vdd [expr {$height + [dict get $lines vdd]}]]
 }
 
 # The edge dummy as a row cell, two sites long, and the tap cell of the bitcell rows

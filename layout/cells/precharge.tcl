@@ -13,7 +13,7 @@ proc precharge::defaults {} {
 # gate, above an NWell tie that is also the VDD rail. RBL and VDD run through
 # on Metal2 on the bitcell's tracks, so the cells of a column join by abutment,
 # and PRE_N crosses the whole column on Metal3. The NWell spans the column, so
-# it merges with the mirrored neighbour's.
+# it merges with the mirrored neighbour's. Returns the height and the PRE_N line.
 proc precharge::draw {{params {}}} {
     set p [dict merge [precharge::defaults] $params]
     set g [bitcell::geometry {}]
@@ -77,6 +77,7 @@ proc precharge::draw {{params {}}} {
     draw::label RBL metal2 $x_rbl [expr {$well_top / 2}] 1
     draw::label VDD metal2 $x_vdd [expr {$well_top - 200}] 1
     draw::label PRE_N metal3 [expr {$width / 2}] $y_gate 1
+    return [dict create height $well_top pre_n [list 0 [expr {$y_gate - 100}] $width [expr {$y_gate + 100}]]]
 }
 
 # The precharge as a block

@@ -23,7 +23,8 @@ proc rbl_load::defaults {} {
 # Metal1 along the lower edge joins the source, the drain and the tie and
 # reaches both side edges, where it merges with the mirrored neighbour's.
 # RBL runs through on Metal2 on the bitcell's RBL track, and the VDD track
-# carries no Metal2, so the precharge's VDD can pass through.
+# carries no Metal2, so the precharge's VDD can pass through. Returns the
+# height and the VSS strap.
 proc rbl_load::draw {{params {}}} {
     set p [fet::merge [rbl_load::defaults] $params rbl_load::draw]
     dict with p {}
@@ -140,6 +141,7 @@ proc rbl_load::draw {{params {}}} {
     # Ports on metal
     draw::label RBL metal2 $x_rbl [expr {$height / 10 * 5}] 1
     draw::label VSS metal2 $x_vss [expr {$vss_top - 100}] 1
+    return [dict create height $height strap [list 0 $strap_bot $width $strap_top]]
 }
 
 # The load capacitor as a block

@@ -220,15 +220,17 @@ proc sense_pair::middle {rect} {
 # The cell is one column pitch wide, with x across the column as in the
 # bitcell and y along it, and RBL enters on Metal2 from the upper edge on
 # the bitcell's RBL track. Variant sense is the sense pair of a data column
-# and variant detector the detector of the replica RBL.
+# and variant detector the detector of the replica RBL. Returns the height,
+# the Metal1 rails that cross the cell (vdd and vss, a list of rails each)
+# and the Metal2 lines of the outputs at the lower edge.
 proc sense_pair::draw {variant {params {}}} {
     set p [fet::merge [sense_pair::defaults] $params sense_pair::draw]
     switch -- $variant {
         sense {
-            sense_pair::draw_sense $p
+            return [sense_pair::draw_sense $p]
         }
         detector {
-            sense_pair::draw_detector $p
+            return [sense_pair::draw_detector $p]
         }
         default {
             error "sense_pair::draw: unknown variant $variant"
@@ -323,9 +325,10 @@ proc sense_pair::draw_sense {p} {
         # Carry the output down to the lower edge on Metal2
         lassign [sense_pair::middle [dict get $stage bar]] out_x out_y
         draw::via via1 $out_x $out_y v
-        draw::rect metal2 [expr {$out_x - $rules::m2_width / 2}] 0 \
-            [expr {$out_x + $rules::m2_width / 2}] [expr {$out_y + $sense_pair::pad / 2}]
-        dict set outputs $output [list $out_x $out_y]
+        set line [list [expr {$out_x - $rules::m2_width / 2}] 0 \
+            [expr {$out_x + $rules::m2_width / 2}] [expr {$out_y + $sense_pair::pad / 2}]]
+        draw::rect metal2 {*}$line
+        dict set outputs $output $line
 
         # Join the sources to the tie
         sense_pair::drop [dict get $stage n source_strap] $lower_rail
@@ -472,11 +475,13 @@ proc sense_pair::draw_sense {p} {
     # Ports on metal
     draw::label RBL metal2 $x_rbl [expr {$height - 200}] 1
     foreach name {OR NOR AND NAND} {
-        lassign [dict get $outputs $name] x
-        draw::label $name metal2 $x 100 1
+        lassign [dict get $outputs $name] x0 - x1
+        draw::label $name metal2 [expr {($x0 + $x1) / 2}] 100 1
     }
     sense_pair::rail_label VDD $vdd_rail
     draw::label VSS metal2 $x_vss [expr {$height / 10 * 5}] 1
+    return [dict create height $height vdd [list $vdd_rail] vss [list $lower_rail $upper_rail] \
+        outputs $outputs]
 }
 
 # Detector of the replica RBL
@@ -557,12 +562,15 @@ proc sense_pair::draw_detector {p} {
     }
 
     # DONE and DONE_N down to the lower edge on Metal2
+    set outputs {}
     foreach stage [list $detector $done] name {DONE DONE_N} {
         lassign [sense_pair::middle [dict get $stage bar]] x y
         draw::via via1 $x $y v
-        draw::rect metal2 [expr {$x - $rules::m2_width / 2}] 0 \
-            [expr {$x + $rules::m2_width / 2}] [expr {$y + $sense_pair::pad / 2}]
+        set line [list [expr {$x - $rules::m2_width / 2}] 0 \
+            [expr {$x + $rules::m2_width / 2}] [expr {$y + $sense_pair::pad / 2}]]
+        draw::rect metal2 {*}$line
         draw::label $name metal2 $x 100 1
+        dict set outputs $name $line
     }
 
     # RBL on Metal2 from the upper edge to the gate row
@@ -573,6 +581,7 @@ proc sense_pair::draw_detector {p} {
     draw::label RBL metal2 $x_rbl [expr {$height - 200}] 1
     sense_pair::rail_label VDD $vdd_rail
     sense_pair::rail_label VSS $vss_rail
+    return [dict create height $height vdd [list $vdd_rail] vss [list $vss_rail] outputs $outputs]
 }
 
 # The sense pair as a block

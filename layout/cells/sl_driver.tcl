@@ -15,7 +15,8 @@ proc sl_driver::defaults {} {
 # the gate bar that both devices share (SL_SEL), the nfet and the substrate
 # tie (VSS). SL leaves on Metal4 and Metal5 across the whole cell over the
 # pair's strap. Metal3 is used only at the SL edge, so the word lines can
-# pass through on their own tracks.
+# pass through on their own tracks. Returns the width and the rails: vdd
+# (the tie's Metal1), vss (the Metal2 rail) and select (the SL_SEL line).
 proc sl_driver::draw {{params {}}} {
     set p [dict merge [sl_driver::defaults] $params]
     dict with p {}
@@ -176,6 +177,9 @@ proc sl_driver::draw {{params {}}} {
     draw::label SL metal4 [expr {$right / 10 * 5}] $y_sl 1
     draw::label VDD metal1 [expr {($p_strap_left + $p_strap_right) / 10 * 5}] $y_sl 1
     draw::label VSS metal2 [expr {$p_tie_right - 100}] $y_sl 1
+    return [dict create width $right vdd [dict get $tie metal] \
+        vss [list $source_left 0 $p_tie_right $height] \
+        select [list 0 [expr {$y_select - 100}] [expr {$x_gate + 100}] [expr {$y_select + 100}]]]
 }
 
 # The SL driver as a block

@@ -25,7 +25,8 @@ proc tap_row::contacts {type x0 x1 y} {
 # on Metal3. In a tap row it meets a bitline edge on each side. In the edge
 # dummy it has no VSS line of its own and takes VSS from the device set's
 # Metal3 strap on its lower edge, and its upper edge is clean against the SL
-# edge of a bitcell.
+# edge of a bitcell. Returns the heights of the Metal3 lines (vss and vdd)
+# and the lower and upper edges of the substrate ties (tie).
 proc tap_row::piece {{params {}} {vss_line 1}} {
     set g [bitcell::geometry $params]
     dict with g {}
@@ -74,6 +75,8 @@ proc tap_row::piece {{params {}} {vss_line 1}} {
     }
     draw::via via2 $x_vdd $y_vdd {v h}
     draw::rect metal3 -145 [expr {$y_vdd - 100}] [expr {$x_right + 145}] [expr {$y_vdd + 100}]
+    return [dict create vss $y_vss vdd $y_vdd \
+        tie [list [expr {$y_tie - $tie_half}] [expr {$y_tie + $tie_half}]]]
 }
 
 # Draw a tap row across a number of columns in the column frame

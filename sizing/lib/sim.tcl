@@ -171,13 +171,13 @@ proc sim::reap {channel job} {
 }
 
 # Commit of the work tree, for the tables to name their run
-# The study's own document is left out, because the scripts rewrite it
-proc sim::provenance {} {
+# The document that the script rewrites is left out
+proc sim::provenance {{document doc/sizing.md}} {
     variable root
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
         error "sim::provenance: the work tree is no git checkout"
     }
-    set changed [exec git -C $root status --porcelain --untracked-files=no -- . :!doc/sizing.md]
+    set changed [exec git -C $root status --porcelain --untracked-files=no -- . :!$document]
     return [expr {$changed eq "" ? "commit $commit" : "commit $commit with uncommitted changes"}]
 }
 

@@ -16,7 +16,7 @@ You need these on the machine:
 | ngspice | the benches and the sizing runs |
 | Verilator and Icarus | the row controller, once it is written |
 | tclsh with tcltest | the unit tests |
-| KLayout's Python module in `$PYTHON_EXE` | the unit tests that compare the twins' boxes and the replica cells' layers |
+| KLayout's Python module in `$PYTHON_EXE` | the tiles' fill, and the unit tests that read GDS files |
 | `signoff` | the project's sign-off |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models, rules and the Magic technology |
 
@@ -27,7 +27,7 @@ The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signe
 Two commands do everything:
 
 ```
-make          # draws every cell and writes its GDS, and a row cell's LEF, into build/gds
+make          # draws every cell and tile and writes its GDS, and a row cell's LEF, into build/gds
 make test     # runs the unit tests, then signoff run signoff/compute_array.toml
 ```
 
@@ -52,6 +52,8 @@ make test     # runs the unit tests, then signoff run signoff/compute_array.toml
 | `sense_pair` | RBL OR NOR AND NAND VDD VSS | `layout/cells/sense_pair.tcl` | `netlist/sense_pair.spice` |
 | `detector` | RBL DONE DONE_N VDD VSS | `layout/cells/detector.tcl` | `netlist/detector.spice` |
 | `rbl_load` | RBL VSS | `layout/cells/rbl_load.tcl` | `netlist/rbl_load.spice` |
+| `array_sl_16x16` | see Tiles | `layout/cells/array_sl_16x16.tcl` | `netlist/array_sl_16x16.spice` |
+| `array_plain_16x16` | see Tiles | `layout/cells/array_plain_16x16.tcl` | `netlist/array_plain_16x16.spice` |
 
 Both bitcells come from the procedure `bitcell::draw` in `layout/bitcell.tcl`, which takes a dict of device sizes in nanometres (`bitcell::defaults`), so the two variants share their outline and device sizes. The procedures draw in the column frame, with the bitlines along y as in the tiles, and the listed row cells are written turned so that the bitlines run along x. The inner nets Q, QB and RN (the read node between MN5 and MN6) are labelled on Metal1. The bitlines and the VDD and VSS rails run on Metal2 along the bitlines, the word lines and a VSS strap on Metal3, and the SL strap on Metal4 with Metal5 stacked on it. Rows mirror about both of their edges, columns mirror too, and the contacts and poly pads on the edges are drawn whole, so they overhang the pitch and coincide with the neighbour's in a block.
 
@@ -91,6 +93,33 @@ The guard ring that surrounds every tile comes from `guard_ring::draw` in `layou
 A size off the 5 nm grid, an inner size that is not positive or a negative clearance is refused. So is a ring too narrow for one contact with its Activ and Metal1 enclosures (Cnt.a, Cnt.c, M1.c1), a pitch under the contact width plus space (Cnt.b), a hole that breaks the pSD space or enclosed area (pSD.b, pSD.l), and a ring that leaves tie diffusion more than 6 um from a contact (LU.d1). The message names the rule. The ring has no device, so it is not a listed cell and is checked inside the tiles. `tests/guard_ring.test` draws it alone through the test procedure `guard_ring_sample` and checks it in Magic's rules and in its GDS.
 
 After a change to a row cell, run `make lef-views` to copy its new LEF into `lef/`. The `rebuilt` check of `signoff` fails while a committed LEF differs from the build. `make area-read500` draws every cell with 0.5 um read devices, instead of the drawn 0.8 um, into `build/gds_read500` and runs the kit's DRC and the area rows of `signoff` on them.
+
+## Tiles
+
+A tile of R rows by C data columns of either variant comes from `tile::draw` in `layout/tile.tcl`, with a dict of placement values in nanometres (`tile::defaults`). `tile::placement` works out every offset before anything is drawn, asking each periphery cell's own procedure for its size in a scratch cell, and the cell procedures then draw the tile's parts in the tile's frame. The listed tiles are `array_sl_16x16` and `array_plain_16x16`.
+
+From the bottom up, each column holds its sense pair, its load capacitor and its precharge, then an edge dummy row, the bitcell rows in mirrored pairs with a tap row after every eight rows, and an edge dummy row. Eight replica columns stand right of the data columns. Replica columns 0, 2, 4 and 6 store ones and the others zeros, all on the replica RBL, which is joined on Metal3 across their load capacitors. Each replica column carries a precharge of 2.0/0.13 um and a load of 3.385/3.0 um, so that the replica RBL has the sizing study's 16.0 um pfet and 27.08/3.0 um capacitor, and the detector stands under the last replica column. The edge dummies of the replica columns have their write bitlines tied to VSS. The RWL drivers stand left of the rows. In the split-SL tile an SL driver stands at each end of every row pair, with the SL strap bridged to it on Metal4 and Metal5. A guard ring on VSS surrounds the whole tile.
+
+| Tile port | Meaning |
+|---|---|
+| `WBL_c`, `WBLB_c` | write bitlines, on Metal2 at the upper edge of each data column |
+| `WWL_r` | write word lines, on Metal3 at the left end of each row |
+| `RWL_IN_r` | RWL driver inputs, on Metal3 at the left end of each row |
+| `SL_SEL_p` | SL driver inputs of each row pair (split-SL only), high pulls the pair's SL to ground |
+| `PRE_N` | precharge, active low |
+| `OR_c`, `NOR_c`, `AND_c`, `NAND_c` | sense outputs, on Metal2 at the lower edge |
+| `DONE` | replica detector output |
+| `VDD`, `VSS` | supplies, VSS on the guard ring |
+
+The top cell also labels, without making them ports, every data RBL (`RBL_c`), the replica RBL (`RBL_REP`), every SL (`SL_p`), every RWL (`RWL_r`), `DONE_N`, and Q, QB and the read node of every data bitcell with their flattened schematic names (`xb14_3_q`, `xb14_3_qb` and `xb14_3_rn` for row 14, column 3), so that a bench finds them even when a planted fault breaks LVS.
+
+The supplies meet in a grid. Each column carries VDD and VSS on Metal2, and the edge dummy rows and tap rows carry a VDD and a VSS line on Metal3 across the whole tile. The RWL drivers' rails are bridged over the tap rows and carried down to the periphery, where the rails of the sense pairs and load capacitors reach them. The SL drivers' NWell ties and VSS rails are joined into columns that meet the Metal3 lines. `DONE_N` runs from the detector along the lower edge on Metal3 and up the RWL drivers' column.
+
+Magic draws each tile without fill into `build/gds/raw/`, and the fill procedure `layout/fill.py` then adds Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 filler on the kit's filler layers inside the tile's box. It takes the filler rules from the kit's rule files, with the smaller Activ and metal filler spaces and metal filler width of the SG13G2 Layout Rules laid over them. It prints each layer's density before and after the fill and stops when a layer misses the kit's range. Each tile takes about a minute. The tiles are listed with `density = true`, so the kit's deck checks their density rules.
+
+The tile netlists are written by `netlist/tile.tcl` from the same variant, rows and columns, and each says so on its first line. `make netlists` writes them again, and `tests/tile_netlist.test` fails when a committed netlist differs from a fresh one.
+
+With the guard ring, the split-SL tile measures 166.34 by 49.045 um and the plain twin 143.025 by 49.045 um. The goal `array_area_overhead_pct` is 16.3%, against the 14% of the reference paper (see Status for the run). The SL drivers at both ends of the pairs add their 11.355 um each, with the gap and spacer beside them, to the width of the split-SL tile.
 
 ## Sizing study
 
