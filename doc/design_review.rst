@@ -20,11 +20,12 @@ Findings 8, 13 and 15 to 19 are covered by the tapless bitcells, the edge dummy,
 the tap piece and the 4x3 blocks. Their figures come from ``signoff run
 signoff/compute_array.toml`` as ``make test`` ran it on commit faa0041, where
 ``bitcell_sl`` with 0.8 um read devices measured 7.955 um2 against the 8.0 um2
-row, and from the unit tests that ``make test`` runs first. Finding 16 is covered in the kit's deck for
-every edge except two data rows that meet on their bitline edge, which first
-occurs in the tiles. Findings 1, 3, 6, 7, 10, 11 and 12 are answered by the sizing study
+row, and from the unit tests that ``make test`` runs first. The last edge of
+finding 16, two data rows that meet on their bitline edge, is covered by the
+16x16 tiles on commit 81d6e53. Findings 1, 3, 6, 7, 10, 11 and 12 are answered by the sizing study
 (*Bitcell and read path sizing*), whose runs each status names, and stay open
-for the benches, tiles and fault entries that will sign them off. Every other finding
+for the benches and fault entries that will sign them off. Finding 14 is
+covered by *Tile budget*, and finding 9 is measured there. Every other finding
 is open, and its status names the part that will cover it.
 
 .. list-table::
@@ -129,7 +130,12 @@ is open, and its status names the part that will cover it.
      - medium
      - ``pattern`` runs as four segments, and fault entries name their item.
      - Extracted rate on the first tile, CI time recorded in the README
-     - open (first tile, CI time record)
+     - rate measured, plan open (*Tile budget* gives 209.17 s per simulated
+       ns for the extracted ``array_sl_16x16`` with wire resistance at a step
+       of 10 ps, and 13.35 s/ns with capacitance only, from
+       ``benches/rate.tcl`` on commit 81d6e53, so the planned runs need about
+       2230 CPU minutes with resistance and do not fit CI, and the benches
+       must run on a lighter extraction)
    * - 10
      - The replica loop cannot freeze case 01 at the drawn read current
      - Case 01 falls to 0.6 V in 61 ps at tt, faster than the 110 ps loop that
@@ -163,7 +169,10 @@ is open, and its status names the part that will cover it.
      - study done, tile and bench open (``sizing/source_line.tcl`` on commit
        3142d78 puts an SL driver at each end of every pair and stacks Metal5
        on the Metal4 strap, which holds the difference to 4.8 mV in the worst
-       pattern at ff_cold. The 16x16 tile and ``compute`` are not built yet)
+       pattern at ff_cold. On the extracted ``array_sl_16x16`` of commit
+       81d6e53, ``sizing/tile_sl.tcl`` finds 9.76 mV at most at ff_cold in
+       the worst pattern, after three recorded attempts in *Tile budget*.
+       ``compute`` is not built yet)
    * - 13
      - Area levers work against the margin
      - Narrower read devices would buy area at the price of sigma(Vt).
@@ -180,7 +189,9 @@ is open, and its status names the part that will cover it.
      - medium
      - The first tile measures the extracted rate, and the budget is redone.
      - Extracted rate on the first tile, budget redone before the benches
-     - open (first tile)
+     - covered (*Tile budget* redoes the plan with every planned run at the
+       rates measured on the first tiles by ``benches/rate.tcl`` on commit
+       81d6e53, and names what must change before the benches)
    * - 15
      - The tap piece fits the check but not the tile
      - A piece with ties only cuts the bitlines and rails, and an unmirrored piece
@@ -198,9 +209,10 @@ is open, and its status names the part that will cover it.
      - high
      - Four rows by three columns, with edge dummies at both ends.
      - ``drc``, ``lvs`` and ``pex`` of both 4x3 blocks
-     - covered except two data rows on one bitline edge, which the blocks do not
-       hold (``drc``, ``lvs`` and ``pex`` of both blocks pass, and unit test
-       ``block-bitline-edge`` finds that edge clean in Magic's own rules only)
+     - covered (``drc``, ``lvs`` and ``pex`` of both 4x3 blocks pass, and
+       those of ``array_sl_16x16`` and ``array_plain_16x16``, whose row pairs
+       meet on their bitline edges, pass in ``signoff run
+       signoff/compute_array.toml`` on commit 81d6e53)
    * - 17
      - A LEF sized from Magic's box drops the taps
      - Without ``FIXED_BBOX`` the LEF includes the overhang, and the taps are

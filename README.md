@@ -119,6 +119,8 @@ Magic draws each tile without fill into `build/gds/raw/`, and the fill procedure
 
 The tile netlists are written by `netlist/tile.tcl` from the same variant, rows and columns, and each says so on its first line. `make netlists` writes them again, and `tests/tile_netlist.test` fails when a committed netlist differs from a fresh one.
 
+*Tile budget* in `doc/budget.md` gives how fast ngspice runs the tiles (`benches/rate.tcl`), what the planned benches would cost in CI, and the SL difference between the data columns and the replica in the extracted split-SL tile (`sizing/tile_sl.tcl`, 9.76 mV at most at ff_cold against the architecture's 10 mV). Neither script runs in CI. The extracted tile with wire resistance runs about 21 times slower than its schematic, so the planned whole-tile benches do not fit CI on that extraction, and the page names what must change.
+
 With the guard ring, the split-SL tile measures 166.34 by 49.045 um and the plain twin 143.025 by 49.045 um. The goal `array_area_overhead_pct` is 16.3%, against the 14% of the reference paper (see Status for the run). The SL drivers at both ends of the pairs add their 11.355 um each, with the gap and spacer beside them, to the width of the split-SL tile.
 
 ## Sizing study

@@ -1,0 +1,90 @@
+# Tile budget
+
+This page gives the figures of the 16x16 tiles that the CI budget and the SL strap depend on: how fast ngspice runs a tile, what the planned benches would cost in CI on this machine, and the SL difference between the data columns and the replica in the extracted split-SL tile. The tile netlists come from `netlist/tile.tcl`, and `make netlists` writes the committed `netlist/array_sl_16x16.spice` and `netlist/array_plain_16x16.spice` again.
+
+## Simulation rate
+
+`benches/rate.tcl` runs one compute operation on a tile at one corner and prints the simulated time (`sim_ns`), the time that ngspice spent (`cpu_s`) and their ratio (`s_per_ns`). You run it as `tclsh benches/rate.tcl [NETLIST] [CORNER] [STEP_PS]`. Without arguments it takes the extracted `build/extracted/array_sl_16x16.spice` at tt with a step of 2 ps. Each run has its own folder under `build/rate/`, with a `.spiceinit` that holds ngspice to one thread, and every deck solves with KLU.
+
+The operation steps through the phases of a compute operation on a 1 ns clock. Precharge is applied from the start, SL_SEL of the last pair rises at 1 ns, precharge is released and the RWL_IN of the last two rows rise at 2 ns, and `DONE` ends the read in the RWL drivers. RWL_IN, SL_SEL and PRE_N fall at 4 ns, and the transient ends at 5 ns. In the split-SL tile every RWL_IN is high in idle, falls at 1 ns and rises again at 4.5 ns, as the idle remedy of *Bitcell and read path sizing* asks. In the plain twin every RWL_IN is low in idle. The two rows read hold cases 00, 01 and 10 in columns 0 to 2 and 11 in the other columns, and every other row holds zeros, all set by `.ic` on Q and QB of each cell.
+
+The transient step bounds ngspice's largest internal step, so it sets much of the cost. The ngspice on this machine is built without `getrusage`, so the time is the run's elapsed time. The runs below shared the machine with up to five other single-threaded runs.
+
+| Netlist | Step (ps) | cpu_s | s_per_ns |
+|---|---|---|---|
+| `array_sl_16x16`, schematic | 10 | 49.08 | 9.82 |
+| `array_sl_16x16`, schematic | 2 | 150.89 | 30.18 |
+| `array_plain_16x16`, schematic | 10 | 39.71 | 7.94 |
+| `array_sl_16x16`, extracted with coupling capacitance only | 10 | 66.74 | 13.35 |
+| `array_sl_16x16`, extracted with resistance and capacitance | 10 | 1045.86 | 209.17 |
+| `array_plain_16x16`, extracted with resistance and capacitance | 10 | 420.50 | 84.10 |
+
+Every row is one 5 ns operation at tt from `tclsh benches/rate.tcl NETLIST tt STEP_PS` on commit 81d6e53. The extracted netlists are those of `signoff extract signoff/compute_array.toml array_sl_16x16 array_plain_16x16` on that commit, as listed with `parasitics = "rc"`. The row with coupling capacitance only comes from the same command on a copy of the configuration that lists `array_sl_16x16` with `parasitics = "c"`. On the first drawing of the tiles (commit 27ecad0 with the tiles not yet committed) the extracted tiles took 821.10 s/ns (split-SL) and 378.48 s/ns (plain) at a step of 2 ps, so the step of 2 ps costs about four times as much as 10 ps on the extracted tile too.
+
+The extracted split-SL tile with wire resistance runs 21 times slower than its schematic and 16 times slower than its extraction with capacitance only. Its netlist holds 23105 resistors and 51008 capacitors for 4070 devices. The design review's schematic rate of 6.5 s/ns holds only for the schematic at a coarse step.
+
+## CI budget of the planned runs
+
+The table gives the CPU time of every planned run at a step of 10 ps, which resolves the RBL's fall of several hundred ps well. Each run's simulated time is the architecture's: one operation takes five clocks of 1 ns, so `compute` with its cross-pair operation in the same transient takes 10 ns, and the `pattern` segments take 15 to 30 ns, about 100 ns for the four segments of one tile. An operating point (`idle`) costs about 1 ns of transient, as the SL run below did (about 4 minutes at ff_cold). The 8x8 and 16x4 tiles are not drawn yet, so their rates are the split-SL 16x16 tile's, scaled by their device counts with their dummy loads (0.45 and 0.6 of the 16x16 tile's 4086 devices). The `d_cosim` deck drives the schematic tile. Each fault entry re-runs the bench that it must fail at every corner.
+
+| Run | Corners or samples | Runs | Simulated ns each | CPU minutes, resistance and capacitance | CPU minutes, capacitance only |
+|---|---|---|---|---|---|
+| `compute`, `array_sl_16x16` | 7 corners | 7 | 10 | 244 | 16 |
+| `compute`, `array_plain_16x16` | 7 corners | 7 | 10 | 98 | 6 |
+| `compute`, `array_sl_8x8` and `array_plain_8x8` | 7 corners each | 14 | 10 | 220 | 14 |
+| `idle`, `array_sl_16x16` | 7 corners | 7 | 1 | 24 | 2 |
+| `pattern`, four segments on both 16x16 tiles | tt | 2 | 100 | 489 | 44 |
+| `compute_mc`, `array_sl_16x4` | 40 samples at tt | 40 | 5 | 418 | 27 |
+| `aged`, `array_sl_16x4`, 50 and 100 mV | 7 corners | 14 | 5 | 146 | 9 |
+| `energy`, both 16x16 tiles | tt | 2 | 5 | 24 | 2 |
+| `d_cosim` deck, schematic `array_sl_16x16` | tt | 1 | 28 | 5 | 5 |
+| fault `mn5_min_width`, `compute` on `array_sl_16x16` | 7 corners | 7 | 10 | 244 | 16 |
+| fault `rbl_open`, `compute` on `array_sl_16x16` | 7 corners | 7 | 10 | 244 | 16 |
+| fault `sl_short`, `idle` on `array_sl_16x16` | 7 corners | 7 | 1 | 24 | 2 |
+| Total of the simulations | | | | 2180 | 157 |
+
+Around the simulations, CI draws and fills every cell and tile, runs the unit tests and the kit's DRC, LVS and extraction of every cell, and rebuilds the layout once for each of the six layout faults. With the two 16x16 tiles this took 3 minutes 22 seconds for `signoff run signoff/compute_array.toml` (one fault entry, commit 81d6e53) and about 2.5 minutes for `make gds`, of which the fill takes about one minute for each tile. With five tiles and six fault rebuilds it will take about 45 CPU minutes.
+
+This machine has 8 cores, and CI must end within 60 minutes. With the wire resistance of the tiles the plan needs about 2230 CPU minutes, 280 minutes on 8 cores even if every core were busy all the time, and one `pattern` segment of 25 ns alone takes about 87 minutes. The plan does not fit. With capacitance only it needs about 200 CPU minutes, 26 minutes on 8 cores if the runs pack well, and its longest run (a `pattern` segment of 30 ns) takes about 7 minutes. It does not fit the 45 minutes on two cores that the architecture plans for, which would take about 100 minutes.
+
+The following must therefore change before the benches are written:
+
+- The whole-tile transients cannot run on the tiles' extraction with wire resistance. The benches of the 16x16, 8x8 and 16x4 tiles must run on an extraction with capacitance only, or on a netlist whose resistor network is reduced to the straps and lines that matter (the SL straps, the RBLs, the RWLs and the supply lines), whose rate is then measured again.
+- Where the wire resistance moves a figure, it must be measured outside CI on the full extraction. The SL difference below is one such run. `compute` at ff_cold and ss_hot on the extraction with resistance (about 35 CPU minutes each) would show how far the margin and the delay move.
+- The CI time must be planned on this machine's 8 cores, not on two.
+
+## SL difference along the strap
+
+The selected pair's SL carries the read current of every column to the SL drivers at both ends of the pair. The replica columns sit at the right end, so the replica must see the SL of the data columns within 10 mV, or it runs at another rate than case 01 (design review, finding 12). `sizing/tile_sl.tcl` runs a DC operating point of an extracted split-SL tile at ff_cold in the worst pattern and reads the SL at every column. You run it as `tclsh sizing/tile_sl.tcl [NETLIST]`, by default on `build/extracted/array_sl_16x16.spice`.
+
+In an extracted tile the strap is a network of resistors, and only one of its nodes carries the net's name (`sl_7`). The others are pieces named `sl_7__...` by Magic. The script therefore finds the MN5 of every cell of row 15 by its connections and probes its SL terminal. In a data cell MN5 is the nmos with its gate on the cell's Q (`xb15_c_q`) and a terminal on a piece of `sl_7`. The replica cells' nets carry no label, so a replica cell is found by its MN6, the nmos with its gate on `rwl_15` and a terminal on `rbl_rep`. Its MN5 is the nmos from MN6's other terminal, the read node, to a piece of `sl_7`, with its gate on VDD in a cell storing a one and on VSS in a cell storing a zero. The replica's SL is the mean over its cells storing ones, because only those draw current. In the schematic tile every column's SL is the one net `SL_7`, so the difference there is zero.
+
+The stored values are set by `.ic` on Q and QB of every data cell, and the operating point is the initial solution of a transient of 1 ns, read at its end. An `.op` with `.nodeset` does not hold them, because the tile's operating point needs gmin stepping, which drops every `.nodeset` and leaves each cell at its metastable point. Both scripts solve with KLU and start the operating point with gmin stepping. With the kit's default solver, Sparse 1.3, ngspice had not finished the initial solution of the extracted tile after 21 minutes.
+
+<!-- begin tile_sl -->
+Written by `sizing/tile_sl.tcl` on commit 81d6e53, at ff_cold, from `build/nets/array_sl_16x16_rc.spice` (extracted).
+
+The operating point selects pair 7, with SL_SEL_7, RWL_IN_14 and RWL_IN_15 high and precharge applied, and every data cell of rows 14 and 15 stores a one. The SL of a column is the SL terminal of MN5 in row 15.
+
+| Figure | SL (mV) | Against 10 mV |
+|---|---|---|
+| Data column 0, the farthest from the replica | 122.91 |  |
+| Replica, mean of its 4 cells storing ones | 114.31 |  |
+| Difference, sl_difference_mv | 8.60 | met |
+| Largest difference, at data column 8 | 9.76 | met |
+<!-- end tile_sl -->
+
+The SL at the data columns is about 123 mV, against 84 mV at most in the SL study's model of the strap (*Bitcell and read path sizing*, section on the source line), because this operating point holds every RBL at VDD through the precharge while 40 stacks conduct. The same condition draws their 6.6 mA from VDD through the precharge pfets, and the supply grid then leaves Q of the cells storing ones at 1219 to 1226 mV against the 1320 mV supply. In an operation the precharge is off while the stacks conduct, so neither figure is that of a read, but the VDD pin on one Metal2 trunk and the 0.2 um Metal3 supply lines are weak for the precharge's restore current, and `compute` should probe the local supply.
+
+### Attempts at the 10 mV
+
+Each attempt is a run of `tclsh sizing/tile_sl.tcl` on the extracted tile of the commit named.
+
+| Attempt | Change | Column 0 (mV) | Largest, at column 8 (mV) | Commit |
+|---|---|---|---|---|
+| 1 | first drawing, 1 um of Metal4 and of Metal5 on the strap | 9.06 | 10.93, missed | 27ecad0 with the tiles not yet committed |
+| 2 | Metal5 over the whole pair but 0.21 um, on the cells and over the drivers | 8.59 | 9.74, met | not committed, because its Metal5 broke the wide-metal space M5.e |
+| 3 | Metal5 over the whole pair but the wide-metal space of 0.24 um (2.12 um wide) | 8.60 | 9.76, met | 81d6e53 |
+
+The wider Metal5 lowers the strap's resistance, and the difference falls by about 1.2 mV. Most of what remains comes from the placement: the data columns in the middle sit farthest from both drivers, while the replica sits 1.4 um from the right one. The SL of the replica cells storing zeros is 4 to 7 mV below that of their neighbours storing ones, which is the drop of each cell's own stack current in its vias down to MN5.
+
