@@ -1,14 +1,14 @@
 # Split-SL compute array
 
 ROW_CELLS := bitcell_sl bitcell_plain edge_dummy replica_sl replica_sl_zero replica_plain replica_plain_zero
-TILES := array_sl_16x16 array_plain_16x16
+TILES := array_sl_16x16 array_plain_16x16 array_sl_8x8 array_plain_8x8 array_sl_16x4
 CELLS := $(ROW_CELLS) bitcell_sl_4x3 bitcell_plain_4x3 precharge sl_driver rwl_driver sense_pair detector rbl_load $(TILES)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(ROW_CELLS:%=build/gds/%.lef) build/gds/sites.lef
+LEF := $(ROW_CELLS:%=build/gds/%.lef) $(TILES:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds netlists lef-views tools test unit signoff sizing sizing-mc sizing-first area-read500 plots clean
+.PHONY: all gds netlists lef-views tools test unit tile-rules signoff sizing sizing-mc sizing-first area-read500 plots clean
 
 all: gds
 
@@ -18,8 +18,11 @@ gds: $(GDS) $(LEF)
 netlists:
 	tclsh netlist/tile.tcl sl 16 16 netlist/array_sl_16x16.spice
 	tclsh netlist/tile.tcl plain 16 16 netlist/array_plain_16x16.spice
+	tclsh netlist/tile.tcl sl 8 8 netlist/array_sl_8x8.spice
+	tclsh netlist/tile.tcl plain 8 8 netlist/array_plain_8x8.spice
+	tclsh netlist/tile.tcl sl 16 4 netlist/array_sl_16x4.spice
 
-# Copy the row cells' LEF views into lef/, where signoff holds them to the build
+# Copy the row cells' and tiles' LEF views into lef/, where signoff holds them to the build
 lef-views: $(LEF)
 	@mkdir -p lef
 	cp $(LEF) lef/
@@ -62,12 +65,18 @@ $(TILES:%=build/gds/%.gds): build/gds/%.gds: build/gds/raw/%.gds layout/fill.py
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the fill procedure needs KLayout's Python" >&2; exit 1; }
 	@echo "make: filling $*"
 	@$(PYTHON_EXE) layout/fill.py $< $@ || { rm -f $@; echo "make: fill failed on $*" >&2; exit 1; }
+	@cp build/gds/raw/$*.lef build/gds/$*.lef
 
-test: unit signoff
+test: unit tile-rules signoff
 
 unit: gds
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the box test needs KLayout's Python" >&2; exit 1; }
 	tclsh tests/run.tcl
+
+# The project's own geometry rules of the filled tiles
+tile-rules: $(TILES:%=build/gds/%.gds)
+	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the tile rules need KLayout's Python" >&2; exit 1; }
+	$(PYTHON_EXE) checks/tile_rules.py $(TILES:%=build/gds/%.gds)
 
 signoff: gds
 	signoff run signoff/compute_array.toml

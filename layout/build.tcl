@@ -43,11 +43,15 @@ foreach {why boxes} [drc listall why] {
     puts "build.tcl:   $why ([llength $boxes]) [lrange $boxes 0 5]"
 }
 
-# Write the layout, and the LEF of a row cell with its outline fixed to the pitch
+# Write the layout, the LEF of a row cell with its outline fixed to the pitch,
+# and the LEF of a block, whose metal is all obstruction but its pins
 gds write [file join $outdir $cell.gds]
 puts "build.tcl: wrote [file join $outdir $cell.gds] bbox $bbox"
 if {![catch {property FIXED_BBOX} outline] && $outline ne ""} {
     lef write [file join $outdir $cell.lef]
     puts "build.tcl: wrote [file join $outdir $cell.lef] outline $outline"
+} elseif {![catch {property LEFclass} class] && $class eq "BLOCK"} {
+    lef write [file join $outdir $cell.lef] -hide
+    puts "build.tcl: wrote [file join $outdir $cell.lef] as a block"
 }
 exit 0

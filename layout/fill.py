@@ -177,7 +177,13 @@ def rectangles(frame, width, height, pitch_x, pitch_y, x0, y0):
 def clip(shapes, free, least, space):
     """Pieces of the shapes in the free region that keep the least width and the filler space."""
     shrink = least // 2 - 1
-    pieces = (shapes & free).sized(-shrink).sized(shrink)
+    pieces = (shapes & free).sized(-shrink).sized(shrink).merged()
+
+    # Drop pieces with a neck under the least width
+    # The opening leaves the two arms of a piece clipped into an L, which can
+    # meet across a diagonal narrower than the least width.
+    narrow = pieces.width_check(least).polygons(1)
+    pieces = pieces.not_interacting(narrow)
 
     # Drop pieces that face another piece, or a part of themselves, under the space
     close = pieces.space_check(space).polygons(1)

@@ -12,7 +12,26 @@ namespace eval tile {}
 proc tile::defaults {} {
     return {replica_columns 8 tap_every 8 gap 1000 spacer 1400 drop 700
         port_margin 400 trunk_vss 500 trunk_vdd 1100 done_depth 1000
-        clearance 1000 ring_width 600 contact_pitch 400 replica_load 3385}
+        clearance 1000 ring_width 600 contact_pitch 400 replica_load 3385
+        reference_rows 16 reference_columns 16}
+}
+
+# Dummy rows and load columns of a tile that is smaller than the reference
+# A tile with fewer rows carries dummy rows, the bitcell's devices with both
+# word lines at VSS, up to the reference's rows, so that every RBL and the
+# replica RBL carry the load of the reference tile's. A tile with the
+# reference's rows but fewer data columns stands in for the reference tile
+# in a bench, so it carries load columns up to the reference's columns,
+# replica cells storing zeros on every RWL and SL with their RBL at VDD,
+# so that every RWL and SL carries the reference tile's load.
+proc tile::loads {rows columns {params {}}} {
+    set p [dict merge [tile::defaults] $params]
+    set dummy_rows [expr {max(0, [dict get $p reference_rows] - $rows)}]
+    set load_columns 0
+    if {$dummy_rows == 0} {
+        set load_columns [expr {max(0, [dict get $p reference_columns] - $columns)}]
+    }
+    return [dict create dummy_rows $dummy_rows load_columns $load_columns]
 }
 
 # Sizes and offsets of a tile, worked out before anything is drawn
@@ -30,8 +49,10 @@ proc tile::placement {variant rows columns {params {}}} {
     set g [bitcell::geometry {}]
     set width [dict get $g width]
     set height [dict get $g height]
-    set plan [array::rows $rows $height [dict get $p tap_every]]
-    set total [expr {$columns + [dict get $p replica_columns]}]
+    set loads [tile::loads $rows $columns $p]
+    set plan [array::rows [expr {$rows + [dict get $loads dummy_rows]}] $height [dict get $p tap_every]]
+    set first_replica [expr {$columns + [dict get $loads load_columns]}]
+    set total [expr {$first_replica + [dict get $p replica_columns]}]
 
     # Periphery heights, from the bottom up
     set sense [dict get [draw::trial {sense_pair::draw sense}] height]
@@ -53,8 +74,8 @@ proc tile::placement {variant rows columns {params {}}} {
     set x_sl [expr {$x_rwl - [dict get $p gap] - $sl_width}]
     set x_sl_right [expr {$x_right + [dict get $p spacer]}]
 
-    return [dict merge $p [dict create variant $variant rows $rows columns $columns \
-        total $total width $width height $height plan $plan \
+    return [dict merge $p $loads [dict create variant $variant rows $rows columns $columns \
+        first_replica $first_replica total $total width $width height $height plan $plan \
         sense $sense detector $detector load $load load_replica $replica_load \
         precharge $precharge y_array $y_array rwl $rwl x_rwl $x_rwl \
         x_right $x_right sl_width $sl_width x_sl $x_sl x_sl_right $x_sl_right]]
@@ -92,7 +113,8 @@ proc tile::inner_nets {t} {
 # Draw one column of the array with its periphery
 # Returns the Metal1 rails of the periphery in the tile's frame: vdd and vss
 # (of the sense pair and the load, for the rails' ends) and for the replica
-# column with the detector also detector_vdd, detector_vss and done_n. The
+# column with the detector also detector_vdd, detector_vss and done_n, and
+# pre_n, the PRE_N line of a column with a precharge. The
 # key lines gives the heights of the Metal3 supply lines (vss and vdd) that
 # the edge dummy rows and the tap rows carry across the columns.
 proc tile::column {t j} {
@@ -102,13 +124,12 @@ proc tile::column {t j} {
     set x_rbl [dict get $g d_mid]
     set half [dict get $g rail_half]
     set data [expr {$j < $columns}]
+    set load_column [expr {!$data && $j < $first_replica}]
     set replica [expr {$variant eq "sl" ? "replica_sl" : "replica_plain"}]
-    if {!$data && ($j - $columns) % 2} {
+    if {$load_column || ($j - $first_replica) % 2} {
         append replica _zero
     }
-    set quiet {WBL {} WBLB {} RBL {} VDD {} VSS {}}
     set rails {vdd {} vss {}}
-    set lines {vss {} vdd {} ties {}}
 
     # Sense pair or detector at the bottom
     if {$data} {
@@ -134,6 +155,11 @@ proc tile::column {t j} {
         dict set rails done_n [tile::mapped $frame [dict get $found outputs DONE_N]]
     }
 
+    # A load column has no periphery
+    if {$load_column} {
+        return [tile::column_array $t $j $frame $data $load_column $replica $rails]
+    }
+
     # Load capacitor, the replica's narrower one with its RBL carried on to the precharge
     draw::within [draw::compose $frame [draw::move 0 $sense]] {
         if {$data} {
@@ -149,11 +175,22 @@ proc tile::column {t j} {
 
     # Precharge, with PRE_N labelled on column 0
     set names [list RBL {} VDD {} PRE_N [expr {$j == 0 ? "PRE_N" : ""}]]
-    draw::within [draw::compose $frame [draw::move 0 [expr {$sense + $load}]]] {
-        draw::naming $names {} {precharge::draw}
+    set precharge_frame [draw::compose $frame [draw::move 0 [expr {$sense + $load}]]]
+    draw::within $precharge_frame {
+        set found [draw::naming $names {} {precharge::draw}]
     }
+    dict set rails pre_n [tile::mapped $precharge_frame [dict get $found pre_n]]
+    return [tile::column_array $t $j $frame $data $load_column $replica $rails]
+}
 
-    # Edge dummies and bitcells
+# Draw the edge dummies and the rows of one column
+# Returns the rails with the Metal3 supply lines added (see tile::column).
+proc tile::column_array {t j frame data load_column replica rails} {
+    dict with t {}
+    set g [bitcell::geometry {}]
+    set quiet {WBL {} WBLB {} RBL {} VDD {} VSS {}}
+    set silent {RBL {} RWL {} SL {} VDD {} VSS {} Q {} QB {} RN {}}
+    set lines {vss {} vdd {} ties {}}
     set array_frame [draw::compose $frame [draw::move 0 $y_array]]
     draw::within $array_frame {
         draw::within [draw::flip_y [expr {2 * $height}]] {
@@ -165,13 +202,28 @@ proc tile::column {t j} {
         foreach net {vss vdd} {
             dict lappend lines $net [expr {$y_array + 2 * $height - [dict get $found $net]}]
         }
+
+        # Hold a load column's RBL at VDD on the lower VDD line
+        if {$load_column} {
+            draw::via via2 [dict get $g d_mid] [expr {2 * $height - [dict get $found vdd]}] {v h}
+        }
+
+        # Data rows, then the dummy rows
+        # The write bitlines of a dummy row's cells in a replica or load
+        # column are tied to the cells' VSS strap, because those columns
+        # have no write bitlines of their own.
         set r 0
         foreach place [dict get $plan rows] {
             draw::within [array::row_frame $place $height] {
-                if {$data} {
+                if {$r >= $rows} {
+                    bitcell::draw dummy {} $quiet
+                    if {!$data} {
+                        tile::tie_write_bitlines 0
+                    }
+                } elseif {$data} {
                     bitcell::draw $variant {} [tile::cell_names $r $j]
                 } else {
-                    bitcell::draw $replica {} {RBL {} RWL {} SL {} VDD {} VSS {} Q {} QB {} RN {}}
+                    bitcell::draw $replica {} $silent
                 }
             }
             incr r
@@ -202,12 +254,12 @@ proc tile::column {t j} {
     return $rails
 }
 
-# Tie the write bitlines of a replica column's edge dummy to its VSS strap
-# A replica column has no write bitlines, so the dummy's would float.
-proc tile::tie_write_bitlines {height} {
+# Tie the write bitlines of a dummy's devices to the VSS strap at height y
+# A replica or load column has no write bitlines, so the dummy's would float.
+proc tile::tie_write_bitlines {y} {
     set g [bitcell::geometry {}]
     foreach x [list [dict get $g x_wbl] [dict get $g c_mid]] {
-        draw::via via2 $x $height {v h}
+        draw::via via2 $x $y {v h}
     }
 }
 
@@ -224,7 +276,7 @@ proc tile::rwl_drivers {t x_left ties} {
     set y_in [dict get $rwl y_in]
     set x_via [expr {-$gap / 2}]
     set r 0
-    foreach place [dict get $plan rows] {
+    foreach place [lrange [dict get $plan rows] 0 [expr {$rows - 1}]] {
         set frame [draw::compose [draw::move $x_rwl $y_array] [array::row_frame $place $height]]
         draw::within $frame {
             draw::naming [list IN {} DONE_N {} RWL RWL_$r VDD {} VSS {}] [tile::inner_nets $t] {
@@ -270,12 +322,13 @@ proc tile::rwl_drivers {t x_left ties} {
         }
     }
 
-    # Carry the rails down to the periphery and up into the upper edge dummy row
+    # Carry the rails down to the periphery, and up past any dummy rows into the upper edge dummy row
     set bottom [expr {$y_array + [lindex [dict get $plan rows] 0 0]}]
+    set last [expr {$y_array + [lindex [dict get $plan rows] [expr {$rows - 1}] 0] + $height}]
     set top [expr {$y_array + [dict get $plan top]}]
     foreach x [list $x_ntie $x_ptie] {
         draw::rect metal2 [expr {$x_rwl + $x - 100}] 0 [expr {$x_rwl + $x + 100}] $bottom
-        draw::rect metal2 [expr {$x_rwl + $x - 100}] $top [expr {$x_rwl + $x + 100}] \
+        draw::rect metal2 [expr {$x_rwl + $x - 100}] $last [expr {$x_rwl + $x + 100}] \
             [expr {$top + 2 * $height}]
     }
     draw::rect metal2 [expr {$x_rwl + $x_done - 100}] [expr {-$done_depth - 145}] \
@@ -292,7 +345,7 @@ proc tile::sl_drivers {t lines} {
     dict with t {}
     set rails {}
     set pair 0
-    foreach {lower -} [dict get $plan rows] {
+    foreach {lower -} [lrange [dict get $plan rows] 0 [expr {$rows - 1}]] {
         set base [expr {$y_array + [lindex $lower 0]}]
         set y_select [expr {$base + 300}]
         set y_sl [expr {$base + $height}]
@@ -364,7 +417,6 @@ proc tile::draw {variant rows columns {params {}}} {
         set x_left [expr {$variant eq "sl" ? $x_sl : $x_rwl - $gap - $port_margin}]
 
         # Columns with their periphery
-        set rails {vdd {} vss {}}
         for {set j 0} {$j < $total} {incr j} {
             set found [tile::column $t $j]
             if {$j == 0} {
@@ -375,11 +427,21 @@ proc tile::draw {variant rows columns {params {}}} {
             }
         }
 
+        # Carry PRE_N and the load capacitors' VSS strap over the load columns
+        if {$load_columns} {
+            set x0 [expr {$columns * $width}]
+            set x1 [expr {$first_replica * $width}]
+            lassign [dict get $rails pre_n] - y0 - y1
+            draw::rect metal3 $x0 $y0 $x1 $y1
+            lassign [lindex [dict get $rails vss] end] - y0 - y1
+            draw::rect metal1 $x0 $y0 $x1 $y1
+        }
+
         # Join the replica columns' RBLs on Metal3 across their load capacitors
         set g [bitcell::geometry {}]
         set y_join [expr {$sense + $load_replica / 2 / 5 * 5}]
         set xs {}
-        for {set j $columns} {$j < $total} {incr j} {
+        for {set j $first_replica} {$j < $total} {incr j} {
             lassign [draw::apply [array::column_frame $j $width] [dict get $g d_mid] 0] x
             draw::via via2 $x $y_join {v h}
             lappend xs $x
@@ -466,4 +528,12 @@ proc tile::draw {variant rows columns {params {}}} {
         }
         draw::label VDD metal2 [dict get $trunks vdd] 300 1
     }
+
+    # Mark the tile as a block for its LEF view
+    property LEFclass BLOCK
+}
+
+# A plain tile of ten rows by one data column without dummy rows, for the tests
+proc tile_sample {{params {}}} {
+    tile::draw plain 10 1 [dict merge {reference_rows 10} $params]
 }

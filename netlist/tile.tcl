@@ -68,7 +68,10 @@ proc tile_netlist::netlist {variant rows columns {sizes {}}} {
     dict with sizes {}
     set title [dict get {sl "Split-SL tile" plain "Plain 8T tile"} $variant]
     set name [tile_netlist::name $variant $rows $columns]
-    set total [expr {$columns + $replica_columns}]
+    set loads [tile::loads $rows $columns]
+    dict with loads {}
+    set first_replica [expr {$columns + $load_columns}]
+    set total [expr {$first_replica + $replica_columns}]
     set sl [expr {$variant eq "sl"}]
     set bitcell bitcell_$variant
     set replica_one replica_$variant
@@ -84,10 +87,14 @@ proc tile_netlist::netlist {variant rows columns {sizes {}}} {
     }
 
     # Column nets: write bitlines and RBL of each tile column
+    # A load column's RBL is held at VDD, and the write bitlines of the load
+    # and replica columns' dummies are tied to VSS.
     set column_nets {}
     for {set j 0} {$j < $total} {incr j} {
         if {$j < $columns} {
             lappend column_nets [list WBL_$j WBLB_$j RBL_$j]
+        } elseif {$j < $first_replica} {
+            lappend column_nets {VSS VSS VDD}
         } else {
             lappend column_nets {VSS VSS RBL_REP}
         }
@@ -107,9 +114,22 @@ proc tile_netlist::netlist {variant rows columns {sizes {}}} {
             for {set c 0} {$c < $columns} {incr c} {
                 lappend lines "XB${r}_$c WBL_$c WBLB_$c WWL_$r RBL_$c RWL_$r$source VDD VSS $bitcell"
             }
+            for {set k 0} {$k < $load_columns} {incr k} {
+                lappend lines "XL${r}_$k VDD RWL_$r$source VDD VSS $replica_zero"
+            }
             for {set k 0} {$k < $replica_columns} {incr k} {
                 set cell [expr {$k % 2 ? $replica_zero : $replica_one}]
                 lappend lines "XR${r}_$k RBL_REP RWL_$r$source VDD VSS $cell"
+            }
+        }
+    }
+
+    # Dummy rows, the bitcell's devices with their gates off as in the edge dummy
+    if {$dummy_rows} {
+        lappend lines "* Dummy rows up to [expr {$rows + $dummy_rows}] rows of RBL load"
+        for {set r $rows} {$r < $rows + $dummy_rows} {incr r} {
+            for {set j 0} {$j < $total} {incr j} {
+                lappend lines "XY${r}_$j [join [lindex $column_nets $j]] VDD VSS edge_dummy"
             }
         }
     }
@@ -121,12 +141,14 @@ proc tile_netlist::netlist {variant rows columns {sizes {}}} {
     }
 
     # Column periphery
+    set periphery [concat [tile_netlist::range $columns] \
+        [lrange [tile_netlist::range $total] $first_replica end]]
     lappend lines "* Precharge"
-    for {set j 0} {$j < $total} {incr j} {
+    foreach j $periphery {
         lappend lines "XP$j [lindex $column_nets $j 2] PRE_N VDD precharge"
     }
     lappend lines "* RBL loads, the replica's as devices"
-    for {set j 0} {$j < $total} {incr j} {
+    foreach j $periphery {
         if {$j < $columns} {
             lappend lines "XC$j RBL_$j VSS rbl_load"
         } else {

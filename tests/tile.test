@@ -134,32 +134,38 @@ proc tile_labels {cell} {
 }
 
 # Names that a tile must label, ports and probed nets
-proc expected_labels {variant} {
+proc expected_labels {variant rows columns} {
     set names {PRE_N DONE VDD VSS RBL_REP DONE_N}
-    for {set c 0} {$c < 16} {incr c} {
+    for {set c 0} {$c < $columns} {incr c} {
         lappend names WBL_$c WBLB_$c OR_$c NOR_$c AND_$c NAND_$c RBL_$c
     }
-    for {set r 0} {$r < 16} {incr r} {
+    for {set r 0} {$r < $rows} {incr r} {
         lappend names WWL_$r RWL_IN_$r RWL_$r
         if {$variant eq "sl" && $r % 2 == 0} {
             lappend names SL_SEL_[expr {$r / 2}] SL_[expr {$r / 2}]
         }
-        for {set c 0} {$c < 16} {incr c} {
+        for {set c 0} {$c < $columns} {incr c} {
             lappend names xb${r}_${c}_q xb${r}_${c}_qb xb${r}_${c}_rn
         }
     }
     return $names
 }
 
-foreach variant {sl plain} {
-    test labels-$variant "array_${variant}_16x16 labels every port and probed net, and no other" -body {
-        set found [tile_labels array_${variant}_16x16]
-        set expected [expected_labels $variant]
+foreach {variant rows columns} {sl 16 16 plain 16 16 sl 8 8 plain 8 8 sl 16 4} {
+    set cell array_${variant}_${rows}x$columns
+    test labels-$cell "$cell labels every port and probed net, and no other" -body {
+        set found [tile_labels $cell]
+        set expected [expected_labels $variant $rows $columns]
         list [llength $found] [llength $expected] \
             [lmap name $expected {expr {$name in $found ? [continue] : $name}}] \
             [lmap name $found {expr {$name in $expected ? [continue] : $name}}]
-    } -result [list [llength [expected_labels $variant]] [llength [expected_labels $variant]] {} {}]
+    } -result [list [llength [expected_labels $variant $rows $columns]] \
+        [llength [expected_labels $variant $rows $columns]] {} {}]
 }
+
+test loads-rule "a shorter tile carries dummy rows, and a narrower one of full height load columns" -body {
+    list [tile::loads 8 8] [tile::loads 16 4] [tile::loads 16 16] [tile::loads 8 16]
+} -result {{dummy_rows 8 load_columns 0} {dummy_rows 0 load_columns 12} {dummy_rows 0 load_columns 0} {dummy_rows 8 load_columns 0}}
 
 test labels-missing "a missing layout fails" -body {
     tile_labels array_nokit_16x16

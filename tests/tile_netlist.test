@@ -65,9 +65,9 @@ proc line_of {text name} {
 }
 
 # Committed tiles
-foreach {variant rows columns} {sl 16 16 plain 16 16} {
+foreach {variant rows columns} {sl 16 16 plain 16 16 sl 8 8 plain 8 8 sl 16 4} {
     set committed [file join $root netlist array_${variant}_${rows}x$columns.spice]
-    test committed-$variant "the committed $variant tile is what the generator writes" -body {
+    test committed-$variant-${rows}x$columns "the committed $variant ${rows}x$columns tile is what the generator writes" -body {
         same_as_committed $variant $rows $columns $committed
     } -result 1
 }
@@ -107,14 +107,15 @@ test small-ports "the 2x1 split-SL tile has 15 ports in order" -body {
     concat {*}[tile_netlist::ports sl 2 1]
 } -result {WBL_0 WBLB_0 WWL_0 WWL_1 RWL_IN_0 RWL_IN_1 SL_SEL_0 PRE_N OR_0 NOR_0 AND_0 NAND_0 DONE VDD VSS}
 
-test small-instances "the 2x1 split-SL tile has 60 instances" -body {
+# The 2x1 tiles carry 14 dummy rows of 9 edge dummies each, up to the reference's 16 rows
+test small-instances "the 2x1 split-SL tile has 60 instances and 126 dummy row cells" -body {
     regexp -all -line {^X} $small
-} -result 60
+} -result 186
 
 test small-kinds "the 2x1 split-SL tile's instances by cell" -body {
     lmap name {bitcell_sl replica_sl replica_sl_zero edge_dummy precharge rbl_load sg13_lv_nmos
             sense_pair detector rwl_driver sl_driver} {count_of $small $name}
-} -result {2 8 8 18 9 1 8 1 1 2 2}
+} -result {2 8 8 144 9 1 8 1 1 2 2}
 
 test small-lines "the 2x1 split-SL tile connects its cells as listed" -body {
     lmap name {XB1_0 XR1_1 XD1_8 XP8 XC8 XS0 XDET XW1 XSL0_1} {line_of $small $name}
@@ -135,11 +136,11 @@ test small-title "the first line says that the file is generated" -body {
 
 # Smallest plain tile: no SL_SEL and no SL drivers, so 14 ports and 58 instances
 set plain [tile_netlist::netlist plain 2 1]
-test plain-counts "the 2x1 plain tile has 14 ports and 58 instances" -body {
+test plain-counts "the 2x1 plain tile has 14 ports, 58 instances and 126 dummy row cells" -body {
     list [llength [concat {*}[tile_netlist::ports plain 2 1]]] [regexp -all -line {^X} $plain] \
         [count_of $plain bitcell_plain] [count_of $plain replica_plain] \
         [count_of $plain replica_plain_zero] [count_of $plain sl_driver]
-} -result {14 58 2 8 8 0}
+} -result {14 184 2 8 8 0}
 
 test plain-lines "the plain cells have no SL" -body {
     lmap name {XB0_0 XR0_0} {line_of $plain $name}
@@ -218,5 +219,22 @@ foreach {name file message} {
         tile_deck::load [file join $cases $file]
     } -returnCodes error -match glob -result $message
 }
+
+# Dummy rows and load columns of the smaller tiles
+test loads-8x8 "an 8x8 tile carries 8 dummy rows and no load column" -body {
+    set text [tile_netlist::netlist sl 8 8]
+    list [count_of $text edge_dummy] [regexp -all -line {^XL} $text] [line_of $text XY15_15]
+} -result [list [expr {2 * 16 + 8 * 16}] 0 "XY15_15 VSS VSS RBL_REP VDD VSS edge_dummy"]
+
+test loads-16x4 "a 16x4 tile carries 12 load columns on every RWL and SL and no dummy row" -body {
+    set text [tile_netlist::netlist sl 16 4]
+    list [regexp -all -line {^XL} $text] [regexp -all -line {^XY} $text] [line_of $text XL15_11] \
+        [line_of $text XD0_4] [regexp -all -line {^XP} $text]
+} -result [list 192 0 "XL15_11 VDD RWL_15 SL_7 VDD VSS replica_sl_zero" "XD0_4 VSS VSS VDD VDD VSS edge_dummy" 12]
+
+test loads-16x16 "the 16x16 tile carries neither" -body {
+    set text [tile_netlist::netlist plain 16 16]
+    list [regexp -all -line {^XL} $text] [regexp -all -line {^XY} $text]
+} -result {0 0}
 
 cleanupTests

@@ -17,7 +17,8 @@ proc tile_deck::cells {} {
 # cells' subcircuits, extracted when it holds devices only. The dict nets
 # holds every net of the body in lower case. A schematic body also gives
 # instances, the words of each instance line by its name, and an extracted
-# body devices, its MOS devices as dicts.
+# body devices, its MOS devices as dicts, each with its parameters as a list
+# of name=value words.
 proc tile_deck::load {file} {
     if {![file isfile $file]} {
         error "no tile netlist $file"
@@ -139,13 +140,14 @@ proc tile_deck::elements {body file} {
             }
             x* {
                 if {![regexp -nocase {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)((\s+[a-z_]+=\S+)+)$} \
-                        $trimmed -> name drain gate source bulk model]} {
+                        $trimmed -> name drain gate source bulk model parameters]} {
                     error "cannot read the device line '$trimmed' of $file"
                 }
                 set terminals [list $drain $gate $source $bulk]
                 lappend devices [dict create name $name model [string tolower $model] \
                     drain [string tolower $drain] gate [string tolower $gate] \
-                    source [string tolower $source] bulk [string tolower $bulk]]
+                    source [string tolower $source] bulk [string tolower $bulk] \
+                    parameters [string tolower [regexp -all -inline {\S+} $parameters]]]
             }
             default {
                 error "cannot read the line '$trimmed' of $file"

@@ -27,8 +27,8 @@ The last line that `signoff` prints is its verdict. Only `SIGNOFF PASS` is signe
 Two commands do everything:
 
 ```
-make          # draws every cell and tile and writes its GDS, and a row cell's LEF, into build/gds
-make test     # runs the unit tests, then signoff run signoff/compute_array.toml
+make          # draws every cell and tile and writes its GDS, and the LEF of each row cell and tile, into build/gds
+make test     # runs the unit tests and the tile rules, then signoff run signoff/compute_array.toml
 ```
 
 `make` stops with a message that names a missing tool, a missing `PDK_ROOT` or a missing kit file. `.ci/run` installs the Debian packages that the build needs, runs both commands with an empty home folder, and prints the pending list.
@@ -54,6 +54,8 @@ make test     # runs the unit tests, then signoff run signoff/compute_array.toml
 | `rbl_load` | RBL VSS | `layout/cells/rbl_load.tcl` | `netlist/rbl_load.spice` |
 | `array_sl_16x16` | see Tiles | `layout/cells/array_sl_16x16.tcl` | `netlist/array_sl_16x16.spice` |
 | `array_plain_16x16` | see Tiles | `layout/cells/array_plain_16x16.tcl` | `netlist/array_plain_16x16.spice` |
+| `array_sl_8x8`, `array_plain_8x8` | see Tiles | `layout/cells/array_sl_8x8.tcl`, `layout/cells/array_plain_8x8.tcl` | `netlist/array_sl_8x8.spice`, `netlist/array_plain_8x8.spice` |
+| `array_sl_16x4` | see Tiles | `layout/cells/array_sl_16x4.tcl` | `netlist/array_sl_16x4.spice` |
 
 Both bitcells come from the procedure `bitcell::draw` in `layout/bitcell.tcl`, which takes a dict of device sizes in nanometres (`bitcell::defaults`), so the two variants share their outline and device sizes. The procedures draw in the column frame, with the bitlines along y as in the tiles, and the listed row cells are written turned so that the bitlines run along x. The inner nets Q, QB and RN (the read node between MN5 and MN6) are labelled on Metal1. The bitlines and the VDD and VSS rails run on Metal2 along the bitlines, the word lines and a VSS strap on Metal3, and the SL strap on Metal4 with Metal5 stacked on it. Rows mirror about both of their edges, columns mirror too, and the contacts and poly pads on the edges are drawn whole, so they overhang the pitch and coincide with the neighbour's in a block.
 
@@ -96,7 +98,9 @@ After a change to a row cell, run `make lef-views` to copy its new LEF into `lef
 
 ## Tiles
 
-A tile of R rows by C data columns of either variant comes from `tile::draw` in `layout/tile.tcl`, with a dict of placement values in nanometres (`tile::defaults`). `tile::placement` works out every offset before anything is drawn, asking each periphery cell's own procedure for its size in a scratch cell, and the cell procedures then draw the tile's parts in the tile's frame. The listed tiles are `array_sl_16x16` and `array_plain_16x16`.
+A tile of R rows by C data columns of either variant comes from `tile::draw` in `layout/tile.tcl`, with a dict of placement values in nanometres (`tile::defaults`). `tile::placement` works out every offset before anything is drawn, asking each periphery cell's own procedure for its size in a scratch cell, and the cell procedures then draw the tile's parts in the tile's frame. The listed tiles are `array_sl_16x16` and `array_plain_16x16`, the 8x8 tiles of both variants, and `array_sl_16x4`, which carries the mismatch bench.
+
+A tile smaller than 16x16 carries load so that its lines see the 16x16 tile's (`tile::loads`). A tile with fewer than 16 rows carries dummy rows up to 16 rows, the bitcell's devices with both word lines at VSS, in every data and replica column, so each 8x8 tile has 8 dummy rows above its data rows. A tile with 16 rows and fewer data columns carries load columns between its data columns and the replica, replica cells storing zeros on every RWL and SL with their RBL at VDD, so `array_sl_16x4` has 12 load columns. *Tile loads* in `doc/tile_loads.md` compares the capacitance on the extracted tiles' RBLs and RWLs (`sizing/tile_caps.tcl`, outside CI).
 
 From the bottom up, each column holds its sense pair, its load capacitor and its precharge, then an edge dummy row, the bitcell rows in mirrored pairs with a tap row after every eight rows, and an edge dummy row. Eight replica columns stand right of the data columns. Replica columns 0, 2, 4 and 6 store ones and the others zeros, all on the replica RBL, which is joined on Metal3 across their load capacitors. Each replica column carries a precharge of 2.0/0.13 um and a load of 3.385/3.0 um, so that the replica RBL has the sizing study's 16.0 um pfet and 27.08/3.0 um capacitor, and the detector stands under the last replica column. The edge dummies of the replica columns have their write bitlines tied to VSS. The RWL drivers stand left of the rows. In the split-SL tile an SL driver stands at each end of every row pair, with the SL strap bridged to it on Metal4 and Metal5. A guard ring on VSS surrounds the whole tile.
 
@@ -116,6 +120,18 @@ The top cell also labels, without making them ports, every data RBL (`RBL_c`), t
 The supplies meet in a grid. Each column carries VDD and VSS on Metal2, and the edge dummy rows and tap rows carry a VDD and a VSS line on Metal3 across the whole tile. The RWL drivers' rails are bridged over the tap rows and carried down to the periphery, where the rails of the sense pairs and load capacitors reach them. The SL drivers' NWell ties and VSS rails are joined into columns that meet the Metal3 lines. `DONE_N` runs from the detector along the lower edge on Metal3 and up the RWL drivers' column.
 
 Magic draws each tile without fill into `build/gds/raw/`, and the fill procedure `layout/fill.py` then adds Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 filler on the kit's filler layers inside the tile's box. It takes the filler rules from the kit's rule files, with the smaller Activ and metal filler spaces and metal filler width of the SG13G2 Layout Rules laid over them. It prints each layer's density before and after the fill and stops when a layer misses the kit's range. Each tile takes about a minute. The tiles are listed with `density = true`, so the kit's deck checks their density rules.
+
+`make tile-rules` runs the project's own tile rules, `checks/tile_rules.py` with KLayout's Python, on the filled GDS of every tile, and `make test` runs it. These are rules of the tile's structure that the kit's deck does not make. The check finds the data columns and their rows from the labels `xbR_C_q`, `_qb` and `_rn`, so it does not check the replica and load columns, which carry no such label. It prints one line per rule and tile and fails when a rule fails or cannot be decided, or when a file is missing or unreadable.
+
+| Rule | Passes when |
+|---|---|
+| `guard_ring` | one merged pSD and Activ polygon has a hole that holds every gate of the tile and every bitcell label, Metal1 covers the whole ring, and each of its four sides holds a contact |
+| `tap_rows` | in each data column, no run of more than eight bitcell or dummy rows goes without an NWell tie and a substrate tie between two of its rows |
+| `edge_dummies` | in each data column, the two pitches past the lowest and past the highest row are a pitch with a gate on VSS and then a pitch with an NWell tie and a substrate tie |
+
+`tests/tile_rules.test` draws a plain tile of ten rows by one column through the test procedure `tile_sample` in Magic, with and without its tap row and with its ring cut, and builds reduced cases with `tests/tile_case.py`. The planted faults `guard_ring_deleted` and `tap_row_deleted` remove the ring and the tap rows from a copy of `layout/tile.tcl`, and `make tile-rules` must report them.
+
+Magic writes each tile's LEF view with its metal as obstruction except the pins, and `make lef-views` copies it into `lef/`, where `signoff` holds it to the build.
 
 The tile netlists are written by `netlist/tile.tcl` from the same variant, rows and columns, and each says so on its first line. `make netlists` writes them again, and `tests/tile_netlist.test` fails when a committed netlist differs from a fresh one.
 
