@@ -134,7 +134,7 @@ is open, and its status names the part that will cover it.
        ns for the extracted ``array_sl_16x16`` with wire resistance at a step
        of 10 ps, and 13.35 s/ns with capacitance only, from
        ``benches/rate.tcl`` on commit 81d6e53, so the planned runs need about
-       2230 CPU minutes with resistance and do not fit CI, and the benches
+       2300 CPU minutes with resistance and do not fit CI, and the benches
        must run on a lighter extraction)
    * - 10
      - The replica loop cannot freeze case 01 at the drawn read current
@@ -245,8 +245,8 @@ Cases from a second review of the architecture
 ----------------------------------------------
 
 The five cases below were found by reading the architecture and were not
-simulated, and each is listed as open in the project's pending list. Their parts
-are not built yet, and the rule states what each part must do when built.
+simulated, and each is listed as open in the project's pending list. The rule
+states what each part must do, and the status what is built.
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +261,12 @@ are not built yet, and the rule states what each part must do when built.
      - 8x8 tile freezes case 01 too low
      - The detector trip is placed for the RBL load of 16 rows. With eight rows the
        RBLs fall faster during the freeze delay, so case 01 can end too low.
-     - not built yet (8x8 tile)
+     - tiles built, bench open (both 8x8 tiles carry 8 dummy rows, and
+       ``sizing/tile_caps.tcl`` on commit 332ebb4 finds their RBLs and
+       replica RBLs within 0.2% of the 16x16 tiles', *Tile loads*.
+       ``compute`` on the 8x8 tiles is not built yet)
      - The 8x8 tile's RBLs get dummy load matching 16 rows, and its replica RBL
-       twice that. ``compute`` runs on the 8x8 tile at every corner.
+       that of the 16x16 tile's. ``compute`` runs on the 8x8 tile at every corner.
    * - 2
      - DONE is asynchronous to the controller clock
      - ``DONE`` rises at the replica's event, anywhere in the clock period, so a
@@ -283,7 +286,10 @@ are not built yet, and the rule states what each part must do when built.
      - 16x4 tile turns its RWLs off sooner than 16x16
      - Each RWL of the 16x4 tile drives 12 fewer columns and turns off sooner after
        ``DONE``, so ``compute_mc`` sees a case 01 level that the 16x16 tile does not.
-     - not built yet (16x4 tile)
+     - tile built, bench open (``array_sl_16x4`` carries 12 load columns, and
+       ``sizing/tile_caps.tcl`` on commit 332ebb4 finds its worst RWL 4.87%
+       under the 16x16 tile's mean, *Tile loads*. The case 01 level is checked
+       by ``compute_mc``, which is not built yet)
      - Each RWL of the 16x4 tile is loaded with dummy read-stack gates and wire equal to
        the 12 missing columns. Its nominal case 01 level is checked against the 16x16's.
    * - 5

@@ -25,27 +25,27 @@ The extracted split-SL tile with wire resistance runs 21 times slower than its s
 
 ## CI budget of the planned runs
 
-The table gives the CPU time of every planned run at a step of 10 ps, which resolves the RBL's fall of several hundred ps well. Each run's simulated time is the architecture's: one operation takes five clocks of 1 ns, so `compute` with its cross-pair operation in the same transient takes 10 ns, and the `pattern` segments take 15 to 30 ns, about 100 ns for the four segments of one tile. An operating point (`idle`) costs about 1 ns of transient, as the SL run below did (about 4 minutes at ff_cold). The 8x8 and 16x4 tiles are not drawn yet, so their rates are the split-SL 16x16 tile's, scaled by their device counts with their dummy loads (0.45 and 0.6 of the 16x16 tile's 4086 devices). The `d_cosim` deck drives the schematic tile. Each fault entry re-runs the bench that it must fail at every corner.
+The table gives the CPU time of every planned run at a step of 10 ps, which resolves the RBL's fall of several hundred ps well. Each run's simulated time is the architecture's: one operation takes five clocks of 1 ns, so `compute` with its cross-pair operation in the same transient takes 10 ns, and the `pattern` segments take 15 to 30 ns, about 100 ns for the four segments of one tile. An operating point (`idle`) costs about 1 ns of transient, as the SL run below did (about 4 minutes at ff_cold). The 8x8 and 16x4 tiles' rates were not measured, so they are the split-SL 16x16 tile's, scaled by the count of devices, resistors and capacitors in their extracted netlists on commit 332ebb4 (0.5 for the 8x8 tiles, which carry 8 dummy rows, and 0.66 for `array_sl_16x4`, which carries 12 load columns). The `d_cosim` deck drives the schematic tile. Each fault entry re-runs the bench that it must fail at every corner.
 
 | Run | Corners or samples | Runs | Simulated ns each | CPU minutes, resistance and capacitance | CPU minutes, capacitance only |
 |---|---|---|---|---|---|
 | `compute`, `array_sl_16x16` | 7 corners | 7 | 10 | 244 | 16 |
 | `compute`, `array_plain_16x16` | 7 corners | 7 | 10 | 98 | 6 |
-| `compute`, `array_sl_8x8` and `array_plain_8x8` | 7 corners each | 14 | 10 | 220 | 14 |
+| `compute`, `array_sl_8x8` and `array_plain_8x8` | 7 corners each | 14 | 10 | 244 | 16 |
 | `idle`, `array_sl_16x16` | 7 corners | 7 | 1 | 24 | 2 |
 | `pattern`, four segments on both 16x16 tiles | tt | 2 | 100 | 489 | 44 |
-| `compute_mc`, `array_sl_16x4` | 40 samples at tt | 40 | 5 | 418 | 27 |
-| `aged`, `array_sl_16x4`, 50 and 100 mV | 7 corners | 14 | 5 | 146 | 9 |
+| `compute_mc`, `array_sl_16x4` | 40 samples at tt | 40 | 5 | 460 | 29 |
+| `aged`, `array_sl_16x4`, 50 and 100 mV | 7 corners | 14 | 5 | 161 | 10 |
 | `energy`, both 16x16 tiles | tt | 2 | 5 | 24 | 2 |
 | `d_cosim` deck, schematic `array_sl_16x16` | tt | 1 | 28 | 5 | 5 |
 | fault `mn5_min_width`, `compute` on `array_sl_16x16` | 7 corners | 7 | 10 | 244 | 16 |
 | fault `rbl_open`, `compute` on `array_sl_16x16` | 7 corners | 7 | 10 | 244 | 16 |
 | fault `sl_short`, `idle` on `array_sl_16x16` | 7 corners | 7 | 1 | 24 | 2 |
-| Total of the simulations | | | | 2180 | 157 |
+| Total of the simulations | | | | 2261 | 164 |
 
 Around the simulations, CI draws and fills every cell and tile, runs the unit tests and the kit's DRC, LVS and extraction of every cell, and rebuilds the layout once for each of the six layout faults. With the two 16x16 tiles this took 3 minutes 22 seconds for `signoff run signoff/compute_array.toml` (one fault entry, commit 81d6e53) and about 2.5 minutes for `make gds`, of which the fill takes about one minute for each tile. With five tiles and six fault rebuilds it will take about 45 CPU minutes.
 
-This machine has 8 cores, and CI must end within 60 minutes. With the wire resistance of the tiles the plan needs about 2230 CPU minutes, 280 minutes on 8 cores even if every core were busy all the time, and one `pattern` segment of 25 ns alone takes about 87 minutes. The plan does not fit. With capacitance only it needs about 200 CPU minutes, 26 minutes on 8 cores if the runs pack well, and its longest run (a `pattern` segment of 30 ns) takes about 7 minutes. It does not fit the 45 minutes on two cores that the architecture plans for, which would take about 100 minutes.
+This machine has 8 cores, and CI must end within 60 minutes. With the wire resistance of the tiles the plan needs about 2300 CPU minutes, 290 minutes on 8 cores even if every core were busy all the time, and one `pattern` segment of 25 ns alone takes about 87 minutes. The plan does not fit. With capacitance only it needs about 210 CPU minutes, 26 minutes on 8 cores if the runs pack well, and its longest run (a `pattern` segment of 30 ns) takes about 7 minutes. It does not fit the 45 minutes on two cores that the architecture plans for, which would take about 105 minutes.
 
 The following must therefore change before the benches are written:
 

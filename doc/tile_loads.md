@@ -31,7 +31,7 @@ Each RWL of a 16x16 tile carries 24 MN6 gates (16 data and 8 replica columns) of
 ## Results
 
 <!-- begin tile_caps -->
-Written by `sizing/tile_caps.tcl` on commit 42cf4ce with uncommitted changes, at tt, from `build/extracted/array_sl_16x16.spice`, `build/extracted/array_plain_16x16.spice`, `build/extracted/array_sl_8x8.spice`, `build/extracted/array_plain_8x8.spice`, `build/extracted/array_sl_16x4.spice`.
+Written by `sizing/tile_caps.tcl` on commit 332ebb4, at tt, from `build/extracted/array_sl_16x16.spice`, `build/extracted/array_plain_16x16.spice`, `build/extracted/array_sl_8x8.spice`, `build/extracted/array_plain_8x8.spice`, `build/extracted/array_sl_16x4.spice`.
 
 | Tile | Data RBL (fF) | `rbl_rep` (fF) | RWL (fF) |
 |---|---|---|---|
