@@ -166,17 +166,20 @@ While you work on the cell, `signoff sim signoff/compute_array.toml snm --corner
 
 ## Status
 
-The figures below come from `signoff run signoff/compute_array.toml` as `make test` runs it in `.ci/run`, on a clean clone of commit e2dcd02, and the hold SNM from `signoff run signoff/compute_array.toml --only spec -v` on the same commit. CI runs the same command on every submission.
+The figures below come from `signoff run signoff/compute_array.toml` as `make test` runs it in `.ci/run`, on a clean clone of commit 516982c (the whole `.ci/run` took 7 minutes on this machine's 8 cores). CI runs the same command on every submission.
 
 | Item | Result |
 |---|---|
-| DRC, LVS and extraction of every listed cell (bitcells, edge dummy, replica cells, 4x3 blocks, precharge, SL driver, RWL driver, sense pair, detector, RBL load) | pass |
-| LEF views of the row cells, held to the build | pass |
+| DRC, LVS and extraction of every listed cell (bitcells, edge dummy, replica cells, 4x3 blocks, precharge, SL driver, RWL driver, sense pair, detector, RBL load, and the five tiles) | pass, with the density rules on the five tiles after fill |
+| LEF views of the row cells and the five tiles, held to the build | pass |
 | `cell_area`, the drawn box of `bitcell_sl` | 7.955 um2, within the 8.0 um2 row |
 | `plain_cell_area`, the drawn box of `bitcell_plain` | 7.955 um2 |
 | `area_ratio` | 1.00 |
 | `cell_area_stretch` | 7.955 um2, missing the 6.0 um2 stretch row |
-| `hold_snm` on the extracted `bitcell_sl` | 408.91 mV at fs_hot, the least of the seven corners (540.92 mV at most), within the 250 mV row |
+| `array_area_overhead_pct`, `array_sl_16x16` against `array_plain_16x16` | 16.30%, beside the reference paper's 14% |
+| `hold_snm` on the extracted `bitcell_sl` | 408.91 mV at fs_hot, the least of the seven corners (540.92 mV at most, at sf_cold), within the 250 mV row |
 | planted fault `poly_diff_spacing` | caught by `drc` |
+| planted faults `guard_ring_deleted` and `tap_row_deleted` | caught by `make tile-rules` |
+| `make tile-rules` on the five tiles | guard ring, tap rows and edge dummies pass |
 
 With 0.5 um read devices the box is 7.511 um2 (`make area-read500` on commit 66f7c04). Everything else of the specification is on the pending list. The sizing study gives the sizes of the read path and the read scheme, the bitcell area record the area attempts, and *Design review* in `doc/design_review.rst` the state of each design review finding.
