@@ -8,7 +8,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/gds/%.lef) $(TILES:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds netlists lef-views tools test unit tile-rules signoff sizing sizing-mc sizing-first area-read500 plots clean
+.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller signoff sizing sizing-mc sizing-first area-read500 plots clean
 
 all: gds
 
@@ -77,6 +77,25 @@ unit: gds
 tile-rules: $(TILES:%=build/gds/%.gds)
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the tile rules need KLayout's Python" >&2; exit 1; }
 	$(PYTHON_EXE) checks/tile_rules.py $(TILES:%=build/gds/%.gds)
+
+# Row controller for d_cosim, one build per variant with its own idle RWL_IN level
+VLNGGEN := $(firstword $(wildcard $(dir $(shell command -v ngspice 2>/dev/null))../share/ngspice/scripts/vlnggen))
+CONTROLLER := build/controller/sl/row_controller.so build/controller/plain/row_controller.so
+controller: $(CONTROLLER)
+
+build/controller/sl/row_controller.so: SPLIT_SL := 1
+build/controller/plain/row_controller.so: SPLIT_SL := 0
+$(CONTROLLER): build/controller/%/row_controller.so: rtl/row_controller.v
+	@for tool in ngspice verilator c++ make; do \
+	    command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH, and make controller needs it" >&2; exit 1; }; \
+	done
+	@test -n "$(VLNGGEN)" || { echo "make: ngspice's vlnggen script is not installed beside ngspice" >&2; exit 1; }
+	@rm -rf build/controller/$* && mkdir -p build/controller/$*
+	@echo "make: building the $* controller with vlnggen and Verilator"
+	@cp rtl/row_controller.v build/controller/$*/
+	@cd build/controller/$* && ngspice -b $(VLNGGEN) -GSPLIT_SL=$(SPLIT_SL) row_controller.v > vlnggen.log 2>&1 \
+	    || { cat build/controller/$*/vlnggen.log >&2; echo "make: vlnggen failed on the $* controller" >&2; exit 1; }
+	@test -f $@ || { cat build/controller/$*/vlnggen.log >&2; echo "make: vlnggen wrote no $@" >&2; exit 1; }
 
 signoff: gds
 	signoff run signoff/compute_array.toml
