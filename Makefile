@@ -8,7 +8,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/gds/%.lef) $(TILES:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller signoff sizing sizing-mc sizing-first area-read500 plots clean
+.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller trace signoff sizing sizing-mc sizing-first area-read500 plots clean
 
 all: gds
 
@@ -67,7 +67,7 @@ $(TILES:%=build/gds/%.gds): build/gds/%.gds: build/gds/raw/%.gds layout/fill.py
 	@$(PYTHON_EXE) layout/fill.py $< $@ || { rm -f $@; echo "make: fill failed on $*" >&2; exit 1; }
 	@cp build/gds/raw/$*.lef build/gds/$*.lef
 
-test: unit tile-rules signoff
+test: unit tile-rules signoff trace
 
 unit: gds
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the box test needs KLayout's Python" >&2; exit 1; }
@@ -96,6 +96,27 @@ $(CONTROLLER): build/controller/%/row_controller.so: rtl/row_controller.v
 	@cd build/controller/$* && ngspice -b $(VLNGGEN) -GSPLIT_SL=$(SPLIT_SL) row_controller.v > vlnggen.log 2>&1 \
 	    || { cat build/controller/$*/vlnggen.log >&2; echo "make: vlnggen failed on the $* controller" >&2; exit 1; }
 	@test -f $@ || { cat build/controller/$*/vlnggen.log >&2; echo "make: vlnggen wrote no $@" >&2; exit 1; }
+
+# One stimulus through Icarus and through the d_cosim controller, with the two traces compared
+TRACE_STIMULUS := tests/cases/trace/controller.stim
+TRACE_RUN := build/trace/controller
+trace: controller
+	@for tool in iverilog vvp ngspice tclsh; do \
+	    command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH, and make trace needs it" >&2; exit 1; }; \
+	done
+	@rm -rf $(TRACE_RUN) && mkdir -p $(TRACE_RUN)
+	tclsh rtl/stimulus.tcl $(TRACE_STIMULUS) build/controller/sl $(TRACE_RUN)
+	@echo "make: running the trace testbench in Icarus"
+	@iverilog -g2005 -Wall -Wno-timescale -I $(TRACE_RUN) -o $(TRACE_RUN)/trace_tb.vvp \
+	    rtl/row_controller_trace_tb.v rtl/row_controller.v
+	@cd $(TRACE_RUN) && vvp -n trace_tb.vvp +trace=icarus.trace > icarus.log 2>&1 \
+	    || { cat icarus.log >&2; echo "make: vvp failed on the trace testbench" >&2; exit 1; }
+	@grep "^row_controller_trace_tb:" $(TRACE_RUN)/icarus.log
+	@echo "make: running the d_cosim controller in ngspice"
+	@cd $(TRACE_RUN) && OMP_NUM_THREADS=1 ngspice -b controller.cir > controller.log 2>&1 \
+	    || { cat controller.log >&2; echo "make: ngspice failed on the trace deck" >&2; exit 1; }
+	tclsh rtl/trace_vcd.tcl $(TRACE_STIMULUS) build/controller/sl $(TRACE_RUN)
+	tclsh rtl/trace_compare.tcl $(TRACE_RUN)/icarus.trace $(TRACE_RUN)/ngspice.trace
 
 signoff: gds
 	signoff run signoff/compute_array.toml
