@@ -79,6 +79,7 @@ tile-rules: $(TILES:%=build/gds/%.gds)
 	$(PYTHON_EXE) checks/tile_rules.py $(TILES:%=build/gds/%.gds)
 
 # Row controller for d_cosim, one build per variant with its own idle RWL_IN level
+# The "--" passes -G on to Verilator, which ngspice would otherwise take as its own option.
 VLNGGEN := $(firstword $(wildcard $(dir $(shell command -v ngspice 2>/dev/null))../share/ngspice/scripts/vlnggen))
 CONTROLLER := build/controller/sl/row_controller.so build/controller/plain/row_controller.so
 controller: $(CONTROLLER)
@@ -93,7 +94,7 @@ $(CONTROLLER): build/controller/%/row_controller.so: rtl/row_controller.v
 	@rm -rf build/controller/$* && mkdir -p build/controller/$*
 	@echo "make: building the $* controller with vlnggen and Verilator"
 	@cp rtl/row_controller.v build/controller/$*/
-	@cd build/controller/$* && ngspice -b $(VLNGGEN) -GSPLIT_SL=$(SPLIT_SL) row_controller.v > vlnggen.log 2>&1 \
+	@cd build/controller/$* && ngspice -b $(VLNGGEN) -- -GSPLIT_SL=$(SPLIT_SL) row_controller.v > vlnggen.log 2>&1 \
 	    || { cat build/controller/$*/vlnggen.log >&2; echo "make: vlnggen failed on the $* controller" >&2; exit 1; }
 	@test -f $@ || { cat build/controller/$*/vlnggen.log >&2; echo "make: vlnggen wrote no $@" >&2; exit 1; }
 
