@@ -50,7 +50,7 @@ module row_controller #(
     reg done_sync;
     reg done_was_low;
 
-    // Take DONE only after it was seen low since start, so a stale DONE ends nothing
+    // Take DONE only after it was seen low at or after the RWL rise, so a stale DONE ends nothing
     wire take = phase == EVALUATE && done_sync && done_was_low;
     wire expire = phase == EVALUATE && !take && count == LIMIT - 1;
 
@@ -108,8 +108,6 @@ module row_controller #(
                     PRE_N <= 1'b1;
                     RWL_IN <= ({{(ROWS-1){1'b0}}, 1'b1} << row_a)
                             | ({{(ROWS-1){1'b0}}, 1'b1} << row_b);
-                    if (!done_sync)
-                        done_was_low <= 1'b1;
                 end
 
                 EVALUATE: begin
@@ -122,7 +120,10 @@ module row_controller #(
                     end
                     if (expire)
                         timeout <= 1'b1;
-                    if (!done_sync)
+
+                    // done_sync lags DONE by two edges, so it shows DONE at or after the RWL rise
+                    // only from the second edge of EVALUATE on
+                    if (!done_sync && count != 0)
                         done_was_low <= 1'b1;
                     count <= count + 1'b1;
 
