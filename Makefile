@@ -67,7 +67,7 @@ $(TILES:%=build/gds/%.gds): build/gds/%.gds: build/gds/raw/%.gds layout/fill.py
 	@$(PYTHON_EXE) layout/fill.py $< $@ || { rm -f $@; echo "make: fill failed on $*" >&2; exit 1; }
 	@cp build/gds/raw/$*.lef build/gds/$*.lef
 
-test: unit tile-rules signoff
+test: unit rtl-test tile-rules signoff
 
 unit: gds
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the box test needs KLayout's Python" >&2; exit 1; }
@@ -77,6 +77,31 @@ unit: gds
 tile-rules: $(TILES:%=build/gds/%.gds)
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the tile rules need KLayout's Python" >&2; exit 1; }
 	$(PYTHON_EXE) checks/tile_rules.py $(TILES:%=build/gds/%.gds)
+
+# Icarus testbench of the row controller, on rtl/ or on the folder named by RTL_DIR
+# The RTL has no delays and no timescale of its own, so iverilog's timescale warning is turned off.
+RTL_DIR := rtl
+RTL_BUILD := build/rtl
+rtl-test:
+	@for tool in iverilog vvp; do \
+	    command -v $$tool >/dev/null || { echo "make: $$tool is not on PATH, and make rtl-test needs it" >&2; exit 1; }; \
+	done
+	@for file in row_controller.v row_controller_tb.v; do \
+	    test -f $(RTL_DIR)/$$file || { echo "make: $(RTL_DIR)/$$file is missing" >&2; exit 1; }; \
+	done
+	@rm -rf $(RTL_BUILD) && mkdir -p $(RTL_BUILD)
+	@echo "make: compiling the row controller testbench into $(RTL_BUILD)"
+	@iverilog -g2012 -Wall -Wno-timescale -s row_controller_tb -o $(RTL_BUILD)/row_controller_tb.vvp \
+	    $(RTL_DIR)/row_controller.v $(RTL_DIR)/row_controller_tb.v \
+	    || { echo "make: iverilog failed on the row controller testbench" >&2; exit 1; }
+	@echo "make: running the row controller testbench"
+	@vvp -n $(RTL_BUILD)/row_controller_tb.vvp > $(RTL_BUILD)/row_controller_tb.log 2>&1; \
+	status=$$?; \
+	cat $(RTL_BUILD)/row_controller_tb.log; \
+	test $$status -eq 0 || { echo "make: the row controller testbench ended with status $$status" >&2; exit 1; }; \
+	count=$$(sed -n 's/^row_controller_tb: \([0-9][0-9]*\) errors$$/\1/p' $(RTL_BUILD)/row_controller_tb.log | tail -n 1); \
+	test -n "$$count" || { echo "make: the row controller testbench printed no error count" >&2; exit 1; }; \
+	test "$$count" -eq 0 || { echo "make: the row controller testbench found $$count errors" >&2; exit 1; }
 
 # Row controller for d_cosim, one build per variant with its own idle RWL_IN level
 VLNGGEN := $(firstword $(wildcard $(dir $(shell command -v ngspice 2>/dev/null))../share/ngspice/scripts/vlnggen))
