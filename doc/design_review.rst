@@ -58,11 +58,14 @@ is open, and its status names the part that will cover it.
      - The port is ``SL_SEL`` (high pulls SL to ground) in the controller and ``idle``.
      - Controller testbench checks ``SL_SEL`` in idle, ``idle`` bench,
        ``tests/sl_driver.test`` for the cell
-     - cell covered, controller and bench open (``tests/sl_driver.test`` holds
+     - cell and controller covered, bench open (``tests/sl_driver.test`` holds
        ``netlist/sl_driver.spice`` at tt to SL below 10% of VDD with ``SL_SEL``
        at VDD and above 90% with ``SL_SEL`` at 0 V. A copy of the netlist with
        the polarity inverted failed it in one run outside the tests. The
-       controller testbench and the ``idle`` bench are not built yet)
+       controller testbench ``rtl/row_controller_tb.v`` checks ``SL_SEL`` low
+       in idle and after reset, and ``tests/rtl_tb.test`` fails it on a copy
+       of the controller with the idle level inverted. The ``idle`` bench is
+       not built yet)
    * - 3
      - Idle VGS is negative or over the limit
      - MN6's gate leakage pulls the read node down in idle, by 85, 153 and 212 mV
@@ -271,7 +274,12 @@ states what each part must do, and the status what is built.
      - DONE is asynchronous to the controller clock
      - ``DONE`` rises at the replica's event, anywhere in the clock period, so a
        flip-flop that samples it near an edge can go metastable.
-     - not built yet (controller)
+     - covered (``rtl/row_controller.v`` passes ``done`` through two flip-flops
+       and waits six clocks before its timeout. ``rtl/row_controller_tb.v``
+       moves ``done`` from 400 ps down to 2 ps before a clock edge and 1 ps
+       after it, and checks the edge of the sample and the timeout, and
+       ``tests/rtl_tb.test`` fails it on copies with one flip-flop removed and
+       with the timeout not lengthened)
      - ``done`` passes a two-flip-flop synchroniser, outputs are registered only once the
        synchronised ``done`` is high, and the timeout is lengthened by the added clocks.
    * - 3
