@@ -1,0 +1,12 @@
+/* Generated code: do not edit. */
+VL_DATA(8,clk,0,0)
+VL_DATA(8,rst_n,0,0)
+VL_DATA(8,start,0,0)
+VL_DATA(8,a,3,0)
+VL_DATA(8,b,3,0)
+VL_DATA(8,done,0,0)
+VL_DATA(8,enable,0,0)
+VL_DATA(16,sense_or,15,0)
+VL_DATA(16,sense_nor,15,0)
+VL_DATA(16,sense_and,15,0)
+VL_DATA(16,sense_nand,15,0)

@@ -1,0 +1,11 @@
+/* Generated code: do not edit. */
+VL_DATA(8,PRE_N,0,0)
+VL_DATA(8,SL_SEL,7,0)
+VL_DATA(8,valid,0,0)
+VL_DATA(8,busy,0,0)
+VL_DATA(8,timeout,0,0)
+VL_DATA(16,RWL_IN,15,0)
+VL_DATA(16,result_or,15,0)
+VL_DATA(16,result_nor,15,0)
+VL_DATA(16,result_and,15,0)
+VL_DATA(16,result_nand,15,0)
