@@ -8,7 +8,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/gds/%.lef) $(TILES:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller signoff sizing sizing-mc sizing-first area-read500 plots clean
+.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller cosim signoff sizing sizing-mc sizing-first area-read500 plots clean
 
 all: gds
 
@@ -67,7 +67,7 @@ $(TILES:%=build/gds/%.gds): build/gds/%.gds: build/gds/raw/%.gds layout/fill.py
 	@$(PYTHON_EXE) layout/fill.py $< $@ || { rm -f $@; echo "make: fill failed on $*" >&2; exit 1; }
 	@cp build/gds/raw/$*.lef build/gds/$*.lef
 
-test: unit tile-rules signoff
+test: unit tile-rules cosim signoff
 
 unit: gds
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the box test needs KLayout's Python" >&2; exit 1; }
@@ -96,6 +96,11 @@ $(CONTROLLER): build/controller/%/row_controller.so: rtl/row_controller.v
 	@cd build/controller/$* && ngspice -b $(VLNGGEN) -GSPLIT_SL=$(SPLIT_SL) row_controller.v > vlnggen.log 2>&1 \
 	    || { cat build/controller/$*/vlnggen.log >&2; echo "make: vlnggen failed on the $* controller" >&2; exit 1; }
 	@test -f $@ || { cat build/controller/$*/vlnggen.log >&2; echo "make: vlnggen wrote no $@" >&2; exit 1; }
+
+# The split-SL controller in d_cosim on the schematic 16x16 tile at tt
+cosim: controller
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set, and make cosim needs the kit's models" >&2; exit 1; }
+	tclsh benches/cosim.tcl
 
 signoff: gds
 	signoff run signoff/compute_array.toml
