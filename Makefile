@@ -8,7 +8,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/gds/%.lef) $(TILES:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller trace signoff sizing sizing-mc sizing-first area-read500 plots clean
+.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller trace cosim signoff sizing sizing-mc sizing-first area-read500 plots clean
 
 all: gds
 
@@ -67,7 +67,7 @@ $(TILES:%=build/gds/%.gds): build/gds/%.gds: build/gds/raw/%.gds layout/fill.py
 	@$(PYTHON_EXE) layout/fill.py $< $@ || { rm -f $@; echo "make: fill failed on $*" >&2; exit 1; }
 	@cp build/gds/raw/$*.lef build/gds/$*.lef
 
-test: unit rtl-test trace tile-rules signoff
+test: unit rtl-test trace cosim tile-rules signoff
 
 unit: gds
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the box test needs KLayout's Python" >&2; exit 1; }
@@ -143,6 +143,11 @@ trace: controller
 	    || { cat controller.log >&2; echo "make: ngspice failed on the trace deck" >&2; exit 1; }
 	tclsh rtl/trace_vcd.tcl $(TRACE_STIMULUS) build/controller/sl $(TRACE_RUN)
 	tclsh rtl/trace_compare.tcl $(TRACE_RUN)/icarus.trace $(TRACE_RUN)/ngspice.trace
+
+# The split-SL controller in d_cosim on the schematic 16x16 tile at tt
+cosim: controller
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set, and make cosim needs the kit's models" >&2; exit 1; }
+	tclsh benches/cosim.tcl
 
 signoff: gds
 	signoff run signoff/compute_array.toml
