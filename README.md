@@ -14,7 +14,7 @@ You need these on the machine:
 | KLayout | the kit's DRC deck, run by `signoff` |
 | netgen | LVS, run by `signoff` |
 | ngspice | the benches and the sizing runs |
-| Verilator and Icarus | the row controller, once it is written |
+| Icarus Verilog, Verilator and a C++ compiler | the row controller's testbench, and its `d_cosim` model in ngspice |
 | tclsh with tcltest | the unit tests |
 | KLayout's Python module in `$PYTHON_EXE` | the tiles' fill, and the unit tests that read GDS files |
 | `signoff` | the project's sign-off |
@@ -28,7 +28,7 @@ Two commands do everything:
 
 ```
 make          # draws every cell and tile and writes its GDS, and the LEF of each row cell and tile, into build/gds
-make test     # runs the unit tests and the tile rules, then signoff run signoff/compute_array.toml
+make test     # runs the unit tests, the row controller's tests and the tile rules, then signoff run signoff/compute_array.toml
 ```
 
 `make` stops with a message that names a missing tool, a missing `PDK_ROOT` or a missing kit file. `.ci/run` installs the Debian packages that the build needs, runs both commands with an empty home folder, and prints the pending list.
@@ -163,6 +163,44 @@ The benches of the specification run through `signoff` on the extracted netlists
 | `hold.txt` | the printed figure |
 
 While you work on the cell, `signoff sim signoff/compute_array.toml snm --corner tt` runs the bench at one corner. After `signoff run signoff/compute_array.toml --only spec`, `make plots` draws the butterfly of every corner with gnuplot into `build/plots/`. CI does not run it.
+
+## Row controller
+
+The row controller `rtl/row_controller.v` steps a tile through the phases of a compute operation on its clock. It is synthesizable Verilog, parameterised by the tile's rows and columns (`ROWS`, `COLS`) and by the variant (`SPLIT_SL`, 1 for the split-SL tile and 0 for the plain twin).
+
+| Port | Width | Direction | Meaning |
+|---|---|---|---|
+| `clk` | 1 | in | controller clock, 1 ns at tt |
+| `rst_n` | 1 | in | asynchronous reset, active low |
+| `start` | 1 | in | starts an operation when sampled high in idle |
+| `a`, `b` | log2 of `ROWS` | in | the two rows to read (equal for a one-row read) |
+| `done` | 1 | in | the tile's `DONE`, asynchronous to `clk` |
+| `sense_or`, `sense_nor`, `sense_and`, `sense_nand` | `COLS` each | in | the tile's sense outputs |
+| `PRE_N` | 1 | out | the tile's precharge, active low |
+| `SL_SEL` | `ROWS`/2 | out | high pulls the pair's SL to ground |
+| `RWL_IN` | `ROWS` | out | the RWL drivers' inputs |
+| `result_or`, `result_nor`, `result_and`, `result_nand` | `COLS` each | out | the registered results, held until the next start |
+| `valid` | 1 | out | high from the sample until the next start |
+| `busy` | 1 | out | high from start until the controller is back in idle |
+| `timeout` | 1 | out | high when `done` did not come, until the next start |
+
+In idle the controller applies precharge, holds every `SL_SEL` low, and drives every `RWL_IN` high in the split-SL variant and low in the plain twin. The high level is the idle remedy of the sizing study, which ties each read node to its precharged RBL. The edge that takes `start` raises `SL_SEL` of the pairs of `a` and `b` and drops every `RWL_IN`. One clock later precharge is released and `RWL_IN` of rows `a` and `b` rise. `done` passes two flip-flops, so the results are registered on the third edge after `DONE` rises at the earliest. A `done` that was high before the RWLs rose is not taken. If `done` has not risen four clocks after the RWL rise, the sixth edge sets `timeout` without `valid`. Either edge drops `RWL_IN` and `SL_SEL` and applies precharge, and one clock later the controller is back in idle.
+
+Three commands test the controller, and `make test` runs all of them:
+
+```
+make rtl-test   # the self-checking Icarus testbench rtl/row_controller_tb.v
+make trace      # one stimulus in Icarus and through d_cosim, traces compared cycle by cycle
+make cosim      # the d_cosim controller on the schematic array_sl_16x16 at tt
+```
+
+The testbench runs the split-SL and plain 16x16 controllers and a split-SL 8x8 one against a model of the replica and the sense pairs. It checks every output in every cycle of each phase, one-row reads, rows in one pair and in two pairs, `done` from 400 ps down to 2 ps before a clock edge and 1 ps after it, a `done` that never comes or is stuck high, reset during an operation, and operations back to back. It prints its count of errors and ends with a non-zero status on any error. `tests/rtl_tb.test` runs it on copies of the controller with a planted bug (a synchroniser flip-flop removed, the timeout not lengthened, `SL_SEL` high in idle) and expects each to fail.
+
+`make controller` builds the `d_cosim` model of each variant with ngspice's `vlnggen` script and Verilator into `build/controller/sl/` and `build/controller/plain/`. It stops with a message that names a missing tool. `d_cosim` lists the ports in the order of the generated `inputs.h` and `outputs.h`, with each vector's most significant bit first, and the benches build the instance line from those files. Note that `d_cosim` and `adc_bridge` delay their outputs by 1 ns unless told otherwise, which is a whole clock, so the decks set short delays.
+
+`make trace` writes the stimulus `tests/cases/trace/controller.stim` (reset, an operation with `done` in the middle of a cycle, a timeout, and operations back to back) for both simulators with `rtl/stimulus.tcl`. It samples `PRE_N`, `SL_SEL`, `RWL_IN` and `valid` 250 ps after each rising edge, and `rtl/trace_compare.tcl` fails on any difference, a missing or garbled trace, or traces of different lengths.
+
+`make cosim` runs `benches/cosim.tcl`. The `d_cosim` controller drives the schematic `array_sl_16x16` at tt through bridges for one operation on rows 14 and 15, whose 16 columns mix cases 00, 01, 10 and 11. One operation gives all four outputs (NOR, NAND, OR and AND) of every column, and the bench prints `errors`, the number of result bits that differ from the words expected from the stored rows, with an error when `valid` does not rise or `timeout` does.
 
 ## Status
 
