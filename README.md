@@ -200,11 +200,11 @@ The testbench runs the split-SL and plain 16x16 controllers and a split-SL 8x8 o
 
 `make trace` writes the stimulus `tests/cases/trace/controller.stim` (reset, an operation with `done` in the middle of a cycle, a timeout, and operations back to back) for both simulators with `rtl/stimulus.tcl`. It samples `PRE_N`, `SL_SEL`, `RWL_IN` and `valid` 250 ps after each rising edge, and `rtl/trace_compare.tcl` fails on any difference, a missing or garbled trace, or traces of different lengths.
 
-`make cosim` runs `benches/cosim.tcl`. The `d_cosim` controller drives the schematic `array_sl_16x16` at tt through bridges for one operation on rows 14 and 15, whose 16 columns mix cases 00, 01, 10 and 11. One operation gives all four outputs (NOR, NAND, OR and AND) of every column, and the bench prints `errors`, the number of result bits that differ from the words expected from the stored rows, with an error when `valid` does not rise or `timeout` does.
+`make cosim` runs `benches/cosim.tcl`. The `d_cosim` controller drives the schematic `array_sl_16x16` at tt through bridges for one operation on rows 14 and 15, whose 16 columns mix cases 00, 01, 10 and 11. One operation gives all four outputs (NOR, NAND, OR and AND) of every column, and the bench prints `errors`, the number of result bits that differ from the words expected from the stored rows, with an error when `valid` does not rise or `timeout` does. In a run of `make cosim` on commit bad5a90, the delay from the replica RBL's crossing of 618 mV to the 50% fall of RWL 14 was 319.6 ps, against the 321 ps loop delay at tt of the sizing study.
 
 ## Status
 
-The figures below come from `signoff run signoff/compute_array.toml` as `make test` runs it in `.ci/run`, on a clean clone of commit 516982c (the whole `.ci/run` took 7 minutes on this machine's 8 cores). CI runs the same command on every submission.
+The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit 5c8f86e, where the whole `.ci/run` took 8 minutes on this machine's 8 cores. CI runs the same commands on every submission.
 
 | Item | Result |
 |---|---|
@@ -219,5 +219,8 @@ The figures below come from `signoff run signoff/compute_array.toml` as `make te
 | planted fault `poly_diff_spacing` | caught by `drc` |
 | planted faults `guard_ring_deleted` and `tap_row_deleted` | caught by `make tile-rules` |
 | `make tile-rules` on the five tiles | guard ring, tap rows and edge dummies pass |
+| `make rtl-test`, the controller's Icarus testbench | 9123 checks, 0 errors |
+| `make trace`, Icarus against `d_cosim` | 36 cycles compared, 0 differ |
+| `make cosim`, the `d_cosim` controller on the schematic `array_sl_16x16` at tt | `errors = 0`, in 71 s of ngspice on one thread |
 
 With 0.5 um read devices the box is 7.511 um2 (`make area-read500` on commit 66f7c04). Everything else of the specification is on the pending list. The sizing study gives the sizes of the read path and the read scheme, the bitcell area record the area attempts, and *Design review* in `doc/design_review.rst` the state of each design review finding.
