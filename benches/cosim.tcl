@@ -1,7 +1,7 @@
 # Row controller on the schematic tile
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {sizing/lib/sim.tcl benches/lib/reduce.tcl benches/lib/tile_deck.tcl benches/lib/cosim.tcl} {
+foreach file {sizing/lib/sim.tcl benches/lib/reduce.tcl benches/lib/tile_deck.tcl rtl/lib/trace.tcl benches/lib/cosim.tcl} {
     source [file join $root $file]
 }
 
@@ -16,8 +16,8 @@ try {
     set build [file join $root build controller sl]
     set library [file join $build row_controller.so]
     set headers [file join $build row_controller_obj_dir]
-    set inputs [cosim::header_ports [file join $headers inputs.h]]
-    set outputs [cosim::header_ports [file join $headers outputs.h]]
+    set inputs [trace::ports [file join $headers inputs.h]]
+    set outputs [trace::ports [file join $headers outputs.h]]
     set settings [cosim::defaults]
     set columns [dict get $tile columns]
     set expected [cosim::expected [dict get $settings cases]]

@@ -4,7 +4,7 @@ package require tcltest 2
 namespace import tcltest::*
 tcltest::configure -verbose {pass error}
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {sizing/lib/sim.tcl benches/lib/reduce.tcl benches/lib/tile_deck.tcl benches/lib/cosim.tcl} {
+foreach file {sizing/lib/sim.tcl benches/lib/reduce.tcl benches/lib/tile_deck.tcl rtl/lib/trace.tcl benches/lib/cosim.tcl} {
     source [file join $root $file]
 }
 set cases [file join $root tests cases cosim]
@@ -119,21 +119,21 @@ test count-both-flags "valid never rose and timeout rose are one error each" -bo
 
 # Port headers
 test header-inputs "the inputs of the build in their order" -body {
-    cosim::header_ports [file join $cases inputs.h]
-} -result {{clk 0 0} {rst_n 0 0} {start 0 0} {a 3 0} {b 3 0} {done 0 0} {sense_or 15 0} {sense_nor 15 0} {sense_and 15 0} {sense_nand 15 0}}
+    trace::ports [file join $cases inputs.h]
+} -result {clk 0 0 rst_n 0 0 start 0 0 a 3 0 b 3 0 done 0 0 sense_or 15 0 sense_nor 15 0 sense_and 15 0 sense_nand 15 0}
 
 test header-outputs "the outputs of the build are ordered by C type width" -body {
-    lmap port [cosim::header_ports [file join $cases outputs.h]] {lindex $port 0}
+    lmap {name msb lsb} [trace::ports [file join $cases outputs.h]] {set name}
 } -result {PRE_N SL_SEL valid busy timeout RWL_IN result_or result_nor result_and result_nand}
 
 foreach {name file message} {
-    missing no_such.h "no port header *"
-    garbled header_garbled.h "cannot read the line 'VL_DATA(8,rst_n,0)' of *"
-    empty header_empty.h "* lists no port"
-    reversed header_reversed.h "the port a of * has its msb 0 below its lsb 3"
+    missing no_such.h "*no_such.h is missing, so run make controller first"
+    garbled header_garbled.h "*has a line that is not a port: VL_DATA(8,rst_n,0)"
+    empty header_empty.h "*header_empty.h names no port"
+    reversed header_reversed.h "*has a line that is not a port: VL_DATA(8,a,0,3)"
 } {
     test header-$name "a header that cannot give the ports is an error ($name)" -body {
-        cosim::header_ports [file join $cases $file]
+        trace::ports [file join $cases $file]
     } -returnCodes error -match glob -result $message
 }
 
@@ -141,8 +141,8 @@ foreach {name file message} {
 set tile [tile_deck::load [file join $root netlist array_sl_16x16.spice]]
 set corner [sim::corner tt]
 set library [makeFile {} row_controller.so]
-set inputs [cosim::header_ports [file join $cases inputs.h]]
-set outputs [cosim::header_ports [file join $cases outputs.h]]
+set inputs [trace::ports [file join $cases inputs.h]]
+set outputs [trace::ports [file join $cases outputs.h]]
 set deck [cosim::deck $tile $corner $library $inputs $outputs]
 
 test deck-controller-inputs "the controller's inputs in header order, vectors msb first, a = 14 and b = 15" -body {
@@ -189,15 +189,15 @@ test deck-transient "a step of 10 ps to 8 ns, and each figure printed once" -bod
 } -result {{{tran 10p 8000p}} 6}
 
 test deck-narrow "a controller with fewer RWL_IN bits than tile rows is an error" -body {
-    cosim::deck $tile $corner $library $inputs [cosim::header_ports [file join $cases outputs_narrow.h]]
+    cosim::deck $tile $corner $library $inputs [trace::ports [file join $cases outputs_narrow.h]]
 } -returnCodes error -result "the controller's RWL_IN has 8 bits, and the tile needs 16"
 
 test deck-no-done "a controller without done is an error" -body {
-    cosim::deck $tile $corner $library [cosim::header_ports [file join $cases inputs_no_done.h]] $outputs
+    cosim::deck $tile $corner $library [trace::ports [file join $cases inputs_no_done.h]] $outputs
 } -returnCodes error -result "the controller has no in port done"
 
 test deck-extra-port "a controller with an unknown port is an error" -body {
-    cosim::deck $tile $corner $library [cosim::header_ports [file join $cases inputs_extra.h]] $outputs
+    cosim::deck $tile $corner $library [trace::ports [file join $cases inputs_extra.h]] $outputs
 } -returnCodes error -result "the controller has the unknown in port enable"
 
 test deck-address "a row past the address width is an error" -body {

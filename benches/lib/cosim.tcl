@@ -24,37 +24,6 @@ proc cosim::defaults {} {
     }
 }
 
-# Ports of a vlnggen build, from its inputs.h or outputs.h
-# Each line after the first comment is VL_DATA(size,name,msb,lsb). Returns
-# a list of {name msb lsb} in the file's order, which is the order of the
-# d_cosim instance's nodes.
-proc cosim::header_ports {file} {
-    if {![file isfile $file]} {
-        error "no port header $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    set ports {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [regexp {^/\*.*\*/$} $line]} {
-            continue
-        }
-        if {![regexp {^VL_DATA\(([0-9]+),([A-Za-z_][A-Za-z0-9_]*),([0-9]+),([0-9]+)\)$} $line -> size name msb lsb]} {
-            error "cannot read the line '$line' of $file"
-        }
-        if {$msb < $lsb} {
-            error "the port $name of $file has its msb $msb below its lsb $lsb"
-        }
-        lappend ports [list $name $msb $lsb]
-    }
-    if {![llength $ports]} {
-        error "$file lists no port"
-    }
-    return $ports
-}
-
 # Digital node of one bit of a controller port, and the port's expected width
 # The analog node that a bridge joins to it has the same name without d_.
 # The addresses a and b are tied to the constant nodes d_one and d_zero.
@@ -81,8 +50,7 @@ proc cosim::binding {tile direction port} {
 proc cosim::nodes {tile settings direction ports} {
     set nodes {}
     set names {}
-    foreach port $ports {
-        lassign $port name msb lsb
+    foreach {name msb lsb} $ports {
         lassign [cosim::binding $tile $direction $name] base width
         lappend names $name
         set size [expr {$msb - $lsb + 1}]
@@ -322,19 +290,7 @@ proc cosim::count {figures expected columns} {
 # the log, and a log that read_log cannot read are errors. Returns the
 # figures with errors added.
 proc cosim::finish {log status message expected columns} {
-    if {![file isfile $log]} {
-        error "ngspice wrote no log $log: $message"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set problem [sim::first_problem $text {}]
-    if {$status} {
-        error "ngspice failed, as $log shows: [expr {$problem eq "" ? $message : $problem}]"
-    }
-    if {$problem ne ""} {
-        error "$log: $problem"
-    }
+    set text [sim::checked_log $log $status $message]
     set figures [cosim::read_log $text $columns]
     dict set figures errors [cosim::count $figures $expected $columns]
     return $figures

@@ -134,18 +134,6 @@ proc rate::read_log {text end_ns} {
 # A missing log, a non-zero exit status of ngspice, an error or warning in
 # the log, and a log that read_log cannot read are errors.
 proc rate::finish {log status message end_ns} {
-    if {![file isfile $log]} {
-        error "ngspice wrote no log $log: $message"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set problem [sim::first_problem $text {}]
-    if {$status} {
-        error "ngspice failed, as $log shows: [expr {$problem eq "" ? $message : $problem}]"
-    }
-    if {$problem ne ""} {
-        error "$log: $problem"
-    }
+    set text [sim::checked_log $log $status $message]
     return [rate::read_log $text $end_ns]
 }

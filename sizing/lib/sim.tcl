@@ -117,6 +117,26 @@ proc sim::finish {folder name required status message} {
     return $values
 }
 
+# Text of a finished run's log
+# A missing log, a non-zero exit status of ngspice and an error or warning in
+# the log are errors.
+proc sim::checked_log {log status message} {
+    if {![file isfile $log]} {
+        error "ngspice wrote no log $log: $message"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    set problem [sim::first_problem $text {}]
+    if {$status} {
+        error "ngspice failed, as $log shows: [expr {$problem eq "" ? $message : $problem}]"
+    }
+    if {$problem ne ""} {
+        error "$log: $problem"
+    }
+    return $text
+}
+
 # Run several decks at once, each ngspice on one thread, at most jobs at a time
 # Each run is {folder name deck required seed}. Returns the figures of each
 # run in order, and fails on the first run that fails.
