@@ -94,6 +94,20 @@ proc tile::cell_names {r c} {
         Q ${cell}_q QB ${cell}_qb RN ${cell}_rn]
 }
 
+# Labels of the replica cell in row r of tile column j
+# Only the read node is the cell's own net, because Q and QB are strapped to
+# the rails. It carries its flattened schematic name, xr for the replica
+# columns and xl for the load columns, counted from the first of their kind.
+proc tile::replica_names {t r j} {
+    dict with t {}
+    if {$j < $columns} {
+        error "tile::replica_names: column $j is a data column"
+    }
+    set cell [expr {$j < $first_replica ? "xl${r}_[expr {$j - $columns}]" \
+        : "xr${r}_[expr {$j - $first_replica}]"}]
+    return [list RBL {} RWL {} SL {} VDD {} VSS {} Q {} QB {} RN ${cell}_rn]
+}
+
 # Inner nets that the tile labels without making them ports
 proc tile::inner_nets {t} {
     dict with t {}
@@ -189,7 +203,6 @@ proc tile::column_array {t j frame data load_column replica rails} {
     dict with t {}
     set g [bitcell::geometry {}]
     set quiet {WBL {} WBLB {} RBL {} VDD {} VSS {}}
-    set silent {RBL {} RWL {} SL {} VDD {} VSS {} Q {} QB {} RN {}}
     set lines {vss {} vdd {} ties {}}
     set array_frame [draw::compose $frame [draw::move 0 $y_array]]
     draw::within $array_frame {
@@ -223,7 +236,7 @@ proc tile::column_array {t j frame data load_column replica rails} {
                 } elseif {$data} {
                     bitcell::draw $variant {} [tile::cell_names $r $j]
                 } else {
-                    bitcell::draw $replica {} $silent
+                    bitcell::draw $replica {} [tile::replica_names $t $r $j]
                 }
             }
             incr r
@@ -533,7 +546,7 @@ proc tile::draw {variant rows columns {params {}}} {
     property LEFclass BLOCK
 }
 
-# A plain tile of ten rows by one data column without dummy rows, for the tests
+# A plain tile of ten rows by one data column, with load columns and without dummy rows, for the tests
 proc tile_sample {{params {}}} {
     tile::draw plain 10 1 [dict merge {reference_rows 10} $params]
 }

@@ -111,6 +111,21 @@ test cell-names "a bitcell's probed nets carry the flattened schematic names" -b
     list [dict get $names Q] [dict get $names QB] [dict get $names RN] [dict get $names RBL]
 } -result {xb14_3_q xb14_3_qb xb14_3_rn {}}
 
+test replica-names "a replica cell labels only its read node, with its flattened schematic name" -body {
+    set t {columns 4 first_replica 16}
+    set names [tile::replica_names $t 14 [expr {[dict get $t first_replica] + 3}]]
+    list [dict get $names RN] [lsort -unique [lmap net {RBL RWL SL VDD VSS Q QB} {dict get $names $net}]]
+} -result {xr14_3_rn {{}}}
+
+test load-names "a load cell's read node is counted from the first load column" -body {
+    set t {columns 4 first_replica 16}
+    list [dict get [tile::replica_names $t 0 4] RN] [dict get [tile::replica_names $t 15 15] RN]
+} -result {xl0_0_rn xl15_11_rn}
+
+test replica-names-data "a data column has no replica names" -body {
+    tile::replica_names {columns 4 first_replica 16} 0 3
+} -returnCodes error -result {tile::replica_names: column 3 is a data column}
+
 test inner-nets "the inner nets of a split-SL tile are its RBLs, word lines, SLs and DONE_N" -body {
     set nets [tile::inner_nets {variant sl rows 4 columns 2}]
     lsort $nets
@@ -146,6 +161,12 @@ proc expected_labels {variant rows columns} {
         }
         for {set c 0} {$c < $columns} {incr c} {
             lappend names xb${r}_${c}_q xb${r}_${c}_qb xb${r}_${c}_rn
+        }
+        for {set k 0} {$k < [dict get [tile::loads $rows $columns] load_columns]} {incr k} {
+            lappend names xl${r}_${k}_rn
+        }
+        for {set k 0} {$k < [dict get [tile::defaults] replica_columns]} {incr k} {
+            lappend names xr${r}_${k}_rn
         }
     }
     return $names
