@@ -24,8 +24,11 @@ CONDUCTORS = (("gatpoly", (5, 0)), ("cont", (6, 0)), ("metal1", (8, 0)), ("via1"
 METAL_TEXTS = {(8, 25): "metal1", (10, 25): "metal2", (30, 25): "metal3", (50, 25): "metal4",
                (67, 25): "metal5"}
 
-# Magic labels each data bitcell's inner nets xbR_C_q, xbR_C_qb and xbR_C_rn
-BITCELL_LABEL = re.compile(r"^xb(\d+)_(\d+)_(q|qb|rn)$")
+# Magic labels the read node of every cell in the rows with its flattened
+# schematic name: xbR_C_rn in the data columns, xlR_K_rn in the load columns
+# and xrR_K_rn in the replica columns
+READ_NODE_LABEL = re.compile(r"^x([blr])(\d+)_(\d+)_rn$")
+KINDS = {"b": "column", "l": "load column", "r": "replica column"}
 
 
 class Undecided(Exception):
@@ -93,69 +96,118 @@ class Tile:
         self.nwell_ties = ((self.activ & self.nwell) - self.psd).interacting(self.cont)
 
         self.layout, self.top = layout, top
-        self.columns = self.find_columns()
+        self.columns, self.rows = self.find_cells()
+        self.bands = self.find_bands()
         self.pitch = self.find_pitch()
         self.netlist = None
 
-    # Group the bitcell labels into columns of rows
-    # Returns {column: {row: {kind: (x, y)}}} of the data columns.
-    def find_columns(self):
-        columns = {}
+    # Group the read-node labels into columns and rows
+    # Returns the columns as {name: x} and the tile's rows as {row: y}. Every
+    # column must hold a label in every row of the tile, at one x, and each
+    # row must stand at one y across the columns, or the rows of that column
+    # are not known.
+    def find_cells(self):
+        cells = {}
         for _, string, x, y in self.texts:
-            match = BITCELL_LABEL.match(string)
+            match = READ_NODE_LABEL.match(string)
             if match:
-                row, column, kind = int(match.group(1)), int(match.group(2)), match.group(3)
-                columns.setdefault(column, {}).setdefault(row, {})[kind] = (x, y)
-        if not columns:
-            raise Undecided("no bitcell label xbR_C_q, so no row or column is known")
-        for column, rows in columns.items():
-            for row, kinds in rows.items():
-                if "q" not in kinds:
-                    raise Undecided(f"the bitcell of row {row} and column {column} has no q label")
-        return columns
+                kind, row, index = match.group(1), int(match.group(2)), int(match.group(3))
+                cells.setdefault(f"{KINDS[kind]} {index}", {}).setdefault(row, set()).add((x, y))
+        for kind, label, noun in (("b", "xbR_C_rn", "data columns"), ("r", "xrR_K_rn", "replica columns")):
+            if not any(name.startswith(KINDS[kind] + " ") for name in cells):
+                raise Undecided(f"no read-node label {label}, so the {noun} are unknown")
+        columns, rows = {}, {}
+        for name, found in cells.items():
+            places = {place for spots in found.values() for place in spots}
+            xs = {x for x, _ in places}
+            if len(xs) > 1:
+                raise Undecided(f"the read-node labels of {name} stand at {len(xs)} places across the rows, "
+                                f"from x {um(min(xs))} to {um(max(xs))} um, so its band is unknown")
+            columns[name] = xs.pop()
+            for row, spots in found.items():
+                if len(spots) > 1:
+                    raise Undecided(f"{name} holds {len(spots)} read-node labels of row {row}")
+                rows.setdefault(row, set()).add(next(iter(spots))[1])
+        for row, ys in rows.items():
+            if len(ys) > 1:
+                raise Undecided(f"row {row} stands at {len(ys)} heights across the columns, "
+                                f"from y {um(min(ys))} to {um(max(ys))} um")
+        for name, found in cells.items():
+            missing = sorted(set(rows) - set(found))
+            if missing:
+                listed = ", ".join(str(row) for row in missing[:4]) + (" and more" if len(missing) > 4 else "")
+                raise Undecided(f"{name} has no read-node label in row {listed} of the tile, so its rows are unknown")
+        return columns, {row: ys.pop() for row, ys in rows.items()}
 
-    # Row pitch from the q labels
+    # Band of each column, between the middles of its read-node labels and its neighbours'
+    # Columns alternate in mirror, so two neighbours' read nodes lie mirrored
+    # about the edge that they share. The outer edges of the first and last
+    # column lie one column pitch beyond their inner ones, and the pitch must
+    # be the same across the tile.
+    def find_bands(self):
+        order = sorted(self.columns.items(), key=lambda item: item[1])
+        xs = [x for _, x in order]
+        if len(xs) < 3:
+            raise Undecided(f"the tile holds {len(xs)} labelled columns, and the column pitch needs three")
+        doubled = {high - low for low, high in zip(xs, xs[2:])}
+        if len(doubled) > 1:
+            raise Undecided(f"the read-node labels do not repeat at one column pitch, which takes "
+                            f"{len(doubled)} values from {um(min(doubled) / 2)} to {um(max(doubled) / 2)} um")
+        width = doubled.pop() // 2
+        if width <= 0:
+            raise Undecided("two columns share the x of their read-node labels, so their bands are unknown")
+        edges = [(low + high) // 2 for low, high in zip(xs, xs[1:])]
+        edges = [edges[0] - width] + edges + [edges[-1] + width]
+        return {name: (edges[i], edges[i + 1]) for i, (name, _) in enumerate(order)}
+
+    # Row pitch from the labels
     # The rows are mirrored in pairs, so the labels of rows i and i + 2 lie
     # two pitches apart where no tap row stands between them, and further
     # apart where one does.
     def find_pitch(self):
-        spans = []
-        for rows in self.columns.values():
-            heights = sorted(kinds["q"][1] for kinds in rows.values())
-            spans += [high - low for low, high in zip(heights, heights[2:])]
+        heights = sorted(self.rows.values())
+        spans = [high - low for low, high in zip(heights, heights[2:])]
         if not spans:
-            raise Undecided("no column holds three bitcell rows, so the row pitch is unknown")
+            raise Undecided("the tile holds fewer than three rows, so the row pitch is unknown")
         return min(spans) // 2
 
-    # Band of a column between the outermost of its bitcell labels, in x
-    def band(self, column):
-        xs = [x for kinds in self.columns[column].values() for x, _ in kinds.values()]
-        return min(xs), max(xs)
+    # Columns from left to right
+    def ordered(self):
+        return sorted(self.bands, key=lambda name: self.bands[name][0])
 
-    # Labelled rows of a column from the bottom up, as (row, y of its q label)
-    def rows(self, column):
-        return sorted(((row, kinds["q"][1]) for row, kinds in self.columns[column].items()),
-                      key=lambda item: item[1])
+    # Rows of the tile from the bottom up, as (row, y of its labels)
+    def labelled_rows(self):
+        return sorted(self.rows.items(), key=lambda item: item[1])
 
-    # Outer edges of the labelled rows of a column
+    # Outer edges of the labelled rows
     # Rows come in mirrored pairs, so the outer edge of the lowest row lies
     # one pitch below the middle of the two lowest labels, and likewise at
     # the top.
-    def edges(self, column):
-        rows = self.rows(column)
-        if len(rows) < 2:
-            raise Undecided(f"column {column} holds one bitcell row, so its row pairs are unknown")
+    def edges(self):
+        rows = self.labelled_rows()
         return (rows[0][1] + rows[1][1]) // 2 - self.pitch, (rows[-2][1] + rows[-1][1]) // 2 + self.pitch
+
+    # Line of the tile's columns and rows for the report
+    def summary(self):
+        counts = {kind: 0 for kind in KINDS.values()}
+        for name in self.columns:
+            counts[name.rsplit(" ", 1)[0]] += 1
+        left = self.bands[self.ordered()[0]][0]
+        right = self.bands[self.ordered()[-1]][1]
+        return (f"{counts['column']} data, {counts['load column']} load and {counts['replica column']} replica "
+                f"columns, each of {len(self.rows)} labelled rows, from x {um(left)} to {um(right)} um")
 
     # Classify the pitches beyond the labelled rows of a column, outwards
     # A pitch whose gates hold one on VSS is a dummy, the edge dummy's
     # devices or a dummy row, whose access devices and MN6 have their gates
-    # on VSS as no data bitcell has. A pitch without gates that holds both
-    # ties is a tie row or the edge dummy's ties. Anything else ends the walk.
+    # on VSS as no data bitcell has. The replica and load cells hold their
+    # access devices on VSS too, but each of them is a labelled row, and the
+    # walk starts beyond those. A pitch without gates that holds both ties is
+    # a tie row or the edge dummy's ties. Anything else ends the walk.
     # Returns the (kind, box) of each pitch, and the box that ended the walk.
     def walk(self, column, side):
-        left, right = self.band(column)
-        low, high = self.edges(column)
+        left, right = self.bands[column]
+        low, high = self.edges()
         found = []
         while True:
             step = len(found) * self.pitch
@@ -216,14 +268,14 @@ class Tile:
 
 # Rule guard_ring
 # The array is taken as the extent of every gate (Activ under GatPoly) of
-# the tile and every bitcell label, because the tile's ring surrounds the
+# the tile and every read-node label, because the tile's ring surrounds the
 # periphery and the drivers too. The ring is a merged pSD and Activ polygon
 # with a hole that holds that extent, covered by Metal1, with contacts on
 # each of its four sides.
 def guard_ring(tile):
     extent = tile.gates.bbox()
     for _, string, x, y in tile.texts:
-        if BITCELL_LABEL.match(string):
+        if READ_NODE_LABEL.match(string):
             extent += db.Point(x, y)
     ring_ties = (tile.activ & tile.psd).merged()
     for polygon in ring_ties.each():
@@ -271,9 +323,9 @@ def ring_sides(tile, polygon, hole):
 # edge_dummies rule's.
 def tap_rows(tile):
     misses = []
-    for column in sorted(tile.columns):
-        left, right = tile.band(column)
-        rows = tile.rows(column)
+    for column in tile.ordered():
+        left, right = tile.bands[column]
+        rows = tile.labelled_rows()
         pieces = [(kind, "a dummy row", box.center().y) for kind, box in reversed(tile.inner(column, "below"))]
         for index, (row, y) in enumerate(rows):
             if index and tile.tied(db.Box(left, rows[index - 1][1], right, y)):
@@ -286,7 +338,7 @@ def tap_rows(tile):
                 run.append((name, y))
                 continue
             if len(run) > LONGEST_RUN:
-                misses.append(f"column {column} has {len(run)} rows from {run[0][0]} to {run[-1][0]} without a "
+                misses.append(f"{column} has {len(run)} rows from {run[0][0]} to {run[-1][0]} without a "
                               f"tap row, at {place(db.Box(left, run[0][1], right, run[-1][1]))}")
             run = []
     if misses:
@@ -301,18 +353,18 @@ def tap_rows(tile):
 # both ties (the dummy's ties).
 def edge_dummies(tile):
     misses = []
-    for column in sorted(tile.columns):
-        rows = tile.rows(column)
+    for column in tile.ordered():
+        rows = tile.labelled_rows()
         for side, row in (("below", rows[0][0]), ("above", rows[-1][0])):
             found, stop = tile.walk(column, side)
             kinds = [kind for kind, _ in found]
             if kinds[-2:] == ["dummy", "ties"]:
                 continue
             if kinds and kinds[-1] == "dummy":
-                misses.append(f"column {column} has a dummy {side} row {row} without NWell and substrate ties "
+                misses.append(f"{column} has a dummy {side} row {row} without NWell and substrate ties "
                               f"beyond it, at {place(stop)}")
             else:
-                misses.append(f"column {column} has no dummy with a gate on VSS {side} row {row}, at {place(stop)}")
+                misses.append(f"{column} has no dummy with a gate on VSS {side} row {row}, at {place(stop)}")
     if misses:
         ends = "1 column end misses its dummy" if len(misses) == 1 else f"{len(misses)} column ends miss their dummy"
         return f"fail: {ends}, first {misses[0]}"
@@ -320,20 +372,21 @@ def edge_dummies(tile):
 
 
 # Judge every rule of one file
+# Returns the line that names the tile's columns, if they are known, and the verdict line of each rule.
 def check(path):
     name = os.path.splitext(os.path.basename(path))[0]
     try:
         tile = Tile(path)
     except Undecided as error:
-        return [f"tile_rules: {name} {rule} error: cannot decide, {error}" for rule in RULES]
-    lines = []
+        return [], [f"tile_rules: {name} {rule} error: cannot decide, {error}" for rule in RULES]
+    verdicts = []
     for rule, judge in zip(RULES, (guard_ring, tap_rows, edge_dummies)):
         try:
             result = judge(tile)
         except Undecided as error:
             result = f"error: cannot decide, {error}"
-        lines.append(f"tile_rules: {name} {rule} {result}")
-    return lines
+        verdicts.append(f"tile_rules: {name} {rule} {result}")
+    return [f"tile_rules: {name} holds {tile.summary()}"], verdicts
 
 
 # Run as: $PYTHON_EXE checks/tile_rules.py TILE.gds [TILE.gds ...]
@@ -345,9 +398,10 @@ def main():
     missed = 0
     for path in sys.argv[1:]:
         print(f"tile_rules: checking {path}", flush=True)
-        for line in check(path):
+        notes, verdicts = check(path)
+        for line in notes + verdicts:
             print(line, flush=True)
-            missed += not line.endswith(" pass")
+        missed += sum(not line.endswith(" pass") for line in verdicts)
     print(f"tile_rules: {missed} rules failed or undecided")
     return 1 if missed else 0
 

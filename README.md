@@ -115,21 +115,21 @@ From the bottom up, each column holds its sense pair, its load capacitor and its
 | `DONE` | replica detector output |
 | `VDD`, `VSS` | supplies, VSS on the guard ring |
 
-The top cell also labels, without making them ports, every data RBL (`RBL_c`), the replica RBL (`RBL_REP`), every SL (`SL_p`), every RWL (`RWL_r`), `DONE_N`, and Q, QB and the read node of every data bitcell with their flattened schematic names (`xb14_3_q`, `xb14_3_qb` and `xb14_3_rn` for row 14, column 3), so that a bench finds them even when a planted fault breaks LVS.
+The top cell also labels, without making them ports, every data RBL (`RBL_c`), the replica RBL (`RBL_REP`), every SL (`SL_p`), every RWL (`RWL_r`), `DONE_N`, and Q, QB and the read node of every data bitcell with their flattened schematic names (`xb14_3_q`, `xb14_3_qb` and `xb14_3_rn` for row 14, column 3), so that a bench finds them even when a planted fault breaks LVS. The read node is the only net of a replica or load cell that is its own, because Q and QB are strapped to the rails, so it is labelled too, with `xr` for the replica columns and `xl` for the load columns, each counted from the first column of its kind (`xr14_3_rn` for row 14 of replica column 3).
 
 The supplies meet in a grid. Each column carries VDD and VSS on Metal2, and the edge dummy rows and tap rows carry a VDD and a VSS line on Metal3 across the whole tile. The RWL drivers' rails are bridged over the tap rows and carried down to the periphery, where the rails of the sense pairs and load capacitors reach them. The SL drivers' NWell ties and VSS rails are joined into columns that meet the Metal3 lines. `DONE_N` runs from the detector along the lower edge on Metal3 and up the RWL drivers' column.
 
 Magic draws each tile without fill into `build/gds/raw/`, and the fill procedure `layout/fill.py` then adds Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 filler on the kit's filler layers inside the tile's box. It takes the filler rules from the kit's rule files, with the smaller Activ and metal filler spaces and metal filler width of the SG13G2 Layout Rules laid over them. It prints each layer's density before and after the fill and stops when a layer misses the kit's range. Each tile takes about a minute. The tiles are listed with `density = true`, so the kit's deck checks their density rules.
 
-`make tile-rules` runs the project's own tile rules, `checks/tile_rules.py` with KLayout's Python, on the filled GDS of every tile, and `make test` runs it. These are rules of the tile's structure that the kit's deck does not make. The check finds the data columns and their rows from the labels `xbR_C_q`, `_qb` and `_rn`, so it does not check the replica and load columns, which carry no such label. It prints one line per rule and tile and fails when a rule fails or cannot be decided, or when a file is missing or unreadable.
+`make tile-rules` runs the project's own tile rules, `checks/tile_rules.py` with KLayout's Python, on the filled GDS of every tile, and `make test` runs it. These are rules of the tile's structure that the kit's deck does not make. The check finds every column, data, load and replica alike, and the tile's rows from the read-node labels (`xbR_C_rn`, `xlR_K_rn` and `xrR_K_rn`). Neighbour columns are mirrored, so the edge that two columns share lies midway between their read-node labels, and the outer edges of the first and last column lie one column pitch further out. The check cannot decide, and fails with a message, when a tile has no data or no replica label, when a column lacks the label of one of the tile's rows, when a row stands at different heights in different columns, or when the labels do not repeat at one column pitch. For each tile it prints the columns and rows that it found, then one line per rule, and it fails when a rule fails or cannot be decided, or when a file is missing or unreadable.
 
 | Rule | Passes when |
 |---|---|
-| `guard_ring` | one merged pSD and Activ polygon has a hole that holds every gate of the tile and every bitcell label, Metal1 covers the whole ring, and each of its four sides holds a contact |
-| `tap_rows` | in each data column, no run of more than eight bitcell or dummy rows goes without an NWell tie and a substrate tie between two of its rows |
-| `edge_dummies` | in each data column, the two pitches past the lowest and past the highest row are a pitch with a gate on VSS and then a pitch with an NWell tie and a substrate tie |
+| `guard_ring` | one merged pSD and Activ polygon has a hole that holds every gate of the tile and every read-node label, Metal1 covers the whole ring, and each of its four sides holds a contact |
+| `tap_rows` | in each column, no run of more than eight bitcell, replica or dummy rows goes without an NWell tie and a substrate tie between two of its rows |
+| `edge_dummies` | in each column, the two pitches past the lowest and past the highest labelled row, beyond any dummy rows, are a pitch with a gate on VSS and then a pitch with an NWell tie and a substrate tie |
 
-`tests/tile_rules.test` draws a plain tile of ten rows by one column through the test procedure `tile_sample` in Magic, with and without its tap row and with its ring cut, and builds reduced cases with `tests/tile_case.py`. The planted faults `guard_ring_deleted` and `tap_row_deleted` remove the ring and the tap rows from a copy of `layout/tile.tcl`, and `make tile-rules` must report them.
+`tests/tile_rules.test` draws a plain tile of ten rows by one data column, with its 15 load and 8 replica columns, through the test procedure `tile_sample` in Magic. It checks that tile as drawn, without its tap row, with its ring cut, and without the ties of the tap piece of replica column 3. It also builds reduced cases of two data, one load and two replica columns with `tests/tile_case.py`, among them a replica or load column without its tap piece, a load column without its upper edge dummy, a replica column without its lower one, and columns whose rows or band cannot be found. The planted faults `guard_ring_deleted` and `tap_row_deleted` remove the ring and the tap rows from a copy of `layout/tile.tcl`, and `make tile-rules` must report them.
 
 Magic writes each tile's LEF view with its metal as obstruction except the pins, and `make lef-views` copies it into `lef/`, where `signoff` holds it to the build.
 
