@@ -204,7 +204,7 @@ The testbench runs the split-SL and plain 16x16 controllers and a split-SL 8x8 o
 
 ## Status
 
-The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit 5c8f86e, where the whole `.ci/run` took 8 minutes on this machine's 8 cores. CI runs the same commands on every submission.
+The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit 4b5338f, where the whole `.ci/run` took 537 s of wall time and 26.8 CPU minutes on this machine's 8 cores. CI runs the same commands on every submission.
 
 | Item | Result |
 |---|---|
@@ -218,9 +218,9 @@ The figures below come from `make test` as `.ci/run` runs it on a clean clone of
 | `hold_snm` on the extracted `bitcell_sl` | 408.91 mV at fs_hot, the least of the seven corners (540.92 mV at most, at sf_cold), within the 250 mV row |
 | planted fault `poly_diff_spacing` | caught by `drc` |
 | planted faults `guard_ring_deleted` and `tap_row_deleted` | caught by `make tile-rules` |
-| `make tile-rules` on the five tiles | guard ring, tap rows and edge dummies pass |
+| `make tile-rules` on the five tiles | guard ring, tap rows and edge dummies pass over every data, load and replica column (24 columns in each 16-row tile and 16 in each 8x8 tile) |
 | `make rtl-test`, the controller's Icarus testbench | 9123 checks, 0 errors |
 | `make trace`, Icarus against `d_cosim` | 36 cycles compared, 0 differ |
-| `make cosim`, the `d_cosim` controller on the schematic `array_sl_16x16` at tt | `errors = 0`, in 71 s of ngspice on one thread |
+| `make cosim`, the `d_cosim` controller on the schematic `array_sl_16x16` at tt | `errors = 0`, in 77.1 s of ngspice on one thread |
 
 With 0.5 um read devices the box is 7.511 um2 (`make area-read500` on commit 66f7c04). Everything else of the specification is on the pending list. The sizing study gives the sizes of the read path and the read scheme, the bitcell area record the area attempts, and *Design review* in `doc/design_review.rst` the state of each design review finding.
