@@ -57,12 +57,19 @@ class Case:
 
 
 # Read the options that name a column, as {option: [(column, rest), ...]}
+# Refuse an option that no case knows, so that a mistyped fault is not drawn as a clean tile.
 def column_options(options):
     found = {}
     for option in options:
         name, _, rest = option.partition(":")
+        column, _, value = rest.partition(":")
+        known = {"gap": rest == "", "floating": rest == "", "untapped": column.isdigit() and value == "",
+                 "bare": column.isdigit() and value in ("below", "above"),
+                 "unlabelled": column.isdigit() and value.isdigit(),
+                 "shifted": column.isdigit() and value.lstrip("-").isdigit()}
+        if not known.get(name, False):
+            raise SystemExit(f"tile_case.py: {option} is no option of a case")
         if rest:
-            column, _, value = rest.partition(":")
             found.setdefault(name, []).append((int(column), value))
     return found
 

@@ -180,6 +180,10 @@ test dummy-rows-bare "dummy rows without the edge dummy's ties beyond them fail 
     list $status $verdicts [regexp {column 0 has a dummy above row 7 without NWell and substrate ties beyond it} $output]
 } -result {1 {pass pass fail} 1}
 
+test case-unknown-option "the case builder refuses an option that it does not know" -body {
+    list [catch {case typo bblrr D,8,T,8,D untaped:4} message] [regexp {untaped:4 is no option of a case} $message]
+} -result {1 1}
+
 # Columns whose rows or band cannot be found
 test rows-replica "a replica column without the label of one row leaves every rule undecided" -body {
     lassign [check replica_unlabelled] status verdicts output
