@@ -147,7 +147,8 @@ proc tile::column {t j} {
 
     # Sense pair or detector at the bottom
     if {$data} {
-        set names [list RBL {} OR OR_$j NOR NOR_$j AND AND_$j NAND NAND_$j VDD {} VSS {}]
+        set names [list RBL {} OR OR_$j NOR NOR_$j AND AND_$j NAND NAND_$j VDD {} VSS {} \
+            HIGH_Y xs${j}_high_y LOW_Y xs${j}_low_y]
         draw::within $frame {
             set sense_rails [draw::naming $names [tile::inner_nets $t] {sense_pair::draw sense}]
         }

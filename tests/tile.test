@@ -152,7 +152,7 @@ proc tile_labels {cell} {
 proc expected_labels {variant rows columns} {
     set names {PRE_N DONE VDD VSS RBL_REP DONE_N}
     for {set c 0} {$c < $columns} {incr c} {
-        lappend names WBL_$c WBLB_$c OR_$c NOR_$c AND_$c NAND_$c RBL_$c
+        lappend names WBL_$c WBLB_$c OR_$c NOR_$c AND_$c NAND_$c RBL_$c xs${c}_high_y xs${c}_low_y
     }
     for {set r 0} {$r < $rows} {incr r} {
         lappend names WWL_$r RWL_IN_$r RWL_$r

@@ -472,6 +472,10 @@ proc sense_pair::draw_sense {p} {
     }
     draw::rect metal2 [expr {$x_vss - $rules::m2_width / 2}] 0 $vss_right $height
 
+    # Probed outputs of the two sensing inverters
+    draw::label HIGH_Y metal2 $high_x [expr {($y_high_n + $y_jog) / 10 * 5}]
+    draw::label LOW_Y metal2 $low_x [expr {($y_low_n + $y_jog) / 10 * 5}]
+
     # Ports on metal
     draw::label RBL metal2 $x_rbl [expr {$height - 200}] 1
     foreach name {OR NOR AND NAND} {
