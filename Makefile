@@ -8,7 +8,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/gds/%.lef) $(TILES:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller trace cosim signoff sizing sizing-mc sizing-first area-read500 plots clean
+.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller trace cosim signoff sizing bench-check sizing-mc sizing-first area-read500 plots clean
 
 all: gds
 
@@ -160,6 +160,12 @@ sizing: gds
 	    echo "make: running sizing/$$script.tcl"; \
 	    tclsh sizing/$$script.tcl || { echo "make: sizing/$$script.tcl failed" >&2; exit 1; }; \
 	done
+
+# The compute bench's figures at tt against the sizing study's operation, outside CI
+BENCH_RUN := build/signoff/compute_array/spec/compute/tt
+bench-check: gds
+	signoff extract signoff/compute_array.toml bitcell_sl
+	tclsh sizing/bench_check.tcl $(BENCH_RUN)
 
 # Mismatch with 400 samples, outside CI
 sizing-mc: gds

@@ -144,4 +144,256 @@ test window-end-missing "a time list without its end of transient is refused" -b
     reduce::window {{00 OR 1.2}}
 } -returnCodes error -match glob -result "wrong # args: should be \"reduce::window entries end_ns\""
 
+# Waveform files and waveforms
+set cases [file join $root tests cases reduce]
+
+# Numbers of a list as doubles, to compare them with written values
+proc doubles {values} {
+    lmap value $values {expr {double($value)}}
+}
+
+# A number rounded to 1e-9 of its unit, to compare interpolated values
+proc rounded {value} {
+    if {$value eq "never"} {
+        return never
+    }
+    format %.9f $value
+}
+
+test table-columns "the scale and one column per name are read from a wrdata file" -body {
+    set wave [reduce::table [file join $cases table.txt] {v(rwl) v(sl)}]
+    list [dict keys $wave] [doubles [dict get $wave scale]] [doubles [dict get $wave v(rwl)]] \
+        [doubles [dict get $wave v(sl)]]
+} -result {{scale v(rwl) v(sl)} {0.0 1e-9 2e-9} {1.2 0.6 0.0} {0.0 0.25 0.5}}
+
+test table-blank-lines "blank lines between and after the points are passed over" -body {
+    set wave [reduce::table [file join $cases blank_lines.txt] {a b}]
+    list [doubles [dict get $wave scale]] [doubles [dict get $wave b]]
+} -result {{0.0 1e-9 2e-9} {0.0 0.25 0.5}}
+
+test table-repeated-time "a scale that repeats a time does not fall and is kept" -body {
+    doubles [dict get [reduce::table [file join $cases repeated_time.txt] {a b}] scale]
+} -result {0.0 1e-9 1e-9 2e-9}
+
+test table-missing "a missing waveform file is refused" -body {
+    reduce::table [file join $cases no_such.txt] {a b}
+} -returnCodes error -match glob -result "reduce::table: no waveform file *no_such.txt"
+
+test table-no-names "a table without vector names is refused" -body {
+    reduce::table [file join $cases table.txt] {}
+} -returnCodes error -match glob -result "reduce::table: no vector names for *table.txt"
+
+test table-word "a word in place of a number is refused" -body {
+    reduce::table [file join $cases word.txt] {a b}
+} -returnCodes error -match glob -result "reduce::table: high in *word.txt, line 2, is not a number"
+
+test table-nan "a NaN value is refused" -body {
+    reduce::table [file join $cases nan.txt] {a b}
+} -returnCodes error -match glob -result "reduce::table: nan in *nan.txt, line 2, is not a number"
+
+test table-double-point "a value of 1.2.3 is refused" -body {
+    reduce::table [file join $cases double_point.txt] {a b}
+} -returnCodes error -match glob -result "reduce::table: 1.2.3 in *, line 3, is not a number"
+
+test table-short-line "a line of three numbers for two vectors is refused" -body {
+    reduce::table [file join $cases short_line.txt] {a b}
+} -returnCodes error -match glob -result "reduce::table: line 2 of *short_line.txt holds 3 numbers for 2 vectors"
+
+test table-long-line "a line of five numbers for two vectors is refused" -body {
+    reduce::table [file join $cases long_line.txt] {a b}
+} -returnCodes error -match glob -result "reduce::table: line 2 of *long_line.txt holds 5 numbers for 2 vectors"
+
+test table-wrong-names "a file of two vectors read for three names is refused" -body {
+    reduce::table [file join $cases table.txt] {a b c}
+} -returnCodes error -match glob -result "reduce::table: line 1 of *table.txt holds 4 numbers for 3 vectors"
+
+test table-falling "a scale that falls is refused" -body {
+    reduce::table [file join $cases falling.txt] {a b}
+} -returnCodes error -match glob -result "reduce::table: the scale falls at line 3 of *falling.txt"
+
+test table-single "a file of one point is refused" -body {
+    reduce::table [file join $cases single.txt] {a b}
+} -returnCodes error -match glob -result "reduce::table: *single.txt holds fewer than two points"
+
+test table-empty "an empty file is refused" -body {
+    reduce::table [file join $cases empty.txt] {a b}
+} -returnCodes error -match glob -result "reduce::table: *empty.txt holds fewer than two points"
+
+test at-between "a value between two points is interpolated" -body {
+    rounded [reduce::at {0 1 3} {0 1.0 0.2} 2]
+} -result 0.600000000
+
+test at-ends "the first and last points give their own values" -body {
+    list [reduce::at {0 1 3} {0.5 1.0 0.2} 0] [rounded [reduce::at {0 1 3} {0.5 1.0 0.2} 3]]
+} -result {0.5 0.200000000}
+
+test at-point "a point of the waveform gives its value" -body {
+    rounded [reduce::at {0 1 3} {0.5 1.0 0.2} 1]
+} -result 1.000000000
+
+test at-before "an x before the waveform is refused" -body {
+    reduce::at {0 1 3} {0.5 1.0 0.2} -1e-12
+} -returnCodes error -match glob -result "reduce::at: -1e-12 lies outside the waveform from 0 to 3"
+
+test at-after "an x just after the waveform is refused" -body {
+    reduce::at {0 1 3} {0.5 1.0 0.2} 3.000001
+} -returnCodes error -match glob -result "reduce::at: 3.000001 lies outside the waveform from 0 to 3"
+
+test at-nan "an x of NaN is refused" -body {
+    reduce::at {0 1 3} {0.5 1.0 0.2} NaN
+} -returnCodes error -match glob -result "reduce::at: NaN lies outside the waveform *"
+
+test at-word "an x that is a word is refused" -body {
+    reduce::at {0 1 3} {0.5 1.0 0.2} end
+} -returnCodes error -match glob -result "reduce::at: end lies outside the waveform *"
+
+test at-single "a waveform of one point is refused" -body {
+    reduce::at {0} {0.5} 0
+} -returnCodes error -match glob -result "reduce::at: a waveform needs at least two points and one value for each"
+
+test at-unequal "a waveform with fewer values than points is refused" -body {
+    reduce::at {0 1 3} {0.5 1.0} 1
+} -returnCodes error -match glob -result "reduce::at: a waveform needs at least two points and one value for each"
+
+test crossing-rise "a rise through a level is interpolated" -body {
+    rounded [reduce::crossing {0 1 2 3} {0 0 1.2 1.2} 0.6 rise]
+} -result 1.500000000
+
+test crossing-fall "a fall through a level is interpolated" -body {
+    rounded [reduce::crossing {0 1 2 3} {1.2 1.2 0.2 0.2} 0.45 fall]
+} -result 1.750000000
+
+test crossing-first "of two rises the first is found" -body {
+    rounded [reduce::crossing {0 1 2 3 4} {0 1 0 0 1.2} 0.6 rise]
+} -result 0.600000000
+
+test crossing-first-steeper "of two rises the first is found when the later is steeper" -body {
+    rounded [reduce::crossing {0 2 3 4 5} {0 1.2 0 0 1.2} 0.6 rise]
+} -result 1.000000000
+
+test crossing-from "a rise before from is passed over for the next" -body {
+    rounded [reduce::crossing {0 1 2 3 4} {0 1 0 0 1.2} 0.6 rise 2]
+} -result 3.500000000
+
+test crossing-from-at-point "a rise reaching the level at from counts" -body {
+    rounded [reduce::crossing {0 1 2} {0 0.6 0.6} 0.6 rise 1]
+} -result 1.000000000
+
+test crossing-from-mid-segment "a rise in the segment that holds from but before from does not count" -body {
+    reduce::crossing {0 1 2} {0 1 1} 0.5 rise 0.8
+} -result never
+
+test crossing-reach "a point that reaches the level exactly crosses there" -body {
+    rounded [reduce::crossing {0 1 2} {0 0.5 0.5} 0.5 rise]
+} -result 1.000000000
+
+test crossing-short "a point 1 mV below the level does not cross" -body {
+    reduce::crossing {0 1 2} {0 0.599 0.599} 0.6 rise
+} -result never
+
+test crossing-short-fall "a point 1 mV above the level does not cross down" -body {
+    reduce::crossing {0 1 2} {1.2 0.601 0.601} 0.6 fall
+} -result never
+
+test crossing-other-way "a fall is no rise" -body {
+    reduce::crossing {0 1 2} {1.2 0 0} 0.6 rise
+} -result never
+
+test crossing-above-start "a waveform that starts above the level and stays does not rise" -body {
+    reduce::crossing {0 1 2} {0.8 1.2 0.7} 0.6 rise
+} -result never
+
+test crossing-direction "a direction other than rise or fall is refused" -body {
+    reduce::crossing {0 1 2} {0 1 1} 0.5 up
+} -returnCodes error -match glob -result "reduce::crossing: direction up is not rise or fall"
+
+test crossing-level "a level that is not a number is refused" -body {
+    reduce::crossing {0 1 2} {0 1 1} half rise
+} -returnCodes error -match glob -result "reduce::crossing: level half is not a finite number"
+
+test crossing-level-nan "a level of NaN is refused" -body {
+    reduce::crossing {0 1 2} {0 1 1} NaN rise
+} -returnCodes error -match glob -result "reduce::crossing: level NaN is not a finite number"
+
+test crossing-from-word "a from that is a word is refused" -body {
+    reduce::crossing {0 1 2} {0 1 1} 0.5 rise abc
+} -returnCodes error -match glob -result "reduce::crossing: *"
+
+test crossing-word-value "a value that is a word is refused" -body {
+    reduce::crossing {0 1 2} {0 abc 1} 0.5 rise
+} -returnCodes error -match glob -result "*"
+
+test crossing-nan-value "a value of NaN is refused" -body {
+    reduce::crossing {0 1 2} {0 NaN 1} 0.5 rise
+} -returnCodes error -match glob -result "*"
+
+test crossing-single "a waveform of one point is refused" -body {
+    reduce::crossing {0} {0} 0.5 rise
+} -returnCodes error -match glob -result "reduce::crossing: a waveform needs at least two points and one value for each"
+
+test crossing-unequal "a waveform with more values than points is refused" -body {
+    reduce::crossing {0 1} {0 1 1} 0.5 rise
+} -returnCodes error -match glob -result "reduce::crossing: a waveform needs at least two points *"
+
+test settle-from-below "a rise settles where it enters the band, interpolated to its lower edge" -body {
+    rounded [reduce::settle {0 1 2 3} {0 0 1 1} 1 0.25]
+} -result 1.750000000
+
+test settle-from-above "a fall settles where it enters the band, interpolated to its upper edge" -body {
+    rounded [reduce::settle {0 1 2 3} {2 2 1 1} 1 0.25]
+} -result 1.750000000
+
+test settle-inside "a waveform inside the band from the first point settles there" -body {
+    reduce::settle {0.5 1 2} {0.9 1.1 1} 1 0.25
+} -result 0.5
+
+test settle-edge "a waveform that ends on the band's edge settles" -body {
+    rounded [reduce::settle {0 1 2} {0 0.5 0.75} 1 0.25]
+} -result 2.000000000
+
+test settle-last-entry "the last entry into the band counts when the larger excursion comes first" -body {
+    rounded [reduce::settle {0 1 2 3 4 5} {1 2 1 1 1.5 1} 1 0.25]
+} -result 4.500000000
+
+test settle-last-entry-small "the last entry into the band counts when the larger excursion comes last" -body {
+    rounded [reduce::settle {0 1 2 3 4 5} {1 1.5 1 1 2 1} 1 0.25]
+} -result 4.750000000
+
+test settle-outside-end "a value just outside the band at the end gives never" -body {
+    reduce::settle {0 1 2 3} {0 1 1 1.2500001} 1 0.25
+} -result never
+
+test settle-never-entered "a waveform that never enters the band gives never" -body {
+    reduce::settle {0 1 2} {0 0.5 0.7} 1 0.25
+} -result never
+
+test settle-band-zero "a band of zero is refused" -body {
+    reduce::settle {0 1 2} {0 1 1} 1 0
+} -returnCodes error -match glob -result "reduce::settle: target 1 and band 0 must be finite, the band positive"
+
+test settle-band-negative "a negative band is refused" -body {
+    reduce::settle {0 1 2} {0 1 1} 1 -0.1
+} -returnCodes error -match glob -result "reduce::settle: target 1 and band -0.1 must be *"
+
+test settle-target-nan "a target of NaN is refused" -body {
+    reduce::settle {0 1 2} {0 1 1} NaN 0.1
+} -returnCodes error -match glob -result "reduce::settle: target NaN and band 0.1 must be *"
+
+test settle-target-word "a target that is a word is refused" -body {
+    reduce::settle {0 1 2} {0 1 1} vdd 0.1
+} -returnCodes error -match glob -result "reduce::settle: target vdd and band 0.1 must be *"
+
+test settle-word-value "a value that is a word is refused" -body {
+    reduce::settle {0 1 2} {0 abc 1} 1 0.1
+} -returnCodes error -match glob -result "*"
+
+test settle-nan-value "a value of NaN is refused" -body {
+    reduce::settle {0 1 2} {0 NaN 1} 1 0.1
+} -returnCodes error -match glob -result "*"
+
+test settle-single "a waveform of one point is refused" -body {
+    reduce::settle {0} {1} 1 0.1
+} -returnCodes error -match glob -result "reduce::settle: a waveform needs at least two points and one value for each"
+
+
 cleanupTests

@@ -406,19 +406,19 @@ test case-of "columns 0, 1 and 2 hold cases 00, 01 and 10 and the others 11" -bo
 } -result {00 01 10 11 11 11}
 
 test expected-00 "case 00 gives OR 0, NOR 1, AND 0, NAND 1" -body {
-    column::expected 00
+    reduce::expected 00
 } -result {OR 0 NOR 1 AND 0 NAND 1}
 
 test expected-01 "case 01 gives OR 1, NOR 0, AND 0, NAND 1" -body {
-    column::expected 01
+    reduce::expected 01
 } -result {OR 1 NOR 0 AND 0 NAND 1}
 
 test expected-10 "case 10 gives OR 1, NOR 0, AND 0, NAND 1" -body {
-    column::expected 10
+    reduce::expected 10
 } -result {OR 1 NOR 0 AND 0 NAND 1}
 
 test expected-11 "case 11 gives OR 1, NOR 0, AND 1, NAND 0" -body {
-    column::expected 11
+    reduce::expected 11
 } -result {OR 1 NOR 0 AND 1 NAND 0}
 
 # Settling from the waveforms

@@ -718,14 +718,6 @@ proc column::control {corner sizes end_ns} {
     return [join $lines \n]
 }
 
-# Correct level of each output for a case, 1 for VDD and 0 for ground
-proc column::expected {case} {
-    set ones [expr {[string index $case 0] + [string index $case 1]}]
-    set or [expr {$ones > 0}]
-    set and [expr {$ones == 2}]
-    return [list OR $or NOR [expr {!$or}] AND $and NAND [expr {!$and}]]
-}
-
 # Settling time of each output from the waveforms that ngspice wrote
 # The file holds a time column and a value column for each vector, in the
 # order of names. An output settles when it enters the band of 10% of VDD
@@ -733,63 +725,18 @@ proc column::expected {case} {
 # ns after t_ref, and an output outside its band at the end is never correct.
 # Returns a list of {case output time} for the window reducer.
 proc column::settle {file names cases vdd t_ref} {
-    if {![file exists $file]} {
-        error "column::settle: no waveform file $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    set rows {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set row [regexp -all -inline {\S+} $line]
-        if {[llength $row] != 2 * [llength $names]} {
-            error "column::settle: a line of $file holds [llength $row] numbers for [llength $names] vectors"
-        }
-        foreach value $row {
-            if {![string is double -strict $value]} {
-                error "column::settle: $value in $file is not a number"
-            }
-        }
-        lappend rows $row
-    }
-    if {[llength $rows] < 2} {
-        error "column::settle: $file holds no waveform"
-    }
+    set table [reduce::table $file $names]
     set band [expr {0.1 * $vdd}]
     set result {}
     dict for {case columns} $cases {
-        dict for {output correct} [column::expected $case] {
+        dict for {output correct} [reduce::expected $case] {
             set name [dict get $columns $output]
-            set index [lsearch -exact $names $name]
-            if {$index < 0} {
+            if {![dict exists $table $name] || $name eq "scale"} {
                 error "column::settle: $file has no vector $name"
             }
-            set target [expr {$correct * $vdd}]
-            set settled ""
-            set previous {}
-            foreach row $rows {
-                set time [lindex $row [expr {2 * $index}]]
-                set value [lindex $row [expr {2 * $index + 1}]]
-                set inside [expr {abs($value - $target) <= $band}]
-                if {!$inside} {
-                    set settled ""
-                } elseif {$settled eq ""} {
-                    set settled $time
-                    if {$previous ne ""} {
-                        # Interpolate to the band's edge
-                        lassign $previous t0 v0
-                        set edge [expr {$target + ($v0 > $target ? $band : -$band)}]
-                        if {$value != $v0} {
-                            set settled [expr {$t0 + ($edge - $v0) * ($time - $t0) / ($value - $v0)}]
-                        }
-                    }
-                }
-                set previous [list $time $value]
-            }
-            if {$settled eq ""} {
+            set settled [reduce::settle [dict get $table scale] [dict get $table $name] \
+                [expr {$correct * $vdd}] $band]
+            if {$settled eq "never"} {
                 lappend result [list $case $output never]
             } else {
                 lappend result [list $case $output [expr {max(0.0, ($settled - $t_ref) * 1e9)}]]

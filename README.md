@@ -115,7 +115,7 @@ From the bottom up, each column holds its sense pair, its load capacitor and its
 | `DONE` | replica detector output |
 | `VDD`, `VSS` | supplies, VSS on the guard ring |
 
-The top cell also labels, without making them ports, every data RBL (`RBL_c`), the replica RBL (`RBL_REP`), every SL (`SL_p`), every RWL (`RWL_r`), `DONE_N`, and Q, QB and the read node of every data bitcell with their flattened schematic names (`xb14_3_q`, `xb14_3_qb` and `xb14_3_rn` for row 14, column 3), so that a bench finds them even when a planted fault breaks LVS. The read node is the only net of a replica or load cell that is its own, because Q and QB are strapped to the rails, so it is labelled too, with `xr` for the replica columns and `xl` for the load columns, each counted from the first column of its kind (`xr14_3_rn` for row 14 of replica column 3).
+The top cell also labels, without making them ports, every data RBL (`RBL_c`), the replica RBL (`RBL_REP`), every SL (`SL_p`), every RWL (`RWL_r`), `DONE_N`, the outputs of the two sensing inverters of every sense pair (`xs3_high_y` and `xs3_low_y` for column 3), and Q, QB and the read node of every data bitcell with their flattened schematic names (`xb14_3_q`, `xb14_3_qb` and `xb14_3_rn` for row 14, column 3), so that a bench finds them even when a planted fault breaks LVS. The read node is the only net of a replica or load cell that is its own, because Q and QB are strapped to the rails, so it is labelled too, with `xr` for the replica columns and `xl` for the load columns, each counted from the first column of its kind (`xr14_3_rn` for row 14 of replica column 3).
 
 The supplies meet in a grid. Each column carries VDD and VSS on Metal2, and the edge dummy rows and tap rows carry a VDD and a VSS line on Metal3 across the whole tile. The RWL drivers' rails are bridged over the tap rows and carried down to the periphery, where the rails of the sense pairs and load capacitors reach them. The SL drivers' NWell ties and VSS rails are joined into columns that meet the Metal3 lines. `DONE_N` runs from the detector along the lower edge on Metal3 and up the RWL drivers' column.
 
@@ -162,7 +162,27 @@ The benches of the specification run through `signoff` on the extracted netlists
 | `lobes.txt` | lower-left corner and side of the largest square in each lobe |
 | `hold.txt` | the printed figure |
 
-While you work on the cell, `signoff sim signoff/compute_array.toml snm --corner tt` runs the bench at one corner. After `signoff run signoff/compute_array.toml --only spec`, `make plots` draws the butterfly of every corner with gnuplot into `build/plots/`. CI does not run it.
+The compute benches `compute` and `compute_cross` are one Tcl command, `benches/compute.tcl compute` or `benches/compute.tcl cross`, with their procedures in `benches/lib/compute.tcl` and their reducers in `benches/lib/reduce.tcl`. Each runs one operation on the extracted `array_sl_16x16`, which is extracted with coupling capacitance only for them, and prints the four figures of the specification's compute rows.
+
+| Bench | Rows read | Stored cases | Held by |
+|---|---|---|---|
+| `compute` | 14 and 15, one SL pair | 00, 01 and 10 in columns 0 to 2, 11 in the others | `output_delay`, `output_errors`, `sense_margin`, `sl_settle` |
+| `compute_cross` | 13 and 14, one row in each of two SL pairs | ones in columns 0 to 14 of row 13 and in column 15 of row 14 | the project's rows `cross_output_delay`, `cross_output_errors`, `cross_sense_margin`, `cross_sl_settle`, with the same limits |
+
+The sources step through the controller's phases on a 1 ns clock. In idle precharge is on, every `SL_SEL` is low and every `RWL_IN` high. In SL low, for one clock, `SL_SEL` of the selected pairs is high and every `RWL_IN` low. In evaluate precharge is released and `RWL_IN` of the two rows is high, until the transient ends 2.5 ns after the evaluate edge. `DONE` then turns the RWLs off in the drivers. The stored data are set by `.ic` on the labelled Q and QB.
+
+| Figure | Meaning |
+|---|---|
+| `delay_ns` | the latest time, over every column and output, at which an output enters the band of 10% of VDD around its correct rail and stays there, from the earlier RWL's 50% rise. An output that is never correct is given the transient's end, at least 2.2 ns after the RWL rise |
+| `errors` | outputs on the wrong side of VDD/2 at the transient's end |
+| `margin_mv` | the worst signed distance of a column's RBL at the transient's end from the trip of its own high-trip or low-trip inverter, positive on the correct side. The trips come from a DC sweep of the RBLs through bench switches after the transient, at the same corner, and a trip that the sweep never crosses gives -1000 mV |
+| `sl_mv` | the highest SL at the RWL rise, at the SL terminal of MN5 of every cell of the two rows, both ends of each strap among them |
+
+Each run leaves `compute.sp` and `compute.log`, the waveforms `transient.txt` and `sweep.txt`, and `columns.txt` with every column's RBL level, trips and settling times in its run folder. Three planted faults guard these benches, each a patch under `tests/faults/` that `signoff` applies to a copy. `mn5_min_width` draws and lists MN5 of the split-SL data cells at 0.15 um, with the replica as drawn, and must fail `output_delay`. `rbl_open` cuts the RBL of data column 9 of `array_sl_16x16` between its bitcells and its sense pair, and its two entries must fail `lvs` of that tile and `output_errors`.
+
+`tests/compute_levels.test` runs the controller's Icarus trace testbench for both operations and checks that the levels which the benches apply in idle, SL low and evaluate are the controller's. `make bench-check` runs the sizing study's operation at tt and compares its case 01 and case 11 levels, trips and latest output with those of a `compute` run at tt (`BENCH_RUN`, by default the run folder of `make test`), and writes the comparison into *Tile budget*. It is not part of CI.
+
+While you work on a cell, `signoff sim signoff/compute_array.toml snm --corner tt` runs a bench at one corner. After `signoff run signoff/compute_array.toml --only spec`, `make plots` draws the butterfly of every corner with gnuplot into `build/plots/`. CI does not run it.
 
 ## Row controller
 

@@ -53,6 +53,28 @@ The following must therefore change before the benches are written:
 - Where the wire resistance moves a figure, it must be measured outside CI on the full extraction. The SL difference below is one such run. `compute` at ff_cold and ss_hot on the extraction with resistance (about 35 CPU minutes each) would show how far the margin and the delay move.
 - The CI time must be planned on this machine's 8 cores, not on two.
 
+## Compute benches
+
+The `compute` and `compute_cross` benches (`benches/compute.tcl`) run one operation on the extracted `array_sl_16x16` at every corner, on its extraction with coupling capacitance only. The sources step through the controller's phases on a 1 ns clock: idle (precharge on, every RWL_IN high, SL_SEL low), SL low (SL_SEL of the selected pairs high, every RWL_IN low) for one clock, and evaluate (precharge released, RWL_IN of rows a and b high) until the transient ends 2.5 ns after the evaluate edge. `compute` reads rows 14 and 15 after one idle clock, with cases 00, 01 and 10 in columns 0 to 2 and 11 in the others. `compute_cross` reads rows 13 and 14, one row in each of the last two pairs, with ones in columns 0 to 14 of row 13 and in column 15 of row 14, and it starts from the precharged idle state after 0.2 clocks. `tests/compute_levels.test` compares the levels of both benches in each phase with the controller's outputs in its Icarus trace.
+
+Each bench prints four figures. `delay_ns` is the latest time, over every column and output, at which an output enters the band of 10% of VDD around its correct rail and stays there, from the earlier of the two RWLs' 50% rise. An output that is never correct is given the transient's end, at least 2.2 ns after the RWL rise, so it fails the 2.0 ns row. `errors` counts the outputs on the wrong side of VDD/2 at the transient's end. `margin_mv` is the worst signed distance of each column's RBL at the transient's end from the trip of its own high-trip and low-trip inverters, found by a DC sweep of the RBLs through bench switches after the transient, at the same corner. `sl_mv` is the highest SL at the RWL rise, probed at the SL terminal of MN5 of every cell of the selected rows, which includes both ends of each strap. Each run also writes `columns.txt` with every column's level, trips and settling times.
+
+### The benches against the sizing study
+
+`make bench-check` runs the sizing study's operation at tt (the read path with extracted read stacks, a schematic periphery and the drawn SL drivers and strap) and compares its case 01 and case 11 levels, trips and latest output with the `compute` bench's run at tt. `sizing/bench_check.tcl` stops if a level differs by more than 40 mV, a trip by more than 15 mV or the latest output by more than 15%, which a factor of two, swapped trips or a swapped output would pass.
+
+<!-- begin bench_check -->
+Written by `sizing/bench_check.tcl` on commit 03f5a85 with uncommitted changes, from the compute bench's run at tt in `build/signoff/compute_array.sim.compute/spec/compute/tt`.
+
+| Figure | Sizing study (read path) | compute bench (extracted tile) | Difference | Bound |
+|---|---|---|---|---|
+| Case 01 level (mV) | 565.8 | 564.7 | -1.1 | 40 mV |
+| Case 11 level (mV) | 171.0 | 144.8 | -26.3 | 40 mV |
+| High trip (mV) | 787.7 | 787.7 | -0.0 | 15 mV |
+| Low trip (mV) | 394.4 | 394.4 | -0.0 | 15 mV |
+| Latest output (ns) | 1.088 (NAND) | 1.045 (AND) | -3.9% | 15% |
+<!-- end bench_check -->
+
 ## SL difference along the strap
 
 The selected pair's SL carries the read current of every column to the SL drivers at both ends of the pair. The replica columns sit at the right end, so the replica must see the SL of the data columns within 10 mV, or it runs at another rate than case 01 (design review, finding 12). `sizing/tile_sl.tcl` runs a DC operating point of an extracted split-SL tile at ff_cold in the worst pattern and reads the SL at every column. You run it as `tclsh sizing/tile_sl.tcl [NETLIST]`, by default on `build/extracted/array_sl_16x16.spice`.
