@@ -25,7 +25,7 @@ try {
         error "SIGNOFF_VDD [list $vdd] is not a positive number of volts"
     }
     set tile [tile_deck::load $::env(SIGNOFF_NETLIST)]
-    set settings [compute::settings $name]
+    set settings [compute::defaults]
     set operation [compute::operation $name [dict get $tile rows] [dict get $tile columns]]
     sim::say $name "$corner, [dict get $tile name] ([dict get $tile form]) from $::env(SIGNOFF_NETLIST),\
         rows [dict get $operation a] and [dict get $operation b], cases [join [dict get $operation cases]] from column 0"

@@ -243,6 +243,72 @@ is open, and its status names the part that will cover it.
      - covered (the bitcell area record counts only its two attempts, the butted tie
        of the tied cell and the tapless cell, and gives the first drawing's steps
        as history)
+   * - 20
+     - The idle bench and the plan's phase table disagree
+     - A controller built to a table with every RWL low in idle leaves the read
+       node sagging 68 mV at tt and 191 mV at sf_cold, over the 50 mV row, while
+       a bench holding every ``RWL_IN`` high passes.
+     - high
+     - The phase table is the built controller's (``RWL_IN`` high in idle in the
+       split-SL variant, low in the twin), and a test compares the levels that
+       the benches apply with the controller's Icarus trace.
+     - ``tests/compute_levels.test``, ``idle`` bench
+     - compute benches covered, ``idle`` open (``tests/compute_levels.test``
+       runs the controller's trace testbench in Icarus for the ``compute`` and
+       ``compute_cross`` operations and finds the levels of ``PRE_N``,
+       ``SL_SEL`` and ``RWL_IN`` in idle, SL low and evaluate equal to those
+       of both benches, and it reports a flipped ``RWL_IN`` bit in a fixture
+       trace and a wrong pair. The ``idle`` bench is not built yet)
+   * - 21
+     - A sample on the next edge races ``DONE``
+     - At tt the RWLs turn off about 1.0 ns after they rise, within about 0.1 ns
+       of the next clock edge, so a sample there takes case 11's AND before it
+       settles.
+     - medium
+     - ``DONE`` passes two flip-flops, and the sample comes on the third edge
+       after it at the earliest.
+     - Controller testbench, ``pattern`` bench
+     - controller covered, bench open (the testbench moves ``done`` from 400
+       ps down to 2 ps before an edge, and ``tests/rtl_tb.test`` fails it on
+       a copy with one flip-flop removed, as in the second review's case 2.
+       The ``pattern`` bench is not built yet)
+   * - 22
+     - The SL short deletes the node that ``idle`` probes
+     - The planted short joins a pair's SL to VSS, the extraction keeps the name
+       VSS, and a bench that reads the SL by name finds no node and is voided.
+     - high
+     - The bench finds MN5 of each probed cell by its gate on Q and its drain on
+       the read node, and reads its other terminal whatever it is called.
+     - ``idle`` bench test on a netlist with SL joined to VSS, ``sl_short``
+       entries
+     - open (the ``idle`` bench and the ``sl_short`` entries are not built
+       yet. The compute benches probe the SL at the SL terminal of each MN5
+       found by its connections, but they find it on a piece of the pair's
+       SL net, so they are no cover for this finding)
+   * - 23
+     - A netlist checked against the schematic cannot serve the fault copies
+     - A reduced netlist that ``signoff`` refuses in the ``rbl_open`` and
+       ``sl_short`` copies, or a stale one, lets the function entries catch
+       nothing.
+     - medium
+     - The benches run on capacitance only under bars tightened by the
+       differences that ``make compute-rc`` measures, or on a reduced netlist
+       that the same make rule writes in every fault copy.
+     - Fault entries run on patched copies, bench-netlist comparison in *Tile
+       budget*, ``make compute-rc``
+     - capacitance only chosen, comparison open (``array_sl_16x16`` is listed
+       with ``parasitics = "c"``, so ``signoff`` extracts the same kind of
+       netlist in every fault copy, and FAULTS. ``make compute-rc`` and the
+       tightened rows are not built yet)
+   * - 24
+     - The CI budget is over 120 CPU minutes
+     - Two ``mn5_min_width`` entries and a second read in the ``compute``
+       transient brought the recount to 514 R ns, about 139 CPU minutes.
+     - high
+     - One ``mn5_min_width`` entry, ``compute_cross`` as a bench of its own
+       started from the precharged state, and CI timed on 8 and on two cores.
+     - CI times in *Tile budget*
+     - CITIMES
 
 Cases from a second review of the architecture
 ----------------------------------------------

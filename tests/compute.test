@@ -12,7 +12,8 @@ set scratch [file join $root build tests compute]
 file delete -force $scratch
 file mkdir $scratch
 
-set settings [compute::defaults]
+# Settings with a whole idle clock, so that the phases start at 0, 1 and 2 ns
+set settings [dict merge [compute::defaults] {idle_clocks 1}]
 set sl8 [tile_deck::load [file join $root netlist array_sl_8x8.spice]]
 set plain8 [tile_deck::load [file join $root netlist array_plain_8x8.spice]]
 set compute8 [compute::operation compute 8 8]
@@ -294,7 +295,7 @@ test probes-plain "the twin has no SL probes" -body {
 } -result {}
 
 # Deck on the schematic 8x8 tile
-set deck [compute::deck $sl8 {window_ns 2.4} $compute8 tt 1.2 /kit/header.lib]
+set deck [compute::deck $sl8 {window_ns 2.4 idle_clocks 1} $compute8 tt 1.2 /kit/header.lib]
 
 test deck-title "the deck opens with the operation, tile and corner, then the header" -body {
     lrange [split $deck \n] 0 1
@@ -312,9 +313,13 @@ test deck-ic-count "every data cell has one .ic, zero outside rows a and b" -bod
     list [llength [matching $deck .ic*]] [llength [matching $deck {.ic v(xtile.xb[0-5]_*.q)=0 *}]]
 } -result {64 48}
 
-test deck-analyses "with a 2.4 ns window the deck runs the transient to 4.4 ns and sweeps the forced RBLs in 2 mV steps" -body {
+test deck-analyses "with a 2.4 ns window the deck runs the transient to 4.4 ns and sweeps the forced RBLs from 10% to 90% of VDD in 5 mV steps" -body {
     list [matching $deck tran*] [matching $deck {dc *}] [matching $deck alter*]
-} -result {{{tran 10p 4.4000n}} {{dc vforce 0 1.2 0.002}} {{alter vswitch dc=1}}}
+} -result {{{tran 10p 4.4000n}} {{dc vforce 0.1200 1.0800 0.005}} {{alter vswitch dc=1}}}
+
+test schedule-defaults "by default SL low starts after 0.2 idle clocks and the transient ends 2.5 ns after the evaluate edge" -body {
+    compute::schedule [compute::defaults]
+} -result {idle 0.0 sl_low 0.2 evaluate 1.2 end 3.7}
 
 test deck-wrdata "the transient and sweep files hold the vectors in the order figures reads them" -body {
     set transient [lrange [lindex [matching $deck {wrdata transient.txt *}] 0] 2 end]
@@ -495,10 +500,5 @@ test figures-transient-width "a transient written for another operation is refus
     set folder [bench other_operation {} cross]
     compute::figures $folder $plain8 $compute8 $settings 1.2
 } -returnCodes error -match glob -result "reduce::table: line 1 of *transient.txt holds 88 numbers for 42 vectors"
-
-test settings-operations "cross starts after 0.2 idle clocks and compute after one, and an unknown name keeps the defaults" -body {
-    list [dict get [compute::settings cross] idle_clocks] [dict get [compute::settings compute] idle_clocks] \
-        [expr {[compute::settings bogus] eq [compute::defaults]}]
-} -result {0.2 1 1}
 
 cleanupTests

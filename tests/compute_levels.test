@@ -20,14 +20,14 @@ set tile [tile_deck::load [file join $root netlist array_sl_16x16.spice]]
 set rows [dict get $tile rows]
 foreach name {compute cross} {
     set operation($name) [compute::operation $name $rows [dict get $tile columns]]
-    set sources($name) [compute::sources $tile [compute::settings $name] $operation($name) $vdd]
+    set sources($name) [compute::sources $tile [compute::defaults] $operation($name) $vdd]
 }
 sim::say compute_levels "[dict get $tile name] ([dict get $tile form]), $rows rows,\
     sources of compute (rows 14 and 15) and cross (rows 13 and 14) at $vdd V"
 
 # Middle of each phase of each bench, in ns, those of compute without a name
 foreach name {compute cross} {
-    set schedule [compute::schedule [compute::settings $name]]
+    set schedule [compute::schedule [compute::defaults]]
     foreach phase {idle sl_low evaluate} next {sl_low evaluate end} {
         set middle($name,$phase) [expr {([dict get $schedule $phase] + [dict get $schedule $next]) / 2.0}]
     }
@@ -64,7 +64,7 @@ proc controller {name} {
 
 # Compare the bench's sources with a trace and report the count
 proc differences {sources records label {name compute}} {
-    set lines [levels::compare $sources $::rows $::vdd [compute::settings $name] $records]
+    set lines [levels::compare $sources $::rows $::vdd [compute::defaults] $records]
     sim::say compute_levels "$label: [llength $lines] differences"
     foreach line $lines {
         sim::say compute_levels "  $line"
@@ -124,12 +124,12 @@ test applied-interpolated "a pwl is interpolated between its points and held pas
 } -result {1 1}
 
 test applied-ramp "a level sampled in the middle of a ramp is refused" -body {
-    levels::applied $sources(compute) $rows $vdd 1.01
-} -returnCodes error -match glob -result "*source vsl_sel_7 is 0.600 V at 1.01 ns, neither near 0 nor near VDD 1.2 V"
+    levels::applied $sources(compute) $rows $vdd 0.21
+} -returnCodes error -match glob -result "*source vsl_sel_7 is 0.600 V at 0.21 ns, neither near 0 nor near VDD 1.2 V"
 
 test applied-mid-level "a source held at half VDD is refused" -body {
     levels::applied [sources_with compute vpre_n "vpre_n pre_n 0 pwl(0 0.6)"] $rows $vdd $middle(idle)
-} -returnCodes error -match glob -result "*source vpre_n is 0.600 V at 0.5 ns, neither near 0 nor near VDD*"
+} -returnCodes error -match glob -result "*source vpre_n is 0.600 V at 0.1 ns, neither near 0 nor near VDD*"
 
 test applied-garbled-number "a pwl with a garbled time is refused" -body {
     levels::applied [sources_with compute vrwl_in_3 "vrwl_in_3 rwl_in_3 0 pwl(0 1.2 1.0000n 1.2 1.02x0n 0.0)"] \

@@ -5,30 +5,24 @@ namespace eval compute {}
 # Clock, edges, window and sweep of the benches
 # The transient ends window_ns after the evaluate edge, and at least
 # min_window_ns after the RWL's 50% rise. A settled output lies within
-# band of VDD from its rail. The trips are swept in steps of sweep_mv.
+# band of VDD from its rail. The trips are swept in steps of sweep_mv from
+# sweep_low to sweep_high, as fractions of VDD, which hold every trip of the
+# sense pair at every corner with room to spare. The operation starts from
+# the precharged idle state, which the operating point gives, so a short
+# idle phase loses nothing.
 proc compute::defaults {} {
     return {
         clock_ns 1.0
         edge_ps 20
         step_ps 10
-        idle_clocks 1
+        idle_clocks 0.2
         window_ns 2.5
         min_window_ns 2.2
         band 0.1
-        sweep_mv 2
+        sweep_mv 5
+        sweep_low 0.1
+        sweep_high 0.9
     }
-}
-
-# Settings of an operation's bench
-# The cross-pair operation starts from the precharged idle state. The
-# operating point is that state, so a short idle phase loses nothing and
-# saves CPU time in CI.
-proc compute::settings {name} {
-    set settings [compute::defaults]
-    if {$name eq "cross"} {
-        dict set settings idle_clocks 0.2
-    }
-    return $settings
 }
 
 # Rows and stored cases of an operation
@@ -218,10 +212,12 @@ proc compute::deck {tile settings operation corner vdd header} {
     set sweep [concat [dict get $probes high] [dict get $probes low]]
     set end [dict get $schedule end]
     set step [expr {[dict get $settings sweep_mv] / 1000.0}]
+    set low [format %.4f [expr {[dict get $settings sweep_low] * $vdd}]]
+    set high [format %.4f [expr {[dict get $settings sweep_high] * $vdd}]]
     lappend lines "" ".control" "save [join [lmap node [concat $transient $sweep] {string cat v( $node )}]]" \
         "tran [dict get $settings step_ps]p [format %.4f $end]n" \
         "wrdata transient.txt [join [lmap node $transient {string cat v( $node )}]]" "rusage totalcputime" \
-        "alter vswitch dc=1" "dc vforce 0 $vdd $step" \
+        "alter vswitch dc=1" "dc vforce $low $high $step" \
         "wrdata sweep.txt [join [lmap node $sweep {string cat v( $node )}]]" "rusage totalcputime" \
         ".endc" ".end"
     return [join $lines \n]\n

@@ -55,9 +55,9 @@ The following must therefore change before the benches are written:
 
 ## Compute benches
 
-The `compute` and `compute_cross` benches (`benches/compute.tcl`) run one operation on the extracted `array_sl_16x16` at every corner, on its extraction with coupling capacitance only. The sources step through the controller's phases on a 1 ns clock: idle (precharge on, every RWL_IN high, SL_SEL low), SL low (SL_SEL of the selected pairs high, every RWL_IN low) for one clock, and evaluate (precharge released, RWL_IN of rows a and b high) until the transient ends 2.5 ns after the evaluate edge. `compute` reads rows 14 and 15 after one idle clock, with cases 00, 01 and 10 in columns 0 to 2 and 11 in the others. `compute_cross` reads rows 13 and 14, one row in each of the last two pairs, with ones in columns 0 to 14 of row 13 and in column 15 of row 14, and it starts from the precharged idle state after 0.2 clocks. `tests/compute_levels.test` compares the levels of both benches in each phase with the controller's outputs in its Icarus trace.
+The `compute` and `compute_cross` benches (`benches/compute.tcl`) run one operation on the extracted `array_sl_16x16` at every corner, on its extraction with coupling capacitance only. The sources step through the controller's phases on a 1 ns clock: idle (precharge on, every RWL_IN high, SL_SEL low), SL low (SL_SEL of the selected pairs high, every RWL_IN low) for one clock, and evaluate (precharge released, RWL_IN of rows a and b high) until the transient ends 2.5 ns after the evaluate edge. Both start from the precharged idle state that the operating point gives, so the idle phase lasts only 0.2 clocks. `compute` reads rows 14 and 15, with cases 00, 01 and 10 in columns 0 to 2 and 11 in the others. `compute_cross` reads rows 13 and 14, one row in each of the last two pairs, with ones in columns 0 to 14 of row 13 and in column 15 of row 14. `tests/compute_levels.test` compares the levels of both benches in each phase with the controller's outputs in its Icarus trace.
 
-Each bench prints four figures. `delay_ns` is the latest time, over every column and output, at which an output enters the band of 10% of VDD around its correct rail and stays there, from the earlier of the two RWLs' 50% rise. An output that is never correct is given the transient's end, at least 2.2 ns after the RWL rise, so it fails the 2.0 ns row. `errors` counts the outputs on the wrong side of VDD/2 at the transient's end. `margin_mv` is the worst signed distance of each column's RBL at the transient's end from the trip of its own high-trip and low-trip inverters, found by a DC sweep of the RBLs through bench switches after the transient, at the same corner. `sl_mv` is the highest SL at the RWL rise, probed at the SL terminal of MN5 of every cell of the selected rows, which includes both ends of each strap. Each run also writes `columns.txt` with every column's level, trips and settling times.
+Each bench prints four figures. `delay_ns` is the latest time, over every column and output, at which an output enters the band of 10% of VDD around its correct rail and stays there, from the earlier of the two RWLs' 50% rise. An output that is never correct is given the transient's end, at least 2.2 ns after the RWL rise, so it fails the 2.0 ns row. `errors` counts the outputs on the wrong side of VDD/2 at the transient's end. `margin_mv` is the worst signed distance of each column's RBL at the transient's end from the trip of its own high-trip and low-trip inverters, found by a DC sweep of the RBLs from 10% to 90% of VDD in 5 mV steps through bench switches after the transient, at the same corner. `sl_mv` is the highest SL at the RWL rise, probed at the SL terminal of MN5 of every cell of the selected rows, which includes both ends of each strap. Each run also writes `columns.txt` with every column's level, trips and settling times.
 
 ### The benches against the sizing study
 
@@ -74,6 +74,8 @@ Written by `sizing/bench_check.tcl` on commit 03f5a85 with uncommitted changes, 
 | Low trip (mV) | 394.4 | 394.4 | -0.0 | 15 mV |
 | Latest output (ns) | 1.088 (NAND) | 1.045 (AND) | -3.9% | 15% |
 <!-- end bench_check -->
+
+The two trips agree to 0.1 mV. A trip is a DC figure of the inverter alone, and the extraction with capacitance only gives the sense pair's devices at their drawn sizes and no wire resistance, so both runs solve the same circuit there. The case 01 level agrees within about 1 mV. Case 11 freezes 26 mV lower on the tile, and its latest output comes 4% earlier. The study's SL model carries the strap's resistance and bounces by 52.8 mV at tt (*Bitcell and read path sizing*, Driver width), while the tile's extraction with capacitance only holds no resistance in the strap or the supply grid, so the 26 stacks of the case 11 columns of a pair run at a lower source voltage and discharge further in the same RWL on-time. That explanation has not been checked by a run yet. The runs on the tile's full resistance extraction, outside CI, will show whether the bench's case 11 level moves towards the study's. A factor of two in the RBL load, swapped trips or a swapped output would move these figures by far more than the bounds.
 
 ## SL difference along the strap
 
