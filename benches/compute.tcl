@@ -51,7 +51,19 @@ try {
     set status [catch {
         exec sh -c {cd "$1" && exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b compute.sp > compute.log 2>&1} sh $folder
     } message]
-    sim::checked_log [file join $folder compute.log] $status $message
+    set log [file join $folder compute.log]
+    if {![file isfile $log]} {
+        error "ngspice wrote no log $log: $message"
+    }
+    set channel [open $log]
+    set problem [compute::log_problem [read $channel]]
+    close $channel
+    if {$status} {
+        error "ngspice failed, as $log shows: [expr {$problem eq "" ? $message : $problem}]"
+    }
+    if {$problem ne ""} {
+        error "$log: $problem"
+    }
     sim::say $name [format "%s, ngspice took %.1f s" $corner [expr {([clock milliseconds] - $started) / 1000.0}]]
 
     # Reduce and report

@@ -12,8 +12,9 @@ set scratch [file join $root build tests compute]
 file delete -force $scratch
 file mkdir $scratch
 
-# Settings with a whole idle clock, so that the phases start at 0, 1 and 2 ns
-set settings [dict merge [compute::defaults] {idle_clocks 1}]
+# Settings with a whole idle clock, so that the phases start at 0, 1 and 2 ns,
+# the transient ends at 4.4 ns and the trips are swept from 0 to VDD
+set settings [dict merge [compute::defaults] {idle_clocks 1 window_ns 2.4 sweep_low 0 sweep_high 1}]
 set sl8 [tile_deck::load [file join $root netlist array_sl_8x8.spice]]
 set plain8 [tile_deck::load [file join $root netlist array_plain_8x8.spice]]
 set compute8 [compute::operation compute 8 8]
@@ -461,12 +462,47 @@ test columns-text "the column table gives levels and trips in mV and times in ns
 } -result {{# column case level_mv trip_high_mv trip_low_mv or_ns nor_ns and_ns nand_ns} {0 00 1150.00 900.00 500.00 0.0000 0.0000 0.0000 0.0000} {1 01 720.00 900.00 500.00 0.4000 0.4000 0.0000 0.0000} {2 10 700.00 900.00 500.00 never 0.4000 0.0000 0.0000} {3 11 250.00 900.00 500.00 0.4000 0.4000 0.6000 0.4000}}
 
 test figures-window-2.2 "a transient that ends 2.2 ns after the RWL rise is accepted" -body {
-    format %.4f [expr {[dict get [figures window_2.2 {} compute 4.25] end] * 1e9}]
-} -result 4.2500
+    set late {0 1.2 1.0 1.2 1.02 0 2.15 0 2.25 1.2 4.4 1.2}
+    format %.4f [expr {[dict get [figures window_2.2 [list xtile.rwl_6 $late xtile.rwl_7 $late]] t_rwl] * 1e9}]
+} -result 2.2000
 
 test figures-window-short "a transient that ends 2.199 ns after the RWL rise is refused" -body {
-    figures window_short {} compute 4.249
+    set late {0 1.2 1.0 1.2 1.02 0 2.151 0 2.251 1.2 4.4 1.2}
+    figures window_short [list xtile.rwl_6 $late xtile.rwl_7 $late]
 } -returnCodes error -match glob -result "compute::figures: the transient ends 2.199 ns after the RWL rise, not 2.2 ns"
+
+test figures-transient-early "a transient that stopped at 4.3 ns of 4.4 ns is refused" -body {
+    figures early {} compute 4.3
+} -returnCodes error -match glob -result "compute::figures: the transient ends at 4.3000 ns, not at 4.4000 ns"
+
+test figures-sweep-short "a trip sweep that stopped 10 mV short of its end is refused" -body {
+    compute::figures [bench sweep_short {}] $sl8 $compute8 [dict merge $settings {sweep_high 1.00834}] 1.2
+} -returnCodes error -match glob -result "compute::figures: the trip sweep's end is 1.2000 V, not 1.2100 V"
+
+test figures-sweep-late-start "a trip sweep that starts 6 mV late is refused" -body {
+    compute::figures [bench sweep_late {}] $sl8 $compute8 [dict merge $settings {sweep_low -0.005}] 1.2
+} -returnCodes error -match glob -result "compute::figures: the trip sweep's start is 0.0000 V, not -0.0060 V"
+
+# Problems in a run's log
+test log-clean "a log with notes only has no problem" -body {
+    compute::log_problem "Note: Starting dynamic gmin stepping\nNote: No compatibility mode selected!\nNo. of Data Rows : 212"
+} -result {}
+
+test log-singular "a singular matrix that gmin stepping recovers is passed over" -body {
+    compute::log_problem "Reference value :  3.68500e-09Warning: singular matrix:  check node xtile.xb6_11_qb\nNote: Starting dynamic gmin stepping"
+} -result {}
+
+test log-other-warning "another warning is reported" -body {
+    compute::log_problem "Warning: singular matrix:  check node xtile.xb6_11_qb\nWarning: gmin stepping failed"
+} -result {Warning: gmin stepping failed}
+
+test log-warning-same-line "a second warning on the line of a singular matrix is reported" -body {
+    compute::log_problem "Warning: singular matrix:  check node xtile.q Warning: timestep too small"
+} -result {Warning: singular matrix:  check node xtile.q Warning: timestep too small}
+
+test log-error "an error is reported" -body {
+    compute::log_problem "Error: no such vector v(xtile.rbl_3)"
+} -result {Error: no such vector v(xtile.rbl_3)}
 
 test figures-rwl-never "an RWL that never rises after the evaluate edge is refused" -body {
     figures rwl_never {xtile.rwl_7 {0 1.2 1.0 1.2 1.02 0 4.4 0}}

@@ -268,6 +268,19 @@ proc compute::figures {folder tile operation settings vdd} {
         set t_rwl [expr {min($t_rwl, $t)}]
     }
     set end [lindex $time end]
+    set expected_end [expr {[dict get [compute::schedule $settings] end] * 1e-9}]
+    if {abs($end - $expected_end) > 1e-12} {
+        error "compute::figures: the transient ends at [format %.4f [expr {$end * 1e9}]] ns,\
+               not at [format %.4f [expr {$expected_end * 1e9}]] ns"
+    }
+    set step [expr {[dict get $settings sweep_mv] / 1000.0}]
+    foreach {label reached wanted} [list start [lindex $input 0] [expr {[dict get $settings sweep_low] * $vdd}] \
+            end [lindex $input end] [expr {[dict get $settings sweep_high] * $vdd}]] {
+        if {abs($reached - $wanted) > $step} {
+            error "compute::figures: the trip sweep's $label is [format %.4f $reached] V,\
+                   not [format %.4f $wanted] V"
+        }
+    }
     set window_ns [expr {($end - $t_rwl) * 1e9}]
     if {$window_ns < [dict get $settings min_window_ns] - 1e-6} {
         error "compute::figures: the transient ends [format %.3f $window_ns] ns after the RWL rise,\
@@ -342,4 +355,19 @@ proc compute::columns_text {figures} {
         lappend lines [join $line]
     }
     return [join $lines \n]
+}
+
+# First line of a run's log that reports a problem, or an empty string
+# An operating point of the whole tile starts with 256 undecided bistable
+# cells, and ngspice can report a singular matrix at a cell's node before
+# gmin stepping recovers it. That warning alone is passed over, because
+# compute::figures then requires both analyses to have reached their ends.
+proc compute::log_problem {text} {
+    foreach line [split $text \n] {
+        set rest [regsub -all {Warning: singular matrix:\s+check node \S+} $line {}]
+        if {[regexp -nocase {error|failed|warning} $rest] && ![sim::harmless $rest]} {
+            return [string trim $line]
+        }
+    }
+    return ""
 }

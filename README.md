@@ -178,7 +178,7 @@ The sources step through the controller's phases on a 1 ns clock, from the prech
 | `margin_mv` | the worst signed distance of a column's RBL at the transient's end from the trip of its own high-trip or low-trip inverter, positive on the correct side. The trips come from a DC sweep of the RBLs from 10% to 90% of VDD in 5 mV steps through bench switches after the transient, at the same corner, and a trip that the sweep never crosses gives -1000 mV |
 | `sl_mv` | the highest SL at the RWL rise, at the SL terminal of MN5 of every cell of the two rows, both ends of each strap among them |
 
-Each run leaves `compute.sp` and `compute.log`, the waveforms `transient.txt` and `sweep.txt`, and `columns.txt` with every column's RBL level, trips and settling times in its run folder. Three planted faults guard these benches, each a patch under `tests/faults/` that `signoff` applies to a copy. `mn5_min_width` draws and lists MN5 of the split-SL data cells at 0.15 um, with the replica as drawn, and must fail `output_delay`. `rbl_open` cuts the RBL of data column 9 of `array_sl_16x16` between its bitcells and its sense pair, and its two entries must fail `lvs` of that tile and `output_errors`.
+A run fails when ngspice fails, when its log shows an error or a warning, or when the transient or the trip sweep stops short of its end. The one warning passed over is a singular matrix at a cell's node, which ngspice can report at the start of an operating point of the whole tile, where 256 bistable cells start undecided, before gmin stepping recovers it. Each run leaves `compute.sp` and `compute.log`, the waveforms `transient.txt` and `sweep.txt`, and `columns.txt` with every column's RBL level, trips and settling times in its run folder. Three planted faults guard these benches, each a patch under `tests/faults/` that `signoff` applies to a copy. `mn5_min_width` draws and lists MN5 of the split-SL data cells at 0.15 um, with the replica as drawn, and must fail `output_delay`. `rbl_open` cuts the RBL of data column 9 of `array_sl_16x16` between its bitcells and its sense pair, and its two entries must fail `lvs` of that tile and `output_errors`.
 
 `tests/compute_levels.test` runs the controller's Icarus trace testbench for both operations and checks that the levels which the benches apply in idle, SL low and evaluate are the controller's. `make bench-check` runs the sizing study's operation at tt and compares its case 01 and case 11 levels, trips and latest output with those of a `compute` run at tt (`BENCH_RUN`, by default the run folder of `make test`), and writes the comparison into *Tile budget*. It is not part of CI.
 
