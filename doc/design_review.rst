@@ -8,7 +8,8 @@ is described in *Split-SL 8T compute array on IHP SG13G2*.
 
 This page tracks each finding of the design review of the architecture and of
 its later reviews, the review of the tile and controller plan (findings 10 to
-14) and the review of the tapless bitcell (findings 15 to 19), against the part
+14), the review of the tapless bitcell (findings 15 to 19) and the review of the
+bench plan (findings 20 to 24), against the part
 that covers it. Finding n is Section n of that review. Every figure in a failing
 case comes from the reviews' schematic runs on cornerMOSlv. Every figure in a
 status comes from the project's own run that the status names.
@@ -45,12 +46,12 @@ is open, and its status names the part that will cover it.
      - high
      - The replica falls at the case 01 rate and ``DONE`` turns the RWLs off.
      - Frozen levels in the sizing study, ``compute`` and ``compute_mc`` margin
-     - study done, benches open (the sizing study's replica-timed scheme,
-       ``sizing/read_scheme.tcl`` on commit 3142d78, freezes cases 01 and 11
-       on their sides of both trips at all seven corners, worst 142 mV at
-       ss_hot with the SL at ground, and 126 mV at fs_hot with the SL drivers
-       and strap in ``sizing/source_line.tcl`` on the same commit, and
-       ``compute`` and ``compute_mc`` are not built yet)
+     - study done, ``compute`` covered, ``compute_mc`` open (the sizing
+       study's replica-timed scheme, ``sizing/read_scheme.tcl`` on commit
+       3142d78, freezes cases 01 and 11 on their sides of both trips at all
+       seven corners. On the extracted ``array_sl_16x16``, ``compute`` keeps
+       at least 142.06 mV at fs_hot and ``compute_cross`` 131.99 mV at
+       ss_hot in the ``signoff run`` of ``make test`` on a clean clone of commit c49228d. ``compute_mc`` is not built yet)
    * - 2
      - SL driver inverts the tile's polarity
      - A controller with the wrong SL polarity grounds every SL in idle and times out.
@@ -91,7 +92,13 @@ is open, and its status names the part that will cover it.
      - medium
      - Every node that a bench sets or probes is labelled in the tile's top cell.
      - RBL-open fault on a patched copy, labels in the tile's top cell
-     - open (tile faults)
+     - covered for the RBL (the ``rbl_open`` patch cuts the RBL of data column
+       9, and the tile labels every RBL, the outputs of every sense pair's two
+       inverters, and Q, QB and the read node of every data cell. In the
+       ``signoff run`` of ``make test`` on a clean clone of commit c49228d both ``rbl_open`` entries fail as planted: ``lvs`` of
+       ``array_sl_16x16`` reports the cut net, and ``compute`` runs on the
+       patched tile and prints 4 errors at every corner. The SL short is
+       not planted yet)
    * - 6
      - Shrunk MN5 cannot fail the delay row
      - The stack carried 32, 61 and 101 uA at ss_hot, tt and ff_cold in the design
@@ -99,11 +106,11 @@ is open, and its status names the part that will cover it.
      - high
      - The replica has its own procedure, and an uncaught delay entry is a listed miss.
      - Shrunk case in the sizing study, two fault entries
-     - study done, fault entries open (``sizing/mn5_min.tcl`` on commit
-       3142d78: with MN5 at 0.15 um in the data cells and the replica as
-       drawn, case 01 freezes at 849 mV above the 716 mV high trip at ss_hot,
-       the latest output comes at 2.716 ns and the worst margin is -273 mV, so
-       both rows fail, and the fault entries are not planted yet)
+     - covered (``sizing/mn5_min.tcl`` on commit 3142d78 finds the latest
+       output at 2.716 ns at ss_hot with MN5 at 0.15 um in the data cells and
+       the replica as drawn. The one fault entry ``mn5_min_width`` fails
+       ``output_delay`` at every corner in the ``signoff run`` of ``make test`` on a clean clone of commit c49228d, from 2.29 to
+       2.40 ns, because outputs that are never correct take the window's end)
    * - 7
      - The 40-sample margin has no slack
      - With a device sigma(Vt) of 19.7 mV, the worst of 40 samples at tt was 78 mV
@@ -150,7 +157,8 @@ is open, and its status names the part that will cover it.
      - study done, benches open (a 3.5/3.0 um nmos gate capacitor on each data
        RBL slows case 01's fall to 760 ps at tt, ``sizing/stack.tcl`` on commit
        3142d78, against a loop of 321 ps, ``sizing/read_scheme.tcl`` on commit
-       3142d78, and ``compute`` and ``compute_mc`` are not built yet)
+       3142d78. ``compute`` holds the margin on the extracted tile at every
+       corner in the ``signoff run`` of ``make test`` on a clean clone of commit c49228d, and ``compute_mc`` is not built yet)
    * - 11
      - A never-correct output voids the compute run
      - An output that is never correct left ``delay_ns`` without a value, so the
@@ -158,11 +166,10 @@ is open, and its status names the part that will cover it.
      - high
      - The transient runs to a fixed end, and the reducer takes a never-correct token.
      - Reducer tests, ``mn5_min_width`` and ``rbl_open`` fault entries
-     - reducers covered, fault entries open (the unit tests
-       ``margin-never``, ``margin-never-chosen``, ``window-never`` and the
-       garbled-input cases of ``tests/reduce.test`` run in ``make test``, the
-       sizing study's transient runs to a fixed end, and the fault entries are
-       not planted yet)
+     - covered (the compute benches run to a fixed end 2.5 ns after the
+       evaluate edge, ``tests/compute.test`` gives a never-correct output the
+       window's end and counts it as an error, and the ``mn5_min_width`` and
+       ``rbl_open`` entries fail by their printed figures in the ``signoff run`` of ``make test`` on a clean clone of commit c49228d)
    * - 12
      - The replica sees a different SL drop from the data columns
      - A 9 ohm strap lifts the far end of the SL by about 25 mV at ff_cold.
@@ -175,7 +182,11 @@ is open, and its status names the part that will cover it.
        pattern at ff_cold. On the extracted ``array_sl_16x16`` of commit
        81d6e53, ``sizing/tile_sl.tcl`` finds 9.76 mV at most at ff_cold in
        the worst pattern, after three recorded attempts in *Tile budget*.
-       ``compute`` is not built yet)
+       ``compute`` probes the SL at MN5 of every cell of the selected rows,
+       both ends of each strap among them, and finds 8.91 mV at most at
+       ff_cold in the ``signoff run`` of ``make test`` on a clean clone of commit c49228d. On the extraction with capacitance only
+       the strap has no resistance, so the two ends read the same, and
+       the runs on the full resistance extraction are not made yet)
    * - 13
      - Area levers work against the margin
      - Narrower read devices would buy area at the price of sigma(Vt).
@@ -298,8 +309,10 @@ is open, and its status names the part that will cover it.
        budget*, ``make compute-rc``
      - capacitance only chosen, comparison open (``array_sl_16x16`` is listed
        with ``parasitics = "c"``, so ``signoff`` extracts the same kind of
-       netlist in every fault copy, and FAULTS. ``make compute-rc`` and the
-       tightened rows are not built yet)
+       netlist in every fault copy, and the ``mn5_min_width`` and
+       ``rbl_open_errors`` entries fail by their figures in the
+       ``signoff run`` of ``make test`` on a clean clone of commit c49228d. ``make compute-rc`` and the tightened rows are not
+       built yet)
    * - 24
      - The CI budget is over 120 CPU minutes
      - Two ``mn5_min_width`` entries and a second read in the ``compute``
@@ -308,7 +321,12 @@ is open, and its status names the part that will cover it.
      - One ``mn5_min_width`` entry, ``compute_cross`` as a bench of its own
        started from the precharged state, and CI timed on 8 and on two cores.
      - CI times in *Tile budget*
-     - CITIMES
+     - covered (one ``mn5_min_width`` entry, and ``compute_cross`` is a bench
+       of its own that no fault entry re-runs. The clean-clone ``.ci/run`` of
+       commit c49228d took 1424 s of wall time and 81.5 CPU minutes on 8
+       cores, and 2459 s and 73.8 CPU minutes under ``taskset -c 0,1``,
+       *Tile budget*, section CI time. The benches still to come will add
+       to it)
 
 Cases from a second review of the architecture
 ----------------------------------------------
@@ -352,7 +370,10 @@ states what each part must do, and the status what is built.
      - Margin bench uses one SL pair
      - ``compute`` takes both rows from one SL pair. Rows from two pairs load their
        SLs unequally, and a lone one then falls at a rate the replica does not follow.
-     - not built yet (``compute``)
+     - cross-pair operation covered, lone one in row a open (``compute_cross``
+       reads rows 13 and 14 with ones in columns 0 to 14 of row 13 and in
+       column 15 of row 14, worst margin 131.99 mV at ss_hot in the
+       ``signoff run`` of ``make test`` on a clean clone of commit c49228d. The lone one in row a is not run yet)
      - ``compute`` adds a cross-pair operation at every corner, with row a holding
        ones in columns 0 to 14 and row b a one only in column 15. The lone one is
        also tried in row a, and the worst margin of all operations is reported.

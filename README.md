@@ -135,7 +135,7 @@ Magic writes each tile's LEF view with its metal as obstruction except the pins,
 
 The tile netlists are written by `netlist/tile.tcl` from the same variant, rows and columns, and each says so on its first line. `make netlists` writes them again, and `tests/tile_netlist.test` fails when a committed netlist differs from a fresh one.
 
-*Tile budget* in `doc/budget.md` gives how fast ngspice runs the tiles (`benches/rate.tcl`), what the planned benches would cost in CI, and the SL difference between the data columns and the replica in the extracted split-SL tile (`sizing/tile_sl.tcl`, 9.76 mV at most at ff_cold against the architecture's 10 mV). Neither script runs in CI. The extracted tile with wire resistance runs about 21 times slower than its schematic, so the planned whole-tile benches do not fit CI on that extraction, and the page names what must change.
+*Tile budget* in `doc/budget.md` gives how fast ngspice runs the tiles (`benches/rate.tcl`), what the planned benches would cost in CI, the compute benches with their comparison against the sizing study and the measured CI times, and the SL difference between the data columns and the replica in the extracted split-SL tile (`sizing/tile_sl.tcl`, 9.76 mV at most at ff_cold against the architecture's 10 mV). Neither script runs in CI. The extracted tile with wire resistance runs about 21 times slower than its schematic, so the planned whole-tile benches do not fit CI on that extraction, and the page names what must change.
 
 With the guard ring, the split-SL tile measures 166.34 by 49.045 um and the plain twin 143.025 by 49.045 um. The goal `array_area_overhead_pct` is 16.3%, against the 14% of the reference paper (see Status for the run). The SL drivers at both ends of the pairs add their 11.355 um each, with the gap and spacer beside them, to the width of the split-SL tile.
 
@@ -224,7 +224,7 @@ The testbench runs the split-SL and plain 16x16 controllers and a split-SL 8x8 o
 
 ## Status
 
-The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit 4b5338f, where the whole `.ci/run` took 537 s of wall time and 26.8 CPU minutes on this machine's 8 cores. CI runs the same commands on every submission.
+The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit c49228d, where the whole `.ci/run` took 1424 s of wall time and 81.5 CPU minutes on this machine's 8 cores. *Tile budget* gives the time of the same run on two cores. CI runs the same commands on every submission.
 
 | Item | Result |
 |---|---|
@@ -236,11 +236,21 @@ The figures below come from `make test` as `.ci/run` runs it on a clean clone of
 | `cell_area_stretch` | 7.955 um2, missing the 6.0 um2 stretch row |
 | `array_area_overhead_pct`, `array_sl_16x16` against `array_plain_16x16` | 16.30%, beside the reference paper's 14% |
 | `hold_snm` on the extracted `bitcell_sl` | 408.91 mV at fs_hot, the least of the seven corners (540.92 mV at most, at sf_cold), within the 250 mV row |
+| `output_delay`, `compute` on the extracted `array_sl_16x16` | 1.6544 ns at ss_hot, the latest of the seven corners (tt 1.0452, ff_cold 0.7261, sf_hot 1.3706, sf_cold 0.8358, fs_hot 1.3526, fs_cold 0.8346 ns), within the 2.0 ns row |
+| `output_errors`, `compute` | 0 at every corner |
+| `sense_margin`, `compute` | 142.06 mV at fs_hot, the least of the seven corners (tt 166.55, ss_hot 150.98, ff_cold 215.69, sf_hot 178.13, sf_cold 173.61, fs_cold 173.72 mV), within the 80 mV row |
+| `sl_settle`, `compute` | 8.91 mV at ff_cold, the highest of the seven corners (tt 5.59, ss_hot 4.20, sf_hot 5.41, sf_cold 5.22, fs_hot 7.83, fs_cold 7.02 mV), within the 120 mV row |
+| `cross_output_delay`, `compute_cross` | 1.5096 ns at ss_hot, the latest of the seven corners, within 2.0 ns |
+| `cross_output_errors`, `compute_cross` | 0 at every corner |
+| `cross_sense_margin`, `compute_cross` | 131.99 mV at ss_hot, the least of the seven corners, within 80 mV |
+| `cross_sl_settle`, `compute_cross` | 4.64 mV at ff_cold, the highest of the seven corners, within 120 mV |
+| planted fault `mn5_min_width` | caught by `output_delay`, 2.2903 to 2.4027 ns over the seven corners |
+| planted fault `rbl_open`, two entries | caught by `lvs` of `array_sl_16x16` (the cut `rbl_9`) and by `output_errors`, 4 at every corner |
 | planted fault `poly_diff_spacing` | caught by `drc` |
 | planted faults `guard_ring_deleted` and `tap_row_deleted` | caught by `make tile-rules` |
 | `make tile-rules` on the five tiles | guard ring, tap rows and edge dummies pass over every data, load and replica column (24 columns in each 16-row tile and 16 in each 8x8 tile) |
 | `make rtl-test`, the controller's Icarus testbench | 9123 checks, 0 errors |
 | `make trace`, Icarus against `d_cosim` | 36 cycles compared, 0 differ |
-| `make cosim`, the `d_cosim` controller on the schematic `array_sl_16x16` at tt | `errors = 0`, in 77.1 s of ngspice on one thread |
+| `make cosim`, the `d_cosim` controller on the schematic `array_sl_16x16` at tt | `errors = 0`, in 100.8 s of ngspice on one thread |
 
-With 0.5 um read devices the box is 7.511 um2 (`make area-read500` on commit 66f7c04). Everything else of the specification is on the pending list. The sizing study gives the sizes of the read path and the read scheme, the bitcell area record the area attempts, and *Design review* in `doc/design_review.rst` the state of each design review finding.
+With 0.5 um read devices the box is 7.511 um2 (`make area-read500` on commit 66f7c04). The compute rows are measured on the tile's extraction with coupling capacitance only, which the architecture's runs found early against the full resistance extraction, and the runs on that extraction are not made yet. Everything else of the specification is on the pending list. The sizing study gives the sizes of the read path and the read scheme, the bitcell area record the area attempts, and *Design review* in `doc/design_review.rst` the state of each design review finding.

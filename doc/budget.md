@@ -1,6 +1,6 @@
 # Tile budget
 
-This page gives the figures of the 16x16 tiles that the CI budget and the SL strap depend on: how fast ngspice runs a tile, what the planned benches would cost in CI on this machine, and the SL difference between the data columns and the replica in the extracted split-SL tile. The tile netlists come from `netlist/tile.tcl`, and `make netlists` writes the committed `netlist/array_sl_16x16.spice` and `netlist/array_plain_16x16.spice` again.
+This page gives the figures of the 16x16 tiles that the CI budget and the SL strap depend on: how fast ngspice runs a tile, what the planned benches would cost in CI on this machine, the compute benches with their comparison against the sizing study and the CI times they measured, and the SL difference between the data columns and the replica in the extracted split-SL tile. The tile netlists come from `netlist/tile.tcl`, and `make netlists` writes the committed `netlist/array_sl_16x16.spice` and `netlist/array_plain_16x16.spice` again.
 
 ## Simulation rate
 
@@ -25,7 +25,7 @@ The extracted split-SL tile with wire resistance runs 21 times slower than its s
 
 ## CI budget of the planned runs
 
-The table gives the CPU time of every planned run at a step of 10 ps, which resolves the RBL's fall of several hundred ps well. Each run's simulated time is the architecture's: one operation takes five clocks of 1 ns, so `compute` with its cross-pair operation in the same transient takes 10 ns, and the `pattern` segments take 15 to 30 ns, about 100 ns for the four segments of one tile. An operating point (`idle`) costs about 1 ns of transient, as the SL run below did (about 4 minutes at ff_cold). The 8x8 and 16x4 tiles' rates were not measured, so they are the split-SL 16x16 tile's, scaled by the count of devices, resistors and capacitors in their extracted netlists on commit 332ebb4 (0.5 for the 8x8 tiles, which carry 8 dummy rows, and 0.66 for `array_sl_16x4`, which carries 12 load columns). The `d_cosim` deck drives the schematic tile. Each fault entry re-runs the bench that it must fail at every corner.
+This section is the plan that was made before the compute benches were built, and the section CI time below gives the measured times. The table gives the CPU time of every planned run at a step of 10 ps, which resolves the RBL's fall of several hundred ps well. Each run's simulated time is the architecture's: one operation takes five clocks of 1 ns, so `compute` with its cross-pair operation in the same transient takes 10 ns, and the `pattern` segments take 15 to 30 ns, about 100 ns for the four segments of one tile. An operating point (`idle`) costs about 1 ns of transient, as the SL run below did (about 4 minutes at ff_cold). The 8x8 and 16x4 tiles' rates were not measured, so they are the split-SL 16x16 tile's, scaled by the count of devices, resistors and capacitors in their extracted netlists on commit 332ebb4 (0.5 for the 8x8 tiles, which carry 8 dummy rows, and 0.66 for `array_sl_16x4`, which carries 12 load columns). The `d_cosim` deck drives the schematic tile. Each fault entry re-runs the bench that it must fail at every corner.
 
 | Run | Corners or samples | Runs | Simulated ns each | CPU minutes, resistance and capacitance | CPU minutes, capacitance only |
 |---|---|---|---|---|---|
@@ -64,18 +64,31 @@ Each bench prints four figures. `delay_ns` is the latest time, over every column
 `make bench-check` runs the sizing study's operation at tt (the read path with extracted read stacks, a schematic periphery and the drawn SL drivers and strap) and compares its case 01 and case 11 levels, trips and latest output with the `compute` bench's run at tt. `sizing/bench_check.tcl` stops if a level differs by more than 40 mV, a trip by more than 15 mV or the latest output by more than 15%, which a factor of two, swapped trips or a swapped output would pass.
 
 <!-- begin bench_check -->
-Written by `sizing/bench_check.tcl` on commit 03f5a85 with uncommitted changes, from the compute bench's run at tt in `build/signoff/compute_array.sim.compute/spec/compute/tt`.
+Written by `sizing/bench_check.tcl` on commit c49228d, from the compute bench's run at tt in `build/signoff/compute_array.sim.compute/spec/compute/tt`.
 
 | Figure | Sizing study (read path) | compute bench (extracted tile) | Difference | Bound |
 |---|---|---|---|---|
 | Case 01 level (mV) | 565.8 | 564.7 | -1.1 | 40 mV |
 | Case 11 level (mV) | 171.0 | 144.8 | -26.3 | 40 mV |
-| High trip (mV) | 787.7 | 787.7 | -0.0 | 15 mV |
-| Low trip (mV) | 394.4 | 394.4 | -0.0 | 15 mV |
+| High trip (mV) | 787.7 | 787.7 | +0.0 | 15 mV |
+| Low trip (mV) | 394.4 | 394.4 | +0.0 | 15 mV |
 | Latest output (ns) | 1.088 (NAND) | 1.045 (AND) | -3.9% | 15% |
 <!-- end bench_check -->
 
-The two trips agree to 0.1 mV. A trip is a DC figure of the inverter alone, and the extraction with capacitance only gives the sense pair's devices at their drawn sizes and no wire resistance, so both runs solve the same circuit there. The case 01 level agrees within about 1 mV. Case 11 freezes 26 mV lower on the tile, and its latest output comes 4% earlier. The study's SL model carries the strap's resistance and bounces by 52.8 mV at tt (*Bitcell and read path sizing*, Driver width), while the tile's extraction with capacitance only holds no resistance in the strap or the supply grid, so the 26 stacks of the case 11 columns of a pair run at a lower source voltage and discharge further in the same RWL on-time. That explanation has not been checked by a run yet. The runs on the tile's full resistance extraction, outside CI, will show whether the bench's case 11 level moves towards the study's. A factor of two in the RBL load, swapped trips or a swapped output would move these figures by far more than the bounds.
+The bench's run at tt was `signoff sim signoff/compute_array.toml compute --corner tt` on the same commit. The two trips agree to 0.1 mV. A trip is a DC figure of the inverter alone, and the extraction with capacitance only gives the sense pair's devices at their drawn sizes and no wire resistance, so both runs solve the same circuit there. The case 01 level agrees within about 1 mV. Case 11 freezes 26 mV lower on the tile, and its latest output comes 4% earlier. The study's SL model carries the strap's resistance and bounces by 52.8 mV at tt (*Bitcell and read path sizing*, Driver width), while the tile's extraction with capacitance only holds no resistance in the strap or the supply grid, so the 26 stacks of the case 11 columns of a pair run at a lower source voltage and discharge further in the same RWL on-time. That explanation has not been checked by a run yet. The runs on the tile's full resistance extraction, outside CI, will show whether the bench's case 11 level moves towards the study's. A factor of two in the RBL load, swapped trips or a swapped output would move these figures by far more than the bounds.
+
+### CI time
+
+`.ci/run` prints its wall time and its CPU minutes (user and system time of the job and its children) at its end. The limits are 30 minutes of wall time on this machine's 8 cores, 60 minutes on two cores, and 120 CPU minutes in all.
+
+| Clean-clone run | Commit | Cores | Wall time | CPU minutes | Verdict |
+|---|---|---|---|---|---|
+| before the compute benches | 4b5338f | 8 | 537 s | 26.8 | SIGNOFF OPEN |
+| compute benches with one idle clock and a trip sweep from 0 V to VDD in 2 mV steps | 6753736 | 8 | 1537 s | 87.6 | SIGNOFF OPEN |
+| compute benches as now | c49228d | 8 | 1424 s | 81.5 | SIGNOFF OPEN |
+| compute benches as now, under `taskset -c 0,1` | c49228d | 2 | 2459 s | 73.8 | SIGNOFF OPEN |
+
+The run on two cores took 41 minutes, within the 60 minutes. It counted 73.8 CPU minutes against 81.5 on 8 cores, a difference that was not looked into. On commit c49228d with 8 cores `signoff` took 226 s for the compute, cross-pair and SNM benches at the seven corners and 787 s for its six fault entries. The two fault entries that fail a compute row (`mn5_min_width` and `rbl_open_errors`) run side by side, and `signoff` runs the seven corners of each one after the other, 646 and 650 s. They are the longest part of CI. In the spec check of that run, one `compute` run at tt, ss_hot and ff_cold took 86 to 110 s of ngspice, of which the trip sweep took 23 to 27 s. On commit 6753736, with the longer idle phase and the finer sweep from 0 V, the same runs took 105 to 136 s, of which the sweep took 37 to 73 s.
 
 ## SL difference along the strap
 
