@@ -39,12 +39,12 @@ proc rounded {values {key {}}} {
 
 # Numbers
 test number-suffixes "a value with a scale suffix or an exponent" -body {
-    lmap text {2f 0.3F 1.5e-15 .25p 1meg 7} {format %.4g [tile_caps::number $text]}
+    lmap text {2f 0.3F 1.5e-15 .25p 1meg 7} {format %.4g [reduce::spice_number $text]}
 } -result {2e-15 3e-16 1.5e-15 2.5e-13 1e+06 7}
 
 foreach text {2x {} 1.2.3 f} {
     test number-garbled-[expr {$text eq "" ? "empty" : $text}] "a garbled value is an error" -body {
-        tile_caps::number $text
+        reduce::spice_number $text
     } -returnCodes error -match glob -result "*is not a number"
 }
 

@@ -38,14 +38,8 @@ proc levels::taken {} {
 
 # Value of a SPICE number, with its scale suffix
 proc levels::number {text where} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} \
-              $text -> mantissa suffix]} {
+    if {[catch {reduce::spice_number $text} value]} {
         error "$where: [list $text] is not a number"
-    }
-    set value [expr {double($mantissa)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
     }
     return $value
 }

@@ -8,6 +8,20 @@ proc reduce::finite {value} {
     expr {[string is double -strict $value] && $value > -Inf && $value < Inf}
 }
 
+# Value of a SPICE number with its scale suffix
+proc reduce::spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} \
+            $text -> mantissa suffix]} {
+        error "reduce::spice_number: [list $text] is not a number"
+    }
+    set value [expr {double($mantissa)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
 # Extreme entry of a list
 # Each entry is {case name value}; a never is read as the substitute.
 # The first entry keeps its place on a tie.

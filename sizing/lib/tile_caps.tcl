@@ -7,20 +7,6 @@ proc tile_caps::bound_pct {} {
     return 5.0
 }
 
-# Value of a SPICE number with its scale suffix
-proc tile_caps::number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} \
-            $text -> mantissa suffix]} {
-        error "tile_caps::number: [list $text] is not a number"
-    }
-    set value [expr {double($mantissa)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
-    }
-    return $value
-}
-
 # Read lines of a tile by kind
 # Returns {kind net} for each data RBL, the replica RBL and each RWL.
 proc tile_caps::nets {tile} {
@@ -50,7 +36,7 @@ proc tile_caps::wiring {tile} {
             continue
         }
         lassign $words name first second value
-        set farads [tile_caps::number $value]
+        set farads [reduce::spice_number $value]
         if {$farads < 0} {
             error "tile_caps::wiring: the capacitor $name of [dict get $tile file] is negative: $value"
         }
