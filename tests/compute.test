@@ -296,7 +296,7 @@ test probes-plain "the twin has no SL probes" -body {
 } -result {}
 
 # Deck on the schematic 8x8 tile
-set deck [compute::deck $sl8 {window_ns 2.4 idle_clocks 1} $compute8 tt 1.2 /kit/header.lib]
+set deck [compute::deck $sl8 {window_ns 2.4 idle_clocks 1 library /kit/stdcell.spice} $compute8 tt 1.2 /kit/header.lib]
 
 test deck-title "the deck opens with the operation, tile and corner, then the header" -body {
     lrange [split $deck \n] 0 1
@@ -329,10 +329,39 @@ test deck-wrdata "the transient and sweep files hold the vectors in the order fi
         [llength $sweep] [lindex $sweep 0] [lindex $sweep 8]
 } -result {{v(xtile.rwl_6) v(xtile.rwl_7) v(xtile.sl_3)} 43 {v(xtile.rbl_0) v(xtile.rbl_1)} {v(and_7) v(nand_7)} 16 v(xtile.xs0.high_y) v(xtile.xs0.low_y)}
 
-test deck-includes "a schematic deck includes the cells' netlists and then the tile" -body {
+test deck-includes "a schematic deck includes the cells' netlists, the tile and then the standard cells of the loads" -body {
     set includes [matching $deck .include*]
-    list [llength $includes] [file tail [lindex $includes end]]
-} -result {15 array_sl_8x8.spice}
+    list [llength $includes] [file tail [lindex $includes end-1]] [lindex $includes end]
+} -result {16 array_sl_8x8.spice {.include /kit/stdcell.spice}}
+
+# Loads on the output ports
+test loads-ports "DONE drives one inverter input and 20 fF, and each of the four outputs of every column one input and 5 fF" -body {
+    set loads [matching $deck {xload_*}]
+    list [llength $loads] [llength [matching $deck {cwire_* 5f}]] [matching $deck {*_done *}] [lrange $loads 0 1] \
+        [matching $deck {cwire_nand_7 *}] [llength [matching $deck {xload_* sg13g2_inv_1}]]
+} -result {33 32 {{xload_done load_done done vdd vss sg13g2_inv_1} {cwire_done done vss 20f}} {{xload_or_0 load_or_0 or_0 vdd vss sg13g2_inv_1} {xload_or_1 load_or_1 or_1 vdd vss sg13g2_inv_1}} {{cwire_nand_7 nand_7 vss 5f}} 33}
+
+test loads-settings "the cell and the wires of the settings are used" -body {
+    set lines [compute::loads $plain8 {library /kit/cells.spice load_cell sg13g2_buf_1 done_wire_ff 0 output_wire_ff 35.5}]
+    list [lrange $lines 0 2] [lrange $lines end-1 end]
+} -result {{{.include /kit/cells.spice} {xload_or_0 load_or_0 or_0 vdd vss sg13g2_buf_1} {cwire_or_0 or_0 vss 35.5f}} {{xload_done load_done done vdd vss sg13g2_buf_1} {cwire_done done vss 0f}}}
+
+test loads-no-library "a deck without the standard-cell library is refused" -body {
+    compute::deck $sl8 {} $compute8 tt 1.2 /kit/header.lib
+} -returnCodes error -result {compute::loads: no standard-cell library for the loads on the output ports}
+
+test loads-garbled-wire "a wire on DONE that is no number of fF is refused" -body {
+    compute::loads $sl8 {library /kit/cells.spice done_wire_ff 20fF}
+} -returnCodes error -result {compute::loads: wire of 20fF fF is no capacitance}
+
+test loads-negative-wire "a negative wire on the sense outputs is refused" -body {
+    compute::loads $sl8 {library /kit/cells.spice output_wire_ff -1}
+} -returnCodes error -result {compute::loads: wire of -1 fF is no capacitance}
+
+test loads-no-done "a tile without DONE is refused" -body {
+    set tile [dict replace $sl8 ports [lsearch -all -inline -not [dict get $sl8 ports] DONE]]
+    compute::loads $tile {library /kit/cells.spice}
+} -returnCodes error -result {compute::loads: the tile array_sl_8x8 has no DONE port}
 
 # Correct outputs and margins
 test expected-cases "each case gives its OR, NOR, AND and NAND" -body {

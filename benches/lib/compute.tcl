@@ -9,7 +9,10 @@ namespace eval compute {}
 # sweep_low to sweep_high, as fractions of VDD, which hold every trip of the
 # sense pair at every corner with room to spare. The operation starts from
 # the precharged idle state, which the operating point gives, so a short
-# idle phase loses nothing.
+# idle phase loses nothing. Every output port drives the load of the tile's
+# port table, one input of load_cell and the wire of done_wire_ff on DONE and
+# of output_wire_ff on each sense output, with the cell taken from the
+# standard-cell netlist library, which the bench sets.
 proc compute::defaults {} {
     return {
         clock_ns 1.0
@@ -22,6 +25,10 @@ proc compute::defaults {} {
         sweep_mv 5
         sweep_low 0.1
         sweep_high 0.9
+        load_cell sg13g2_inv_1
+        done_wire_ff 20
+        output_wire_ff 5
+        library {}
     }
 }
 
@@ -144,6 +151,38 @@ proc compute::sources {tile settings operation vdd} {
     return $lines
 }
 
+# Loads on the tile's output ports
+# Each of DONE and the four sense outputs of every column drives one input
+# of the load cell and its wire's capacitance, as the port table states.
+proc compute::loads {tile settings} {
+    set settings [dict merge [compute::defaults] $settings]
+    dict with settings {}
+    if {$library eq ""} {
+        error "compute::loads: no standard-cell library for the loads on the output ports"
+    }
+    foreach wire [list $done_wire_ff $output_wire_ff] {
+        if {![string is double -strict $wire] || $wire < 0} {
+            error "compute::loads: wire of [list $wire] fF is no capacitance"
+        }
+    }
+    set lines [list ".include $library"]
+    set ports {}
+    foreach port [dict get $tile ports] {
+        set port [string tolower $port]
+        if {$port eq "done" || [regexp {^(or|nor|and|nand)_[0-9]+$} $port]} {
+            lappend ports $port
+        }
+    }
+    if {"done" ni $ports} {
+        error "compute::loads: the tile [dict get $tile name] has no DONE port"
+    }
+    foreach port $ports {
+        set wire [expr {$port eq "done" ? $done_wire_ff : $output_wire_ff}]
+        lappend lines "xload_$port load_$port $port vdd vss $load_cell" "cwire_$port $port vss ${wire}f"
+    }
+    return $lines
+}
+
 # Stored value of every data cell, zeros outside rows a and b
 proc compute::stored {tile operation} {
     set cells {}
@@ -198,6 +237,7 @@ proc compute::deck {tile settings operation corner vdd header} {
     set lines [list "[dict get $operation name] on [dict get $tile name] at $corner" \
         ".include $header" {*}[tile_deck::includes $tile] [tile_deck::instance $tile] \
         "" "* Supplies and the controller's levels" {*}[compute::sources $tile $settings $operation $vdd] \
+        "" "* Loads on the output ports" {*}[compute::loads $tile $settings] \
         "" "* Stored data" {*}[tile_deck::store $tile [compute::stored $tile $operation] $vdd .ic] \
         "" "* Bench switches that force every RBL for the trip sweep" \
         "vforce force 0 dc 0" "vswitch switch_on 0 dc 0" \

@@ -115,6 +115,13 @@ From the bottom up, each column holds its sense pair, its load capacitor and its
 | `DONE` | replica detector output |
 | `VDD`, `VSS` | supplies, VSS on the guard ring |
 
+The rows of the specification hold for these loads on the outputs, and the compute benches load every output with exactly them:
+
+| Output | Load |
+|---|---|
+| `OR_c`, `NOR_c`, `AND_c`, `NAND_c` | one standard-cell input (that of `sg13g2_inv_1`) and 5 fF of wire, a register placed below the column |
+| `DONE` | one standard-cell input (that of `sg13g2_inv_1`) and 20 fF of wire, about 100 um of route to the controller's synchroniser |
+
 The top cell also labels, without making them ports, every data RBL (`RBL_c`), the replica RBL (`RBL_REP`), every SL (`SL_p`), every RWL (`RWL_r`), `DONE_N`, the outputs of the two sensing inverters of every sense pair (`xs3_high_y` and `xs3_low_y` for column 3), and Q, QB and the read node of every data bitcell with their flattened schematic names (`xb14_3_q`, `xb14_3_qb` and `xb14_3_rn` for row 14, column 3), so that a bench finds them even when a planted fault breaks LVS. The read node is the only net of a replica or load cell that is its own, because Q and QB are strapped to the rails, so it is labelled too, with `xr` for the replica columns and `xl` for the load columns, each counted from the first column of its kind (`xr14_3_rn` for row 14 of replica column 3).
 
 The supplies meet in a grid. Each column carries VDD and VSS on Metal2, and the edge dummy rows and tap rows carry a VDD and a VSS line on Metal3 across the whole tile. The RWL drivers' rails are bridged over the tap rows and carried down to the periphery, where the rails of the sense pairs and load capacitors reach them. The SL drivers' NWell ties and VSS rails are joined into columns that meet the Metal3 lines. `DONE_N` runs from the detector along the lower edge on Metal3 and up the RWL drivers' column.
