@@ -25,6 +25,7 @@ namespace eval rules {
     variable nw_to_nact 310
     variable nw_enc_ntap 240
     variable nw_to_ptap 240
+    variable nw_space 620
     # Cont (Section 5.14)
     variable cont 160
     variable cont_space 180

@@ -4,16 +4,22 @@ namespace eval tile {}
 
 # Placement of a tile in nanometres
 # Eight replica columns, four storing ones and four zeros, share the replica
-# RBL, and their eight load capacitors of replica_load make the study's
-# 27.08/3.0 um. The gap left of the RWL drivers holds the RWL_IN drops, the
-# spacer right of the replica the right SL drivers' SL_SEL drops (drop left
-# of each driver), and the right trunks stand trunk_vss and trunk_vdd right
-# of the replica, below the rows.
+# RBL, and each loads it with a pfet capacitor of replica_load_w by
+# replica_load_l on VDD. The gap left of the RWL drivers holds the RWL_IN
+# drops, the spacer right of the replica the right SL drivers' SL_SEL drops
+# (drop left of each driver), and the right trunks stand trunk_vss and
+# trunk_vdd right of the replica, below the rows.
 proc tile::defaults {} {
     return {replica_columns 8 tap_every 8 gap 1000 spacer 1400 drop 700
         port_margin 400 trunk_vss 500 trunk_vdd 1100 done_depth 1000
-        clearance 1000 ring_width 600 contact_pitch 400 replica_load 3385
+        clearance 1000 ring_width 600 contact_pitch 400
+        replica_load_w 3490 replica_load_l 3180
         reference_rows 16 reference_columns 16}
+}
+
+# Sizes of a replica column's load capacitor for rbl_load::draw
+proc tile::replica_load {t} {
+    return [list type p w [dict get $t replica_load_w] l [dict get $t replica_load_l]]
 }
 
 # Dummy rows and load columns of a tile that is smaller than the reference
@@ -58,10 +64,14 @@ proc tile::placement {variant rows columns {params {}}} {
     set sense [dict get [draw::trial {sense_pair::draw sense}] height]
     set detector [dict get [draw::trial {sense_pair::draw detector}] height]
     set load [dict get [draw::trial {rbl_load::draw}] height]
-    set replica_load [dict get [draw::trial \
-        [list rbl_load::draw [list w [dict get $p replica_load]]]] height]
+    set replica_load [dict get [draw::trial [list rbl_load::draw [tile::replica_load $p]]] height]
     set precharge [dict get [draw::trial {precharge::draw}] height]
     set y_array [expr {$sense + $load + $precharge}]
+
+    # Refuse a replica load that does not fit in the data load's slot
+    if {$replica_load > $load} {
+        error "tile::placement: the replica's load is $replica_load nm tall, over the $load nm of the data load"
+    }
 
     # Drivers on the left, and the SL drivers' second end on the right
     set rwl [rwl_driver::geometry {}]
@@ -158,7 +168,7 @@ proc tile::column {t j} {
             }
         }
     } elseif {$j == $total - 1} {
-        set names {RBL RBL_REP DONE DONE DONE_N DONE_N VDD {} VSS {}}
+        set names {RBL RBL_REP DONE DONE DONE_N DONE_N VDD {} VSS {} DET_Y xdet_det_y}
         draw::within $frame {
             set found [draw::naming $names [tile::inner_nets $t] {sense_pair::draw detector}]
 
@@ -175,14 +185,20 @@ proc tile::column {t j} {
         return [tile::column_array $t $j $frame $data $load_column $replica $rails]
     }
 
-    # Load capacitor, the replica's narrower one with its RBL carried on to the precharge
+    # Load capacitor, the replica's pfet with its RBL, VDD and NWell carried on to the precharge
     draw::within [draw::compose $frame [draw::move 0 $sense]] {
         if {$data} {
             set found [draw::naming {RBL {} VSS {}} {} {rbl_load::draw}]
         } else {
-            set found [draw::naming {RBL {} VSS {}} {} \
-                [list rbl_load::draw [list w $replica_load]]]
-            draw::rect metal2 [expr {$x_rbl - $half}] $load_replica [expr {$x_rbl + $half}] $load
+            set found [draw::naming {RBL {} VDD {} VSS {}} {} [list rbl_load::draw [tile::replica_load $t]]]
+            if {$load_replica < $load} {
+                set x_vdd [dict get $g x_vdd]
+                lassign [dict get $found nwell] well_left - well_right
+                draw::rect nwell $well_left $load_replica $well_right $load
+                foreach x [list $x_rbl $x_vdd] {
+                    draw::rect metal2 [expr {$x - $half}] $load_replica [expr {$x + $half}] $load
+                }
+            }
         }
     }
     dict lappend rails vss [tile::mapped [draw::compose $frame [draw::move 0 $sense]] \

@@ -3,7 +3,7 @@
 namespace eval tile_netlist {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach file {layout/rules.tcl layout/tile.tcl layout/cells/rbl_load.tcl} {
+foreach file {layout/rules.tcl layout/tile.tcl} {
     source [file join $tile_netlist::root $file]
 }
 
@@ -13,8 +13,15 @@ proc tile_netlist::sizes {} {
     set placement [tile::defaults]
     return [dict create \
         replica_columns [dict get $placement replica_columns] \
-        replica_load_w [expr {[dict get $placement replica_load] / 1000.0}] \
-        replica_load_l [expr {[dict get [rbl_load::defaults] l] / 1000.0}]]
+        replica_load_w [expr {[dict get $placement replica_load_w] / 1000.0}] \
+        replica_load_l [expr {[dict get $placement replica_load_l] / 1000.0}]]
+}
+
+# Device line of a replica column's load capacitor, a pfet with its gate on the replica RBL
+proc tile_netlist::replica_load {name {sizes {}}} {
+    set sizes [dict merge [tile_netlist::sizes] $sizes]
+    dict with sizes {}
+    return "$name VDD RBL_REP VDD VDD sg13_lv_pmos w=${replica_load_w}u l=${replica_load_l}u ng=1"
 }
 
 # Refuse a variant or size that makes no tile
@@ -152,7 +159,7 @@ proc tile_netlist::netlist {variant rows columns {sizes {}}} {
         if {$j < $columns} {
             lappend lines "XC$j RBL_$j VSS rbl_load"
         } else {
-            lappend lines "XC$j VSS RBL_REP VSS VSS sg13_lv_nmos w=${replica_load_w}u l=${replica_load_l}u ng=1"
+            lappend lines [tile_netlist::replica_load XC$j $sizes]
         }
     }
     lappend lines "* Sense pairs"

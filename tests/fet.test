@@ -17,7 +17,7 @@ foreach file {rules.tcl magic.tcl bitcell.tcl fet.tcl} {
 proc magic_case {name script} {
     global root magicrc outdir
     set template {
-        foreach file {rules.tcl magic.tcl bitcell.tcl array.tcl fet.tcl} {
+        foreach file {rules.tcl magic.tcl bitcell.tcl array.tcl fet.tcl tile.tcl} {
             source [file join @ROOT@ layout $file]
         }
         foreach file [glob [file join @ROOT@ layout cells *.tcl]] {
@@ -300,5 +300,114 @@ test rbl-load-column "three columns of a sense pair, the RBL load and a precharg
     }] count devices result
     list $count [llength [lsearch -all -index 5 $devices 3]] $result
 } -result {0 3 {0 13820 17990}}
+
+# Replica load, the pfet type of the RBL load
+test rbl-load-p-pins "the replica's load is one column wide, one pfet of the tile's sizes with its source and drain joined, and RBL and VDD on the bitcell's Metal2 tracks" -body {
+    lassign [magic_case rbl_load_p_pins {
+        rbl_load::draw [tile::replica_load [tile::defaults]]
+        select top cell
+        list [box values] [pins {RBL VDD VSS}]
+    }] count devices result
+    lassign $result box pins
+    list $count [summary $devices] [lindex $devices 0 5] $box [dict get $pins RBL] \
+        [lrange [dict get $pins VDD] 0 1] [lrange [dict get $pins VSS] 0 1]
+} -result [list 0 {1 3.490 sg13_lv_pmos 1} 3.18 {0 0 5.08 4.17} \
+    [list metal2 [dict get $geometry d_mid] 2085] [list metal2 [dict get $geometry x_vdd]] {metal2 205}]
+
+# Body net of each device of an extracted netlist with a gate length of l um
+proc bodies {file l} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+\s+(\S+)\s+\S+\s+(\S+)\s+(\S+)\s+sg13_lv_pmos\s.*\sl=([0-9.]+)u} $line -> drain source body length]
+                && $length == $l} {
+            lappend found [list $drain $source $body]
+        }
+    }
+    return $found
+}
+
+test rbl-load-replica-columns "a data column and three replica columns with the replica's load under a precharge, mirrored as in the tile, are clean in Magic's rules and tie each pfet's body to its VDD" -body {
+    lassign [magic_case rbl_load_replica {
+        set width [dict get [bitcell::geometry {}] width]
+        set sense [dict get [draw::trial {sense_pair::draw sense}] height]
+        set load [dict get [draw::trial {rbl_load::draw}] height]
+
+        # Data column 1 and replica columns 2 to 4, whose sense slots stay empty
+        # Columns 1 and 2 share their left edges, as the last data column and the first replica column do.
+        foreach column {1 2 3 4} {
+            draw::within [array::column_frame $column $width] {
+                if {$column == 1} {
+                    sense_pair::draw sense
+                    draw::within [draw::move 0 $sense] {
+                        rbl_load::draw
+                    }
+                } else {
+                    draw::within [draw::move 0 $sense] {
+                        rbl_load::draw [tile::replica_load [tile::defaults]]
+                    }
+                }
+                draw::within [draw::move 0 [expr {$sense + $load}]] {
+                    precharge::draw
+                }
+            }
+        }
+    }] count devices
+    set loads [bodies [file join $outdir rbl_load_replica.spice] 3.18]
+    list $count [llength [lsearch -all -index 5 $devices 3]] [llength $loads] \
+        [llength [lsort -unique [concat {*}$loads]]]
+} -result {0 1 3 1}
+
+test rbl-load-replica-short "a tile carries a shorter replica load's NWell, VDD and RBL up to the precharge, clean in Magic's rules" -body {
+    lassign [magic_case rbl_load_short {
+        tile_sample {replica_load_w 3200 replica_load_l 3470}
+    }] count devices
+    set loads [bodies [file join $outdir rbl_load_short.spice] 3.47]
+    list $count [llength $loads] [lsort -unique [concat {*}[lmap load $loads {lrange $load 0 1}]]] \
+        [llength [lsort -unique [concat {*}$loads]]]
+} -result {0 8 VDD 1}
+
+test rbl-load-replica-tall "a tile refuses a replica load taller than the data load" -body {
+    magic_case rbl_load_tall {tile::placement sl 16 16 {replica_load_w 3500 replica_load_l 3175}}
+} -returnCodes error -result {tile::placement: the replica's load is 4180 nm tall, over the 4170 nm of the data load}
+# Gates and channels of the devices on a net: count and total width of each
+proc on_net {devices net} {
+    set gates {}
+    set channels {}
+    foreach device $devices {
+        lassign $device model drain gate source
+        if {$gate eq $net} {
+            lappend gates $device
+        }
+        if {$net in [list $drain $source]} {
+            lappend channels $device
+        }
+    }
+    return [list [lrange [summary $gates] 0 1] [lrange [summary $channels] 0 1]]
+}
+
+test detector-pins "the detector is one column wide and no taller than the sense pair, with RBL on the bitcell's RBL track and DONE, DONE_N and DET_Y on Metal2" -body {
+    lassign [magic_case detector_pins {
+        set sense [dict get [draw::trial {sense_pair::draw sense}] height]
+        detector
+        select top cell
+        list [box values] [pins {RBL DONE DONE_N DET_Y}] $sense
+    }] count devices result
+    lassign $result box pins sense
+    list $count [lrange $box 0 2] [expr {round([lindex $box 3] * 1000) <= $sense}] \
+        [lrange [dict get $pins RBL] 0 1] [lmap name {DONE DONE_N DET_Y} {lindex [dict get $pins $name] 0}]
+} -result [list 0 {0 0 5.08} 1 [list metal2 [dict get $geometry d_mid]] {metal2 metal2 metal2}]
+
+test detector-det-y "the label DET_Y names the net of the six nfets' and the pfet's drains and of the DONE_N buffer's gates" -body {
+    lassign [magic_case detector_det_y {detector}] count devices
+    list [llength $devices] {*}[on_net $devices DET_Y]
+} -result {12 {3 7.000} {7 21.000}}
+
+test detector-det-y-unlabelled "without its label DET_Y names none of the twelve devices' nets" -body {
+    lassign [magic_case detector_unlabelled {draw::naming {DET_Y {}} {} {detector}}] count devices
+    list [llength $devices] {*}[on_net $devices DET_Y]
+} -result {12 {0 0.000} {0 0.000}}
 
 cleanupTests

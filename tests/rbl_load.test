@@ -5,7 +5,7 @@ namespace import tcltest::*
 tcltest::configure -verbose {pass error}
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {sizing/lib/sim.tcl layout/rules.tcl layout/magic.tcl layout/bitcell.tcl layout/fet.tcl
-        layout/cells/rbl_load.tcl} {
+        layout/cells/rbl_load.tcl netlist/tile.tcl} {
     source [file join $root $file]
 }
 set cases [file join $root tests cases rbl_load]
@@ -38,27 +38,26 @@ proc drawn {script} {
     return [list $magic::shapes $magic::labels]
 }
 
-# Gate oxide capacitance of sg13_lv_nmos at tt in fF per um2
-# The model sg13g2_lv_nmos_psp in sg13g2_moslv_parm.lib (under
-# $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models) has toxo = 2.2404 nm times
-# sg13g2_lv_nmos_toxo, which the section mos_tt of cornerMOSlv.lib sets to
+# Gate oxide capacitance at tt in fF per um2 of type n or p
+# The models sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp in
+# sg13g2_moslv_parm.lib (under $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models)
+# have toxo = 2.2404 nm times sg13g2_lv_nmos_toxo and 1.9704 nm times
+# sg13g2_lv_pmos_toxo, which the section mos_tt of cornerMOSlv.lib sets to
 # 1.0, and epsroxo = 3.9.
-proc oxide_ff_per_um2 {} {
-    set toxo 2.2404e-9
+proc oxide_ff_per_um2 {type} {
+    set toxo [dict get {n 2.2404e-9 p 1.9704e-9} $type]
     set epsroxo 3.9
     set eps0 8.8541878e-12
     return [expr {$epsroxo * $eps0 / $toxo * 1e3}]
 }
 
-# Hand estimate C_ox W L of the drawn capacitor in fF
-proc hand_ff {} {
-    set sizes [rbl_load::defaults]
-    set area [expr {[dict get $sizes w] * [dict get $sizes l] * 1e-6}]
-    return [expr {[oxide_ff_per_um2] * $area}]
+# Hand estimate C_ox W L in fF of a device of type n or p with its sizes in nm
+proc hand_ff {type w l} {
+    return [expr {[oxide_ff_per_um2 $type] * $w * $l * 1e-6}]
 }
 
-# Ratio of a simulated capacitance to the hand estimate, refused outside 0.7 to 1.4
-proc checked_ratio {simulated hand} {
+# Ratio of a simulated capacitance to the hand estimate, refused outside low to high
+proc checked_ratio {simulated hand {low 0.7} {high 1.4}} {
     foreach value [list $simulated $hand] {
         if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
             error "checked_ratio: [list $value] is not a number"
@@ -68,21 +67,23 @@ proc checked_ratio {simulated hand} {
         error "checked_ratio: the hand estimate $hand fF is not positive"
     }
     set ratio [expr {$simulated / $hand}]
-    if {$ratio < 0.7 || $ratio > 1.4} {
-        error "checked_ratio: [format %.2f $simulated] fF is [format %.3f $ratio] of the hand estimate, outside 0.7 to 1.4"
+    if {$ratio < $low || $ratio > $high} {
+        error "checked_ratio: [format %.2f $simulated] fF is [format %.3f $ratio] of the hand estimate, outside $low to $high"
     }
     return $ratio
 }
 
-# Capacitance of a netlist's rbl_load in fF at tt at each RBL level in V
-# An AC source on RBL gives the current at 1 MHz, with VSS at 0 V.
-proc capacitance {netlist levels} {
+# Capacitance of a netlist's load cell in fF at tt at each RBL level in V
+# An AC source on RBL gives the current at 1 MHz. The cell's second port is
+# its rail, at 0 V for rbl_load's VSS and at the supply for the replica
+# load's VDD.
+proc capacitance {netlist levels {cell rbl_load} {rail 0}} {
     global outdir
     if {![file exists $netlist]} {
         error "capacitance: no netlist $netlist"
     }
     set lines [list "RBL load capacitance" [sim::header [sim::corner tt]] ".include $netlist" \
-        "vrbl rbl 0 dc [lindex $levels 0] ac 1" "vss vss 0 dc 0" "xload rbl vss rbl_load" .control]
+        "vrbl rbl 0 dc [lindex $levels 0] ac 1" "vrail rail 0 dc $rail" "xload rbl rail $cell" .control]
     set names {}
     foreach level $levels {
         set name c_[format %.0f [expr {1000 * $level}]]_ff
@@ -94,6 +95,20 @@ proc capacitance {netlist levels} {
     sim::say rbl_load "AC run of [file tail $netlist] at tt, RBL at [join $levels { and }] V"
     return [sim::run [file join $outdir [file rootname [file tail $netlist]]] capacitance \
         [join $lines \n] $names]
+}
+
+# Write a replica column's load capacitor as the tile netlist writes it, in a subcircuit of its own
+proc replica_netlist {} {
+    global outdir
+    file mkdir $outdir
+    set file [file join $outdir replica_load.spice]
+    set channel [open $file w]
+    puts $channel "* Replica load capacitor, as netlist/tile.tcl writes it\n"
+    puts $channel ".subckt replica_load RBL_REP VDD"
+    puts $channel [tile_netlist::replica_load XC]
+    puts $channel ".ends replica_load"
+    close $channel
+    return $file
 }
 
 # Geometry
@@ -131,6 +146,65 @@ test geometry-short-gate "a gate too short for two gate contacts is refused" -bo
     rbl_load::draw {l 500}
 } -returnCodes error -match glob -result "*500 nm holds fewer than two gate contacts*"
 
+# Geometry of the replica's pfet
+set replica [tile::replica_load [tile::defaults]]
+
+test geometry-p-height "the pfet of the tile's replica sizes is exactly as tall as the data load" -body {
+    list [dict get [rbl_load::draw $replica] height] [dict get [rbl_load::draw] height]
+} -result {4170 4170}
+
+test geometry-p-nwell "an NWell from the lower to the upper edge and out to the right edge encloses the pfet's diffusion" -body {
+    lassign [drawn [list rbl_load::draw $replica]] shapes
+    set diffusions [lsearch -all -inline -index 0 $shapes pdiff]
+    lassign [lindex $diffusions 0] - d0 e0 d1 e1
+    set enclosed {}
+    foreach well [lsearch -all -inline -index 0 $shapes nwell] {
+        lassign $well - x0 y0 x1 y1
+        if {min($d0 - $x0, $e0 - $y0, $x1 - $d1, $y1 - $e1) >= $rules::nw_enc_pact} {
+            lappend enclosed [list $y0 $x1 $y1]
+        }
+    }
+    list [llength $diffusions] [lsort -unique $enclosed] \
+        [lsearch -all -index 0 $shapes ndiff] [lsearch -all -index 0 $shapes psd]
+} -result [list 1 [list [list 0 [dict get $geometry width] 4170]] {} {}]
+
+test geometry-p-vdd "VDD runs on Metal2 on the VDD track up to the upper edge, and is labelled there" -body {
+    lassign [drawn [list rbl_load::draw $replica]] shapes labels
+    set x [dict get $geometry x_vdd]
+    set lines [lmap shape [lsearch -all -inline -index 0 $shapes metal2] {
+        lassign $shape - x0 y0 x1 y1
+        expr {$x0 == $x - 100 && $x1 == $x + 100 && $y1 == 4170 ? [list $y0 $y1] : [continue]}
+    }]
+    list [llength $lines] [lindex [lsearch -inline -index 0 $labels VDD] 1]
+} -result [list 1 [dict get $geometry x_vdd]]
+
+test geometry-p-straps "the VDD strap keeps a Metal1 space above the VSS strap, which spans the column" -body {
+    lassign [drawn [list rbl_load::draw $replica]] shapes
+    set rails [lsort -integer -index 2 [lmap shape [lsearch -all -inline -index 0 $shapes metal1] {
+        lassign $shape - x0 y0 x1 y1
+        expr {$y1 - $y0 == 210 && $x1 - $x0 > 2000 ? $shape : [continue]}
+    }]]
+    lassign $rails vss vdd
+    list [llength $rails] [lrange $vss 1 3] [expr {[lindex $vdd 2] - [lindex $vss 4]}]
+} -result [list 2 [list 0 150 [dict get $geometry width]] 180]
+
+test geometry-p-column "every shape of the pfet lies within one column pitch" -body {
+    lassign [drawn [list rbl_load::draw $replica]] shapes
+    set width [dict get $geometry width]
+    lmap shape $shapes {
+        lassign $shape layer x0 y0 x1 y1
+        expr {$x0 < 0 || $x1 > $width || $y0 < 0 || $y1 > 4170 ? $shape : [continue]}
+    }
+} -result {}
+
+test geometry-p-too-long "a pfet gate too long for its NWell to keep its space from the left edge is refused" -body {
+    rbl_load::draw [dict replace $replica l 3500]
+} -returnCodes error -match glob -result "*pfet of 4180 nm along the column does not fit in its NWell*"
+
+test geometry-type "a type other than n or p is refused" -body {
+    rbl_load::draw {type q}
+} -returnCodes error -result {rbl_load::draw: type must be n or p, not q}
+
 # Ratio check
 test ratio-low "a capacitance just under 0.7 of the estimate is refused" -body {
     checked_ratio 69.9 100.0
@@ -151,8 +225,9 @@ test ratio-word "a capacitance that is not a number is refused" -body {
 # Capacitance of the hand-written netlist
 test capacitance-netlist "the netlist's capacitance at tt lies within 0.7 to 1.4 of C_ox W L at RBL 1.2 V and 0.6 V" -body {
     set values [capacitance $netlist {1.2 0.6}]
-    set hand [hand_ff]
-    sim::say rbl_load "C_ox [format %.2f [oxide_ff_per_um2]] fF/um2, hand estimate [format %.2f $hand] fF"
+    set sizes [rbl_load::defaults]
+    set hand [hand_ff n [dict get $sizes w] [dict get $sizes l]]
+    sim::say rbl_load "C_ox [format %.2f [oxide_ff_per_um2 n]] fF/um2, hand estimate [format %.2f $hand] fF"
     set ratios {}
     foreach name {c_1200_ff c_600_ff} {
         set ratio [checked_ratio [dict get $values $name] $hand]
@@ -162,9 +237,30 @@ test capacitance-netlist "the netlist's capacitance at tt lies within 0.7 to 1.4
     set ratios
 } -result {1 1}
 
+# Capacitance of the replica's pfet as the tile netlist writes it
+# Its inversion capacitance comes to about 0.7 of C_ox W L at tt, less than
+# the nfet's share, because the pfet's thinner oxide loses more to poly
+# depletion and the inversion layer, so its band is 0.6 to 1.0.
+test capacitance-replica "the replica's pfet at tt lies within 0.6 to 1.0 of C_ox W L at RBL 0.3 V, in inversion, and under a third of that at RBL 1.2 V" -body {
+    set values [capacitance [replica_netlist] {0.3 1.2} replica_load 1.2]
+    set defaults [tile::defaults]
+    set hand [hand_ff p [dict get $defaults replica_load_w] [dict get $defaults replica_load_l]]
+    sim::say rbl_load "C_ox [format %.2f [oxide_ff_per_um2 p]] fF/um2, hand estimate [format %.2f $hand] fF"
+    set low [dict get $values c_300_ff]
+    set high [dict get $values c_1200_ff]
+    set ratio [checked_ratio $low $hand 0.6 1.0]
+    sim::say rbl_load "c_300_ff = [format %.2f $low], ratio [format %.3f $ratio],\
+        c_1200_ff = [format %.2f $high], [format %.3f [expr {$high / $low}]] of c_300_ff"
+    list [expr {$ratio > 0}] [expr {$high < $low / 3}]
+} -result {1 1}
+
 test capacitance-garbled "a netlist cut short stops the run" -body {
     capacitance [file join $cases rbl_load_garbled.spice] {1.2 0.6}
 } -returnCodes error -match glob -result "*ngspice failed*rbl_load_garbled*"
+
+test capacitance-replica-missing "a netlist without the replica's load subcircuit stops the run" -body {
+    capacitance $netlist {0.3 1.2} replica_load 1.2
+} -returnCodes error -match glob -result "*ngspice failed*"
 
 test capacitance-missing "a missing netlist stops the run" -body {
     capacitance [file join $cases nokit.spice] {1.2 0.6}

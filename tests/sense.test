@@ -12,10 +12,10 @@ set vdd [dict get $corner vdd]
 
 # Deck of both hand-written netlists on one RBL source
 # A DC sweep of RBL finds the trips of the high-trip and low-trip inverters
-# and of the detector, each where its output crosses VDD/2. Three operating
-# points then print every output with RBL at VDD, at 0 V and midway between
-# the sense pair's trips. The outputs' nodes carry a prefix, because or and
-# and are operators in ngspice's expressions.
+# and of the detector inverter, each where its output crosses VDD/2. Three
+# operating points then print every output with RBL at VDD, at 0 V and
+# midway between the sense pair's trips. The outputs' nodes carry a prefix,
+# because or and and are operators in ngspice's expressions.
 proc logic_deck {} {
     global root corner vdd
     set half [expr {$vdd / 2.0}]
@@ -28,7 +28,7 @@ proc logic_deck {} {
         .control "dc vrbl 0 $vdd 0.001" \
         "meas dc trip_high when v(xsense.high_y)=$half cross=1" \
         "meas dc trip_low when v(xsense.low_y)=$half cross=1" \
-        "meas dc trip_detector when v(out_done)=$half cross=1" \
+        "meas dc trip_detector when v(xdetector.det_y)=$half cross=1" \
         "let between = (trip_high + trip_low) / 2" \
         "set rbl_between = \$&between"]
     foreach {point level} [list vdd $vdd ground 0 between {$rbl_between}] {
@@ -83,6 +83,49 @@ proc levels {point outputs} {
     return $out
 }
 
+# Levels of the detector's three nodes with RBL at VDD and at 0 V, from one operating point each
+# Returns {DET_Y level DONE_N level DONE level} for each RBL, VDD first.
+proc detector_chain {netlist name} {
+    global outdir vdd corner
+    set lines [list "Detector chain" [sim::header $corner] ".include $netlist" \
+        "vdd vdd 0 dc {vsupply}" "vss vss 0 dc 0" "vrbl rbl 0 dc 0" \
+        "xdetector rbl done done_n vdd vss detector" .control]
+    set required {}
+    foreach point {vdd ground} level [list $vdd 0] {
+        lappend lines "alter vrbl dc = $level" op
+        foreach node {det_y done_n done} probe {v(xdetector.det_y) v(done_n) v(done)} {
+            lappend lines "let ${node}_$point = $probe" "print ${node}_$point"
+            lappend required ${node}_$point
+        }
+    }
+    lappend lines .endc .end
+    puts "sense.test: running the detector chain of [file tail $netlist] at tt"
+    set figures [sim::run [file join $outdir $name] chain [join $lines \n] $required]
+    set out {}
+    foreach point {vdd ground} {
+        set point_levels {}
+        foreach node {det_y done_n done} {
+            lappend point_levels [string toupper $node] [level [dict get $figures ${node}_$point]]
+        }
+        lappend out $point_levels
+    }
+    return $out
+}
+
+# Copy of the detector netlist whose DONE driver takes DET_Y in place of DONE_N
+proc driver_on_det_y {} {
+    global root outdir
+    set channel [open [file join $root netlist detector.spice]]
+    set text [read $channel]
+    close $channel
+    set text [string map {"DONE DONE_N VDD VDD" "DONE DET_Y VDD VDD" "DONE DONE_N VSS VSS" "DONE DET_Y VSS VSS"} $text]
+    set file [file join $outdir driver_on_det_y.spice]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
 test level-limits "a level just inside each rail band is a logic level, and one just outside is not" -body {
     list [level [expr {0.901 * $vdd}]] [level [expr {0.899 * $vdd}]] \
         [level [expr {0.099 * $vdd}]] [level [expr {0.101 * $vdd}]]
@@ -114,5 +157,22 @@ test detector-rbl-high "RBL at VDD gives DONE 0 and DONE_N 1" -body {
 test detector-rbl-low "RBL at 0 V gives DONE 1 and DONE_N 0" -body {
     levels ground {done done_n}
 } -result {DONE 1 DONE_N 0}
+
+test detector-trip "the detector inverter, nfet-heavy, trips below VDD/2" -body {
+    set trip [dict get [logic] trip_detector]
+    expr {0 < $trip && $trip < $vdd / 2}
+} -result 1
+
+test detector-chain "DET_Y inverts RBL, DONE_N inverts DET_Y, and DONE inverts DONE_N" -body {
+    detector_chain [file join $root netlist detector.spice] chain
+} -result {{DET_Y 0 DONE_N 1 DONE 0} {DET_Y 1 DONE_N 0 DONE 1}}
+
+test detector-chain-miswired "a DONE driver that takes DET_Y gives DONE equal to DONE_N, not its complement" -body {
+    detector_chain [driver_on_det_y] miswired
+} -result {{DET_Y 0 DONE_N 1 DONE 1} {DET_Y 1 DONE_N 0 DONE 0}}
+
+test detector-chain-no-netlist "a missing netlist stops the run" -body {
+    detector_chain [file join $root tests cases nokit.spice] missing
+} -returnCodes error -match glob -result "*ngspice failed*nokit.spice*"
 
 cleanupTests

@@ -106,6 +106,13 @@ test placement-key "an unknown placement key is refused" -body {
     tile::placement sl 16 16 {replicas 4}
 } -returnCodes error -match glob -result "*replicas*"
 
+test replica-load-size "the replica's load is a pfet of 11.1 um2 within 1%, with a gate length of at least 3.0 um" -body {
+    set sizes [tile::replica_load [tile::defaults]]
+    set area [expr {[dict get $sizes w] * [dict get $sizes l] * 1e-6}]
+    puts "tile.test: replica load [dict get $sizes w] by [dict get $sizes l] nm, [format %.4f $area] um2"
+    list [dict get $sizes type] [expr {abs($area / 11.1 - 1) <= 0.01}] [expr {[dict get $sizes l] >= 3000}]
+} -result {p 1 1}
+
 test cell-names "a bitcell's probed nets carry the flattened schematic names" -body {
     set names [tile::cell_names 14 3]
     list [dict get $names Q] [dict get $names QB] [dict get $names RN] [dict get $names RBL]
@@ -150,7 +157,7 @@ proc tile_labels {cell} {
 
 # Names that a tile must label, ports and probed nets
 proc expected_labels {variant rows columns} {
-    set names {PRE_N DONE VDD VSS RBL_REP DONE_N}
+    set names {PRE_N DONE VDD VSS RBL_REP DONE_N xdet_det_y}
     for {set c 0} {$c < $columns} {incr c} {
         lappend names WBL_$c WBLB_$c OR_$c NOR_$c AND_$c NAND_$c RBL_$c xs${c}_high_y xs${c}_low_y
     }

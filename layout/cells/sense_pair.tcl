@@ -15,7 +15,8 @@ namespace eval sense_pair {
 # Sizes in nanometres
 # Each width is the total of a device's fingers. The high-trip inverter's
 # nfet is two devices of high_n_width by high_n_length in series, and every
-# other device has the gate length length unless its stage gives one.
+# other device has the gate length length. In the detector, detector sizes
+# the inverter on RBL, done the DONE_N buffer and driver the DONE driver.
 proc sense_pair::defaults {} {
     return {
         length 130
@@ -23,8 +24,9 @@ proc sense_pair::defaults {} {
         out_p_width 1000 out_n_width 500
         low_p_width 500 low_n_width 24000 low_n_fingers 8
         fast_p_width 300 fast_n_width 2000
-        detector_length 200 detector_p_width 6000 detector_p_fingers 2 detector_n_width 1200
+        detector_p_width 3000 detector_n_width 18000 detector_n_fingers 6
         done_p_width 1000 done_n_width 6000 done_n_fingers 2
+        driver_p_width 2000 driver_n_width 1000
     }
 }
 
@@ -128,18 +130,31 @@ proc sense_pair::span {rects axis} {
 # with the bottom of their gate contacts at y_gate, so that their gate bars
 # and gate Metal1 merge into one row. A Metal1 bar on the side given
 # (left or right) joins the two drain straps across the row and carries the
-# output. Returns the devices (n and p), the bar and the row's Metal1 span.
+# output.
+# A stage may instead stand on two gate rows with a tie strip between its
+# devices. y_gate then gives the bottom of the nfet's gate contacts and of
+# the pfet's, and n_side the side of its own row on which each device lies.
+# Each row's Metal1 spans the stage's row, and each device has its own bar
+# across its row, at the same x, for the caller to join.
+# Returns the devices (n and p), the bars (the nfet's first) and the row's
+# Metal1 span along x.
 proc sense_pair::stage {y_gate n_side bar_side nfet pfet} {
-    set p_side [expr {$n_side eq "below" ? "above" : "below"}]
+    if {[llength $y_gate] == 1} {
+        set sides [list $n_side [expr {$n_side eq "below" ? "above" : "below"}]]
+        set heights [list $y_gate $y_gate]
+    } else {
+        set sides $n_side
+        set heights $y_gate
+    }
     set gate_left {}
     set gate_right {}
     set placed {}
-    foreach device [list $nfet $pfet] side [list $n_side $p_side] {
+    foreach device [list $nfet $pfet] side $sides y $heights {
         lassign $device type width length fingers x
         # Put a lone drain on the bar's side, and keep the sources outside otherwise
         set first [expr {$fingers % 2 && $bar_side eq "left" ? "drain" : "source"}]
         set params [sense_pair::device $type $width $length $fingers $side $first]
-        set terminals [sense_pair::place $params $x $y_gate]
+        set terminals [sense_pair::place $params $x $y]
         lassign [sense_pair::span [dict get $terminals gate] x] left right
         lappend gate_left $left
         lappend gate_right $right
@@ -156,16 +171,108 @@ proc sense_pair::stage {y_gate n_side bar_side nfet pfet} {
     }
     set bar_right [expr {$bar_left + $sense_pair::bar}]
     set straps [list [dict get $placed n drain_strap] [dict get $placed p drain_strap]]
-    lassign [sense_pair::span $straps y] bar_bot bar_top
-    draw::rect metal1 $bar_left $bar_bot $bar_right $bar_top
+    if {[llength $y_gate] == 1} {
+        lassign [sense_pair::span $straps y] bar_bot bar_top
+        set bars [list [list $bar_left $bar_bot $bar_right $bar_top]]
+    } else {
+        # A bar for each device from its drain strap across its row
+        set bars {}
+        foreach strap $straps y $heights {
+            set gate [list $row_left $y $row_right [expr {$y + $rules::cont}]]
+            draw::rect metal1 {*}$gate
+            lassign [sense_pair::span [list $strap $gate] y] bar_bot bar_top
+            lappend bars [list $bar_left $bar_bot $bar_right $bar_top]
+        }
+    }
+    foreach bar $bars {
+        draw::rect metal1 {*}$bar
+    }
 
     # Carry both drain straps to the bar
     foreach strap $straps {
         lassign $strap left bot right top
         draw::rect metal1 [expr {min($left, $bar_left)}] $bot [expr {max($right, $bar_right)}] $top
     }
-    return [dict create n [dict get $placed n] p [dict get $placed p] \
-        bar [list $bar_left $bar_bot $bar_right $bar_top] row $row]
+    return [dict create n [dict get $placed n] p [dict get $placed p] bars $bars row $row]
+}
+
+# Draw a chain of stages from left to right, with their bars on the right
+# Each stage is a name with {nfet pfet input output}, each device
+# {type width length fingers}, and y_gate and n_side are those of
+# sense_pair::stage. The first stage starts at x_min or further right, so
+# that its row starts at row_min or further right. A stage that its left
+# neighbour drives takes its input from that neighbour's bar and stands one
+# Activ space from it. Any other keeps its gate row a Metal1 space, and its
+# input via a Metal2 space, from the left neighbour's bar and output line,
+# and takes its input from a via at its row's left end, on each of its rows
+# with Metal2 joining them. Each output leaves on Metal2 from the vias on its
+# bars down to the lower edge, and the sources of each device type join the
+# rail given for it in rails (n or p, either left out for the caller).
+# Returns the stages and the output lines by name, and the input vias by
+# input, each on the stage's last row.
+proc sense_pair::chain {stages y_gate n_side x_min row_min rails} {
+    # A row's span along x does not depend on the sides, so the nfet's serves
+    set side [lindex $n_side 0]
+    lassign [lindex $stages 1] nfet pfet
+    set x [expr {max($x_min, $row_min - [sense_pair::row_offset $nfet $pfet $side])}]
+    set previous {}
+    set drawn {}
+    set inputs {}
+    set outputs {}
+    dict for {name spec} $stages {
+        lassign $spec nfet pfet input output
+        if {$previous ne ""} {
+            lassign $previous left_bar left_x left_output left_right
+            set x [expr {$left_right + $rules::act_space}]
+            if {$left_output ne $input} {
+                set offset [sense_pair::row_offset $nfet $pfet $side]
+                set x [expr {max($x, [lindex $left_bar 2] + $rules::m1_space - $offset,
+                    $left_x + $rules::m2_width / 2 + $rules::m2_space - $offset)}]
+            }
+        }
+        set stage [sense_pair::stage $y_gate $n_side right [list {*}$nfet $x] [list {*}$pfet $x]]
+        dict set drawn $name $stage
+        lassign [dict get $stage row] row_left
+        set bars [dict get $stage bars]
+
+        # Take the input from the left neighbour's bar, or from a via at the row's left end
+        if {$previous ne "" && $left_output eq $input} {
+            foreach y $y_gate {
+                draw::rect metal1 [lindex $left_bar 2] $y $row_left [expr {$y + $rules::cont}]
+            }
+        } else {
+            set via_x [expr {$row_left + $sense_pair::pad / 2}]
+            foreach y $y_gate {
+                set via_y [expr {$y + $rules::cont / 2}]
+                draw::via via1 $via_x $via_y
+            }
+            if {[llength $y_gate] > 1} {
+                sense_pair::wire $via_x [expr {[lindex $y_gate 0] + $rules::cont / 2}] $via_x $via_y
+            }
+            dict set inputs $input [list $via_x $via_y]
+        }
+
+        # Carry the output down to the lower edge on Metal2
+        set out_top 0
+        foreach bar $bars {
+            lassign [sense_pair::middle $bar] out_x out_y
+            draw::via via1 $out_x $out_y v
+            set out_top [expr {max($out_top, $out_y + $sense_pair::pad / 2)}]
+        }
+        set line [list [expr {$out_x - $rules::m2_width / 2}] 0 \
+            [expr {$out_x + $rules::m2_width / 2}] $out_top]
+        draw::rect metal2 {*}$line
+        dict set outputs $output $line
+
+        # Join the sources to the ties
+        dict for {type rail} $rails {
+            sense_pair::drop [dict get $stage $type source_strap] $rail
+        }
+        set right [tcl::mathfunc::max [lindex [dict get $stage n diffusion] 2] \
+            [lindex [dict get $stage p diffusion] 2]]
+        set previous [list [lindex $bars 0] $out_x $output $right]
+    }
+    return [dict create stages $drawn inputs $inputs outputs $outputs]
 }
 
 # Draw a tie strip across the cell with its Metal1 rail
@@ -264,11 +371,14 @@ proc sense_pair::draw_sense {p} {
     # Small stages from left to right, each with its input and output
     # A stage that its left neighbour drives takes its input from that
     # neighbour's bar, and the others from Metal2 above their gate row.
-    set small [list \
-        fast [list $fast_n_width $fast_p_width low_y NAND] \
-        and [list $out_n_width $out_p_width NAND AND] \
-        nor [list $out_n_width $out_p_width high_y NOR] \
-        or [list $out_n_width $out_p_width NOR OR]]
+    set small {}
+    foreach {name wn wp input output} [list \
+            fast $fast_n_width $fast_p_width low_y NAND \
+            and $out_n_width $out_p_width NAND AND \
+            nor $out_n_width $out_p_width high_y NOR \
+            or $out_n_width $out_p_width NOR OR] {
+        dict set small $name [list [list n $wn $length 1] [list p $wp $length 1] $input $output]
+    }
 
     # Substrate tie along the lower edge
     set psd_grow $rules::psd_ptap_enc
@@ -277,65 +387,20 @@ proc sense_pair::draw_sense {p} {
 
     # Place the small row so that its lowest nfet keeps the pSD space from the tie
     set lowest {}
-    dict for {name sizes} $small {
-        lassign $sizes wn wp
+    dict for {name spec} $small {
+        lassign [lindex $spec 0] - wn
         set plan [sense_pair::place [sense_pair::device n $wn $length 1 below source] 0 0 0]
         lappend lowest [lindex [dict get $plan diffusion] 1]
     }
     set y_small [expr {$lower_top + $tie_to_fet - [tcl::mathfunc::min {*}$lowest]}]
 
     # Draw the small stages
-    # The first stage keeps its input via a Metal2 space from the VSS line. A
-    # stage driven by its left neighbour stands one Activ space from it. Any
-    # other keeps its gate row a Metal1 space, and its input via a Metal2
-    # space, from the left neighbour's bar and output line.
-    lassign [dict get $small fast] wn wp
-    set offset [sense_pair::row_offset [list n $wn $length 1] [list p $wp $length 1] below]
-    set x [expr {max($margin, $vss_right + $rules::m2_space - $offset)}]
-    set previous {}
-    set inputs {}
-    set outputs {}
-    dict for {name sizes} $small {
-        lassign $sizes wn wp input output
-        set nfet [list n $wn $length 1]
-        set pfet [list p $wp $length 1]
-        if {$previous ne ""} {
-            lassign $previous left_bar left_x left_output left_right
-            set x [expr {$left_right + $rules::act_space}]
-            if {$left_output ne $input} {
-                set offset [sense_pair::row_offset $nfet $pfet below]
-                set x [expr {max($x, [lindex $left_bar 2] + $space - $offset,
-                    $left_x + $rules::m2_width / 2 + $rules::m2_space - $offset)}]
-            }
-        }
-        set stage [sense_pair::stage $y_small below right [list {*}$nfet $x] [list {*}$pfet $x]]
-        set stages($name) $stage
-        lassign [dict get $stage row] row_left
-
-        # Take the input from the left neighbour's bar, or from a via at the row's left end
-        if {$previous ne "" && $left_output eq $input} {
-            draw::rect metal1 [lindex $left_bar 2] $y_small $row_left [expr {$y_small + $rules::cont}]
-        } else {
-            set via_x [expr {$row_left + $sense_pair::pad / 2}]
-            set via_y [expr {$y_small + $rules::cont / 2}]
-            draw::via via1 $via_x $via_y
-            dict set inputs $input [list $via_x $via_y]
-        }
-
-        # Carry the output down to the lower edge on Metal2
-        lassign [sense_pair::middle [dict get $stage bar]] out_x out_y
-        draw::via via1 $out_x $out_y v
-        set line [list [expr {$out_x - $rules::m2_width / 2}] 0 \
-            [expr {$out_x + $rules::m2_width / 2}] [expr {$out_y + $sense_pair::pad / 2}]]
-        draw::rect metal2 {*}$line
-        dict set outputs $output $line
-
-        # Join the sources to the tie
-        sense_pair::drop [dict get $stage n source_strap] $lower_rail
-        set right [tcl::mathfunc::max [lindex [dict get $stage n diffusion] 2] \
-            [lindex [dict get $stage p diffusion] 2]]
-        set previous [list [dict get $stage bar] $out_x $output $right]
-    }
+    # The first stage keeps its input via a Metal2 space from the VSS line.
+    set chain [sense_pair::chain $small $y_small below $margin \
+        [expr {$vss_right + $rules::m2_space}] [list n $lower_rail]]
+    array set stages [dict get $chain stages]
+    set inputs [dict get $chain inputs]
+    set outputs [dict get $chain outputs]
 
     # NWell tie above the small row's pfets
     set highest {}
@@ -489,103 +554,181 @@ proc sense_pair::draw_sense {p} {
 }
 
 # Detector of the replica RBL
-# From the lower edge up: the NWell tie, the pfets of both stages below
-# their gate row, their nfets above it, and a substrate tie. The detector
-# sits on the right under the RBL track, and the DONE_N buffer on its left.
-# DONE and DONE_N leave on Metal2 through the lower edge.
+# From the lower edge up: a substrate tie, the nfets of the DONE_N buffer
+# and the DONE driver below their gate row, the NWell tie, the two stages'
+# pfets below their own gate row with the detector inverter's pfet below
+# the RBL row, the inverter's wide nfet above the RBL row, and a substrate
+# tie. Each stage has its nfet and pfet on two rows with the NWell tie
+# between them, so that the cell stays within the sense pair's height. The
+# stages stand on the left, and the inverter's wide nfet on the right under
+# the RBL track. DONE and DONE_N leave on Metal2 through the lower edge.
 proc sense_pair::draw_detector {p} {
     dict with p {}
     set g [bitcell::geometry {}]
     set width [dict get $g width]
     set x_rbl [dict get $g d_mid]
-    set ntie_to_pfet [expr {$rules::psd_to_ntap + $rules::psd_enc_pfet}]
+    set space $rules::m1_space
     set tie_to_fet [expr {$rules::psd_ptap_enc + $rules::psd_to_nfet}]
+    set ntie_to_pfet [expr {$rules::psd_to_ntap + $rules::psd_enc_pfet}]
+    set margin 350
 
-    # NWell tie along the lower edge
-    set vdd_rail [sense_pair::rail n $rules::nw_enc_ntap $width]
+    # VSS line on Metal2 near the left edge, as in the sense pair
+    set x_vss [expr {$rules::m2_space / 2 + $rules::m2_width / 2}]
+    set vss_right [expr {$x_vss + $rules::m2_width / 2}]
+
+    # The DONE_N buffer takes DET_Y, and the DONE driver takes DONE_N from the buffer's bar
+    set small [dict create \
+        done [list [list n $done_n_width $length $done_n_fingers] [list p $done_p_width $length 1] \
+            det_y DONE_N] \
+        driver [list [list n $driver_n_width $length 1] [list p $driver_p_width $length 1] \
+            DONE_N DONE]]
+
+    # Diffusion of each of the stages' devices below a gate row at y = 0
+    set diffusions {n {} p {}}
+    dict for {name spec} $small {
+        foreach device [lrange $spec 0 1] {
+            lassign $device type w l fingers
+            set params [sense_pair::device $type $w $l $fingers below source]
+            dict lappend diffusions $type [dict get [sense_pair::place $params 0 0 0] diffusion]
+        }
+    }
+
+    # Substrate tie along the lower edge, and the nfets' row with the lowest
+    # nfet the pSD space from it
+    set psd_grow $rules::psd_ptap_enc
+    set lower_rail [sense_pair::rail p $psd_grow $width]
+    lassign $lower_rail - - - lower_top
+    set y_small [expr {$lower_top + $tie_to_fet - \
+        [tcl::mathfunc::min {*}[lmap rect [dict get $diffusions n] {lindex $rect 1}]]}]
+
+    # NWell tie above the nfets' row
+    # Its Metal1 keeps a Metal1 space from the input via's pad on the row, its
+    # diffusion the poly space from the row's gate bars, and its NWell the
+    # NWell space from the nfets.
+    set pad_top [expr {$y_small + $rules::cont / 2 + $sense_pair::strap / 2}]
+    set poly_top [expr {$y_small + $rules::cont + $rules::poly_enc_cont}]
+    set n_top [expr {$y_small + \
+        [tcl::mathfunc::max {*}[lmap rect [dict get $diffusions n] {lindex $rect 3}]]}]
+    set y_ntie [expr {max($pad_top + $space, $poly_top + $rules::poly_to_act,
+        $n_top + $rules::nw_to_nact + $rules::nw_enc_ntap)}]
+    set vdd_rail [sense_pair::rail n $y_ntie $width]
     lassign $vdd_rail - - - vdd_top
 
-    # Stages with their devices
-    # The detector's pfet ends a margin from the right edge, and the DONE_N
-    # bar starts a margin from the left edge.
-    set detector_p [list p $detector_p_width $detector_length $detector_p_fingers]
-    set detector_n [list n $detector_n_width $detector_length 1]
-    set done_p [list p $done_p_width $length 1]
-    set done_n [list n $done_n_width $length $done_n_fingers]
-    set margin 350
-    set bottoms {}
-    set lengths {}
-    foreach device [list $detector_p $done_p] {
-        lassign $device type w l fingers
-        set plan [sense_pair::place [sense_pair::device $type $w $l $fingers below source] 0 0 0]
-        lappend bottoms [lindex [dict get $plan diffusion] 1]
-        lappend lengths [lindex [dict get $plan diffusion] 2]
+    # Gate rows of the stages' pfets and of the RBL, with the lowest pfet of
+    # each the pSD space from the NWell tie
+    set y_p [expr {$vdd_top + $ntie_to_pfet - \
+        [tcl::mathfunc::min {*}[lmap rect [dict get $diffusions p] {lindex $rect 1}]]}]
+    set det_n [sense_pair::device n $detector_n_width $length $detector_n_fingers above source]
+    set det_p [sense_pair::device p $detector_p_width $length 1 below drain]
+    lassign [dict get [sense_pair::place $det_p 0 0 0] diffusion] - det_p_bot
+    set y_rbl [expr {$vdd_top + $ntie_to_pfet - $det_p_bot}]
+    if {$y_p + $rules::cont + 2 * $rules::poly_enc_cont + $rules::poly_space > $y_rbl} {
+        error "sense_pair::draw_detector: the stages' pfets reach the RBL row"
     }
-    set y_gate [expr {$vdd_top + $ntie_to_pfet - [tcl::mathfunc::min {*}$bottoms]}]
-    set detector_x [expr {$width - $margin - [lindex $lengths 0]}]
-    set offset [sense_pair::row_offset $done_n $done_p above]
-    set done_x [expr {$margin - $offset + $rules::m1_space + $sense_pair::bar}]
-    set detector [sense_pair::stage $y_gate above left \
-        [list {*}$detector_n $detector_x] [list {*}$detector_p $detector_x]]
-    set done [sense_pair::stage $y_gate above left \
-        [list {*}$done_n $done_x] [list {*}$done_p $done_x]]
 
-    # DONE: the detector's bar to the buffer's gate row
-    lassign [dict get $done row] - done_right
-    lassign [dict get $detector bar] bar_left
-    draw::rect metal1 $done_right $y_gate $bar_left [expr {$y_gate + $rules::cont}]
+    # Both stages on their two rows, the first with its input via a Metal2
+    # space from the VSS line
+    set chain [sense_pair::chain $small [list $y_small $y_p] {below below} $margin \
+        [expr {$vss_right + $rules::m2_space}] [list n $lower_rail p $vdd_rail]]
+    set outputs [dict get $chain outputs]
+    lassign [dict get $chain inputs det_y] input_x input_y
+    set last [dict get $chain stages driver]
 
-    # RBL via at the right end of the detector's gate row
-    lassign [dict get $detector row] - row_right
-    set y_mid [expr {$y_gate + $rules::cont / 2}]
-    draw::rect metal1 $row_right $y_gate [expr {$x_rbl + $sense_pair::pad / 2}] [expr {$y_gate + $rules::cont}]
-    draw::via via1 $x_rbl $y_mid
+    # Wide nfet of the detector inverter above the RBL row, ending a margin from the right edge
+    set det_n_length [lindex [dict get [sense_pair::place $det_n 0 0 0] diffusion] 2]
+    set det_n_x [expr {$width - $margin - $det_n_length}]
+    set det_nfet [sense_pair::place $det_n $det_n_x $y_rbl]
 
-    # NWell across the cell under both pfets
+    # Its pfet below the RBL row, on the wide nfet's finger grid, so that their
+    # gate contacts coincide, as far left as the stages allow
+    # Its drain lies left of its gate, and the Metal2 from it keeps the Metal2
+    # space from the RBL via.
+    lassign [sense_pair::cuts $det_n] first_cut second_cut
+    set pitch [expr {$second_cut - $first_cut}]
+    set det_p_x [expr {$det_n_x + $first_cut - [lindex [sense_pair::cuts $det_p] 0]}]
+    set plan [sense_pair::place $det_p 0 $y_rbl 0]
+    set metal_left [tcl::mathfunc::min {*}[lmap rect [concat [dict get $plan source] \
+        [dict get $plan drain]] {lindex $rect 0}]]
+    set act_least [expr {[lindex [dict get $last p diffusion] 2] + $rules::act_space}]
+    set metal_least [expr {[lindex [dict get $last bars] end 2] + $space}]
+    while {$det_p_x < $act_least || $det_p_x + $metal_left < $metal_least} {
+        incr det_p_x $pitch
+    }
+    lassign [sense_pair::middle [lindex [dict get $plan drain] 0]] det_x
+    incr det_x $det_p_x
+    if {$det_x + $sense_pair::pad / 2 + $rules::m2_space > $x_rbl - $sense_pair::pad / 2} {
+        error "sense_pair::draw_detector: the detector's pfet finds no place left of the RBL via"
+    }
+    set det_pfet [sense_pair::place $det_p $det_p_x $y_rbl]
+    sense_pair::drop [dict get $det_pfet source_strap] $vdd_rail
+
+    # NWell across the cell from the NWell tie to the pfets
     set well_top 0
-    foreach stage [list $detector $done] {
-        set well_top [expr {max($well_top, [lindex [dict get $stage p nwell] 3])}]
-        sense_pair::drop [dict get $stage p source_strap] $vdd_rail
+    foreach device [list [dict get $chain stages done p] [dict get $last p] $det_pfet] {
+        set well_top [expr {max($well_top, [lindex [dict get $device nwell] 3])}]
     }
-    draw::rect nwell 0 0 $width $well_top
+    draw::rect nwell 0 [expr {$y_ntie - $rules::nw_enc_ntap}] $width $well_top
+
+    # RBL row's gate Metal1 from the first gate to the RBL via
+    set y_rbl_mid [expr {$y_rbl + $rules::cont / 2}]
+    lassign [sense_pair::span [dict get $det_nfet gate] x] row_left
+    draw::rect metal1 $row_left $y_rbl [expr {$x_rbl + $sense_pair::pad / 2}] [expr {$y_rbl + $rules::cont}]
+    draw::via via1 $x_rbl $y_rbl_mid
+
+    # DET_Y: both drain straps, and a Metal2 line to the stages' input
+    # The line runs along x at the pfet's drain strap, or higher where the
+    # output lines end too close below it.
+    lassign [dict get $det_nfet drain_strap] strap_left strap_bot strap_right strap_top
+    draw::rect metal1 [expr {min($strap_left, $det_x - $sense_pair::pad / 2)}] $strap_bot \
+        [expr {max($strap_right, $det_x + $sense_pair::pad / 2)}] $strap_top
+    set y_det_n [expr {($strap_bot + $strap_top) / 2}]
+    draw::via via1 $det_x $y_det_n
+    lassign [dict get $det_pfet drain_strap] - strap_bot - strap_top
+    set y_det_p [expr {($strap_bot + $strap_top) / 2}]
+    draw::via via1 $det_x $y_det_p
+    set y_jog $y_det_p
+    dict for {name line} $outputs {
+        set y_jog [expr {max($y_jog, [lindex $line 3] + $rules::m2_space + $rules::m2_width / 2)}]
+    }
+    sense_pair::wire $det_x $y_det_n $det_x [expr {min($y_det_p, $y_jog)}]
+    sense_pair::wire $input_x $input_y $input_x $y_jog
+    sense_pair::wire $input_x $y_jog $det_x $y_jog
 
     # Substrate tie along the upper edge
-    set tops {}
-    set columns {}
-    foreach stage [list $detector $done] {
-        lappend tops [lindex [dict get $stage n diffusion] 3]
-        lappend columns [lindex [sense_pair::span [dict get $stage n drain] y] 1]
-    }
-    set y_upper [expr {max([tcl::mathfunc::max {*}$tops] + $tie_to_fet,
-        [tcl::mathfunc::max {*}$columns] + $rules::m1_space)}]
-    set vss_rail [sense_pair::rail p $y_upper $width]
-    lassign $vss_rail - - - vss_top
-    set height [expr {$vss_top + $rules::psd_ptap_enc}]
-    foreach stage [list $detector $done] {
-        sense_pair::drop [dict get $stage n source_strap] $vss_rail
-    }
+    # It keeps the pSD space from the wide nfet and a Metal1 space from its
+    # drain columns, and the nfet's source strap joins it.
+    set diffusion_top [lindex [dict get $det_nfet diffusion] 3]
+    set column_top [lindex [sense_pair::span [dict get $det_nfet drain] y] 1]
+    set y_upper [expr {max($diffusion_top + $tie_to_fet, $column_top + $space)}]
+    set upper_rail [sense_pair::rail p $y_upper $width]
+    lassign $upper_rail - - - upper_top
+    set height [expr {$upper_top + $psd_grow}]
+    sense_pair::drop [dict get $det_nfet source_strap] $upper_rail
 
-    # DONE and DONE_N down to the lower edge on Metal2
-    set outputs {}
-    foreach stage [list $detector $done] name {DONE DONE_N} {
-        lassign [sense_pair::middle [dict get $stage bar]] x y
-        draw::via via1 $x $y v
-        set line [list [expr {$x - $rules::m2_width / 2}] 0 \
-            [expr {$x + $rules::m2_width / 2}] [expr {$y + $sense_pair::pad / 2}]]
-        draw::rect metal2 {*}$line
-        draw::label $name metal2 $x 100 1
-        dict set outputs $name $line
-    }
-
-    # RBL on Metal2 from the upper edge to the gate row
-    draw::rect metal2 [expr {$x_rbl - $rules::m2_width / 2}] [expr {$y_mid - $sense_pair::pad / 2}] \
+    # RBL on Metal2 from the upper edge to the RBL row
+    draw::rect metal2 [expr {$x_rbl - $rules::m2_width / 2}] [expr {$y_rbl_mid - $sense_pair::pad / 2}] \
         [expr {$x_rbl + $rules::m2_width / 2}] $height
+
+    # VSS line joining both ties
+    foreach rail [list $lower_rail $upper_rail] {
+        lassign [sense_pair::middle $rail] - y
+        draw::via via1 $x_vss $y v
+    }
+    draw::rect metal2 [expr {$x_vss - $rules::m2_width / 2}] 0 $vss_right $height
+
+    # Probed output of the detector inverter
+    draw::label DET_Y metal2 $det_x [expr {($y_det_p + $y_det_n) / 10 * 5}]
 
     # Ports on metal
     draw::label RBL metal2 $x_rbl [expr {$height - 200}] 1
+    foreach name {DONE DONE_N} {
+        lassign [dict get $outputs $name] x0 - x1
+        draw::label $name metal2 [expr {($x0 + $x1) / 2}] 100 1
+    }
     sense_pair::rail_label VDD $vdd_rail
-    sense_pair::rail_label VSS $vss_rail
-    return [dict create height $height vdd [list $vdd_rail] vss [list $vss_rail] outputs $outputs]
+    draw::label VSS metal2 $x_vss [expr {$height / 10 * 5}] 1
+    return [dict create height $height vdd [list $vdd_rail] vss [list $lower_rail $upper_rail] \
+        outputs $outputs]
 }
 
 # The sense pair as a block

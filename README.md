@@ -80,6 +80,8 @@ The precharge has no nfet, so it needs no substrate tie. Its NWell, tie and PRE_
 
 The RBL load `rbl_load` is the data RBL's load capacitor of the sizing study, an nfet of 3.5/3.0 um with its gate on RBL and its source, drain and body on VSS, drawn by `rbl_load::draw` with a dict of sizes (`rbl_load::defaults`). It sits between the sense pair below and the precharge above, and RBL passes through it on Metal2 on the bitcell's RBL track. Its gate lies under that track and reaches it through a line of poly contacts and one Via1. The precharge's VDD track (x = 1.89) carries no Metal2 in it, so VDD can pass through. Its substrate tie stands at the left edge. `tests/fet.test` checks three mirrored columns of a sense pair, the RBL load and a precharge stacked in Magic's rules, and `tests/rbl_load.test` compares the netlist's capacitance at tt with C_ox W L.
 
+With the key `type` set to p, `rbl_load::draw` draws the replica column's load instead, a pfet with its gate on RBL and its source, drain and NWell on VDD. The tile gives its size (`replica_load_w` and `replica_load_l` of `tile::defaults`, 3.49/3.18 um), which makes the cell exactly as tall as the data column's load. It stands over the empty sense slot of a replica column, so its NWell starts at the lower edge. The NWell reaches the right and upper edges, where it merges with the mirrored neighbour's and the precharge's, and the precharge's NWell tie, about 4 um from the far end of the diffusion, ties it. A VDD strap on Metal1 above the VSS strap joins the source and the drain, and VDD runs from it on Metal2 on the VDD track to the upper edge, where it meets the precharge's. The VSS strap and RBL pass through as in the data column's load. At tt the pfet gives about 135 fF with RBL at 0.3 V and 28 fF with RBL at 1.2 V, because it is inverted only while RBL is more than |Vtp| below VDD. `tests/fet.test` checks a data column beside three mirrored replica columns in Magic's rules, and `tests/rbl_load.test` checks the pfet's drawn geometry and its capacitance as the tile netlist writes it.
+
 The sense pair of each data column and the detector of the replica RBL come from one procedure, `sense_pair::draw`, with the variant `sense` or `detector` and a dict of device sizes (`sense_pair::defaults`). Both are one column pitch wide and are drawn in the column frame, so the tile places them below their columns without a turn. RBL enters on Metal2 through the upper edge on the bitcell's RBL track, and the outputs leave on Metal2 through the lower edge. Each cell carries its own substrate and NWell ties, and its Metal1 supply rails and NWell reach both side edges, where they merge with those of the mirrored neighbour. The two cells have their rails at different heights, so a detector must not abut a sense pair side by side, or VDD and VSS would short.
 
 The guard ring that surrounds every tile comes from `guard_ring::draw` in `layout/cells/guard_ring.tcl`. It draws a closed substrate tie (pSD over Activ) on VSS around the rectangle from (0, 0) to the inner width and height, in the current edit cell and the caller's frame, with Metal1 over the whole ring and a line of contacts along the middle of each side. Each corner holds a contact, and the contacts between the corners lie on the contact pitch, at least one pitch from the corners. The procedure takes a dict of sizes in nanometres (`guard_ring::defaults`) and returns the ring's outer and inner boxes and the Metal1 of its four sides. `guard_ring::plan` gives the same shapes without drawing them.
@@ -102,7 +104,7 @@ A tile of R rows by C data columns of either variant comes from `tile::draw` in 
 
 A tile smaller than 16x16 carries load so that its lines see the 16x16 tile's (`tile::loads`). A tile with fewer than 16 rows carries dummy rows up to 16 rows, the bitcell's devices with both word lines at VSS, in every data and replica column, so each 8x8 tile has 8 dummy rows above its data rows. A tile with 16 rows and fewer data columns carries load columns between its data columns and the replica, replica cells storing zeros on every RWL and SL with their RBL at VDD, so `array_sl_16x4` has 12 load columns. *Tile loads* in `doc/tile_loads.md` compares the capacitance on the extracted tiles' RBLs and RWLs (`sizing/tile_caps.tcl`, outside CI).
 
-From the bottom up, each column holds its sense pair, its load capacitor and its precharge, then an edge dummy row, the bitcell rows in mirrored pairs with a tap row after every eight rows, and an edge dummy row. Eight replica columns stand right of the data columns. Replica columns 0, 2, 4 and 6 store ones and the others zeros, all on the replica RBL, which is joined on Metal3 across their load capacitors. Each replica column carries a precharge of 2.0/0.13 um and a load of 3.385/3.0 um, so that the replica RBL has the sizing study's 16.0 um pfet and 27.08/3.0 um capacitor, and the detector stands under the last replica column. The edge dummies of the replica columns have their write bitlines tied to VSS. The RWL drivers stand left of the rows. In the split-SL tile an SL driver stands at each end of every row pair, with the SL strap bridged to it on Metal4 and Metal5. A guard ring on VSS surrounds the whole tile.
+From the bottom up, each column holds its sense pair, its load capacitor and its precharge, then an edge dummy row, the bitcell rows in mirrored pairs with a tap row after every eight rows, and an edge dummy row. Eight replica columns stand right of the data columns. Replica columns 0, 2, 4 and 6 store ones and the others zeros, all on the replica RBL, which is joined on Metal3 across their load capacitors. Each replica column carries a precharge of 2.0/0.13 um, so that the replica RBL has the sizing study's 16.0 um pfet, and a pfet load capacitor of 3.49/3.18 um (11.1 um2) on VDD. The pfet capacitor is small while the replica RBL is within |Vtp| of VDD and large below, so the replica runs ahead at slow, cold corners and behind at fast, hot ones, and the frozen read levels move the way the sense trips move. The detector stands under the last replica column. The edge dummies of the replica columns have their write bitlines tied to VSS. The RWL drivers stand left of the rows. In the split-SL tile an SL driver stands at each end of every row pair, with the SL strap bridged to it on Metal4 and Metal5. A guard ring on VSS surrounds the whole tile.
 
 | Tile port | Meaning |
 |---|---|
@@ -122,7 +124,7 @@ The rows of the specification hold for these loads on the outputs, and the compu
 | `OR_c`, `NOR_c`, `AND_c`, `NAND_c` | one standard-cell input (that of `sg13g2_inv_1`) and 5 fF of wire, a register placed below the column |
 | `DONE` | one standard-cell input (that of `sg13g2_inv_1`) and 20 fF of wire, about 100 um of route to the controller's synchroniser |
 
-The top cell also labels, without making them ports, every data RBL (`RBL_c`), the replica RBL (`RBL_REP`), every SL (`SL_p`), every RWL (`RWL_r`), `DONE_N`, the outputs of the two sensing inverters of every sense pair (`xs3_high_y` and `xs3_low_y` for column 3), and Q, QB and the read node of every data bitcell with their flattened schematic names (`xb14_3_q`, `xb14_3_qb` and `xb14_3_rn` for row 14, column 3), so that a bench finds them even when a planted fault breaks LVS. The read node is the only net of a replica or load cell that is its own, because Q and QB are strapped to the rails, so it is labelled too, with `xr` for the replica columns and `xl` for the load columns, each counted from the first column of its kind (`xr14_3_rn` for row 14 of replica column 3).
+The top cell also labels, without making them ports, every data RBL (`RBL_c`), the replica RBL (`RBL_REP`), every SL (`SL_p`), every RWL (`RWL_r`), `DONE_N`, the outputs of the two sensing inverters of every sense pair (`xs3_high_y` and `xs3_low_y` for column 3), the output of the detector inverter (`xdet_det_y`), and Q, QB and the read node of every data bitcell with their flattened schematic names (`xb14_3_q`, `xb14_3_qb` and `xb14_3_rn` for row 14, column 3), so that a bench finds them even when a planted fault breaks LVS. The read node is the only net of a replica or load cell that is its own, because Q and QB are strapped to the rails, so it is labelled too, with `xr` for the replica columns and `xl` for the load columns, each counted from the first column of its kind (`xr14_3_rn` for row 14 of replica column 3).
 
 The supplies meet in a grid. Each column carries VDD and VSS on Metal2, and the edge dummy rows and tap rows carry a VDD and a VSS line on Metal3 across the whole tile. The RWL drivers' rails are bridged over the tap rows and carried down to the periphery, where the rails of the sense pairs and load capacitors reach them. The SL drivers' NWell ties and VSS rails are joined into columns that meet the Metal3 lines. `DONE_N` runs from the detector along the lower edge on Metal3 and up the RWL drivers' column.
 
