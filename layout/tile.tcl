@@ -13,7 +13,7 @@ proc tile::defaults {} {
     return {replica_columns 8 tap_every 8 gap 1000 spacer 1400 drop 700
         port_margin 400 trunk_vss 500 trunk_vdd 1100 done_depth 1000
         clearance 1000 ring_width 600 contact_pitch 400
-        replica_load_w 3490 replica_load_l 3180
+        replica_load_w 3490 replica_load_l 3440
         reference_rows 16 reference_columns 16}
 }
 

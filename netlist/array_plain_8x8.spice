@@ -331,14 +331,14 @@ XC4 RBL_4 VSS rbl_load
 XC5 RBL_5 VSS rbl_load
 XC6 RBL_6 VSS rbl_load
 XC7 RBL_7 VSS rbl_load
-XC8 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC9 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC10 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC11 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC12 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC13 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC14 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC15 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
+XC8 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC9 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC10 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC11 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC12 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC13 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC14 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC15 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
 * Sense pairs
 XS0 RBL_0 OR_0 NOR_0 AND_0 NAND_0 VDD VSS sense_pair
 XS1 RBL_1 OR_1 NOR_1 AND_1 NAND_1 VDD VSS sense_pair

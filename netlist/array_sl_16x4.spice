@@ -471,14 +471,14 @@ XC0 RBL_0 VSS rbl_load
 XC1 RBL_1 VSS rbl_load
 XC2 RBL_2 VSS rbl_load
 XC3 RBL_3 VSS rbl_load
-XC16 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC17 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC18 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC19 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC20 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC21 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC22 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
-XC23 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1
+XC16 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC17 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC18 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC19 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC20 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC21 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC22 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
+XC23 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1
 * Sense pairs
 XS0 RBL_0 OR_0 NOR_0 AND_0 NAND_0 VDD VSS sense_pair
 XS1 RBL_1 OR_1 NOR_1 AND_1 NAND_1 VDD VSS sense_pair

@@ -311,7 +311,7 @@ test rbl-load-p-pins "the replica's load is one column wide, one pfet of the til
     lassign $result box pins
     list $count [summary $devices] [lindex $devices 0 5] $box [dict get $pins RBL] \
         [lrange [dict get $pins VDD] 0 1] [lrange [dict get $pins VSS] 0 1]
-} -result [list 0 {1 3.490 sg13_lv_pmos 1} 3.18 {0 0 5.08 4.17} \
+} -result [list 0 {1 3.490 sg13_lv_pmos 1} 3.44 {0 0 5.08 4.17} \
     [list metal2 [dict get $geometry d_mid] 2085] [list metal2 [dict get $geometry x_vdd]] {metal2 205}]
 
 # Body net of each device of an extracted netlist with a gate length of l um
@@ -355,7 +355,7 @@ test rbl-load-replica-columns "a data column and three replica columns with the 
             }
         }
     }] count devices
-    set loads [bodies [file join $outdir rbl_load_replica.spice] 3.18]
+    set loads [bodies [file join $outdir rbl_load_replica.spice] 3.44]
     list $count [llength [lsearch -all -index 5 $devices 3]] [llength $loads] \
         [llength [lsort -unique [concat {*}$loads]]]
 } -result {0 1 3 1}

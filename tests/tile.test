@@ -106,11 +106,11 @@ test placement-key "an unknown placement key is refused" -body {
     tile::placement sl 16 16 {replicas 4}
 } -returnCodes error -match glob -result "*replicas*"
 
-test replica-load-size "the replica's load is a pfet of 11.1 um2 within 1%, with a gate length of at least 3.0 um" -body {
+test replica-load-size "the replica's load is a pfet of 12.0 um2 within 1%, with a gate length of at least 3.0 um" -body {
     set sizes [tile::replica_load [tile::defaults]]
     set area [expr {[dict get $sizes w] * [dict get $sizes l] * 1e-6}]
     puts "tile.test: replica load [dict get $sizes w] by [dict get $sizes l] nm, [format %.4f $area] um2"
-    list [dict get $sizes type] [expr {abs($area / 11.1 - 1) <= 0.01}] [expr {[dict get $sizes l] >= 3000}]
+    list [dict get $sizes type] [expr {abs($area / 12.0 - 1) <= 0.01}] [expr {[dict get $sizes l] >= 3000}]
 } -result {p 1 1}
 
 test cell-names "a bitcell's probed nets carry the flattened schematic names" -body {

@@ -124,7 +124,7 @@ test small-lines "the 2x1 split-SL tile connects its cells as listed" -body {
     "XR1_1 RBL_REP RWL_1 SL_0 VDD VSS replica_sl_zero" \
     "XD1_8 VSS VSS RBL_REP VDD VSS edge_dummy" \
     "XP8 RBL_REP PRE_N VDD precharge" \
-    "XC8 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.18u ng=1" \
+    "XC8 VDD RBL_REP VDD VDD sg13_lv_pmos w=3.49u l=3.44u ng=1" \
     "XS0 RBL_0 OR_0 NOR_0 AND_0 NAND_0 VDD VSS sense_pair" \
     "XDET RBL_REP DONE DONE_N VDD VSS detector" \
     "XW1 RWL_IN_1 DONE_N RWL_1 VDD VSS rwl_driver" \
@@ -149,7 +149,7 @@ test plain-lines "the plain cells have no SL" -body {
 
 test sizes-override "a caller changes one size and keeps the rest" -body {
     line_of [tile_netlist::netlist sl 2 1 {replica_load_w 4.0}] XC1
-} -result "XC1 VDD RBL_REP VDD VDD sg13_lv_pmos w=4.0u l=3.18u ng=1"
+} -result "XC1 VDD RBL_REP VDD VDD sg13_lv_pmos w=4.0u l=3.44u ng=1"
 
 # Reading a tile
 set small_file [file join $outdir array_sl_2x1.spice]
