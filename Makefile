@@ -8,7 +8,7 @@ LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/cells/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/gds/%.lef) $(TILES:%=build/gds/%.lef) build/gds/sites.lef
 
-.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller trace cosim signoff sizing bench-check sizing-mc sizing-first area-read500 plots clean
+.PHONY: all gds netlists lef-views tools test unit tile-rules rtl-test controller trace cosim signoff sizing bench-check sizing-mc sizing-first area-read500 plots crossings clean
 
 all: gds
 
@@ -220,3 +220,17 @@ plots:
 
 clean:
 	rm -rf build
+
+# Hold SNM and compute benches at -40 and 125 C with 1.08 and 1.32 V
+# for the tt, ss and ff models, outside CI. Each process takes a locked corner
+# of its model and signoff sets the four temperatures and supplies. signoff sim
+# fails where a row is missed, so every process runs and the target fails last.
+CROSSING_CORNERS := tt ss_hot ff_cold
+crossings: gds
+	@missed=""; \
+	for corner in $(CROSSING_CORNERS); do \
+	    echo "make: hold SNM and compute benches of $$corner's models at -40 and 125 C, 1.08 and 1.32 V"; \
+	    signoff sim signoff/compute_array.toml snm compute compute_cross --corner $$corner \
+	        --at temp=-40,125 --at vdd=1.08,1.32 --out build/crossings/$$corner || missed="$$missed $$corner"; \
+	done; \
+	test -z "$$missed" || { echo "make: a row is missed or a run failed at the crossings of:$$missed" >&2; exit 1; }
