@@ -16,7 +16,7 @@ The device part counts the devices on the line by kind. A kind is the model, the
 
 On a data RBL the devices are the MN6 drains of the column's bitcells and edge dummies, the precharge's drain, the load capacitor's gate and the sense pair's input gates. On the replica RBL they are those of the eight replica columns and the detector's input gates. On an RWL they are the MN6 gates of the row and the RWL driver's output drains.
 
-The RBL's load hardly depends on the levels, because the load capacitors' gates in strong inversion make two thirds of it or more. The MN6 gates on an RWL depend on the read state, since a cell storing a zero leaves its read node floating. The deck holds every MN6 source low, as in a cell storing a one, so the RWL figure compares devices of the same connections at one state. A dummy load drawn with other connections than a real MN6 therefore shows as a kind of its own in the printed list, and you compare its capacitance there.
+A data RBL's load hardly depends on the levels, because the load capacitors' gates in strong inversion make two thirds of it or more. The replica RBL's load capacitors are pfets on VDD, which are depleted with the RBL at VDD, where the deck holds it, so the figure of `rbl_rep` is its precharged load. Once the replica RBL is more than |Vtp| below VDD it carries about three times that. The MN6 gates on an RWL depend on the read state, since a cell storing a zero leaves its read node floating. The deck holds every MN6 source low, as in a cell storing a one, so the RWL figure compares devices of the same connections at one state. A dummy load drawn with other connections than a real MN6 therefore shows as a kind of its own in the printed list, and you compare its capacitance there.
 
 A smaller tile is compared with the 16x16 tile of its variant. The reference is the mean of the 16x16 tile's data RBLs or RWLs, and the smaller tile's worst line is the one farthest from it. The replica RBL is compared with the 16x16 tile's replica RBL. A difference of at most 5% meets the bound.
 
@@ -31,21 +31,21 @@ Each RWL of a 16x16 tile carries 24 MN6 gates (16 data and 8 replica columns) of
 ## Results
 
 <!-- begin tile_caps -->
-Written by `sizing/tile_caps.tcl` on commit 332ebb4, at tt, from `build/extracted/array_sl_16x16.spice`, `build/extracted/array_plain_16x16.spice`, `build/extracted/array_sl_8x8.spice`, `build/extracted/array_plain_8x8.spice`, `build/extracted/array_sl_16x4.spice`.
+Written by `sizing/tile_caps.tcl` on commit b7f3bf6 with uncommitted changes, at tt, from `build/extracted/array_sl_16x16.spice`, `build/extracted/array_plain_16x16.spice`, `build/extracted/array_sl_8x8.spice`, `build/extracted/array_plain_8x8.spice`, `build/extracted/array_sl_16x4.spice`.
 
 | Tile | Data RBL (fF) | `rbl_rep` (fF) | RWL (fF) |
 |---|---|---|---|
-| `array_sl_16x16` | 199.8 | 1185.5 | 80.9 to 83.4 |
-| `array_plain_16x16` | 199.2 | 1179.5 | 77.3 to 79.6 |
-| `array_sl_8x8` | 199.5 to 199.6 | 1183.2 | 57.0 to 58.3 |
-| `array_plain_8x8` | 199.3 | 1180.2 | 55.1 to 55.7 |
-| `array_sl_16x4` | 199.8 | 1185.6 | 78.9 to 81.4 |
+| `array_sl_16x16` | 199.8 | 422.5 | 80.9 to 83.3 |
+| `array_plain_16x16` | 199.2 | 415.9 | 77.3 to 79.6 |
+| `array_sl_8x8` | 199.5 to 199.6 | 419.8 | 57.0 to 58.3 |
+| `array_plain_8x8` | 199.3 | 416.9 | 55.2 to 55.7 |
+| `array_sl_16x4` | 199.8 | 422.2 | 78.9 to 81.4 |
 
 | Tile | Line | Load (fF) | 16x16 tile (fF) | Difference (%) | Against 5% |
 |---|---|---|---|---|---|
-| `array_sl_8x8` | worst of `rbl_*`, `rbl_5` | 199.5 | 199.8, mean of `rbl_*` of `array_sl_16x16` | -0.12 | met |
-| `array_sl_8x8` | `rbl_rep` | 1183.2 | 1185.5, `rbl_rep` of `array_sl_16x16` | -0.19 | met |
-| `array_plain_8x8` | worst of `rbl_*`, `rbl_4` | 199.3 | 199.2, mean of `rbl_*` of `array_plain_16x16` | +0.03 | met |
-| `array_plain_8x8` | `rbl_rep` | 1180.2 | 1179.5, `rbl_rep` of `array_plain_16x16` | +0.06 | met |
-| `array_sl_16x4` | worst of `rwl_*`, `rwl_8` | 78.9 | 82.9, mean of `rwl_*` of `array_sl_16x16` | -4.87 | met |
+| `array_sl_8x8` | worst of `rbl_*`, `rbl_5` | 199.5 | 199.8, mean of `rbl_*` of `array_sl_16x16` | -0.13 | met |
+| `array_sl_8x8` | `rbl_rep` | 419.8 | 422.5, `rbl_rep` of `array_sl_16x16` | -0.65 | met |
+| `array_plain_8x8` | worst of `rbl_*`, `rbl_5` | 199.3 | 199.2, mean of `rbl_*` of `array_plain_16x16` | +0.04 | met |
+| `array_plain_8x8` | `rbl_rep` | 416.9 | 415.9, `rbl_rep` of `array_plain_16x16` | +0.25 | met |
+| `array_sl_16x4` | worst of `rwl_*`, `rwl_8` | 78.9 | 82.9, mean of `rwl_*` of `array_sl_16x16` | -4.88 | met |
 <!-- end tile_caps -->
