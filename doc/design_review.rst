@@ -8,8 +8,9 @@ is described in *Split-SL 8T compute array on IHP SG13G2*.
 
 This page tracks each finding of the design review of the architecture and of
 its later reviews, the review of the tile and controller plan (findings 10 to
-14), the review of the tapless bitcell (findings 15 to 19) and the review of the
-bench plan (findings 20 to 24), against the part
+14), the review of the tapless bitcell (findings 15 to 19), the review of the
+bench plan (findings 20 to 24) and the runs at the corners ss_cold_1v2 and
+ff_hot_1v32 (finding 25), against the part
 that covers it. Finding n is Section n of that review. Every figure in a failing
 case comes from the reviews' schematic runs on cornerMOSlv. Every figure in a
 status comes from the project's own run that the status names.
@@ -327,6 +328,13 @@ is open, and its status names the part that will cover it.
        cores, and 2459 s and 73.8 CPU minutes under ``taskset -c 0,1``,
        *Tile budget*, section CI time. The benches still to come will add
        to it)
+   * - 25
+     - Levels miss the new corners
+     - Case 01 at ss_cold_1v2 and case 11 at ff_hot_1v32 froze under 80 mV from the low trip.
+     - high
+     - Nfet-heavy detector, pfet replica capacitors, DONE buffered outside the loop.
+     - ``compute``, ``compute_cross``
+     - covered, worst 93.42 mV
 
 Cases from a second review of the architecture
 ----------------------------------------------

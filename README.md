@@ -65,7 +65,7 @@ The bitcells and the replica cells carry no tie. They are row cells (`row = true
 
 The periphery cells are blocks with their own NWell and substrate ties, drawn with the transistor primitive in `layout/fet.tcl`. `fet::draw` takes a dict of sizes and options (`fet::defaults`: type, finger width and length, fingers, contact rows, the gate bar at the top, the bottom or both, and where the Metal1 straps of source and drain go) and a placement, draws one multi-finger device whose neighbour fingers share their source or drain, and returns the Metal1 of its terminals in the caller's frame. `fet::plan` gives the same shapes without drawing them, and `fet::tie` draws a substrate or NWell tie strip. Each periphery cell is drawn in the frame in which the tile places it, so the tile places it without a turn.
 
-The boxes below are the pitch at which the tile places each cell, and the pins are where `make gds` draws them on commit 21d595b. The RWL driver's drawn box overhangs its 1.18 um pitch by 0.46 um on each edge, where it meets its mirrored neighbours.
+The boxes below are the pitch at which the tile places each cell, and the pins are where `make gds` draws them on commit 21d595b (the detector on commit 47c34a0). The RWL driver's drawn box overhangs its 1.18 um pitch by 0.46 um on each edge, where it meets its mirrored neighbours.
 
 | Cell | Box (um) | Pins |
 |---|---|---|
@@ -73,16 +73,18 @@ The boxes below are the pitch at which the tile places each cell, and the pins a
 | `sl_driver` | 11.355 by 2.36, one row pair tall, with the array to its right and the pair's SL edge at y = 1.18 | SL on Metal4 with Metal5 stacked across the whole width at y = 0.68 to 1.68, SL_SEL on Metal2 from the left edge at y = 0.2 to 0.4, VDD on the Metal1 of the NWell tie at the left edge, and VSS on a Metal2 rail on the whole height at x = 10.67 to 11.25 |
 | `rwl_driver` | 15.145 by 1.18, one row tall, with the array to its right, y = 0 at the row pair's SL edge and mirrored rows flipped | IN on Metal1 from the left edge at y = 0.57 to 0.73, RWL on Metal3 to the right edge on the bitcell's RWL track (y = 0.72 to 0.92), DONE_N, VDD and VSS on Metal2 rails on the whole height at x = 0.24, 7.04 and 14.73, and VSS on Metal3 along the SL edge |
 | `sense_pair` | 5.08 by 13.82, one column wide, in the column frame | RBL on Metal2 through the upper edge on the bitcell's RBL track (x = 4.41), NAND, AND, NOR and OR on Metal2 through the lower edge at x = 1.37, 2.39, 3.555 and 4.575, VSS on a Metal2 rail at x = 0.205 and Metal1 rails along both edges, VDD on a Metal1 rail at y = 5.24 to 5.54 |
-| `detector` | 5.08 by 8.47, one column wide, in the column frame | RBL on Metal2 through the upper edge at x = 4.41, DONE and DONE_N on Metal2 through the lower edge at x = 3.14 and 0.455, VDD on a Metal1 rail at y = 0.24 to 0.54 and VSS at y = 8.14 to 8.44 |
+| `detector` | 5.08 by 12.645, one column wide, in the column frame | RBL on Metal2 through the upper edge at x = 4.41, DONE and DONE_N on Metal2 through the lower edge at x = 2.9 and 1.725, VDD on a Metal1 rail at y = 4.415 to 4.715, VSS on a Metal2 line at x = 0.205 and Metal1 rails at y = 0.03 to 0.33 and 12.315 to 12.645 |
 | `rbl_load` | 5.08 by 4.17, one column wide, in the column frame | RBL on Metal2 on the bitcell's RBL track (x = 4.31 to 4.51) on the whole height, VSS on Metal2 at x = 0.105 to 0.305 from the lower edge to y = 0.72 and on a Metal1 strap across the whole width at y = 0.15 to 0.36 |
 
 The precharge has no nfet, so it needs no substrate tie. Its NWell, tie and PRE_N line span the column, so mirrored neighbours merge with it. The SL driver keeps Metal3 free except at its SL edge, so the word lines can pass through it, and its outer sources, VSS rail, ties and NWell meet those of the pairs above and below. `tests/fet.test` checks a row of mirrored precharges and a stack of three SL drivers in Magic's rules.
 
 The RBL load `rbl_load` is the data RBL's load capacitor of the sizing study, an nfet of 3.5/3.0 um with its gate on RBL and its source, drain and body on VSS, drawn by `rbl_load::draw` with a dict of sizes (`rbl_load::defaults`). It sits between the sense pair below and the precharge above, and RBL passes through it on Metal2 on the bitcell's RBL track. Its gate lies under that track and reaches it through a line of poly contacts and one Via1. The precharge's VDD track (x = 1.89) carries no Metal2 in it, so VDD can pass through. Its substrate tie stands at the left edge. `tests/fet.test` checks three mirrored columns of a sense pair, the RBL load and a precharge stacked in Magic's rules, and `tests/rbl_load.test` compares the netlist's capacitance at tt with C_ox W L.
 
-With the key `type` set to p, `rbl_load::draw` draws the replica column's load instead, a pfet with its gate on RBL and its source, drain and NWell on VDD. The tile gives its size (`replica_load_w` and `replica_load_l` of `tile::defaults`, 3.49/3.18 um), which makes the cell exactly as tall as the data column's load. It stands over the empty sense slot of a replica column, so its NWell starts at the lower edge. The NWell reaches the right and upper edges, where it merges with the mirrored neighbour's and the precharge's, and the precharge's NWell tie, about 4 um from the far end of the diffusion, ties it. A VDD strap on Metal1 above the VSS strap joins the source and the drain, and VDD runs from it on Metal2 on the VDD track to the upper edge, where it meets the precharge's. The VSS strap and RBL pass through as in the data column's load. At tt the pfet gives about 135 fF with RBL at 0.3 V and 28 fF with RBL at 1.2 V, because it is inverted only while RBL is more than |Vtp| below VDD. `tests/fet.test` checks a data column beside three mirrored replica columns in Magic's rules, and `tests/rbl_load.test` checks the pfet's drawn geometry and its capacitance as the tile netlist writes it.
+With the key `type` set to p, `rbl_load::draw` draws the replica column's load, a pfet with its gate on RBL and its source, drain and NWell on VDD, at the size that the tile gives (`replica_load_w` and `replica_load_l` of `tile::defaults`, 3.49/3.44 um). The cell is as tall as the data column's load and stands over the empty sense slot of a replica column. Its NWell merges with the mirrored neighbour's and with the precharge's, whose NWell tie ties it. A VDD strap on Metal1 above the VSS strap joins the source and the drain, and VDD runs on Metal2 on the VDD track up to the precharge's. The VSS strap and RBL pass through as in the data column's load. The pfet is inverted only while RBL is more than |Vtp| below VDD, so at tt it gives about 135 fF with RBL at 0.3 V and 28 fF at 1.2 V (`tests/rbl_load.test`, at 3.49/3.18 um). `tests/fet.test` checks a data column beside three mirrored replica columns in Magic's rules.
 
 The sense pair of each data column and the detector of the replica RBL come from one procedure, `sense_pair::draw`, with the variant `sense` or `detector` and a dict of device sizes (`sense_pair::defaults`). Both are one column pitch wide and are drawn in the column frame, so the tile places them below their columns without a turn. RBL enters on Metal2 through the upper edge on the bitcell's RBL track, and the outputs leave on Metal2 through the lower edge. Each cell carries its own substrate and NWell ties, and its Metal1 supply rails and NWell reach both side edges, where they merge with those of the mirrored neighbour. The two cells have their rails at different heights, so a detector must not abut a sense pair side by side, or VDD and VSS would short.
+
+The detector's inverter on RBL is nfet-heavy, a pfet of 3.0/0.13 um against six nfet fingers of 3.0/0.13 um as in the low-trip inverter, so its trip follows the nfet threshold as the low trip does (481 mV at tt in `tests/sense.test`). Its output `DET_Y` drives the DONE_N buffer (1.0/0.13 um against two fingers of 3.0/0.13 um), which turns the RWLs off. The DONE port is driven from DONE_N by an inverter of its own (2.0/0.13 um against 1.0/0.13 um), so the load on DONE stays outside the loop from the replica RBL to the RWLs. The cell holds the nfets of both buffers in a row along the lower edge, the NWell tie, a row of the three pfets, the six-finger nfet and a substrate tie along the upper edge.
 
 The guard ring that surrounds every tile comes from `guard_ring::draw` in `layout/cells/guard_ring.tcl`. It draws a closed substrate tie (pSD over Activ) on VSS around the rectangle from (0, 0) to the inner width and height, in the current edit cell and the caller's frame, with Metal1 over the whole ring and a line of contacts along the middle of each side. Each corner holds a contact, and the contacts between the corners lie on the contact pitch, at least one pitch from the corners. The procedure takes a dict of sizes in nanometres (`guard_ring::defaults`) and returns the ring's outer and inner boxes and the Metal1 of its four sides. `guard_ring::plan` gives the same shapes without drawing them.
 
@@ -104,7 +106,7 @@ A tile of R rows by C data columns of either variant comes from `tile::draw` in 
 
 A tile smaller than 16x16 carries load so that its lines see the 16x16 tile's (`tile::loads`). A tile with fewer than 16 rows carries dummy rows up to 16 rows, the bitcell's devices with both word lines at VSS, in every data and replica column, so each 8x8 tile has 8 dummy rows above its data rows. A tile with 16 rows and fewer data columns carries load columns between its data columns and the replica, replica cells storing zeros on every RWL and SL with their RBL at VDD, so `array_sl_16x4` has 12 load columns. *Tile loads* in `doc/tile_loads.md` compares the capacitance on the extracted tiles' RBLs and RWLs (`sizing/tile_caps.tcl`, outside CI).
 
-From the bottom up, each column holds its sense pair, its load capacitor and its precharge, then an edge dummy row, the bitcell rows in mirrored pairs with a tap row after every eight rows, and an edge dummy row. Eight replica columns stand right of the data columns. Replica columns 0, 2, 4 and 6 store ones and the others zeros, all on the replica RBL, which is joined on Metal3 across their load capacitors. Each replica column carries a precharge of 2.0/0.13 um, so that the replica RBL has the sizing study's 16.0 um pfet, and a pfet load capacitor of 3.49/3.18 um (11.1 um2) on VDD. The pfet capacitor is small while the replica RBL is within |Vtp| of VDD and large below, so the replica runs ahead at slow, cold corners and behind at fast, hot ones, and the frozen read levels move the way the sense trips move. The detector stands under the last replica column. The edge dummies of the replica columns have their write bitlines tied to VSS. The RWL drivers stand left of the rows. In the split-SL tile an SL driver stands at each end of every row pair, with the SL strap bridged to it on Metal4 and Metal5. A guard ring on VSS surrounds the whole tile.
+From the bottom up, each column holds its sense pair, its load capacitor and its precharge, then an edge dummy row, the bitcell rows in mirrored pairs with a tap row after every eight rows, and an edge dummy row. Eight replica columns stand right of the data columns. Replica columns 0, 2, 4 and 6 store ones and the others zeros, all on the replica RBL, which is joined on Metal3 across their load capacitors. Each replica column carries a precharge of 2.0/0.13 um, so that the replica RBL has the sizing study's 16.0 um pfet, and a pfet load capacitor of 3.49/3.44 um (12.0 um2) on VDD. The pfet capacitor is small while the replica RBL is within |Vtp| of VDD and large below. The replica therefore runs ahead at slow, cold corners, where the pfets of the loop to the RWLs are slow, and behind at fast, hot ones, so the frozen read levels follow the sense trips over the corners. The detector stands under the last replica column. The edge dummies of the replica columns have their write bitlines tied to VSS. The RWL drivers stand left of the rows. In the split-SL tile an SL driver stands at each end of every row pair, with the SL strap bridged to it on Metal4 and Metal5. A guard ring on VSS surrounds the whole tile.
 
 | Tile port | Meaning |
 |---|---|
@@ -114,7 +116,7 @@ From the bottom up, each column holds its sense pair, its load capacitor and its
 | `SL_SEL_p` | SL driver inputs of each row pair (split-SL only), high pulls the pair's SL to ground |
 | `PRE_N` | precharge, active low |
 | `OR_c`, `NOR_c`, `AND_c`, `NAND_c` | sense outputs, on Metal2 at the lower edge |
-| `DONE` | replica detector output |
+| `DONE` | replica detector output, driven from DONE_N outside the loop that turns the RWLs off |
 | `VDD`, `VSS` | supplies, VSS on the guard ring |
 
 The rows of the specification hold for these loads on the outputs, and the compute benches load every output with exactly them:
@@ -171,7 +173,7 @@ The benches of the specification run through `signoff` on the extracted netlists
 | `lobes.txt` | lower-left corner and side of the largest square in each lobe |
 | `hold.txt` | the printed figure |
 
-The compute benches `compute` and `compute_cross` are one Tcl command, `benches/compute.tcl compute` or `benches/compute.tcl cross`, with their procedures in `benches/lib/compute.tcl` and their reducers in `benches/lib/reduce.tcl`. Each runs one operation on the extracted `array_sl_16x16`, which is extracted with coupling capacitance only for them, and prints the four figures of the specification's compute rows.
+The compute benches `compute` and `compute_cross` are one Tcl command, `benches/compute.tcl compute` or `benches/compute.tcl cross`, with their procedures in `benches/lib/compute.tcl` and their reducers in `benches/lib/reduce.tcl`. Each runs one operation on the extracted `array_sl_16x16`, which is extracted with coupling capacitance only for them, and prints the four figures of the specification's compute rows. Every output port carries the load of the port table, one `sg13g2_inv_1` from the kit's standard-cell netlists and a capacitor for the wire (`compute::loads`).
 
 | Bench | Rows read | Stored cases | Held by |
 |---|---|---|---|
@@ -229,7 +231,7 @@ The testbench runs the split-SL and plain 16x16 controllers and a split-SL 8x8 o
 
 `make trace` writes the stimulus `tests/cases/trace/controller.stim` (reset, an operation with `done` in the middle of a cycle, a timeout, and operations back to back) for both simulators with `rtl/stimulus.tcl`. It samples `PRE_N`, `SL_SEL`, `RWL_IN` and `valid` 250 ps after each rising edge, and `rtl/trace_compare.tcl` fails on any difference, a missing or garbled trace, or traces of different lengths.
 
-`make cosim` runs `benches/cosim.tcl`. The `d_cosim` controller drives the schematic `array_sl_16x16` at tt through bridges for one operation on rows 14 and 15, whose 16 columns mix cases 00, 01, 10 and 11. One operation gives all four outputs (NOR, NAND, OR and AND) of every column, and the bench prints `errors`, the number of result bits that differ from the words expected from the stored rows, with an error when `valid` does not rise or `timeout` does. In a run of `make cosim` on commit bad5a90, the delay from the replica RBL's crossing of 618 mV to the 50% fall of RWL 14 was 319.6 ps, against the 321 ps loop delay at tt of the sizing study.
+`make cosim` runs `benches/cosim.tcl`. The `d_cosim` controller drives the schematic `array_sl_16x16` at tt through bridges for one operation on rows 14 and 15, whose 16 columns mix cases 00, 01, 10 and 11. One operation gives all four outputs (NOR, NAND, OR and AND) of every column, and the bench prints `errors`, the number of result bits that differ from the words expected from the stored rows, with an error when `valid` does not rise or `timeout` does.
 
 ## Status
 

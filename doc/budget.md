@@ -59,6 +59,43 @@ The `compute` and `compute_cross` benches (`benches/compute.tcl`) run one operat
 
 Each bench prints four figures. `delay_ns` is the latest time, over every column and output, at which an output enters the band of 10% of VDD around its correct rail and stays there, from the earlier of the two RWLs' 50% rise. An output that is never correct is given the transient's end, at least 2.2 ns after the RWL rise, so it fails the 2.0 ns row. `errors` counts the outputs on the wrong side of VDD/2 at the transient's end. `margin_mv` is the worst signed distance of each column's RBL at the transient's end from the trip of its own high-trip and low-trip inverters, found by a DC sweep of the RBLs from 10% to 90% of VDD in 5 mV steps through bench switches after the transient, at the same corner. `sl_mv` is the highest SL at the RWL rise, probed at the SL terminal of MN5 of every cell of the selected rows, which includes both ends of each strap. Each run also writes `columns.txt` with every column's level, trips and settling times.
 
+Every output port carries the load of the tile's port table: one `sg13g2_inv_1` input and 20 fF on `DONE`, and one input and 5 fF on each sense output.
+
+### Attempts at the sense margin at ss_cold_1v2 and ff_hot_1v32
+
+The corners ss_cold_1v2 (ss, 1.2 V, -40 C) and ff_hot_1v32 (ff, 1.32 V, 125 C) were added to the locked corners after the tile missed the sense margin there: case 01 froze within 80 mV of the low trip at ss_cold_1v2, and case 11 at ff_hot_1v32. The frozen levels sat at the detector's trip less the overshoot of the loop from the replica to the RWLs. With slow pfets at -40 C that loop is long and the low trip high, while at ff, 125 C the low trip is low. A load on `DONE`, which drove the DONE_N buffer inside the loop, lengthened the loop at every corner. Each attempt below is the worst margin of both benches at the corner, from `signoff run signoff/compute_array.toml --only spec` on the commit named, with the loads of the port table.
+
+| Attempt | Change | ss_cold_1v2, compute and cross-pair (mV) | ff_hot_1v32, compute and cross-pair (mV) | Worst of the other seven corners (mV) | Commit |
+|---|---|---|---|---|---|
+| 0 | the tile as before, with the loads | 7.57 and -3.19 | 118.60 and 262.52 | 59.03 (ss_hot, cross-pair) | 33ab558 |
+| 1 | DONE driven from DONE_N outside the loop, an nfet-heavy detector (3.0/0.13 against 18/0.13 um), and pfet capacitors of 3.49/3.18 um on the replica RBL in place of nfets of 3.385/3.0 um | 76.96 and 70.06, against the high trip | 149.82 and 230.32 | 138.34 (fs_hot, compute) | 47c34a0 |
+| 2 | the pfet capacitors 3.49/3.44 um, 8% more | 102.12 and 93.42, against the high trip | 178.48 and 192.12 | 130.59 (ss_hot, cross-pair) | d0ec4f8 |
+
+Before attempt 1 was drawn, the same benches ran on edits of the extracted netlist of commit 5375d0c (not committed). Driving DONE outside the loop alone left 68.0 mV at ss_cold_1v2 and 61.4 mV at ff_hot_1v32. The nfet-heavy detector with nfet capacitors traded one corner against the other as the capacitors changed, and reached 93.4 and 94.4 mV in `compute` at 2.35 um, but 73.6 mV in `compute_cross` at ss_cold_1v2. Wider SL drivers, a wider NAND pfet or DONE_N nfet, a wider detector or a smaller low-trip inverter moved that balance by 12 mV at most. The pfet capacitors moved both corners the right way at once.
+
+At ss_cold_1v2 the sense pair's window is 228 mV (low trip 466 mV, high trip 694 mV). In the cross-pair operation the lone one of column 15, on the lightly loaded SL, freezes about 36 mV below the fourteen ones on the busy SL, so no placement of the levels leaves more than about 96 mV on both sides there.
+
+### Crossings
+
+`make crossings`, outside CI, runs the `snm`, `compute` and `compute_cross` benches with the tt, ss and ff models at -40 C and 125 C with 1.08 V and 1.32 V, into `build/crossings/`, and fails if a row is missed there. The table gives the runs on commit d0ec4f8, made with the target's commands before the target was committed. Three of the twelve conditions are locked corners (ss_hot, ff_cold and ff_hot_1v32).
+
+| Model | Temperature (C) | VDD (V) | compute margin (mV) | Cross-pair margin (mV) | Latest output of both (ns) | Errors of both |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1.08 | 87.87 | 80.25 | 1.7064 | 0 |
+| tt | -40 | 1.32 | 187.80 | 162.72 | 0.9180 | 0 |
+| tt | 125 | 1.08 | 175.64 | 156.04 | 1.4933 | 0 |
+| tt | 125 | 1.32 | 204.85 | 183.85 | 1.0430 | 0 |
+| ss | -40 | 1.08 | 68.67, missed | 60.23, missed | 2.3119, missed | 2 and 30, missed |
+| ss | -40 | 1.32 | 150.38 | 131.04 | 1.1073 | 0 |
+| ss | 125 | 1.08 | 150.87 | 130.59 | 1.8188 | 0 |
+| ss | 125 | 1.32 | 190.26 | 170.24 | 1.2068 | 0 |
+| ff | -40 | 1.08 | 132.39 | 122.69 | 1.2220 | 0 |
+| ff | -40 | 1.32 | 204.70 | 179.89 | 0.7962 | 0 |
+| ff | 125 | 1.08 | 160.95 | 165.36 | 1.2585 | 0 |
+| ff | 125 | 1.32 | 178.48 | 192.12 | 0.9278 | 0 |
+
+At ss, 1.08 V, -40 C the sense pair's trips are 594 mV and 438 mV, a window of 156 mV, under twice 80 mV. Case 01 freezes at 525 mV in `compute`, and the fourteen ones of `compute_cross` at 534 mV, within 69 and 60 mV of the high trip, and their OR and NOR outputs do not settle within the window, which gives the errors. The crossing stays a listed miss. The SL stays at most 15.80 mV at the RWL rise over the twelve conditions, and `hold_snm` is at least 394.65 mV (ff, 1.08 V, 125 C).
+
 ### The benches against the sizing study
 
 `make bench-check` runs the sizing study's operation at tt (the read path with extracted read stacks, a schematic periphery and the drawn SL drivers and strap) and compares its case 01 and case 11 levels, trips and latest output with the `compute` bench's run at tt. `sizing/bench_check.tcl` stops if a level differs by more than 40 mV, a trip by more than 15 mV or the latest output by more than 15%, which a factor of two, swapped trips or a swapped output would pass.
