@@ -255,9 +255,9 @@ test table-long-row "a row with too many cells is refused" -body {
 } -returnCodes error -match glob -result "*a row of 3 cells under 2 headings*"
 
 # Corners
-test corners-locked "the seven corners of the limits file are read in order" -body {
+test corners-locked "the nine corners of the limits file are read in order" -body {
     sim::corners
-} -result {{name tt process tt vdd 1.2 temp 27} {name ss_hot process ss vdd 1.08 temp 125} {name ff_cold process ff vdd 1.32 temp -40} {name sf_hot process sf vdd 1.08 temp 125} {name sf_cold process sf vdd 1.32 temp -40} {name fs_hot process fs vdd 1.08 temp 125} {name fs_cold process fs vdd 1.32 temp -40}}
+} -result {{name tt process tt vdd 1.2 temp 27} {name ss_hot process ss vdd 1.08 temp 125} {name ff_cold process ff vdd 1.32 temp -40} {name sf_hot process sf vdd 1.08 temp 125} {name sf_cold process sf vdd 1.32 temp -40} {name fs_hot process fs vdd 1.08 temp 125} {name fs_cold process fs vdd 1.32 temp -40} {name ss_cold_1v2 process ss vdd 1.2 temp -40} {name ff_hot_1v32 process ff vdd 1.32 temp 125}}
 
 test corner-locked "a locked corner is found by name" -body {
     sim::corner ff_cold
