@@ -10,11 +10,18 @@ set corners [concat [sim::corners] [list [sim::corner ss_cold] [sim::corner ff_h
 set locked [llength [sim::corners]]
 
 # Each trial is {name change overrides}
-set trials {
-    {narrow_low_pfet "low-trip inverter's pfet 0.5 to 0.3 um, to lower the low trip" {low {0.3 0.13 1 24.0 0.13 1 1 8}}}
-    {faster_replica "replica capacitor scale 0.7 to 0.6, to freeze case 01 higher" {rep_cap_scale 0.6}}
-    {both "both changes above" {low {0.3 0.13 1 24.0 0.13 1 1 8} rep_cap_scale 0.6}}
-}
+# The drawn replica capacitor is the longest that fits the replica column,
+# so the trial of a faster replica shortens it.
+set low [dict get $sizes low]
+set narrow_low [lreplace $low 0 0 0.3]
+set load_w [dict get $sizes replica_load_w]
+set short_l 3.18
+set trials [list \
+    [list narrow_low_pfet "low-trip inverter's pfet [lindex $low 0] to [lindex $narrow_low 0] um, to lower the low trip" \
+        [list low $narrow_low]] \
+    [list faster_replica "replica load capacitors $load_w/[dict get $sizes replica_load_l] to $load_w/$short_l um, to freeze case 01 higher" \
+        [list replica_load_l $short_l]] \
+    [list both "both changes above" [list low $narrow_low replica_load_l $short_l]]]
 
 set items {}
 foreach trial $trials {
@@ -27,7 +34,7 @@ foreach trial $trials {
 sim::say $script "running [llength $trials] trials at [llength $corners] corners"
 set results [operation::run_many $items [study::jobs] $script]
 
-# Worst margin over the locked corners and at each crossing, per trial
+# Margins and latest outputs of each trial
 set rows {}
 set index 0
 foreach trial $trials {
@@ -43,11 +50,16 @@ foreach trial $trials {
     set row [list $name $change "[study::fixed $worst 0] ($worst_corner, $worst_label)"]
     foreach result [lrange $per_corner $locked end] {
         lassign [dict get $result worst] margin case inverter
-        lappend row "[study::fixed $margin 0] ($case, $inverter)"
+        lassign [dict get $result latest] latest output_case output
+        lappend row "[study::fixed $margin 0] ($case, $inverter)" "[study::fixed $latest 3] ($output_case, $output)"
     }
     lappend rows $row
     sim::say $script "$name: worst locked [study::fixed $worst 0] mV at $worst_corner, crossings [lrange $row 3 end]"
 }
-set table [sim::table {Trial Change "Worst over the seven corners (mV)" "ss_cold (mV)" "ff_hot_low (mV)"} $rows]
+set headings [list Trial Change "Worst over the $locked locked corners (mV)"]
+foreach corner [lrange $corners $locked end] {
+    lappend headings "[dict get $corner name] (mV)" "[dict get $corner name] latest output (ns)"
+}
+set table [sim::table $headings $rows]
 sim::write_part $document crossing_trials "Written by `sizing/crossing_trials.tcl` on $provenance.\n\n$table"
 sim::say $script "wrote the part crossing_trials of $document"

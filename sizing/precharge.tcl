@@ -10,8 +10,8 @@ set sizes [column::defaults]
 # Both RBLs start at 0 V, as after case 11, with every RWL low, and PRE_N
 # falls at 100 ps. The data RBL carries its rows' idle stacks, the capacitor
 # and the sense pair, and the replica RBL the idle stacks of its columns, half
-# storing ones and half zeros as in column::tile, its capacitor and the
-# detector with the DONE_N buffer behind it.
+# storing ones and half zeros as in column::tile, their load capacitors and
+# the detector with the DONE_N buffer and the DONE driver behind it.
 proc restore_deck {corner stacks periphery sizes} {
     set vdd [dict get $corner vdd]
     set half [format %.4g [expr {$vdd / 2.0}]]
@@ -197,7 +197,7 @@ set hand_table [sim::table {Corner "C at VDD/2 with the pfet on (fF)" "Pfet curr
 set replica_w [expr {[dict get $sizes pre_w] * 2 * [dict get $sizes pairs]}]
 sim::write_part $document precharge [join [list \
     "Written by sizing/precharge.tcl on $provenance." "" \
-    "Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries [dict get $sizes rows] idle stacks, the [dict get $sizes cap_w]/[dict get $sizes cap_l] um capacitor and the sense pair behind a [dict get $sizes pre_w]/[dict get $sizes pre_l] um pfet. The replica RBL carries [expr {2 * [dict get $sizes pairs]}] columns of idle stacks, the [column::replica_capacitor_width $sizes]/[dict get $sizes cap_l] um capacitor and the detector behind a $replica_w/[dict get $sizes pre_l] um pfet." "" \
+    "Each time runs from the 50% fall of PRE_N to the RBL's 90% and 99% of VDD, from 0 V as after case 11, with every RWL low. The data RBL carries [dict get $sizes rows] idle stacks, the [dict get $sizes cap_w]/[dict get $sizes cap_l] um capacitor and the sense pair behind a [dict get $sizes pre_w]/[dict get $sizes pre_l] um pfet. The replica RBL carries [expr {2 * [dict get $sizes pairs]}] columns of idle stacks, each with its [dict get $sizes replica_load_w]/[dict get $sizes replica_load_l] um sg13_lv_[dict get $sizes replica_load_type]mos capacitor, and the detector behind a $replica_w/[dict get $sizes pre_l] um pfet." "" \
     $corner_table "" \
     "The precharge is applied through the restore phase and the SL-low phase of the next operation, two clocks of [expr {$clock_ps / 1000.0}] ns. The slowest restore to 99% of VDD is the $slow_side RBL at $slow_corner, [format %.0f $slow_ps] ps, which [study::verdict $slow_ps [expr {2 * $clock_ps}] max] the two clocks. At ss_hot, other pfet widths give:" "" \
     $width_table "" \

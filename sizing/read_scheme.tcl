@@ -87,8 +87,9 @@ foreach {name role} {
     out "output inverters of OR, NOR and AND"
     low "low-trip inverter, RBL to the fast stage"
     fast "low-trip stage after the low-trip inverter, driving NAND"
-    detector "detector on the replica RBL, driving DONE"
-    done "DONE_N buffer to the 16 RWL drivers"
+    detector "detector inverter on the replica RBL, driving the DONE_N buffer"
+    done "DONE_N buffer to the 16 RWL drivers and the DONE driver"
+    done_driver "DONE driver from DONE_N to the DONE port, outside the loop"
     rwl "RWL inverter of each RWL driver"
 } {
     lassign [dict get $sizes $name] wp lp pstack wn ln nstack pfingers nfingers
@@ -104,10 +105,12 @@ lappend rows [list nand "NAND of RWL_IN and DONE_N in each RWL driver" \
     "[dict get $sizes nand_wp]/0.13 x 2 in parallel" "[dict get $sizes nand_wn]/0.13 x 2 in series"]
 set size_table [sim::table {Stage Role "pfet W/L (um)" "nfet W/L (um)"} $rows]
 set replica_columns [expr {2 * [dict get $sizes pairs]}]
-set rep_cap_w [column::replica_capacitor_width $sizes]
+set load_type [dict get $sizes replica_load_type]
+set load_rail [dict get {n VSS p VDD} $load_type]
 set part "$written\n\n$size_table\n\n"
 append part "Each data RBL carries a precharge pfet of [dict get $sizes pre_w]/[dict get $sizes pre_l] um and a load capacitor, an sg13_lv_nmos of [dict get $sizes cap_w]/[dict get $sizes cap_l] um with its gate on the RBL and its drain, source and body on VSS. "
-append part "The replica RBL joins [dict get $sizes pairs] replica columns storing ones and [dict get $sizes pairs] storing zeros, with a precharge pfet of [expr {[dict get $sizes pre_w] * $replica_columns}]/[dict get $sizes pre_l] um and a capacitor of [study::fixed $rep_cap_w 2]/[dict get $sizes cap_l] um, which is [dict get $sizes rep_cap_scale] of the gate area (capacitor and sense inputs) of $replica_columns data RBLs."
+append part "The replica RBL joins [dict get $sizes pairs] replica columns storing ones and [dict get $sizes pairs] storing zeros, with a precharge pfet of [expr {[dict get $sizes pre_w] * $replica_columns}]/[dict get $sizes pre_l] um. Each replica column loads it with a capacitor of its own, an sg13_lv_${load_type}mos of [dict get $sizes replica_load_w]/[dict get $sizes replica_load_l] um with its gate on the replica RBL and its drain, source and body on $load_rail, at the size of the tile's placement. "
+append part "DONE drives one input of [dict get $sizes load_cell] and [dict get $sizes done_wire_ff] fF of wire, and each sense output one input and [dict get $sizes output_wire_ff] fF, the loads of the compute benches."
 sim::write_part $document sizes $part
 
 # Frozen levels of the replica-timed scheme
@@ -134,7 +137,7 @@ set worst_all [reduce::margin [lmap result $replica_locked corner $corners {
 set part "$written\n\n$table\n\n"
 append part "The levels are the RBLs 10 ps before the end of the 3.2 ns transient, long after the RWLs are off. Each trip is the switching threshold of the column's own inverter, from a DC sweep of its RBL through a switch after the transient. The overshoot is the replica RBL's fall past the detector's trip, and the loop delay runs from the replica's crossing of that trip to the RWL's 50% fall. "
 lassign $worst_all worst corner_name label
-append part "The worst signed margin over the seven corners is [study::fixed $worst 0] mV at $corner_name (case [lindex $label 0], [lindex $label 1] trip), which [study::verdict $worst 80 min] the 80 mV of the sense-margin row in this study."
+append part "The worst signed margin over the [llength $corners] locked corners is [study::fixed $worst 0] mV at $corner_name (case [lindex $label 0], [lindex $label 1] trip), which [study::verdict $worst 80 min] the 80 mV of the sense-margin row in this study."
 sim::write_part $document scheme_replica $part
 
 # Timing of the replica-timed scheme

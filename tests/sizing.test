@@ -366,18 +366,99 @@ test read-stack-garbled "a netlist with a line of no known form is refused" -bod
     column::read_stack [file join $cases bitcell_sl_garbled.spice] data_stack
 } -returnCodes error -match glob -result "*cannot read the line 'Cw1 RBL SL'*"
 
+# Replica load capacitors
+# The drawn tile's netlist names its replica columns' capacitors XC16 to XC23
+test replica-load-drawn "each replica column's load is the device of the committed 16x16 tile netlist" -body {
+    set drawn [lsearch -all -inline -regexp [split [read_text [file join $root netlist array_sl_16x16.spice]] \n] \
+        {^XC(1[6-9]|2[0-3]) }]
+    set study [lmap line $drawn {column::replica_load {} [lindex $line 0]}]
+    list [llength $drawn] [expr {[string tolower $drawn] eq [string tolower $study]}]
+} -result {8 1}
+
+test replica-load-nfet "a load of type n has its drain, source and body on VSS" -body {
+    column::replica_load {replica_load_type n replica_load_w 3.385 replica_load_l 3.0} xc
+} -result {xc vss rbl_rep vss vss sg13_lv_nmos w=3.385u l=3.0u ng=1}
+
+test replica-load-type "a load of an unknown type is refused" -body {
+    column::replica_load {replica_load_type mim} xc
+} -returnCodes error -result {column::replica_load: unknown type mim}
+
+test replica-load-garbled "a load length that is not a number is refused" -body {
+    column::replica_load {replica_load_l 3.4.4} xc
+} -returnCodes error -result {column::replica_load: replica_load_l must be a positive number of um, not 3.4.4}
+
+test replica-load-missing "a load without a width is refused" -body {
+    column::replica_load {replica_load_w {}} xc
+} -returnCodes error -result {column::replica_load: replica_load_w must be a positive number of um, not {}}
+
+test replica-load-columns "the replica RBL carries one load capacitor for each replica column" -body {
+    list [llength [lsearch -all -regexp [column::replica_rbl {} [lrepeat 16 vss] [lrepeat 16 one]] {^xcap_rep\d+ }]] \
+        [llength [lsearch -all -regexp [column::replica_rbl {pairs 2} [lrepeat 16 vss] [lrepeat 16 one]] {^xcap_rep\d+ }]]
+} -result {8 4}
+
+# Detector and port loads
+# Count of devices and their distinct {width length} in um, by drain and type
+proc stages {lines} {
+    set stages {}
+    foreach line $lines {
+        if {![regexp -nocase {^x\S+\s+(\S+)\s+\S+\s+\S+\s+\S+\s+sg13_lv_([np])mos\s+w=([0-9.]+)u\s+l=([0-9.]+)u} \
+                $line -> drain type width length]} {
+            continue
+        }
+        dict lappend stages [string tolower $drain]/$type [list [expr {double($width)}] [expr {double($length)}]]
+    }
+    set out {}
+    foreach key [lsort [dict keys $stages]] {
+        set devices [dict get $stages $key]
+        lappend out $key [llength $devices] [lsort -unique $devices]
+    }
+    return $out
+}
+
+test detector-drawn "the detector inverter, DONE_N buffer and DONE driver are the devices of the detector netlist" -body {
+    set drawn [stages [split [read_text [file join $root netlist detector.spice]] \n]]
+    set sizes [column::defaults]
+    set study {}
+    foreach {name output} {detector det_y done done_n done_driver done} {
+        lappend study {*}[split [string map [list " y a " " $output a "] \
+            [column::inverter inv_$name [dict get $sizes $name]]] \n]
+    }
+    list [expr {[stages $study] eq $drawn}] $drawn
+} -result {1 {det_y/n 6 {{3.0 0.13}} det_y/p 1 {{3.0 0.13}} done/n 1 {{1.0 0.13}} done/p 1 {{2.0 0.13}} done_n/n 2 {{3.0 0.13}} done_n/p 1 {{1.0 0.13}}}}
+
+test replica-loop "the detector drives det_y, the DONE_N buffer done_n and the DONE driver the loaded port" -body {
+    lrange [column::replica_rbl {} [lrepeat 16 vss] [lrepeat 16 one]] end-4 end
+} -result {{xdetector rbl_rep det_y vdd vss inv_detector} {xdone_n det_y done_n vdd vss inv_done} {xdone_driver done_n done vdd vss inv_done_driver} {xport_done port_done done vdd vss sg13g2_inv_1} {cport_done done vss 20f}}
+
+test detector-trip "the detector's trip is taken on its inverter's output" -body {
+    lsearch -inline [split [column::control [sim::corner tt] {} 3.2] \n] "meas dc trip_detector *"
+} -result {meas dc trip_detector when v(det_y)=0.6 cross=1}
+
+test port-load "a port takes one input of the load cell and its wire" -body {
+    column::port_load {} or3 5
+} -result {{xport_or3 port_or3 or3 vdd vss sg13g2_inv_1} {cport_or3 or3 vss 5f}}
+
+test port-load-outputs "every sense output of a full column carries a port load of the benches' wire" -body {
+    set lines [split [column::tile {} {}] \n]
+    list [llength [lsearch -all -regexp $lines {^xport_(or|nor|and|nand)\d+ }]] \
+        [lsort -unique [lmap line [lsearch -all -inline -regexp $lines {^cport_(or|nor|and|nand)}] {lindex $line 3}]]
+} -result {16 5f}
+
+test port-load-garbled "a wire that is not a number is refused" -body {
+    column::port_load {} done 2O
+} -returnCodes error -result {column::port_load: the wire on done must be a capacitance of at least 0 fF, not 2O}
+
+test port-load-negative "a negative wire is refused" -body {
+    column::port_load {} done -5
+} -returnCodes error -result {column::port_load: the wire on done must be a capacitance of at least 0 fF, not -5}
+
+test periphery-library "the periphery reads the kit's standard-cell netlists, which hold the load cell" -body {
+    set first [lindex [split [column::periphery [column::defaults]] \n] 0]
+    regexp {^\.include (\S+)$} $first -> file
+    list [file tail $file] [regexp -line {^\.subckt sg13g2_inv_1 } [read_text $file]]
+} -result {sg13g2_stdcell.spice 1}
+
 # Shared diffusion
-# Replica capacitor by hand at the defaults: data gate area 3.5 x 3.0 = 10.5,
-# high inverter 4.0 x 0.13 + 2 x 0.15 x 1.0 = 0.82, low inverter
-# 0.5 x 0.13 + 24.0 x 0.13 = 3.185, so 14.505 um2 x 8 columns x 0.7 / 3.0 um
-test replica-capacitor "the replica capacitor's width is the hand figure at the defaults" -body {
-    column::replica_capacitor_width {}
-} -result 27.076
-
-test replica-capacitor-pairs "half the replica pairs give half the width" -body {
-    column::replica_capacitor_width {pairs 2}
-} -result 13.538
-
 test swap-sides "swapping moves drain figures to the source and back" -body {
     column::swap {ad=1p pd=2u as=3p ps=4u w=0.8u}
 } -result {as=1p ps=2u ad=3p pd=4u w=0.8u}

@@ -8,17 +8,21 @@ namespace eval column {
 # Each inverter is {wp lp pstack wn ln nstack pfingers nfingers}, with stacked
 # devices in series and each of them drawn as fingers of equal width in
 # parallel, as the periphery cells draw them. A finger's narrow width moves
-# its threshold, so the fingers count (the low-trip nfet's 8 fingers of 3 um
-# moved the read scheme's low trip at tt from 360 to 394 mV, from commit
-# 23a9402 to commit 3142d78). The sense pair has a high-trip inverter (high) and a low-trip
-# inverter (low). The high side restores through two output inverters (out),
-# and the low side through a low-trip stage (fast) and an output inverter,
-# because the low-trip inverter's weak pfet pulls up slowly. The detector
-# drives DONE into the DONE_N buffer (done), and DONE_N the NAND of each RWL
-# driver and its inverter (rwl). Each stage of that loop is skewed towards the
-# edge that ends the read. Each data RBL carries an nmos gate capacitor (cap),
-# and the replica RBL one whose area per replica column is rep_cap_scale of a
-# data RBL's gate load, so that the replica falls faster than case 01.
+# its threshold, so the fingers count. The sense pair has a high-trip
+# inverter (high) and a low-trip inverter (low). The high side restores
+# through two output inverters (out), and the low side through a low-trip
+# stage (fast) and an output inverter, because the low-trip inverter's weak
+# pfet pulls up slowly. The detector inverter on the replica RBL drives the
+# DONE_N buffer (done), and DONE_N the NAND of each RWL driver and its
+# inverter (rwl). Each stage of that loop is skewed towards the edge that ends
+# the read, and the detector is nfet-heavy, so that its trip follows the nfet
+# threshold as the low trip does. The DONE driver (done_driver) drives the
+# DONE port from DONE_N, outside the loop. Each data RBL carries an nmos gate
+# capacitor (cap). Each replica column loads the replica RBL with a capacitor
+# of replica_load_type (n on VSS, p on VDD) and replica_load_w by
+# replica_load_l, and DONE and every sense output drive one input of
+# load_cell and done_wire_ff or output_wire_ff of wire. column::drawn_sizes
+# gives these values.
 # Each row pair's SL driver (sl) is an inverter with a wide pull-down, and
 # SL_SEL high pulls the pair's SL to ground. With sl_model ideal the selected
 # pair's SL is a source at ground, and with drawn it is the drivers and the
@@ -28,24 +32,58 @@ namespace eval column {
 # high-end corner (0.103 ohm per square, 0.088 typical). Only full_columns
 # data columns carry a sense pair and their own RBL.
 proc column::defaults {} {
-    return {
+    return [dict merge {
         scheme replica fixed_ns 1.0 ratioed_w 0.3 ratioed_l 0.13
         rows 16 columns 16 pairs 4 full_columns 4
         sl_model ideal placement both_ends clock_ns 1.0
         strap_width 1.0 strap_metals 2 strap_sheet 0.103
         pre_w 2.0 pre_l 0.13
         cap_w 3.5 cap_l 3.0
-        rep_cap_scale 0.7
         high {4.0 0.13 1 0.15 1.0 2 2 1}
         low {0.5 0.13 1 24.0 0.13 1 1 8}
         out {1.0 0.13 1 0.5 0.13 1 1 1}
         fast {0.3 0.13 1 2.0 0.13 1 1 1}
-        detector {6.0 0.2 1 1.2 0.2 1 2 1}
+        detector {3.0 0.13 1 18.0 0.13 1 1 6}
         done {1.0 0.13 1 6.0 0.13 1 1 2}
+        done_driver {2.0 0.13 1 1.0 0.13 1 1 1}
         nand_wp 3.0 nand_wn 2.0
         rwl {4.0 0.13 1 8.0 0.13 1 2 2}
         sl {4.0 0.13 1 64.0 0.13 1 4 8}
+    } [column::drawn_sizes]]
+}
+
+# Replica load and port loads as the tile and the compute benches have them
+# The replica column's load capacitor comes from tile::defaults in
+# nanometres, and the port loads from compute::defaults, so that the study
+# follows the drawn tile and the benches that sign it off.
+proc column::drawn_sizes {} {
+    variable root
+    if {[info commands ::tile::replica_load] eq ""} {
+        uplevel #0 [list source [file join $root layout tile.tcl]]
     }
+    if {[info commands ::compute::defaults] eq ""} {
+        uplevel #0 [list source [file join $root benches lib compute.tcl]]
+    }
+    set load [tile::replica_load [tile::defaults]]
+    set ports [compute::defaults]
+    return [dict create replica_load_type [dict get $load type] \
+        replica_load_w [expr {[dict get $load w] / 1000.0}] \
+        replica_load_l [expr {[dict get $load l] / 1000.0}] \
+        load_cell [dict get $ports load_cell] \
+        done_wire_ff [dict get $ports done_wire_ff] \
+        output_wire_ff [dict get $ports output_wire_ff]]
+}
+
+# The kit's standard-cell netlists, which hold the load cell of the ports
+proc column::cell_library {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "column::cell_library: PDK_ROOT is not set"
+    }
+    set file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file isfile $file]} {
+        error "column::cell_library: the kit's standard-cell netlists $file are missing"
+    }
+    return $file
 }
 
 # Inverter subcircuit with stacked devices, each of its fingers in parallel
@@ -78,8 +116,8 @@ proc column::inverter {name sizes} {
 
 # Subcircuits of the periphery at the given sizes
 proc column::periphery {sizes} {
-    set lines {}
-    foreach name {high low out fast detector done rwl sl} {
+    set lines [list ".include [column::cell_library]"]
+    foreach name {high low out fast detector done done_driver rwl sl} {
         lappend lines [column::inverter inv_$name [dict get $sizes $name]]
     }
     set wp [dict get $sizes nand_wp]
@@ -490,14 +528,15 @@ proc column::strap_drop_mv {segment_ohm counts stack_ua} {
 # stored value on an ideal node, data_stack in the data columns and
 # replica_stack in the replica. The full data columns hold cases 00, 01 and 10
 # in columns 0 to 2 and 11 in the rest, each with the precharge pfet, the
-# capacitor and the sense pair on its RBL, and the selected RWLs also drive
-# the read stacks of the other data columns, whose RBL is held at VDD and
-# which store zeros. With sl_model ideal the SLs are sources, and with drawn
-# each pair has its SL driver and the selected pair its strap.
+# capacitor and the sense pair on its RBL, and the load of a port on each
+# sense output. The selected RWLs also drive the read stacks of the other
+# data columns, whose RBL is held at VDD and which store zeros. With sl_model
+# ideal the SLs are sources, and with drawn each pair has its SL driver and
+# the selected pair its strap.
 # The scheme decides how the read ends. With replica, the replica RBL carries
-# the precharge, its capacitor and the detector, and the loop from the
-# detector to the RWLs has four stages (detector, DONE_N buffer, NAND and RWL
-# inverter). With fixed, the RWLs are on for fixed_ns. With ratioed, the
+# the precharge, its load capacitors and the detector, and the loop from the
+# detector to the RWLs has four stages (detector inverter, DONE_N buffer, NAND
+# and RWL inverter). With fixed, the RWLs are on for fixed_ns. With ratioed, the
 # precharge pfets stay on as loads of ratioed_w and the RWLs stay on.
 # Every RBL can be forced through a switch for the DC sweep that finds the trips.
 proc column::tile {sizes stacks {sl_ff 0}} {
@@ -586,6 +625,9 @@ proc column::tile {sizes stacks {sl_ff 0}} {
             "xcap$c vss rbl$c vss vss sg13_lv_nmos w=${cap_w}u l=${cap_l}u ng=1" \
             "xsense$c rbl$c or$c nor$c and$c nand$c vdd vss sense_pair" \
             "sforce$c rbl$c force switch_on 0 force_switch"
+        foreach output {or nor and nand} {
+            lappend lines {*}[column::port_load $sizes $output$c $output_wire_ff]
+        }
     }
 
     # The selected rows' stacks in the other data columns load the RWLs only
@@ -620,10 +662,12 @@ proc column::tile {sizes stacks {sl_ff 0}} {
     return [join $lines \n]
 }
 
-# Replica RBL with its columns, precharge pfet, capacitor and detector
-# Half the columns store ones and half zeros. Row r of every column takes its
-# RWL and SL from the lists rwls and sls, unless by_column gives row r a list
-# of SL nodes, one for each replica column.
+# Replica RBL with its columns, precharge pfet, load capacitors and detector
+# Half the columns store ones and half zeros, and each column carries its own
+# load capacitor. Row r of every column takes its RWL and SL from the lists
+# rwls and sls, unless by_column gives row r a list of SL nodes, one for each
+# replica column. The detector inverter drives det_y, the DONE_N buffer
+# done_n, and the DONE driver the port done with its load.
 proc column::replica_rbl {sizes rwls sls {by_column {}}} {
     set sizes [dict merge [column::defaults] $sizes]
     dict with sizes {}
@@ -638,27 +682,43 @@ proc column::replica_rbl {sizes rwls sls {by_column {}}} {
             }
             lappend lines "xr${c}_$r rbl_rep [lindex $rwls $r] $sl $q vss replica_stack"
         }
+        lappend lines [column::replica_load $sizes xcap_rep$c]
     }
     lappend lines \
         "xpre_rep rbl_rep pre_n vdd vdd sg13_lv_pmos w=[expr {$pre_w * $replica_columns}]u l=${pre_l}u ng=1" \
-        "xcap_rep vss rbl_rep vss vss sg13_lv_nmos w=[column::replica_capacitor_width $sizes]u l=${cap_l}u ng=1" \
-        "xdetector rbl_rep done vdd vss inv_detector" \
-        "xdone_n done done_n vdd vss inv_done"
+        "xdetector rbl_rep det_y vdd vss inv_detector" \
+        "xdone_n det_y done_n vdd vss inv_done" \
+        "xdone_driver done_n done vdd vss inv_done_driver" \
+        {*}[column::port_load $sizes done $done_wire_ff]
     return $lines
 }
 
-# Width in um of the replica RBL's capacitor, at the data capacitor's length
-# It stands for each replica column's share of a data RBL's gate load, the
-# capacitor and the sense pair's inputs, scaled by rep_cap_scale.
-proc column::replica_capacitor_width {sizes} {
+# Device line of one replica column's load capacitor, its gate on the replica RBL
+# Type n has its drain, source and body on VSS, and type p on VDD.
+proc column::replica_load {sizes name} {
     set sizes [dict merge [column::defaults] $sizes]
     dict with sizes {}
-    set sense_area 0
-    foreach inverter [list $high $low] {
-        lassign $inverter wp lp pstack wn ln nstack
-        set sense_area [expr {$sense_area + $wp * $lp * $pstack + $wn * $ln * $nstack}]
+    foreach key {replica_load_w replica_load_l} {
+        set value [set $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "column::replica_load: $key must be a positive number of um, not [list $value]"
+        }
     }
-    return [format %.3f [expr {($cap_w * $cap_l + $sense_area) * 2 * $pairs * $rep_cap_scale / $cap_l}]]
+    switch -- $replica_load_type {
+        n {set rail vss}
+        p {set rail vdd}
+        default {error "column::replica_load: unknown type [list $replica_load_type]"}
+    }
+    return "$name $rail rbl_rep $rail $rail sg13_lv_${replica_load_type}mos w=${replica_load_w}u l=${replica_load_l}u ng=1"
+}
+
+# Load of one output port: one input of load_cell and wire_ff of wire
+proc column::port_load {sizes net wire_ff} {
+    set cell [dict get [dict merge [column::defaults] $sizes] load_cell]
+    if {![string is double -strict $wire_ff] || $wire_ff < 0} {
+        error "column::port_load: the wire on $net must be a capacitance of at least 0 fF, not [list $wire_ff]"
+    }
+    return [list "xport_$net port_$net $net vdd vss $cell" "cport_$net $net vss ${wire_ff}f"]
 }
 
 # Control block of one operation: the trips first, then the transient
@@ -685,7 +745,7 @@ proc column::control {corner sizes end_ns} {
     }
     # Keep the detector's trip in a variable, because the transient starts a new plot
     if {$scheme eq "replica"} {
-        lappend lines "meas dc trip_detector when v(done)=$half cross=1" \
+        lappend lines "meas dc trip_detector when v(det_y)=$half cross=1" \
             "set detector_trip = \$&trip_detector"
     }
     lappend lines "alter vswitch dc=0" "tran 2p ${end_ns}n" \
