@@ -124,6 +124,27 @@ proc sense_pair::span {rects axis} {
     return [list $low $high]
 }
 
+# Metal1 along the RBL gate row from the nfet's first gate to the RBL via
+proc sense_pair::rbl_row {nfet x_rbl y_rbl} {
+    lassign [sense_pair::span [dict get $nfet gate] x] row_left
+    draw::rect metal1 $row_left $y_rbl [expr {$x_rbl + $sense_pair::pad / 2}] [expr {$y_rbl + $rules::cont}]
+    draw::via via1 $x_rbl [expr {$y_rbl + $rules::cont / 2}]
+}
+
+# Join an inverter's two drain straps at x with a Metal1 pad and a via1 on
+# each strap, and return the y of the nfet's and the pfet's via
+proc sense_pair::drains {nfet pfet x} {
+    lassign [dict get $nfet drain_strap] strap_left strap_bot strap_right strap_top
+    draw::rect metal1 [expr {min($strap_left, $x - $sense_pair::pad / 2)}] $strap_bot \
+        [expr {max($strap_right, $x + $sense_pair::pad / 2)}] $strap_top
+    set y_n [expr {($strap_bot + $strap_top) / 2}]
+    draw::via via1 $x $y_n
+    lassign [dict get $pfet drain_strap] - strap_bot - strap_top
+    set y_p [expr {($strap_bot + $strap_top) / 2}]
+    draw::via via1 $x $y_p
+    return [list $y_n $y_p]
+}
+
 # Draw one inverter stage around its gate row
 # Each device is {type width length fingers x}. The nfet lies on the side of
 # the row given by n_side (below or above) and the pfet on the other, both
@@ -467,18 +488,10 @@ proc sense_pair::draw_sense {p} {
 
     # RBL row's gate Metal1 from the first gate to the RBL via
     set y_rbl_mid [expr {$y_rbl + $rules::cont / 2}]
-    lassign [sense_pair::span [dict get $low_nfet gate] x] row_left row_right
-    draw::rect metal1 $row_left $y_rbl [expr {$x_rbl + $sense_pair::pad / 2}] [expr {$y_rbl + $rules::cont}]
-    draw::via via1 $x_rbl $y_rbl_mid
+    sense_pair::rbl_row $low_nfet $x_rbl $y_rbl
 
     # Low-trip output: both drain straps and a Metal2 line down to the fast stage
-    lassign [dict get $low_nfet drain_strap] strap_left strap_bot strap_right strap_top
-    draw::rect metal1 [expr {min($strap_left, $low_x - $sense_pair::pad / 2)}] $strap_bot \
-        [expr {max($strap_right, $low_x + $sense_pair::pad / 2)}] $strap_top
-    set y_low_n [expr {($strap_bot + $strap_top) / 2}]
-    draw::via via1 $low_x $y_low_n
-    lassign [dict get $low_pfet drain_strap] - strap_bot - strap_top
-    draw::via via1 $low_x [expr {($strap_bot + $strap_top) / 2}]
+    set y_low_n [lindex [sense_pair::drains $low_nfet $low_pfet $low_x] 0]
     lassign [dict get $inputs low_y] fast_x fast_y
     lassign [sense_pair::middle $vdd_rail] - y_jog
     sense_pair::wire $low_x $y_low_n $low_x $y_jog
@@ -671,21 +684,12 @@ proc sense_pair::draw_detector {p} {
 
     # RBL row's gate Metal1 from the first gate to the RBL via
     set y_rbl_mid [expr {$y_rbl + $rules::cont / 2}]
-    lassign [sense_pair::span [dict get $det_nfet gate] x] row_left
-    draw::rect metal1 $row_left $y_rbl [expr {$x_rbl + $sense_pair::pad / 2}] [expr {$y_rbl + $rules::cont}]
-    draw::via via1 $x_rbl $y_rbl_mid
+    sense_pair::rbl_row $det_nfet $x_rbl $y_rbl
 
     # DET_Y: both drain straps, and a Metal2 line to the stages' input
     # The line runs along x at the pfet's drain strap, or higher where the
     # output lines end too close below it.
-    lassign [dict get $det_nfet drain_strap] strap_left strap_bot strap_right strap_top
-    draw::rect metal1 [expr {min($strap_left, $det_x - $sense_pair::pad / 2)}] $strap_bot \
-        [expr {max($strap_right, $det_x + $sense_pair::pad / 2)}] $strap_top
-    set y_det_n [expr {($strap_bot + $strap_top) / 2}]
-    draw::via via1 $det_x $y_det_n
-    lassign [dict get $det_pfet drain_strap] - strap_bot - strap_top
-    set y_det_p [expr {($strap_bot + $strap_top) / 2}]
-    draw::via via1 $det_x $y_det_p
+    lassign [sense_pair::drains $det_nfet $det_pfet $det_x] y_det_n y_det_p
     set y_jog $y_det_p
     dict for {name line} $outputs {
         set y_jog [expr {max($y_jog, [lindex $line 3] + $rules::m2_space + $rules::m2_width / 2)}]
