@@ -48,11 +48,13 @@ is open, and its status names the part that will cover it.
      - The replica falls at the case 01 rate and ``DONE`` turns the RWLs off.
      - Frozen levels in the sizing study, ``compute`` and ``compute_mc`` margin
      - study done, ``compute`` covered, ``compute_mc`` open (the sizing
-       study's replica-timed scheme, ``sizing/read_scheme.tcl`` on commit
-       3142d78, freezes cases 01 and 11 on their sides of both trips at all
-       seven corners. On the extracted ``array_sl_16x16``, ``compute`` keeps
-       at least 142.06 mV at fs_hot and ``compute_cross`` 131.99 mV at
-       ss_hot in the ``signoff run`` of ``make test`` on a clean clone of commit c49228d. ``compute_mc`` is not built yet)
+       study's replica-timed scheme, ``sizing/read_scheme.tcl`` in the run
+       of ``make sizing`` that commit f0037cd records, freezes cases 01 and
+       11 on their sides of both trips at all nine corners. On the extracted
+       ``array_sl_16x16``, ``compute`` keeps at least 102.12 mV at
+       ss_cold_1v2 and
+       ``compute_cross`` 93.42 mV at ss_cold_1v2 in the ``signoff run`` of ``make test`` on a
+       clean clone of commit f0037cd. ``compute_mc`` is not built yet)
    * - 2
      - SL driver inverts the tile's polarity
      - A controller with the wrong SL polarity grounds every SL in idle and times out.
@@ -75,9 +77,9 @@ is open, and its status names the part that will cover it.
      - high
      - ``vgs_mv`` is taken against the lower of SL and the read node.
      - ``idle`` bench, read-node sag in the sizing study
-     - study done, bench open (``sizing/idle.tcl`` on commit 3142d78 finds
-       today's cell at up to 190.73 mV at sf_cold with RWL low, and four
-       remedies. Every RWL held at VDD in idle meets 50 mV at every corner,
+     - study done, bench open (``sizing/idle.tcl``, in the run of ``make
+       sizing`` that commit f0037cd records, finds today's cell at up to
+       198.68 mV at ss_cold_1v2 with RWL low, and four remedies. Every RWL held at VDD in idle meets 50 mV at every corner,
        worst 11.57 mV at ss_hot, and is chosen. The ``idle`` bench is not
        built yet)
    * - 4
@@ -96,7 +98,7 @@ is open, and its status names the part that will cover it.
      - covered for the RBL (the ``rbl_open`` patch cuts the RBL of data column
        9, and the tile labels every RBL, the outputs of every sense pair's two
        inverters, and Q, QB and the read node of every data cell. In the
-       ``signoff run`` of ``make test`` on a clean clone of commit c49228d both ``rbl_open`` entries fail as planted: ``lvs`` of
+       ``signoff run`` of ``make test`` on a clean clone of commit f0037cd both ``rbl_open`` entries fail as planted: ``lvs`` of
        ``array_sl_16x16`` reports the cut net, and ``compute`` runs on the
        patched tile and prints 4 errors at every corner. The SL short is
        not planted yet)
@@ -107,10 +109,10 @@ is open, and its status names the part that will cover it.
      - high
      - The replica has its own procedure, and an uncaught delay entry is a listed miss.
      - Shrunk case in the sizing study, two fault entries
-     - covered (``sizing/mn5_min.tcl`` on commit 3142d78 finds the latest
-       output at 2.716 ns at ss_hot with MN5 at 0.15 um in the data cells and
+     - covered (``sizing/mn5_min.tcl`` in the run of ``make sizing`` that
+       commit f0037cd records finds the latest output at 2.715 ns at ss_hot with MN5 at 0.15 um in the data cells and
        the replica as drawn. The one fault entry ``mn5_min_width`` fails
-       ``output_delay`` at every corner in the ``signoff run`` of ``make test`` on a clean clone of commit c49228d, from 2.29 to
+       ``output_delay`` at every corner in the ``signoff run`` of ``make test`` on a clean clone of commit f0037cd, from 2.29 to
        2.40 ns, because outputs that are never correct take the window's end)
    * - 7
      - The 40-sample margin has no slack
@@ -120,12 +122,13 @@ is open, and its status names the part that will cover it.
      - Read devices and sense inverters are above minimum, with wider sense skew.
      - 40 samples in the sizing study, ``compute_mc``, ss-cold crossing run
      - study done with a miss, bench open (the worst of 40 samples at tt is
-       122 mV and of 400 samples 97 mV in ``sizing/mismatch.tcl`` on commit
-       3142d78, the ss cold crossing is 24 mV in ``sizing/read_scheme.tcl``
-       on commit 3142d78,
-       missed and listed as a ``miss:`` row, three trials in
-       ``sizing/crossing_trials.tcl`` on commit 3142d78 reach 75 mV at best,
-       and ``compute_mc`` is not built yet)
+       118 mV in the run of ``make sizing`` that commit f0037cd records, and
+       of 400 samples 97 mV on commit 3142d78, before the present detector.
+       The ss cold crossing at 1.08 V is 68.67 mV in ``compute`` on the
+       tile (``make crossings`` on commit d0ec4f8), missed and listed as a
+       ``miss:`` row; of three trials in ``sizing/crossing_trials.tcl`` the
+       best reaches 80.1 mV only with the SL at ground. ``compute_mc`` is
+       not built yet)
    * - 8
      - Bitcell pitch and lone DRC conflict
      - Half contacts and half ties inside the pitch fail DRC in a lone cell.
@@ -156,10 +159,10 @@ is open, and its status names the part that will cover it.
      - Sizing study table of loop delay and overshoot, ``compute`` and
        ``compute_mc`` margin
      - study done, benches open (a 3.5/3.0 um nmos gate capacitor on each data
-       RBL slows case 01's fall to 760 ps at tt, ``sizing/stack.tcl`` on commit
-       3142d78, against a loop of 321 ps, ``sizing/read_scheme.tcl`` on commit
-       3142d78. ``compute`` holds the margin on the extracted tile at every
-       corner in the ``signoff run`` of ``make test`` on a clean clone of commit c49228d, and ``compute_mc`` is not built yet)
+       RBL slows case 01's fall to 760 ps at tt against a loop of 339 ps, in
+       the run of ``make sizing`` that commit f0037cd records
+       (``sizing/stack.tcl`` and ``sizing/read_scheme.tcl``). ``compute`` holds the margin on the extracted tile at every
+       corner in the ``signoff run`` of ``make test`` on a clean clone of commit f0037cd, and ``compute_mc`` is not built yet)
    * - 11
      - A never-correct output voids the compute run
      - An output that is never correct left ``delay_ns`` without a value, so the
@@ -170,22 +173,22 @@ is open, and its status names the part that will cover it.
      - covered (the compute benches run to a fixed end 2.5 ns after the
        evaluate edge, ``tests/compute.test`` gives a never-correct output the
        window's end and counts it as an error, and the ``mn5_min_width`` and
-       ``rbl_open`` entries fail by their printed figures in the ``signoff run`` of ``make test`` on a clean clone of commit c49228d)
+       ``rbl_open`` entries fail by their printed figures in the ``signoff run`` of ``make test`` on a clean clone of commit f0037cd)
    * - 12
      - The replica sees a different SL drop from the data columns
      - A 9 ohm strap lifts the far end of the SL by about 25 mV at ff_cold.
      - high
      - Strap and driver placement hold the SL difference within 10 mV.
      - SL study, both-end SL probes in ``compute``
-     - study done, tile and bench open (``sizing/source_line.tcl`` on commit
-       3142d78 puts an SL driver at each end of every pair and stacks Metal5
+     - study done, tile and bench open (``sizing/source_line.tcl``, in the
+       run of ``make sizing`` that commit f0037cd records, puts an SL driver at each end of every pair and stacks Metal5
        on the Metal4 strap, which holds the difference to 4.8 mV in the worst
        pattern at ff_cold. On the extracted ``array_sl_16x16`` of commit
        81d6e53, ``sizing/tile_sl.tcl`` finds 9.76 mV at most at ff_cold in
        the worst pattern, after three recorded attempts in *Tile budget*.
        ``compute`` probes the SL at MN5 of every cell of the selected rows,
-       both ends of each strap among them, and finds 8.91 mV at most at
-       ff_cold in the ``signoff run`` of ``make test`` on a clean clone of commit c49228d. On the extraction with capacitance only
+       both ends of each strap among them, and finds 15.80 mV at most at
+       ff_hot_1v32 in the ``signoff run`` of ``make test`` on a clean clone of commit f0037cd. On the extraction with capacitance only
        the strap has no resistance, so the two ends read the same, and
        the runs on the full resistance extraction are not made yet)
    * - 13
@@ -312,7 +315,7 @@ is open, and its status names the part that will cover it.
        with ``parasitics = "c"``, so ``signoff`` extracts the same kind of
        netlist in every fault copy, and the ``mn5_min_width`` and
        ``rbl_open_errors`` entries fail by their figures in the
-       ``signoff run`` of ``make test`` on a clean clone of commit c49228d. ``make compute-rc`` and the tightened rows are not
+       ``signoff run`` of ``make test`` on a clean clone of commit f0037cd. ``make compute-rc`` and the tightened rows are not
        built yet)
    * - 24
      - The CI budget is over 120 CPU minutes
@@ -324,17 +327,17 @@ is open, and its status names the part that will cover it.
      - CI times in *Tile budget*
      - covered (one ``mn5_min_width`` entry, and ``compute_cross`` is a bench
        of its own that no fault entry re-runs. The clean-clone ``.ci/run`` of
-       commit c49228d took 1424 s of wall time and 81.5 CPU minutes on 8
-       cores, and 2459 s and 73.8 CPU minutes under ``taskset -c 0,1``,
-       *Tile budget*, section CI time. The benches still to come will add
+       commit f0037cd took 1453 s of wall time and 80.9 CPU minutes on 8
+       cores, and that of commit c49228d 2459 s and 73.8 CPU minutes under
+       ``taskset -c 0,1``, *Tile budget*, section CI time. The benches still to come will add
        to it)
    * - 25
-     - Levels miss the new corners
-     - Case 01 at ss_cold_1v2 and case 11 at ff_hot_1v32 froze under 80 mV from the low trip.
+     - Levels miss new corners
+     - Case 01 at ss_cold_1v2 and case 11 at ff_hot_1v32 froze within 80 mV of the low trip.
      - high
-     - Nfet-heavy detector, pfet replica capacitors, DONE buffered outside the loop.
+     - Nfet-heavy detector, pfet replica loads, DONE outside the loop.
      - ``compute``, ``compute_cross``
-     - covered, worst 93.42 mV
+     - covered (93.42 mV, CI of f0037cd)
 
 Cases from a second review of the architecture
 ----------------------------------------------
@@ -380,8 +383,8 @@ states what each part must do, and the status what is built.
        SLs unequally, and a lone one then falls at a rate the replica does not follow.
      - cross-pair operation covered, lone one in row a open (``compute_cross``
        reads rows 13 and 14 with ones in columns 0 to 14 of row 13 and in
-       column 15 of row 14, worst margin 131.99 mV at ss_hot in the
-       ``signoff run`` of ``make test`` on a clean clone of commit c49228d. The lone one in row a is not run yet)
+       column 15 of row 14, worst margin 93.42 mV at ss_cold_1v2 in the
+       ``signoff run`` of ``make test`` on a clean clone of commit f0037cd. The lone one in row a is not run yet)
      - ``compute`` adds a cross-pair operation at every corner, with row a holding
        ones in columns 0 to 14 and row b a one only in column 15. The lone one is
        also tried in row a, and the worst margin of all operations is reported.

@@ -155,7 +155,7 @@ With the guard ring, the split-SL tile measures 166.34 by 49.045 um and the plai
 The sizing study, *Bitcell and read path sizing* in `doc/sizing.md`, covers the read path: the read stack's current and the RBL load, the read scheme with its sense pair, detector and RWL driver sizes, mismatch, MN5 at minimum width and the precharge. It also covers the idle stress of MN5 with its remedies, and the SL drivers, strap and placement. Its scripts in `sizing/` write ngspice decks from the kit's models at every corner of the locked specification, run them in batch mode, one thread each, and rewrite the study's tables between their markers. The study reads the extracted `bitcell_sl` that `signoff extract` writes. It is not part of CI.
 
 ```
-make sizing      # extracts bitcell_sl, then runs every script of the study (18 minutes on 8 cores, clean clone of 3142d78)
+make sizing      # extracts bitcell_sl, then runs every script of the study (35 minutes with SIZING_JOBS=4 on 8 cores shared with other work, the tree of commit f0037cd)
 make sizing-mc   # 400 mismatch samples at tt (41 minutes on 6 cores, clean clone of 3142d78)
 ```
 
@@ -192,6 +192,8 @@ The sources step through the controller's phases on a 1 ns clock, from the prech
 A run fails when ngspice fails, when its log shows an error or a warning, or when the transient or the trip sweep stops short of its end. The one warning passed over is a singular matrix at a cell's node, which ngspice can report at the start of an operating point of the whole tile, where 256 bistable cells start undecided, before gmin stepping recovers it. Each run leaves `compute.sp` and `compute.log`, the waveforms `transient.txt` and `sweep.txt`, and `columns.txt` with every column's RBL level, trips and settling times in its run folder. Three planted faults guard these benches, each a patch under `tests/faults/` that `signoff` applies to a copy. `mn5_min_width` draws and lists MN5 of the split-SL data cells at 0.15 um, with the replica as drawn, and must fail `output_delay`. `rbl_open` cuts the RBL of data column 9 of `array_sl_16x16` between its bitcells and its sense pair, and its two entries must fail `lvs` of that tile and `output_errors`.
 
 `tests/compute_levels.test` runs the controller's Icarus trace testbench for both operations and checks that the levels which the benches apply in idle, SL low and evaluate are the controller's. `make bench-check` runs the sizing study's operation at tt and compares its case 01 and case 11 levels, trips and latest output with those of a `compute` run at tt (`BENCH_RUN`, by default the run folder of `make test`), and writes the comparison into *Tile budget*. It is not part of CI.
+
+`make crossings` runs the `snm`, `compute` and `compute_cross` benches with the tt, ss and ff models at -40 C and 125 C with 1.08 V and 1.32 V, the crossings of the locked corners' ranges, into `build/crossings/`, and fails if a row is missed there. It is not part of CI, and *Tile budget*, section Crossings, gives its figures.
 
 While you work on a cell, `signoff sim signoff/compute_array.toml snm --corner tt` runs a bench at one corner. After `signoff run signoff/compute_array.toml --only spec`, `make plots` draws the butterfly of every corner with gnuplot into `build/plots/`. CI does not run it.
 
@@ -235,7 +237,7 @@ The testbench runs the split-SL and plain 16x16 controllers and a split-SL 8x8 o
 
 ## Status
 
-The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit c49228d, where the whole `.ci/run` took 1424 s of wall time and 81.5 CPU minutes on this machine's 8 cores. *Tile budget* gives the time of the same run on two cores. CI runs the same commands on every submission.
+The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit f0037cd, where the whole `.ci/run` took 1453 s of wall time and 80.9 CPU minutes on this machine's 8 cores and ended with status 0. *Tile budget*, section CI time, gives the times of earlier runs, on two cores among them. CI runs the same commands on every submission. The last line of `signoff run` was `SIGNOFF OPEN compute_array (not signed off): 8 passed; open: spec`, so the block is not signed off: only a last line `SIGNOFF PASS` signs it off. The open spec items are the three benches of the pending list that are not written yet.
 
 | Item | Result |
 |---|---|
@@ -246,22 +248,23 @@ The figures below come from `make test` as `.ci/run` runs it on a clean clone of
 | `area_ratio` | 1.00 |
 | `cell_area_stretch` | 7.955 um2, missing the 6.0 um2 stretch row |
 | `array_area_overhead_pct`, `array_sl_16x16` against `array_plain_16x16` | 16.30%, beside the reference paper's 14% |
-| `hold_snm` on the extracted `bitcell_sl` | 408.91 mV at fs_hot, the least of the seven corners (540.92 mV at most, at sf_cold), within the 250 mV row |
-| `output_delay`, `compute` on the extracted `array_sl_16x16` | 1.6544 ns at ss_hot, the latest of the seven corners (tt 1.0452, ff_cold 0.7261, sf_hot 1.3706, sf_cold 0.8358, fs_hot 1.3526, fs_cold 0.8346 ns), within the 2.0 ns row |
+| `hold_snm` on the extracted `bitcell_sl` | 408.91 mV at fs_hot, the least of the nine corners (540.92 mV at most, at sf_cold), within the 250 mV row |
+| `output_delay`, `compute` on the extracted `array_sl_16x16` | 1.8188 ns at ss_hot, the latest of the nine corners (tt 1.1490, ff_cold 0.7962, sf_hot 1.4988, sf_cold 0.9130, fs_hot 1.4987, fs_cold 0.9203, ss_cold_1v2 1.5488, ff_hot_1v32 0.9278 ns), within the 2.0 ns row |
 | `output_errors`, `compute` | 0 at every corner |
-| `sense_margin`, `compute` | 142.06 mV at fs_hot, the least of the seven corners (tt 166.55, ss_hot 150.98, ff_cold 215.69, sf_hot 178.13, sf_cold 173.61, fs_cold 173.72 mV), within the 80 mV row |
-| `sl_settle`, `compute` | 8.91 mV at ff_cold, the highest of the seven corners (tt 5.59, ss_hot 4.20, sf_hot 5.41, sf_cold 5.22, fs_hot 7.83, fs_cold 7.02 mV), within the 120 mV row |
-| `cross_output_delay`, `compute_cross` | 1.5096 ns at ss_hot, the latest of the seven corners, within 2.0 ns |
+| `sense_margin`, `compute` | 102.12 mV at ss_cold_1v2, the least of the nine corners (tt 176.39, ss_hot 150.87, ff_cold 204.70, sf_hot 162.80, sf_cold 173.78, fs_hot 158.39, fs_cold 185.51, ff_hot_1v32 178.48 mV), within the 80 mV row |
+| `sl_settle`, `compute` | 15.80 mV at ff_hot_1v32, the highest of the nine corners (tt 5.57, ss_hot 4.19, ff_cold 8.88, sf_hot 5.38, sf_cold 5.20, fs_hot 7.81, fs_cold 7.00, ss_cold_1v2 2.49 mV), within the 120 mV row |
+| `cross_output_delay`, `compute_cross` | 1.6996 ns at ss_hot, the latest of the nine corners, within 2.0 ns |
 | `cross_output_errors`, `compute_cross` | 0 at every corner |
-| `cross_sense_margin`, `compute_cross` | 131.99 mV at ss_hot, the least of the seven corners, within 80 mV |
-| `cross_sl_settle`, `compute_cross` | 4.64 mV at ff_cold, the highest of the seven corners, within 120 mV |
-| planted fault `mn5_min_width` | caught by `output_delay`, 2.2903 to 2.4027 ns over the seven corners |
+| `cross_sense_margin`, `compute_cross` | 93.42 mV at ss_cold_1v2, the least of the nine corners (tt 153.47, ss_hot 130.59, ff_cold 179.89, sf_hot 143.73, sf_cold 149.78, fs_hot 162.99, fs_cold 170.98, ff_hot_1v32 192.12 mV), within 80 mV |
+| `cross_sl_settle`, `compute_cross` | 8.22 mV at ff_hot_1v32, the highest of the nine corners, within 120 mV |
+| planted fault `mn5_min_width` | caught by `output_delay`, 2.2904 to 2.4027 ns over the nine corners |
 | planted fault `rbl_open`, two entries | caught by `lvs` of `array_sl_16x16` (the cut `rbl_9`) and by `output_errors`, 4 at every corner |
 | planted fault `poly_diff_spacing` | caught by `drc` |
 | planted faults `guard_ring_deleted` and `tap_row_deleted` | caught by `make tile-rules` |
 | `make tile-rules` on the five tiles | guard ring, tap rows and edge dummies pass over every data, load and replica column (24 columns in each 16-row tile and 16 in each 8x8 tile) |
 | `make rtl-test`, the controller's Icarus testbench | 9123 checks, 0 errors |
 | `make trace`, Icarus against `d_cosim` | 36 cycles compared, 0 differ |
-| `make cosim`, the `d_cosim` controller on the schematic `array_sl_16x16` at tt | `errors = 0`, in 100.8 s of ngspice on one thread |
+| `make cosim`, the `d_cosim` controller on the schematic `array_sl_16x16` at tt | `errors = 0`, in 87.3 s of ngspice on one thread |
+| the project's own tests (`make unit`) | 960 passed, 0 failed, 0 skipped |
 
 With 0.5 um read devices the box is 7.511 um2 (`make area-read500` on commit 66f7c04). The compute rows are measured on the tile's extraction with coupling capacitance only, which the architecture's runs found early against the full resistance extraction, and the runs on that extraction are not made yet. Everything else of the specification is on the pending list. The sizing study gives the sizes of the read path and the read scheme, the bitcell area record the area attempts, and *Design review* in `doc/design_review.rst` the state of each design review finding.

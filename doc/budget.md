@@ -63,7 +63,7 @@ Every output port carries the load of the tile's port table: one `sg13g2_inv_1` 
 
 ### Attempts at the sense margin at ss_cold_1v2 and ff_hot_1v32
 
-The corners ss_cold_1v2 (ss, 1.2 V, -40 C) and ff_hot_1v32 (ff, 1.32 V, 125 C) were added to the locked corners after the tile missed the sense margin there: case 01 froze within 80 mV of the low trip at ss_cold_1v2, and case 11 at ff_hot_1v32. The frozen levels sat at the detector's trip less the overshoot of the loop from the replica to the RWLs. With slow pfets at -40 C that loop is long and the low trip high, while at ff, 125 C the low trip is low. A load on `DONE`, which drove the DONE_N buffer inside the loop, lengthened the loop at every corner. Each attempt below is the worst margin of both benches at the corner, from `signoff run signoff/compute_array.toml --only spec` on the commit named, with the loads of the port table.
+The corners ss_cold_1v2 (ss, 1.2 V, -40 C) and ff_hot_1v32 (ff, 1.32 V, 125 C) were added to the locked corners after the tile missed the sense margin there: case 01 froze within 80 mV of the low trip at ss_cold_1v2, and case 11 at ff_hot_1v32. The frozen levels sat at the detector's trip less the overshoot of the loop from the replica to the RWLs. With slow nfets at -40 C the low trip rose while the detector's trip and the overshoot did not, and at ff, 125 C, 1.32 V the loop was short and the low trip low. A load on `DONE`, which drove the DONE_N buffer inside the loop, lengthened the loop at every corner. Each attempt below is the worst margin of both benches at the corner, from `signoff run signoff/compute_array.toml --only spec` on the commit named, with the loads of the port table.
 
 | Attempt | Change | ss_cold_1v2, compute and cross-pair (mV) | ff_hot_1v32, compute and cross-pair (mV) | Worst of the other seven corners (mV) | Commit |
 |---|---|---|---|---|---|
@@ -122,10 +122,11 @@ The bench's run at tt is part of the `signoff run --only spec` that commit d0ec4
 |---|---|---|---|---|---|
 | before the compute benches | 4b5338f | 8 | 537 s | 26.8 | SIGNOFF OPEN |
 | compute benches with one idle clock and a trip sweep from 0 V to VDD in 2 mV steps | 6753736 | 8 | 1537 s | 87.6 | SIGNOFF OPEN |
-| compute benches as now | c49228d | 8 | 1424 s | 81.5 | SIGNOFF OPEN |
-| compute benches as now, under `taskset -c 0,1` | c49228d | 2 | 2459 s | 73.8 | SIGNOFF OPEN |
+| compute benches at seven corners, outputs unloaded | c49228d | 8 | 1424 s | 81.5 | SIGNOFF OPEN |
+| compute benches at seven corners, outputs unloaded, under `taskset -c 0,1` | c49228d | 2 | 2459 s | 73.8 | SIGNOFF OPEN |
+| compute benches at nine corners, outputs loaded as the port table states | f0037cd | 8 | 1453 s | 80.9 | SIGNOFF OPEN |
 
-The run on two cores took 41 minutes, within the 60 minutes. It counted 73.8 CPU minutes against 81.5 on 8 cores, a difference that was not looked into. On commit c49228d with 8 cores `signoff` took 226 s for the compute, cross-pair and SNM benches at the seven corners and 787 s for its six fault entries. The two fault entries that fail a compute row (`mn5_min_width` and `rbl_open_errors`) run side by side, and `signoff` runs the seven corners of each one after the other, 646 and 650 s. They are the longest part of CI. In the spec check of that run, one `compute` run at tt, ss_hot and ff_cold took 86 to 110 s of ngspice, of which the trip sweep took 23 to 27 s. On commit 6753736, with the longer idle phase and the finer sweep from 0 V, the same runs took 105 to 136 s, of which the sweep took 37 to 73 s.
+The run on two cores of commit c49228d took 41 minutes, within the 60 minutes. It counted 73.8 CPU minutes against 81.5 on 8 cores, a difference that was not looked into. On commit f0037cd with 8 cores `signoff` took 266 s for the compute, cross-pair and SNM benches at the nine corners and 869 s for its six fault entries. On commit c49228d with 8 cores `signoff` took 226 s for the compute, cross-pair and SNM benches at the seven corners and 787 s for its six fault entries. The two fault entries that fail a compute row (`mn5_min_width` and `rbl_open_errors`) run side by side, and `signoff` runs the seven corners of each one after the other, 646 and 650 s. They are the longest part of CI. In the spec check of that run, one `compute` run at tt, ss_hot and ff_cold took 86 to 110 s of ngspice, of which the trip sweep took 23 to 27 s. On commit 6753736, with the longer idle phase and the finer sweep from 0 V, the same runs took 105 to 136 s, of which the sweep took 37 to 73 s.
 
 ## SL difference along the strap
 
