@@ -9,11 +9,12 @@ is described in *Split-SL 8T compute array on IHP SG13G2*.
 This page tracks each finding of the design review of the architecture and of
 its later reviews, the review of the tile and controller plan (findings 10 to
 14), the review of the tapless bitcell (findings 15 to 19), the review of the
-bench plan (findings 20 to 24) and the runs at the corners ss_cold_1v2 and
-ff_hot_1v32 (finding 25), against the part
-that covers it. Finding n is Section n of that review. Every figure in a failing
-case comes from the reviews' schematic runs on cornerMOSlv. Every figure in a
-status comes from the project's own run that the status names.
+bench plan (findings 20 to 24), the runs at the corners ss_cold_1v2 and
+ff_hot_1v32 (finding 25) and the idle state after a read (finding 26),
+against the part that covers it. Finding n is Section n of that review.
+Every figure in a failing case comes from the reviews' schematic runs on
+cornerMOSlv. Every figure in a status comes from the project's own run that
+the status names.
 
 Findings
 --------
@@ -79,8 +80,9 @@ is open, and its status names the part that will cover it.
      - ``idle`` bench, read-node sag in the sizing study
      - study done, bench open (``sizing/idle.tcl``, in the run of ``make
        sizing`` that commit f0037cd records, finds today's cell at up to
-       198.68 mV at ss_cold_1v2 with RWL low, and four remedies. Every RWL held at VDD in idle meets 50 mV at every corner,
-       worst 11.57 mV at ss_hot, and is chosen. The ``idle`` bench is not
+       198.68 mV at ss_cold_1v2 with RWL low, and four remedies. Every RWL
+       held at VDD in idle meets 50 mV in DC at every corner, worst 11.57 mV
+       at ss_hot, and is chosen. The ``idle`` bench is not
        built yet)
    * - 4
      - SL-short fault ends as an error
@@ -338,6 +340,13 @@ is open, and its status names the part that will cover it.
      - Nfet-heavy detector, pfet replica loads, DONE outside the loop.
      - ``compute``, ``compute_cross``
      - covered (93.42 mV, CI of f0037cd)
+   * - 26
+     - Idle stress after a read
+     - After a read the read node recovers by subthreshold current alone, slowly at -40 C with slow nfets.
+     - high
+     - Idle bench reads cells after a read too.
+     - ``idle`` bench
+     - open (bench not written)
 
 Cases from a second review of the architecture
 ----------------------------------------------

@@ -1,6 +1,6 @@
 # Split-SL 8T compute array
 
-This block is an 8T SRAM compute array on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V). It evaluates NOR, NAND, OR and AND of two stored rows on one read bitline. The source of the read driver MN5 sits on a split source line (SL) that two mirrored rows share. The SL is held at VDD while its rows are idle, so MN5 sees no gate stress while it stores a one, and it is pulled to ground only while one of its rows is read. A plain-8T twin with MN5 on VSS is drawn from the same procedures, so that you can run the two side by side.
+This block is an 8T SRAM compute array on IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V). It evaluates NOR, NAND, OR and AND of two stored rows on one read bitline. The source of the read driver MN5 sits on a split source line (SL) that two mirrored rows share. The SL is pulled to ground only while one of its rows is read. It is held at VDD while its rows are idle, so MN5 sees no gate stress once its read node has recovered. After a read, at -40 C with slow nfets (sf_cold among the corners), the read node recovers only by subthreshold current, and the idle stress row fails there. A plain-8T twin with MN5 on VSS is drawn from the same procedures, so that you can run the two side by side.
 
 Every cell is drawn by a Tcl procedure for Magic with the kit's Magic technology, and each has a hand-written SPICE subcircuit. The sign-off is the `signoff` command with the configuration `signoff/compute_array.toml`, which includes the locked specification `signoff/compute_array.limits.toml`.
 
@@ -125,6 +125,8 @@ The rows of the specification hold for these loads on the outputs, and the compu
 |---|---|
 | `OR_c`, `NOR_c`, `AND_c`, `NAND_c` | one standard-cell input (that of `sg13g2_inv_1`) and 5 fF of wire, a register placed below the column |
 | `DONE` | one standard-cell input (that of `sg13g2_inv_1`) and 20 fF of wire, about 100 um of route to the controller's synchroniser |
+
+The specification's rows are held for the two-row operation. A one-row read turns on half of the replica's stacks, so its outputs settle after 2.0 ns at ss_hot, and a stored one ends close to the low trip at fast, hot corners.
 
 The top cell also labels, without making them ports, every data RBL (`RBL_c`), the replica RBL (`RBL_REP`), every SL (`SL_p`), every RWL (`RWL_r`), `DONE_N`, the outputs of the two sensing inverters of every sense pair (`xs3_high_y` and `xs3_low_y` for column 3), the output of the detector inverter (`xdet_det_y`), and Q, QB and the read node of every data bitcell with their flattened schematic names (`xb14_3_q`, `xb14_3_qb` and `xb14_3_rn` for row 14, column 3), so that a bench finds them even when a planted fault breaks LVS. The read node is the only net of a replica or load cell that is its own, because Q and QB are strapped to the rails, so it is labelled too, with `xr` for the replica columns and `xl` for the load columns, each counted from the first column of its kind (`xr14_3_rn` for row 14 of replica column 3).
 
