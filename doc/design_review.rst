@@ -330,7 +330,7 @@ is open, and its status names the part that will cover it.
      - covered (one ``mn5_min_width`` entry, and ``compute_cross`` is a bench
        of its own that no fault entry re-runs. The clean-clone ``.ci/run`` of
        commit f0037cd took 1453 s of wall time and 80.9 CPU minutes on 8
-       cores, and that of commit c49228d 2459 s and 73.8 CPU minutes under
+       cores, and that of commit f057f78 2484 s and 76.1 CPU minutes under
        ``taskset -c 0,1``, *Tile budget*, section CI time. The benches still to come will add
        to it)
    * - 25

@@ -125,8 +125,10 @@ The bench's run at tt is part of the `signoff run --only spec` that commit d0ec4
 | compute benches at seven corners, outputs unloaded | c49228d | 8 | 1424 s | 81.5 | SIGNOFF OPEN |
 | compute benches at seven corners, outputs unloaded, under `taskset -c 0,1` | c49228d | 2 | 2459 s | 73.8 | SIGNOFF OPEN |
 | compute benches at nine corners, outputs loaded as the port table states | f0037cd | 8 | 1453 s | 80.9 | SIGNOFF OPEN |
+| the same benches | f057f78 | 8 | 1320 s | 71.6 | SIGNOFF OPEN |
+| the same benches, under `taskset -c 0,1` | f057f78 | 2 | 2484 s | 76.1 | SIGNOFF OPEN |
 
-The run on two cores of commit c49228d took 41 minutes, within the 60 minutes. It counted 73.8 CPU minutes against 81.5 on 8 cores, a difference that was not looked into. On commit f0037cd with 8 cores `signoff` took 266 s for the compute, cross-pair and SNM benches at the nine corners and 869 s for its six fault entries. On commit c49228d with 8 cores `signoff` took 226 s for the compute, cross-pair and SNM benches at the seven corners and 787 s for its six fault entries. The two fault entries that fail a compute row (`mn5_min_width` and `rbl_open_errors`) run side by side, and `signoff` runs the seven corners of each one after the other, 646 and 650 s. They are the longest part of CI. In the spec check of that run, one `compute` run at tt, ss_hot and ff_cold took 86 to 110 s of ngspice, of which the trip sweep took 23 to 27 s. On commit 6753736, with the longer idle phase and the finer sweep from 0 V, the same runs took 105 to 136 s, of which the sweep took 37 to 73 s.
+The runs on two cores took 41 minutes on commit c49228d and 41.4 minutes on commit f057f78, within the 60 minutes. On commit f057f78 the run on two cores counted 76.1 CPU minutes against 71.6 on 8 cores, and on commit c49228d 73.8 against 81.5; these differences were not looked into. On two cores `signoff` took 808 s for the spec check and 1352 s for the fault entries on commit f057f78. On commit f0037cd with 8 cores `signoff` took 266 s for the compute, cross-pair and SNM benches at the nine corners and 869 s for its six fault entries. On commit c49228d with 8 cores `signoff` took 226 s for the compute, cross-pair and SNM benches at the seven corners and 787 s for its six fault entries. The two fault entries that fail a compute row (`mn5_min_width` and `rbl_open_errors`) run side by side, and `signoff` runs the seven corners of each one after the other, 646 and 650 s. They are the longest part of CI. In the spec check of that run, one `compute` run at tt, ss_hot and ff_cold took 86 to 110 s of ngspice, of which the trip sweep took 23 to 27 s. On commit 6753736, with the longer idle phase and the finer sweep from 0 V, the same runs took 105 to 136 s, of which the sweep took 37 to 73 s.
 
 ## SL difference along the strap
 
