@@ -25,11 +25,7 @@ try {
         error "SIGNOFF_VDD [list $vdd] is not a positive number of volts"
     }
     set tile [tile_deck::load $::env(SIGNOFF_NETLIST)]
-    set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    if {![file isfile $library]} {
-        error "the kit's standard-cell netlists $library are missing"
-    }
-    set settings [dict merge [compute::defaults] [list library $library]]
+    set settings [dict merge [compute::defaults] [list library [compute::library]]]
     set operation [compute::operation $name [dict get $tile rows] [dict get $tile columns]]
     sim::say $name "$corner, [dict get $tile name] ([dict get $tile form]) from $::env(SIGNOFF_NETLIST),\
         rows [dict get $operation a] and [dict get $operation b], cases [join [dict get $operation cases]] from column 0"

@@ -358,6 +358,38 @@ test loads-negative-wire "a negative wire on the sense outputs is refused" -body
     compute::loads $sl8 {library /kit/cells.spice output_wire_ff -1}
 } -returnCodes error -result {compute::loads: wire of -1 fF is no capacitance}
 
+test library-kit "the standard-cell library is the kit's netlist file, which holds the load cell" -body {
+    set file [compute::library]
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    list [file tail $file] [regexp -line {^\.subckt sg13g2_inv_1 } $text]
+} -result {sg13g2_stdcell.spice 1}
+
+test library-missing "a kit folder without the standard-cell netlists is refused" -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [file join [pwd] nokit]
+    try {
+        compute::library
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+} -returnCodes error -match glob -result {compute::library: the kit's standard-cell netlists */nokit/ihp-sg13g2/* are missing}
+
+test library-no-root "no PDK_ROOT is refused" -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    try {
+        compute::library
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+} -returnCodes error -result {compute::library: PDK_ROOT is not set}
+
+test port-load-garbled "a port's wire that is no number is refused by the port's own load" -body {
+    compute::port_load done sg13g2_inv_1 2O
+} -returnCodes error -result {compute::port_load: wire of 2O fF on done is no capacitance}
+
 test loads-no-done "a tile without DONE is refused" -body {
     set tile [dict replace $sl8 ports [lsearch -all -inline -not [dict get $sl8 ports] DONE]]
     compute::loads $tile {library /kit/cells.spice}

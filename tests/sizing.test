@@ -428,7 +428,7 @@ test detector-drawn "the detector inverter, DONE_N buffer and DONE driver are th
 
 test replica-loop "the detector drives det_y, the DONE_N buffer done_n and the DONE driver the loaded port" -body {
     lrange [column::replica_rbl {} [lrepeat 16 vss] [lrepeat 16 one]] end-4 end
-} -result {{xdetector rbl_rep det_y vdd vss inv_detector} {xdone_n det_y done_n vdd vss inv_done} {xdone_driver done_n done vdd vss inv_done_driver} {xport_done port_done done vdd vss sg13g2_inv_1} {cport_done done vss 20f}}
+} -result {{xdetector rbl_rep det_y vdd vss inv_detector} {xdone_n det_y done_n vdd vss inv_done} {xdone_driver done_n done vdd vss inv_done_driver} {xload_done load_done done vdd vss sg13g2_inv_1} {cwire_done done vss 20f}}
 
 test detector-trip "the detector's trip is taken on its inverter's output" -body {
     lsearch -inline [split [column::control [sim::corner tt] {} 3.2] \n] "meas dc trip_detector *"
@@ -436,21 +436,21 @@ test detector-trip "the detector's trip is taken on its inverter's output" -body
 
 test port-load "a port takes one input of the load cell and its wire" -body {
     column::port_load {} or3 5
-} -result {{xport_or3 port_or3 or3 vdd vss sg13g2_inv_1} {cport_or3 or3 vss 5f}}
+} -result {{xload_or3 load_or3 or3 vdd vss sg13g2_inv_1} {cwire_or3 or3 vss 5f}}
 
 test port-load-outputs "every sense output of a full column carries a port load of the benches' wire" -body {
     set lines [split [column::tile {} {}] \n]
-    list [llength [lsearch -all -regexp $lines {^xport_(or|nor|and|nand)\d+ }]] \
-        [lsort -unique [lmap line [lsearch -all -inline -regexp $lines {^cport_(or|nor|and|nand)}] {lindex $line 3}]]
+    list [llength [lsearch -all -regexp $lines {^xload_(or|nor|and|nand)\d+ }]] \
+        [lsort -unique [lmap line [lsearch -all -inline -regexp $lines {^cwire_(or|nor|and|nand)}] {lindex $line 3}]]
 } -result {16 5f}
 
 test port-load-garbled "a wire that is not a number is refused" -body {
     column::port_load {} done 2O
-} -returnCodes error -result {column::port_load: the wire on done must be a capacitance of at least 0 fF, not 2O}
+} -returnCodes error -result {compute::port_load: wire of 2O fF on done is no capacitance}
 
 test port-load-negative "a negative wire is refused" -body {
     column::port_load {} done -5
-} -returnCodes error -result {column::port_load: the wire on done must be a capacitance of at least 0 fF, not -5}
+} -returnCodes error -result {compute::port_load: wire of -5 fF on done is no capacitance}
 
 test periphery-library "the periphery reads the kit's standard-cell netlists, which hold the load cell" -body {
     set first [lindex [split [column::periphery [column::defaults]] \n] 0]

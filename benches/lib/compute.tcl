@@ -151,6 +151,26 @@ proc compute::sources {tile settings operation vdd} {
     return $lines
 }
 
+# The kit's standard-cell netlists, which hold the load cell of the ports
+proc compute::library {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "compute::library: PDK_ROOT is not set"
+    }
+    set file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file isfile $file]} {
+        error "compute::library: the kit's standard-cell netlists $file are missing"
+    }
+    return $file
+}
+
+# Device lines of one output port's load: one input of cell and wire_ff of wire
+proc compute::port_load {port cell wire_ff} {
+    if {![string is double -strict $wire_ff] || $wire_ff < 0} {
+        error "compute::port_load: wire of [list $wire_ff] fF on $port is no capacitance"
+    }
+    return [list "xload_$port load_$port $port vdd vss $cell" "cwire_$port $port vss ${wire_ff}f"]
+}
+
 # Loads on the tile's output ports
 # Each of DONE and the four sense outputs of every column drives one input
 # of the load cell and its wire's capacitance, as the port table states.
@@ -178,7 +198,7 @@ proc compute::loads {tile settings} {
     }
     foreach port $ports {
         set wire [expr {$port eq "done" ? $done_wire_ff : $output_wire_ff}]
-        lappend lines "xload_$port load_$port $port vdd vss $load_cell" "cwire_$port $port vss ${wire}f"
+        lappend lines {*}[compute::port_load $port $load_cell $wire]
     }
     return $lines
 }

@@ -4,6 +4,9 @@ namespace eval column {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
+# The compute benches' port loads and standard-cell library
+source [file join $column::root benches lib compute.tcl]
+
 # Sizes of the read path in micrometres
 # Each inverter is {wp lp pstack wn ln nstack pfingers nfingers}, with stacked
 # devices in series and each of them drawn as fingers of equal width in
@@ -61,9 +64,6 @@ proc column::drawn_sizes {} {
     if {[info commands ::tile::replica_load] eq ""} {
         uplevel #0 [list source [file join $root layout tile.tcl]]
     }
-    if {[info commands ::compute::defaults] eq ""} {
-        uplevel #0 [list source [file join $root benches lib compute.tcl]]
-    }
     set load [tile::replica_load [tile::defaults]]
     set ports [compute::defaults]
     return [dict create replica_load_type [dict get $load type] \
@@ -72,18 +72,6 @@ proc column::drawn_sizes {} {
         load_cell [dict get $ports load_cell] \
         done_wire_ff [dict get $ports done_wire_ff] \
         output_wire_ff [dict get $ports output_wire_ff]]
-}
-
-# The kit's standard-cell netlists, which hold the load cell of the ports
-proc column::cell_library {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "column::cell_library: PDK_ROOT is not set"
-    }
-    set file [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    if {![file isfile $file]} {
-        error "column::cell_library: the kit's standard-cell netlists $file are missing"
-    }
-    return $file
 }
 
 # Inverter subcircuit with stacked devices, each of its fingers in parallel
@@ -116,7 +104,7 @@ proc column::inverter {name sizes} {
 
 # Subcircuits of the periphery at the given sizes
 proc column::periphery {sizes} {
-    set lines [list ".include [column::cell_library]"]
+    set lines [list ".include [compute::library]"]
     foreach name {high low out fast detector done done_driver rwl sl} {
         lappend lines [column::inverter inv_$name [dict get $sizes $name]]
     }
@@ -714,11 +702,7 @@ proc column::replica_load {sizes name} {
 
 # Load of one output port: one input of load_cell and wire_ff of wire
 proc column::port_load {sizes net wire_ff} {
-    set cell [dict get [dict merge [column::defaults] $sizes] load_cell]
-    if {![string is double -strict $wire_ff] || $wire_ff < 0} {
-        error "column::port_load: the wire on $net must be a capacitance of at least 0 fF, not [list $wire_ff]"
-    }
-    return [list "xport_$net port_$net $net vdd vss $cell" "cport_$net $net vss ${wire_ff}f"]
+    return [compute::port_load $net [dict get [dict merge [column::defaults] $sizes] load_cell] $wire_ff]
 }
 
 # Control block of one operation: the trips first, then the transient
