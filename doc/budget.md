@@ -101,7 +101,7 @@ At ss, 1.08 V, -40 C the sense pair's trips are 594 mV and 438 mV, a window of 1
 `make bench-check` runs the sizing study's operation at tt (the read path with extracted read stacks, a schematic periphery and the drawn SL drivers and strap) and compares its case 01 and case 11 levels, trips and latest output with the `compute` bench's run at tt. `sizing/bench_check.tcl` stops if a level differs by more than 40 mV, a trip by more than 15 mV or the latest output by more than 15%, which a factor of two, swapped trips or a swapped output would pass.
 
 <!-- begin bench_check -->
-Written by `sizing/bench_check.tcl` on commit d0ec4f8 with uncommitted changes, from the compute bench's run at tt in `/work/main/build/signoff_a2/spec/compute/tt`.
+Written by `sizing/bench_check.tcl` on commit a7ecb3e, from the compute bench's run at tt in `build/chk/spec/compute/tt`.
 
 | Figure | Sizing study (read path) | compute bench (extracted tile) | Difference | Bound |
 |---|---|---|---|---|
@@ -112,7 +112,7 @@ Written by `sizing/bench_check.tcl` on commit d0ec4f8 with uncommitted changes, 
 | Latest output (ns) | 1.195 (AND) | 1.149 (AND) | -3.8% | 15% |
 <!-- end bench_check -->
 
-The bench's run at tt is part of the `signoff run --only spec` that commit d0ec4f8 records (`build/signoff_a2` of the main work tree), and the study ran on commit d0ec4f8 with the study changes not yet committed. Both load `DONE` with one `sg13g2_inv_1` input and 20 fF and every sense output with one input and 5 fF. The two trips agree to 0.1 mV. A trip is a DC figure of the inverter alone, and the extraction with capacitance only gives the sense pair's devices at their drawn sizes and no wire resistance, so both runs solve the same circuit there. The case 01 level is 5.7 mV lower on the tile. Case 11 freezes 30.1 mV lower on the tile, and the latest output (AND of case 11 in both runs) comes 3.8% earlier. The study's SL model carries the strap's resistance and bounces by 52.4 mV at tt (*Bitcell and read path sizing*, Driver width), while the tile's extraction with capacitance only holds no resistance in the strap or the supply grid, so the 26 stacks of the case 11 columns of a pair run at a lower source voltage and discharge further in the same RWL on-time. That explanation has not been checked by a run yet. The runs on the tile's full resistance extraction, outside CI, will show whether the bench's case 11 level moves towards the study's. A factor of two in the RBL load, swapped trips or a swapped output would move these figures by far more than the bounds.
+The bench's run at tt is `signoff sim signoff/compute_array.toml compute --corner tt --out build/chk` on commit a7ecb3e, and `make bench-check BENCH_RUN=build/chk/spec/compute/tt` ran the study on the same commit. Both load `DONE` with one `sg13g2_inv_1` input and 20 fF and every sense output with one input and 5 fF. The two trips agree to 0.1 mV. A trip is a DC figure of the inverter alone, and the extraction with capacitance only gives the sense pair's devices at their drawn sizes and no wire resistance, so both runs solve the same circuit there. The case 01 level is 5.7 mV lower on the tile. Case 11 freezes 30.1 mV lower on the tile, and the latest output (AND of case 11 in both runs) comes 3.8% earlier. The study's SL model carries the strap's resistance and bounces by 52.4 mV at tt (*Bitcell and read path sizing*, Driver width), while the tile's extraction with capacitance only holds no resistance in the strap or the supply grid, so the 26 stacks of the case 11 columns of a pair run at a lower source voltage and discharge further in the same RWL on-time. That explanation has not been checked by a run yet. The runs on the tile's full resistance extraction, outside CI, will show whether the bench's case 11 level moves towards the study's. A factor of two in the RBL load, swapped trips or a swapped output would move these figures by far more than the bounds.
 
 ### CI time
 
