@@ -130,7 +130,8 @@ is open, and its status names the part that will cover it.
        tile (``make crossings`` on commit d0ec4f8), missed and listed as a
        ``miss:`` row; of three trials in ``sizing/crossing_trials.tcl`` the
        best reaches 80.1 mV only with the SL at ground. ``compute_mc`` is
-       not built yet)
+       not built yet. The tile misses the row over mismatch samples at
+       ss_cold_1v2.)
    * - 8
      - Bitcell pitch and lone DRC conflict
      - Half contacts and half ties inside the pitch fail DRC in a lone cell.

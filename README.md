@@ -239,7 +239,7 @@ The testbench runs the split-SL and plain 16x16 controllers and a split-SL 8x8 o
 
 ## Status
 
-The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit f0037cd, where the whole `.ci/run` took 1453 s of wall time and 80.9 CPU minutes on this machine's 8 cores and ended with status 0. *Tile budget*, section CI time, gives the times of earlier runs, on two cores among them. CI runs the same commands on every submission. The last line of `signoff run` was `SIGNOFF OPEN compute_array (not signed off): 8 passed; open: spec`, so the block is not signed off: only a last line `SIGNOFF PASS` signs it off. The open spec items are the three benches of the pending list that are not written yet.
+The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit f0037cd, where the whole `.ci/run` took 1453 s of wall time and 80.9 CPU minutes on this machine's 8 cores and ended with status 0. *Tile budget*, section CI time, gives the times of earlier runs, on two cores among them. CI runs the same commands on every submission. The last line of `signoff run` was `SIGNOFF OPEN compute_array (not signed off): 8 passed; open: spec`, so the block is not signed off: only a last line `SIGNOFF PASS` signs it off. The open spec items are the three benches of the pending list that are not written yet, and the tile already fails two of their rows, the idle stress after a read at -40 C with slow nfets and the sense margin over mismatch samples at ss_cold_1v2.
 
 | Item | Result |
 |---|---|
