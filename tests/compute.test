@@ -306,17 +306,18 @@ test deck-switches "one sforce switch per data column on its RBL" -body {
     matching $deck sforce*
 } -result {{sforce0 xtile.rbl_0 force switch_on 0 force_switch} {sforce1 xtile.rbl_1 force switch_on 0 force_switch} {sforce2 xtile.rbl_2 force switch_on 0 force_switch} {sforce3 xtile.rbl_3 force switch_on 0 force_switch} {sforce4 xtile.rbl_4 force switch_on 0 force_switch} {sforce5 xtile.rbl_5 force switch_on 0 force_switch} {sforce6 xtile.rbl_6 force switch_on 0 force_switch} {sforce7 xtile.rbl_7 force switch_on 0 force_switch}}
 
-test deck-ic-rows "the .ic of rows a and b hold the cases 00 01 10 11" -body {
-    concat [matching $deck {.ic v(xtile.xb6_[0-3].q)*}] [matching $deck {.ic v(xtile.xb7_[0-3].q)*}]
-} -result {{.ic v(xtile.xb6_0.q)=0 v(xtile.xb6_0.qb)=1.2} {.ic v(xtile.xb6_1.q)=0 v(xtile.xb6_1.qb)=1.2} {.ic v(xtile.xb6_2.q)=1.2 v(xtile.xb6_2.qb)=0} {.ic v(xtile.xb6_3.q)=1.2 v(xtile.xb6_3.qb)=0} {.ic v(xtile.xb7_0.q)=0 v(xtile.xb7_0.qb)=1.2} {.ic v(xtile.xb7_1.q)=1.2 v(xtile.xb7_1.qb)=0} {.ic v(xtile.xb7_2.q)=0 v(xtile.xb7_2.qb)=1.2} {.ic v(xtile.xb7_3.q)=1.2 v(xtile.xb7_3.qb)=0}}
+test deck-hold-rows "the hold switches of rows a and b tie Q and QB to the rails of the cases 00 01 10 11" -body {
+    concat [matching $deck {shold_6_[0-3]_q *}] [matching $deck {shold_7_[0-3]_q *}]
+} -result {{shold_6_0_q xtile.xb6_0.q vss hold 0 hold_switch} {shold_6_1_q xtile.xb6_1.q vss hold 0 hold_switch} {shold_6_2_q xtile.xb6_2.q vdd hold 0 hold_switch} {shold_6_3_q xtile.xb6_3.q vdd hold 0 hold_switch} {shold_7_0_q xtile.xb7_0.q vss hold 0 hold_switch} {shold_7_1_q xtile.xb7_1.q vdd hold 0 hold_switch} {shold_7_2_q xtile.xb7_2.q vss hold 0 hold_switch} {shold_7_3_q xtile.xb7_3.q vdd hold 0 hold_switch}}
 
-test deck-ic-count "every data cell has one .ic, zero outside rows a and b" -body {
-    list [llength [matching $deck .ic*]] [llength [matching $deck {.ic v(xtile.xb[0-5]_*.q)=0 *}]]
-} -result {64 48}
+test deck-hold-count "every data cell has two hold switches, zero outside rows a and b, no .ic, and the hold falls over one edge" -body {
+    list [llength [matching $deck shold_*]] [llength [matching $deck {shold_[0-5]_*_q * vss *}]] \
+        [llength [matching $deck .ic*]] [matching $deck vhold*]
+} -result {128 48 0 {{vhold hold 0 dc 0 pwl(0 1.2 20p 0)}}}
 
-test deck-analyses "with a 2.4 ns window the deck runs the transient to 4.4 ns and sweeps the forced RBLs from 10% to 90% of VDD in 5 mV steps" -body {
+test deck-analyses "with a 2.4 ns window the deck runs the transient to 4.4 ns and sweeps the forced RBLs from 10% to 90% of VDD in 10 mV steps" -body {
     list [matching $deck tran*] [matching $deck {dc *}] [matching $deck alter*]
-} -result {{{tran 10p 4.4000n}} {{dc vforce 0.1200 1.0800 0.005}} {{alter vswitch dc=1}}}
+} -result {{{tran 10p 4.4000n}} {{dc vforce 0.1200 1.0800 0.01}} {{alter vswitch dc=1}}}
 
 test schedule-defaults "by default SL low starts after 0.2 idle clocks and the transient ends 2.5 ns after the evaluate edge" -body {
     compute::schedule [compute::defaults]
@@ -540,9 +541,9 @@ test figures-sweep-short "a trip sweep that stopped 10 mV short of its end is re
     compute::figures [bench sweep_short {}] $sl8 $compute8 [dict merge $settings {sweep_high 1.00834}] 1.2
 } -returnCodes error -match glob -result "compute::figures: the trip sweep's end is 1.2000 V, not 1.2100 V"
 
-test figures-sweep-late-start "a trip sweep that starts 6 mV late is refused" -body {
-    compute::figures [bench sweep_late {}] $sl8 $compute8 [dict merge $settings {sweep_low -0.005}] 1.2
-} -returnCodes error -match glob -result "compute::figures: the trip sweep's start is 0.0000 V, not -0.0060 V"
+test figures-sweep-late-start "a trip sweep that starts 11 mV late, just over one 10 mV step, is refused" -body {
+    compute::figures [bench sweep_late {}] $sl8 $compute8 [dict merge $settings {sweep_low -0.00917}] 1.2
+} -returnCodes error -match glob -result "compute::figures: the trip sweep's start is 0.0000 V, not -0.0110 V"
 
 # Problems in a run's log
 test log-clean "a log with notes only has no problem" -body {

@@ -163,21 +163,23 @@ test deck-bridges "every digital node has its analog node of the same name witho
         [lrange $analog_in 0 5]
 } -result {70 1 92 1 {one zero clk rst_n start done}}
 
-test deck-models "bridges at half the supply, and the controller's delay" -body {
+test deck-models "bridges at half the supply, the controller's delay, and the hold switches at half the supply" -body {
     lines_of $deck .model
 } -result [list ".model adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)" \
     ".model dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p)" \
-    ".model controller d_cosim(simulation=\"$library\" delay=20p)"]
+    ".model controller d_cosim(simulation=\"$library\" delay=20p)" \
+    ".model hold_switch sw vt=0.6 vh=0.12 ron=1 roff=1e12"]
 
 test deck-stimuli "clock, reset for the first clock, start taken at edge 2" -body {
     list {*}[lines_of $deck vclk] {*}[lines_of $deck vrst] {*}[lines_of $deck vstart]
 } -result {{vclk clk 0 pulse(0 1.2 500p 20p 20p 480p 1000p)} {vrst rst_n 0 pwl(0 0 1000p 0 1020p 1.2)} {vstart start 0 pwl(0 0 1800p 0 1820p 1.2 2800p 1.2 2820p 0)}}
 
-test deck-data "rows 14 and 15 hold the cases and the other rows zeros" -body {
-    set ics [lines_of $deck .ic]
-    list [llength $ics] [lsearch -inline -glob $ics "*xb14_2.q)=*"] [lsearch -inline -glob $ics "*xb15_2.q)=*"] \
-        [lsearch -inline -glob $ics "*xb13_3.q)=*"]
-} -result {256 {.ic v(xtile.xb14_2.q)=1.2 v(xtile.xb14_2.qb)=0} {.ic v(xtile.xb15_2.q)=0 v(xtile.xb15_2.qb)=1.2} {.ic v(xtile.xb13_3.q)=0 v(xtile.xb13_3.qb)=1.2}}
+test deck-data "rows 14 and 15 hold the cases and the other rows zeros, by switches released over one clock edge" -body {
+    set holds [lsearch -all -inline -glob [split $deck \n] "shold_*"]
+    list [llength $holds] [llength [lines_of $deck .ic]] [lines_of $deck vhold] \
+        [lsearch -inline -glob $holds "shold_14_2_q *"] [lsearch -inline -glob $holds "shold_15_2_q *"] \
+        [lsearch -inline -glob $holds "shold_13_3_qb *"]
+} -result {512 0 {{vhold hold 0 dc 0 pwl(0 1.2 20p 0)}} {shold_14_2_q xtile.xb14_2.q vdd hold 0 hold_switch} {shold_15_2_q xtile.xb15_2.q vss hold 0 hold_switch} {shold_13_3_qb xtile.xb13_3.qb vdd hold 0 hold_switch}}
 
 test deck-word-weights "bit c of a word is the result of column c" -body {
     lsearch -all -inline -glob [split $deck \n] "let word_or = word_or + *"

@@ -200,6 +200,30 @@ test store-lines "stored values set Q and QB" -body {
 } -result [list ".nodeset v(xtile.xb1_0.q)=1.32 v(xtile.xb1_0.qb)=0" \
     ".nodeset v(xtile.xb0_0.q)=0 v(xtile.xb0_0.qb)=1.32"]
 
+test hold-lines "the hold source is high at time zero and low in DC, and each cell's Q and QB go to the rails of its value" -body {
+    tile_deck::hold [tile_deck::load $small_file] {{1 0 1} {0 0 0}} 1.32 20
+} -result [list "vhold hold 0 dc 0 pwl(0 1.32 20p 0)" \
+    ".model hold_switch sw vt=0.66 vh=0.132 ron=1 roff=1e12" \
+    "shold_1_0_q xtile.xb1_0.q vdd hold 0 hold_switch" "shold_1_0_qb xtile.xb1_0.qb vss hold 0 hold_switch" \
+    "shold_0_0_q xtile.xb0_0.q vss hold 0 hold_switch" "shold_0_0_qb xtile.xb0_0.qb vdd hold 0 hold_switch"]
+
+test hold-value "a stored value other than 0 or 1 is an error" -body {
+    tile_deck::hold [tile_deck::load $small_file] {{1 0 2}} 1.2 20
+} -returnCodes error -result "tile_deck::hold: the cell of row 1 and column 0 stores 2, not 0 or 1"
+
+test hold-release "a release that is not a positive time is an error" -body {
+    list [catch {tile_deck::hold [tile_deck::load $small_file] {{1 0 1}} 1.2 0} a] $a \
+        [catch {tile_deck::hold [tile_deck::load $small_file] {{1 0 1}} 1.2 soon} b] $b
+} -result {1 {tile_deck::hold: a release after 0 ps is no time} 1 {tile_deck::hold: a release after soon ps is no time}}
+
+test hold-supply "a supply that is not a positive voltage is an error" -body {
+    tile_deck::hold [tile_deck::load $small_file] {{1 0 1}} -1.2 20
+} -returnCodes error -result "tile_deck::hold: a supply of -1.2 V is no supply"
+
+test hold-missing-cell "a cell that the tile lacks is an error" -body {
+    tile_deck::hold [tile_deck::load $small_file] {{2 0 1}} 1.2 20
+} -returnCodes error -match glob -result "the tile * has no instance xb2_0"
+
 test case-pattern "columns 0 to 2 hold 00, 01 and 10, the others 11" -body {
     lmap c {0 1 2 3 15} {tile_deck::case_of $c}
 } -result {00 01 10 11 11}

@@ -22,7 +22,7 @@ proc compute::defaults {} {
         window_ns 2.5
         min_window_ns 2.2
         band 0.1
-        sweep_mv 5
+        sweep_mv 10
         sweep_low 0.1
         sweep_high 0.9
         load_cell sg13g2_inv_1
@@ -247,6 +247,8 @@ proc compute::probes {tile operation} {
 }
 
 # Deck of one operation
+# The stored values are held by bench switches through the transient's
+# operating point and released within the first edge_ps of the idle phase.
 # The transient runs through the phases with every RBL's bench switch
 # open. The switches then close, and a DC sweep of the forced RBLs finds the
 # trip of each column's two sensing inverters at the same corner.
@@ -258,7 +260,8 @@ proc compute::deck {tile settings operation corner vdd header} {
         ".include $header" {*}[tile_deck::includes $tile] [tile_deck::instance $tile] \
         "" "* Supplies and the controller's levels" {*}[compute::sources $tile $settings $operation $vdd] \
         "" "* Loads on the output ports" {*}[compute::loads $tile $settings] \
-        "" "* Stored data" {*}[tile_deck::store $tile [compute::stored $tile $operation] $vdd .ic] \
+        "" "* Stored data, held by bench switches through the operating point" \
+        {*}[tile_deck::hold $tile [compute::stored $tile $operation] $vdd [dict get $settings edge_ps]] \
         "" "* Bench switches that force every RBL for the trip sweep" \
         "vforce force 0 dc 0" "vswitch switch_on 0 dc 0" \
         ".model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12"]

@@ -205,7 +205,8 @@ proc cosim::deck {tile corner library inputs outputs {settings {}}} {
     lappend lines {*}[cosim::bridge adac $out_nodes [lmap node $out_nodes {string range $node 2 end}] dac]
     lappend lines {*}[cosim::bridge actl $in_nodes $out_nodes controller]
 
-    # Stored data, zeros outside rows a and b
+    # Stored data, zeros outside rows a and b, held by bench switches
+    # through the operating point and released within the first clock edge
     set cells {}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
@@ -214,7 +215,7 @@ proc cosim::deck {tile corner library inputs outputs {settings {}}} {
             lappend cells [list $r $c $value]
         }
     }
-    lappend lines {*}[tile_deck::store $tile $cells $vdd .ic]
+    lappend lines {*}[tile_deck::hold $tile $cells $vdd $clock_edge_ps]
 
     # Transient and the registered words at its end
     # The saved waveforms also go to cosim.raw, for a look at the read's timing.

@@ -270,3 +270,36 @@ proc tile_deck::store {tile cells vdd keyword} {
     }
     return $lines
 }
+
+# Bench switches that hold stored values through the operating point
+# Each entry of cells is {row column value}, with value 1 or 0. While the
+# node hold is high, a switch ties Q of each data cell to the rail of its
+# value and QB to the other rail. The source of hold is high at time zero,
+# which the transient's operating point takes, and falls to low by
+# release_ps. Its DC value is low, so a DC sweep sees every cell free. Each
+# switch joins its node to the rail that the node stands at, so it carries
+# no current once the cell holds the value. The switches set what .ic sets,
+# but ngspice applies every .ic at every iteration of the operating point by
+# looking up its row against each node of the circuit, and on the extracted
+# 16x16 tile at tt that took about 60 s of a 107 s transient.
+proc tile_deck::hold {tile cells vdd release_ps} {
+    if {![string is double -strict $release_ps] || $release_ps <= 0} {
+        error "tile_deck::hold: a release after [list $release_ps] ps is no time"
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "tile_deck::hold: a supply of [list $vdd] V is no supply"
+    }
+    set lines [list "vhold hold 0 dc 0 pwl(0 $vdd ${release_ps}p 0)" \
+        ".model hold_switch sw vt=[expr {$vdd / 2.0}] vh=[expr {$vdd / 10.0}] ron=1 roff=1e12"]
+    foreach cell $cells {
+        lassign $cell r c value
+        if {$value ni {0 1}} {
+            error "tile_deck::hold: the cell of row [list $r] and column [list $c] stores [list $value], not 0 or 1"
+        }
+        set instance XB${r}_$c
+        lassign [expr {$value ? {vdd vss} : {vss vdd}}] q_rail qb_rail
+        lappend lines "shold_${r}_${c}_q [tile_deck::inner $tile $instance q] $q_rail hold 0 hold_switch" \
+            "shold_${r}_${c}_qb [tile_deck::inner $tile $instance qb] $qb_rail hold 0 hold_switch"
+    }
+    return $lines
+}

@@ -182,13 +182,13 @@ The compute benches `compute` and `compute_cross` are one Tcl command, `benches/
 | `compute` | 14 and 15, one SL pair | 00, 01 and 10 in columns 0 to 2, 11 in the others | `output_delay`, `output_errors`, `sense_margin`, `sl_settle` |
 | `compute_cross` | 13 and 14, one row in each of two SL pairs | ones in columns 0 to 14 of row 13 and in column 15 of row 14 | the project's rows `cross_output_delay`, `cross_output_errors`, `cross_sense_margin`, `cross_sl_settle`, with the same limits |
 
-The sources step through the controller's phases on a 1 ns clock, from the precharged idle state that the operating point gives. In idle, for 0.2 clocks, precharge is on, every `SL_SEL` is low and every `RWL_IN` high. In SL low, for one clock, `SL_SEL` of the selected pairs is high and every `RWL_IN` low. In evaluate precharge is released and `RWL_IN` of the two rows is high, until the transient ends 2.5 ns after the evaluate edge. `DONE` then turns the RWLs off in the drivers. The stored data are set by `.ic` on the labelled Q and QB.
+The sources step through the controller's phases on a 1 ns clock, from the precharged idle state that the operating point gives. In idle, for 0.2 clocks, precharge is on, every `SL_SEL` is low and every `RWL_IN` high. In SL low, for one clock, `SL_SEL` of the selected pairs is high and every `RWL_IN` low. In evaluate precharge is released and `RWL_IN` of the two rows is high, until the transient ends 2.5 ns after the evaluate edge. `DONE` then turns the RWLs off in the drivers. The stored data are held on the labelled Q and QB by bench switches to the rails, closed through the operating point and opened within the first 20 ps of idle. They set what `.ic` would set, without the cost of `.ic` in ngspice's operating point (*Tile budget*, section CI time).
 
 | Figure | Meaning |
 |---|---|
 | `delay_ns` | the latest time, over every column and output, at which an output enters the band of 10% of VDD around its correct rail and stays there, from the earlier RWL's 50% rise. An output that is never correct is given the transient's end, at least 2.2 ns after the RWL rise |
 | `errors` | outputs on the wrong side of VDD/2 at the transient's end |
-| `margin_mv` | the worst signed distance of a column's RBL at the transient's end from the trip of its own high-trip or low-trip inverter, positive on the correct side. The trips come from a DC sweep of the RBLs from 10% to 90% of VDD in 5 mV steps through bench switches after the transient, at the same corner, and a trip that the sweep never crosses gives -1000 mV |
+| `margin_mv` | the worst signed distance of a column's RBL at the transient's end from the trip of its own high-trip or low-trip inverter, positive on the correct side. The trips come from a DC sweep of the RBLs from 10% to 90% of VDD in 10 mV steps through bench switches after the transient, at the same corner, and a trip that the sweep never crosses gives -1000 mV |
 | `sl_mv` | the highest SL at the RWL rise, at the SL terminal of MN5 of every cell of the two rows, both ends of each strap among them |
 
 A run fails when ngspice fails, when its log shows an error or a warning, or when the transient or the trip sweep stops short of its end. The one warning passed over is a singular matrix at a cell's node, which ngspice can report at the start of an operating point of the whole tile, where 256 bistable cells start undecided, before gmin stepping recovers it. Each run leaves `compute.sp` and `compute.log`, the waveforms `transient.txt` and `sweep.txt`, and `columns.txt` with every column's RBL level, trips and settling times in its run folder. Three planted faults guard these benches, each a patch under `tests/faults/` that `signoff` applies to a copy. `mn5_min_width` draws and lists MN5 of the split-SL data cells at 0.15 um, with the replica as drawn, and must fail `output_delay`. `rbl_open` cuts the RBL of data column 9 of `array_sl_16x16` between its bitcells and its sense pair, and its two entries must fail `lvs` of that tile and `output_errors`.

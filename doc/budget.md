@@ -57,7 +57,7 @@ The following must therefore change before the benches are written:
 
 The `compute` and `compute_cross` benches (`benches/compute.tcl`) run one operation on the extracted `array_sl_16x16` at every corner, on its extraction with coupling capacitance only. The sources step through the controller's phases on a 1 ns clock: idle (precharge on, every RWL_IN high, SL_SEL low), SL low (SL_SEL of the selected pairs high, every RWL_IN low) for one clock, and evaluate (precharge released, RWL_IN of rows a and b high) until the transient ends 2.5 ns after the evaluate edge. Both start from the precharged idle state that the operating point gives, so the idle phase lasts only 0.2 clocks. `compute` reads rows 14 and 15, with cases 00, 01 and 10 in columns 0 to 2 and 11 in the others. `compute_cross` reads rows 13 and 14, one row in each of the last two pairs, with ones in columns 0 to 14 of row 13 and in column 15 of row 14. `tests/compute_levels.test` compares the levels of both benches in each phase with the controller's outputs in its Icarus trace.
 
-Each bench prints four figures. `delay_ns` is the latest time, over every column and output, at which an output enters the band of 10% of VDD around its correct rail and stays there, from the earlier of the two RWLs' 50% rise. An output that is never correct is given the transient's end, at least 2.2 ns after the RWL rise, so it fails the 2.0 ns row. `errors` counts the outputs on the wrong side of VDD/2 at the transient's end. `margin_mv` is the worst signed distance of each column's RBL at the transient's end from the trip of its own high-trip and low-trip inverters, found by a DC sweep of the RBLs from 10% to 90% of VDD in 5 mV steps through bench switches after the transient, at the same corner. `sl_mv` is the highest SL at the RWL rise, probed at the SL terminal of MN5 of every cell of the selected rows, which includes both ends of each strap. Each run also writes `columns.txt` with every column's level, trips and settling times.
+Each bench prints four figures. `delay_ns` is the latest time, over every column and output, at which an output enters the band of 10% of VDD around its correct rail and stays there, from the earlier of the two RWLs' 50% rise. An output that is never correct is given the transient's end, at least 2.2 ns after the RWL rise, so it fails the 2.0 ns row. `errors` counts the outputs on the wrong side of VDD/2 at the transient's end. `margin_mv` is the worst signed distance of each column's RBL at the transient's end from the trip of its own high-trip and low-trip inverters, found by a DC sweep of the RBLs from 10% to 90% of VDD in 10 mV steps through bench switches after the transient, at the same corner. `sl_mv` is the highest SL at the RWL rise, probed at the SL terminal of MN5 of every cell of the selected rows, which includes both ends of each strap. Each run also writes `columns.txt` with every column's level, trips and settling times.
 
 Every output port carries the load of the tile's port table: one `sg13g2_inv_1` input and 20 fF on `DONE`, and one input and 5 fF on each sense output.
 
