@@ -141,17 +141,23 @@ class Block:
 
     def __init__(self, layout, cell, layers):
         self.layout, self.cell, self.layers = layout, cell, layers
+        self.read = {}
 
     def region(self, names):
-        shapes = db.Region()
-        for name in names:
-            index = self.layout.find_layer(*self.layers[name])
-            if index is not None:
-                shapes += db.Region(self.cell.begin_shapes_rec(index))
-        return shapes.merged()
+        """The merged shapes of the named layers, read once until the next insert."""
+        key = tuple(names)
+        if key not in self.read:
+            shapes = db.Region()
+            for name in names:
+                index = self.layout.find_layer(*self.layers[name])
+                if index is not None:
+                    shapes += db.Region(self.cell.begin_shapes_rec(index))
+            self.read[key] = shapes.merged()
+        return self.read[key].dup()
 
     def insert(self, name, shapes):
         self.cell.shapes(self.layout.layer(*self.layers[name])).insert(shapes)
+        self.read.clear()
 
     def chip(self):
         """The area that the density deck divides by: prBoundary, else EdgeSeal's boundary, else the extent."""
@@ -203,7 +209,14 @@ class Layer:
         self.low = rules[low_key]
         self.high = rules[high_key] if high_key else None
         self.aim = self.low + options["headroom"]
-        self.before = self.density(db.Region())
+
+        # The drawn density layers with any earlier filler, less the cut,
+        # are measured once, so that each trial adds only the area of its own
+        # pieces outside them (see density)
+        drawn = block.region(filler["density"] + [filler["filler"]])
+        cut = block.region(filler["cut"])
+        self.drawn_area = (drawn - cut).area()
+        taken = (drawn + cut).merged()
         self.least = self.to_grid(rules[filler["width"][0]], True)
         self.most = self.to_grid(rules[filler["width"][1]], False)
         self.space = self.to_grid(rules[filler["space"]], True)
@@ -222,6 +235,13 @@ class Layer:
             blocked += shapes.sized(space) - shapes.sized(-space)
         self.blocked = blocked + block.region([filler["filler"]]).sized(self.space)
 
+        # The part of the drawn, filler and cut shapes that lies outside the
+        # blocked region, where a trial's pieces can reach it: only cut
+        # shapes outside the drawn layers, since every filler keeps a space
+        # from its own drawn layers and from earlier filler
+        self.outside = taken - self.blocked
+        self.before = self.density(db.Region())
+
     def to_grid(self, value_um, up):
         """A rule value in database units on the drawing grid, rounded up for minima and down for maxima."""
         steps = value_um * 1000 / self.options["grid"]
@@ -229,8 +249,13 @@ class Layer:
         return int(round(steps * self.options["grid"] / (self.dbu * 1000)))
 
     def density(self, added):
-        shapes = self.block.region(self.filler["density"] + [self.filler["filler"]]) + added
-        return (shapes.merged() - self.block.region(self.filler["cut"])).area() / self.chip_area
+        """Density with the added shapes: the area of (drawn + added) - cut over the chip's.
+
+        The added shapes must lie outside the blocked region, as every trial's
+        pieces do, because they are clipped to the free region. Their area
+        then adds to the drawn area less the part that meets a shape outside
+        the blocked region."""
+        return (self.drawn_area + (added - self.outside).area()) / self.chip_area
 
     def needed(self):
         return self.before < self.aim and (self.high is None or self.before <= self.high)
