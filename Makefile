@@ -67,7 +67,11 @@ $(TILES:%=build/gds/%.gds): build/gds/%.gds: build/gds/raw/%.gds layout/fill.py
 	@$(PYTHON_EXE) layout/fill.py $< $@ || { rm -f $@; echo "make: fill failed on $*" >&2; exit 1; }
 	@cp build/gds/raw/$*.lef build/gds/$*.lef
 
-test: unit rtl-test trace cosim tile-rules signoff
+# The unit tests, the controller's tests and the tile rules run beside
+# signoff, whose runs leave cores free for most of its time. Their lines
+# interleave, each whole.
+test:
+	$(MAKE) -j6 --output-sync=line unit rtl-test trace cosim tile-rules signoff
 
 unit: gds
 	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is not set, and the box test needs KLayout's Python" >&2; exit 1; }

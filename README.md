@@ -28,7 +28,7 @@ Two commands do everything:
 
 ```
 make          # draws every cell and tile and writes its GDS, and the LEF of each row cell and tile, into build/gds
-make test     # runs the unit tests, the row controller's tests and the tile rules, then signoff run signoff/compute_array.toml
+make test     # runs the unit tests, the row controller's tests and the tile rules beside signoff run signoff/compute_array.toml
 ```
 
 `make` stops with a message that names a missing tool, a missing `PDK_ROOT` or a missing kit file. `.ci/run` installs the Debian packages that the build needs, runs both commands with an empty home folder, and prints the pending list.
