@@ -68,8 +68,8 @@ $(TILES:%=build/gds/%.gds): build/gds/%.gds: build/gds/raw/%.gds layout/fill.py
 	@cp build/gds/raw/$*.lef build/gds/$*.lef
 
 # The unit tests, the controller's tests and the tile rules run beside
-# signoff, whose runs leave cores free for most of its time. Their lines
-# interleave, each whole.
+# signoff, whose runs leave cores free for most of its time. Make prints
+# the output of each command when the command ends.
 test:
 	$(MAKE) -j6 --output-sync=line unit rtl-test trace cosim tile-rules signoff
 

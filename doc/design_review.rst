@@ -52,10 +52,10 @@ is open, and its status names the part that will cover it.
        study's replica-timed scheme, ``sizing/read_scheme.tcl`` in the run
        of ``make sizing`` that commit f0037cd records, freezes cases 01 and
        11 on their sides of both trips at all nine corners. On the extracted
-       ``array_sl_16x16``, ``compute`` keeps at least 102.12 mV at
+       ``array_sl_16x16``, ``compute`` keeps at least 102.10 mV at
        ss_cold_1v2 and
-       ``compute_cross`` 93.42 mV at ss_cold_1v2 in the ``signoff run`` of ``make test`` on a
-       clean clone of commit f0037cd. ``compute_mc`` is not built yet)
+       ``compute_cross`` 93.40 mV at ss_cold_1v2 in the ``signoff run`` of ``make test`` on a
+       clean clone of commit 9eb19c4. ``compute_mc`` is not built yet)
    * - 2
      - SL driver inverts the tile's polarity
      - A controller with the wrong SL polarity grounds every SL in idle and times out.
@@ -332,15 +332,19 @@ is open, and its status names the part that will cover it.
        of its own that no fault entry re-runs. The clean-clone ``.ci/run`` of
        commit f0037cd took 1453 s of wall time and 80.9 CPU minutes on 8
        cores, and that of commit f057f78 2484 s and 76.1 CPU minutes under
-       ``taskset -c 0,1``, *Tile budget*, section CI time. The benches still to come will add
-       to it)
+       ``taskset -c 0,1``. On a slower machine the same benches took 2707 s
+       and 148.7 CPU minutes (commit aa6cff0); with the stored data held by
+       bench switches in place of ``.ic``, a faster fill and the tests beside
+       ``signoff``, 1451 s and 91.1 CPU minutes on 8 cores (commit 9eb19c4),
+       not yet timed on two cores there, *Tile budget*, section CI time. The
+       benches still to come will add to it)
    * - 25
      - Levels miss new corners
      - Case 01 at ss_cold_1v2 and case 11 at ff_hot_1v32 froze within 80 mV of the low trip.
      - high
      - Nfet-heavy detector, pfet replica loads, DONE outside the loop.
      - ``compute``, ``compute_cross``
-     - covered (93.42 mV, CI of f0037cd)
+     - covered (93.40 mV, CI of 9eb19c4)
    * - 26
      - Idle stress after a read
      - After a read the read node recovers by subthreshold current alone, slowly at -40 C with slow nfets.
@@ -393,8 +397,8 @@ states what each part must do, and the status what is built.
        SLs unequally, and a lone one then falls at a rate the replica does not follow.
      - cross-pair operation covered, lone one in row a open (``compute_cross``
        reads rows 13 and 14 with ones in columns 0 to 14 of row 13 and in
-       column 15 of row 14, worst margin 93.42 mV at ss_cold_1v2 in the
-       ``signoff run`` of ``make test`` on a clean clone of commit f0037cd. The lone one in row a is not run yet)
+       column 15 of row 14, worst margin 93.40 mV at ss_cold_1v2 in the
+       ``signoff run`` of ``make test`` on a clean clone of commit 9eb19c4. The lone one in row a is not run yet)
      - ``compute`` adds a cross-pair operation at every corner, with row a holding
        ones in columns 0 to 14 and row b a one only in column 15. The lone one is
        also tried in row a, and the worst margin of all operations is reported.

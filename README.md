@@ -239,7 +239,7 @@ The testbench runs the split-SL and plain 16x16 controllers and a split-SL 8x8 o
 
 ## Status
 
-The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit f0037cd, where the whole `.ci/run` took 1453 s of wall time and 80.9 CPU minutes on this machine's 8 cores and ended with status 0. *Tile budget*, section CI time, gives the times of earlier runs, on two cores among them. CI runs the same commands on every submission. The last line of `signoff run` was `SIGNOFF OPEN compute_array (not signed off): 8 passed; open: spec`, so the block is not signed off: only a last line `SIGNOFF PASS` signs it off. The open spec items are the three benches of the pending list that are not written yet, and the tile already fails two of their rows, the idle stress after a read at -40 C with slow nfets and the sense margin over mismatch samples at ss_cold_1v2.
+The figures below come from `make test` as `.ci/run` runs it on a clean clone of commit 9eb19c4, where the whole `.ci/run` took 1451 s of wall time and 91.1 CPU minutes on 8 cores and ended with status 0. *Tile budget*, section CI time, gives the times of earlier runs, on two cores among them; the run on two cores was not repeated on the machine of this run. CI runs the same commands on every submission. The last line of `signoff run` was `SIGNOFF OPEN compute_array (not signed off): 8 passed; open: spec`, so the block is not signed off: only a last line `SIGNOFF PASS` signs it off. The open spec items are the three benches of the pending list that are not written yet, and the tile already fails two of their rows, the idle stress after a read at -40 C with slow nfets and the sense margin over mismatch samples at ss_cold_1v2.
 
 | Item | Result |
 |---|---|
@@ -253,11 +253,11 @@ The figures below come from `make test` as `.ci/run` runs it on a clean clone of
 | `hold_snm` on the extracted `bitcell_sl` | 408.91 mV at fs_hot, the least of the nine corners (540.92 mV at most, at sf_cold), within the 250 mV row |
 | `output_delay`, `compute` on the extracted `array_sl_16x16` | 1.8188 ns at ss_hot, the latest of the nine corners (tt 1.1490, ff_cold 0.7962, sf_hot 1.4988, sf_cold 0.9130, fs_hot 1.4987, fs_cold 0.9203, ss_cold_1v2 1.5488, ff_hot_1v32 0.9278 ns), within the 2.0 ns row |
 | `output_errors`, `compute` | 0 at every corner |
-| `sense_margin`, `compute` | 102.12 mV at ss_cold_1v2, the least of the nine corners (tt 176.39, ss_hot 150.87, ff_cold 204.70, sf_hot 162.80, sf_cold 173.78, fs_hot 158.39, fs_cold 185.51, ff_hot_1v32 178.48 mV), within the 80 mV row |
+| `sense_margin`, `compute` | 102.10 mV at ss_cold_1v2, the least of the nine corners (tt 176.25, ss_hot 150.78, ff_cold 204.62, sf_hot 162.75, sf_cold 173.78, fs_hot 158.46, fs_cold 185.48, ff_hot_1v32 178.57 mV), within the 80 mV row |
 | `sl_settle`, `compute` | 15.80 mV at ff_hot_1v32, the highest of the nine corners (tt 5.57, ss_hot 4.19, ff_cold 8.88, sf_hot 5.38, sf_cold 5.20, fs_hot 7.81, fs_cold 7.00, ss_cold_1v2 2.49 mV), within the 120 mV row |
 | `cross_output_delay`, `compute_cross` | 1.6996 ns at ss_hot, the latest of the nine corners, within 2.0 ns |
 | `cross_output_errors`, `compute_cross` | 0 at every corner |
-| `cross_sense_margin`, `compute_cross` | 93.42 mV at ss_cold_1v2, the least of the nine corners (tt 153.47, ss_hot 130.59, ff_cold 179.89, sf_hot 143.73, sf_cold 149.78, fs_hot 162.99, fs_cold 170.98, ff_hot_1v32 192.12 mV), within 80 mV |
+| `cross_sense_margin`, `compute_cross` | 93.40 mV at ss_cold_1v2, the least of the nine corners (tt 153.34, ss_hot 130.50, ff_cold 179.81, sf_hot 143.68, sf_cold 149.77, fs_hot 162.91, fs_cold 170.95, ff_hot_1v32 192.07 mV), within 80 mV |
 | `cross_sl_settle`, `compute_cross` | 8.22 mV at ff_hot_1v32, the highest of the nine corners, within 120 mV |
 | planted fault `mn5_min_width` | caught by `output_delay`, 2.2904 to 2.4027 ns over the nine corners |
 | planted fault `rbl_open`, two entries | caught by `lvs` of `array_sl_16x16` (the cut `rbl_9`) and by `output_errors`, 4 at every corner |
@@ -266,7 +266,7 @@ The figures below come from `make test` as `.ci/run` runs it on a clean clone of
 | `make tile-rules` on the five tiles | guard ring, tap rows and edge dummies pass over every data, load and replica column (24 columns in each 16-row tile and 16 in each 8x8 tile) |
 | `make rtl-test`, the controller's Icarus testbench | 9123 checks, 0 errors |
 | `make trace`, Icarus against `d_cosim` | 36 cycles compared, 0 differ |
-| `make cosim`, the `d_cosim` controller on the schematic `array_sl_16x16` at tt | `errors = 0`, in 87.3 s of ngspice on one thread |
-| the project's own tests (`make unit`) | 960 passed, 0 failed, 0 skipped |
+| `make cosim`, the `d_cosim` controller on the schematic `array_sl_16x16` at tt | `errors = 0`, in 157.1 s of ngspice on one thread, beside `signoff` |
+| the project's own tests (`make unit`) | 969 passed, 0 failed, 0 skipped |
 
 With 0.5 um read devices the box is 7.511 um2 (`make area-read500` on commit 66f7c04). The compute rows are measured on the tile's extraction with coupling capacitance only, which the architecture's runs found early against the full resistance extraction, and the runs on that extraction are not made yet. Everything else of the specification is on the pending list. The sizing study gives the sizes of the read path and the read scheme, the bitcell area record the area attempts, and *Design review* in `doc/design_review.rst` the state of each design review finding.

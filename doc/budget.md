@@ -127,8 +127,14 @@ The bench's run at tt is `signoff sim signoff/compute_array.toml compute --corne
 | compute benches at nine corners, outputs loaded as the port table states | f0037cd | 8 | 1453 s | 80.9 | SIGNOFF OPEN |
 | the same benches | f057f78 | 8 | 1320 s | 71.6 | SIGNOFF OPEN |
 | the same benches, under `taskset -c 0,1` | f057f78 | 2 | 2484 s | 76.1 | SIGNOFF OPEN |
+| the same benches, on the slower machine of the runs below | aa6cff0 | 8 | 2707 s | 148.7 | SIGNOFF OPEN |
+| stored data held by bench switches, trip sweep in 10 mV steps | c2c751f | 8 | 2109 s | 119.8 | SIGNOFF OPEN |
+| and the fill measuring the drawn density once per layer | 86a3add | 8 | 1829 s | 95.3 | SIGNOFF OPEN |
+| and the tests beside `signoff` in `make test` | 9eb19c4 | 8 | 1451 s | 91.1 | SIGNOFF OPEN |
 
 The runs on two cores took 41 minutes on commit c49228d and 41.4 minutes on commit f057f78, within the 60 minutes. On commit f057f78 the run on two cores counted 76.1 CPU minutes against 71.6 on 8 cores, and on commit c49228d 73.8 against 81.5; these differences were not looked into. On two cores `signoff` took 808 s for the spec check and 1352 s for the fault entries on commit f057f78. On commit f0037cd with 8 cores `signoff` took 266 s for the compute, cross-pair and SNM benches at the nine corners and 869 s for its six fault entries. On commit c49228d with 8 cores `signoff` took 226 s for the compute, cross-pair and SNM benches at the seven corners and 787 s for its six fault entries. The two fault entries that fail a compute row (`mn5_min_width` and `rbl_open_errors`) run side by side, and `signoff` runs the seven corners of each one after the other, 646 and 650 s. They are the longest part of CI. In the spec check of that run, one `compute` run at tt, ss_hot and ff_cold took 86 to 110 s of ngspice, of which the trip sweep took 23 to 27 s. On commit 6753736, with the longer idle phase and the finer sweep from 0 V, the same runs took 105 to 136 s, of which the sweep took 37 to 73 s.
+
+The last four runs were made on another machine (an Intel Xeon at 2.0 GHz, 8 cores), where the same benches ran slower: on commit aa6cff0 `signoff` took 447 s for the spec check and 1684 s for the fault entries, against 266 and 869 s on commit f0037cd, and one `compute` run in the spec check took 142 to 178 s of ngspice at the nine corners. Run alone at tt on the extracted `array_sl_16x16`, the transient of a `compute` run took 107 s and the trip sweep 29 s. Of the transient, its operating point took about 75 s: a transient to 20 ps took 78.5 s, and `rusage all` gave 66 s of matrix load over its 299 iterations, against 5.8 s over 162 iterations for a plain `.op` of the same deck without `.ic`. ngspice applies each `.ic` at every iteration of that operating point by looking up its row against each node of the circuit, 512 `.ic` nodes against about 14,000 equations. The benches now hold the stored values by bench switches to the rails (`tile_deck::hold`), closed through the operating point and opened within 20 ps, and sweep the trips in 10 mV steps; with these every delay, error count, SL and SNM figure of the nine corners is the same as on commit aa6cff0, and each margin is within 0.14 mV (`signoff run --only spec` on the build of aa6cff0, and the clean-clone CI of commit c2c751f). On the schematic tile of `make cosim`, the same change shortened the operating point from 25.8 to 5.2 s of the run's analysis (both decks run side by side outside CI). `layout/fill.py` spent 128 of its 158 s on `array_sl_16x16` merging the drawn layers again for every trial's density (cProfile on the raw tile of commit c2c751f); it now measures them once per layer, and on the five raw tiles the filled tiles keep the same shapes on every layer (`tests/same_shapes.py`) with 14.7 to 28.5 s of fill against 32.3 to 125.3 s. A larger transient step was tried and left: with a largest step of 25, 50 and 100 ps in place of 10 ps, the run at tt took 31.4, 27.4 and 33.2 s of transient against 54.2 s, but the case 11 level of column 3 moved by 0.2, 3.2 and 9.4 mV and the worst margin by 0.3, 1.2 and 13.8 mV. On commit 9eb19c4 `signoff` took 377 s for the spec check and 1011 s for the fault entries. The run on two cores was not repeated on this machine.
 
 ## SL difference along the strap
 
