@@ -362,6 +362,13 @@ def figures(layer, trial):
               "low": layer.low, "high": layer.high, "text": "no filler", "count": 0}
     if trial is not None and trial[0] > layer.before:
         value, text, placed = trial
+        # The trials' densities rest on the pieces lying outside the blocked
+        # region, so the chosen one is measured again in full
+        shapes = layer.block.region(layer.filler["density"] + [layer.filler["filler"]]) + placed
+        full = (shapes.merged() - layer.block.region(layer.filler["cut"])).area() / layer.chip_area
+        if full != value:
+            raise FillError(f"{layer.filler['name']}: the chosen filler gives a density of {percent(full)} "
+                            f"measured in full, not the {percent(value)} of its trial")
         layer.block.insert(layer.filler["filler"], placed)
         result.update(after=value, text=f"{placed.count()} pieces of {text}", count=placed.count())
     return result

@@ -209,7 +209,11 @@ test hold-lines "the hold source is high at time zero and low in DC, and each ce
 
 test hold-value "a stored value other than 0 or 1 is an error" -body {
     tile_deck::hold [tile_deck::load $small_file] {{1 0 2}} 1.2 20
-} -returnCodes error -result "tile_deck::hold: the cell of row 1 and column 0 stores 2, not 0 or 1"
+} -returnCodes error -result "tile_deck: the cell of row 1 and column 0 stores 2, not 0 or 1"
+
+test store-value "a stored value other than 0 or 1 is an error in .ic lines too" -body {
+    tile_deck::store [tile_deck::load $small_file] {{1 0 yes}} 1.2 .ic
+} -returnCodes error -result "tile_deck: the cell of row 1 and column 0 stores yes, not 0 or 1"
 
 test hold-release "a release that is not a positive time is an error" -body {
     list [catch {tile_deck::hold [tile_deck::load $small_file] {{1 0 1}} 1.2 0} a] $a \

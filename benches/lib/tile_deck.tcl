@@ -261,14 +261,27 @@ proc tile_deck::case_of {column} {
 # is .ic for a transient and .nodeset for an operating point.
 proc tile_deck::store {tile cells vdd keyword} {
     set lines {}
-    foreach cell $cells {
-        lassign $cell r c value
-        set instance XB${r}_$c
-        set q [expr {$value ? $vdd : 0}]
-        set qb [expr {$value ? 0 : $vdd}]
-        lappend lines "$keyword v([tile_deck::inner $tile $instance q])=$q v([tile_deck::inner $tile $instance qb])=$qb"
+    foreach cell [tile_deck::cell_nodes $tile $cells] {
+        lassign $cell r c value q qb
+        lappend lines "$keyword v($q)=[expr {$value ? $vdd : 0}] v($qb)=[expr {$value ? 0 : $vdd}]"
     }
     return $lines
+}
+
+# Deck nodes of the stored cells
+# Each entry of cells is {row column value}, with value 1 or 0. Returns for
+# each {row column value Q QB}, with Q and QB the cell's deck nodes.
+proc tile_deck::cell_nodes {tile cells} {
+    set nodes {}
+    foreach cell $cells {
+        lassign $cell r c value
+        if {$value ni {0 1}} {
+            error "tile_deck: the cell of row [list $r] and column [list $c] stores [list $value], not 0 or 1"
+        }
+        set instance XB${r}_$c
+        lappend nodes [list $r $c $value [tile_deck::inner $tile $instance q] [tile_deck::inner $tile $instance qb]]
+    }
+    return $nodes
 }
 
 # Bench switches that hold stored values through the operating point
@@ -291,15 +304,10 @@ proc tile_deck::hold {tile cells vdd release_ps} {
     }
     set lines [list "vhold hold 0 dc 0 pwl(0 $vdd ${release_ps}p 0)" \
         ".model hold_switch sw vt=[expr {$vdd / 2.0}] vh=[expr {$vdd / 10.0}] ron=1 roff=1e12"]
-    foreach cell $cells {
-        lassign $cell r c value
-        if {$value ni {0 1}} {
-            error "tile_deck::hold: the cell of row [list $r] and column [list $c] stores [list $value], not 0 or 1"
-        }
-        set instance XB${r}_$c
+    foreach cell [tile_deck::cell_nodes $tile $cells] {
+        lassign $cell r c value q qb
         lassign [expr {$value ? {vdd vss} : {vss vdd}}] q_rail qb_rail
-        lappend lines "shold_${r}_${c}_q [tile_deck::inner $tile $instance q] $q_rail hold 0 hold_switch" \
-            "shold_${r}_${c}_qb [tile_deck::inner $tile $instance qb] $qb_rail hold 0 hold_switch"
+        lappend lines "shold_${r}_${c}_q $q $q_rail hold 0 hold_switch" "shold_${r}_${c}_qb $qb $qb_rail hold 0 hold_switch"
     }
     return $lines
 }
